@@ -28,3 +28,49 @@ build/xschem/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# --- encoder: Yosys onto sky130_fd_sc_hd, a gate-level run of the encoder's own
+# bench on the kit's Verilog models, then SPICE of the kit's cells for the
+# transistor runs (build/encoder/bf_encoder.spice, never committed).
+HD_DIR     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIB_TT  := $(HD_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE   := $(HD_DIR)/spice/sky130_fd_sc_hd.spice
+HD_VERILOG := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
+
+encoder: build/encoder/bf_encoder.spice
+
+build/encoder/bf_encoder.json: rtl/bf_encoder.sv flow/synth.ys
+	@mkdir -p build/encoder
+	ln -sf $(HD_LIB_TT) build/encoder/hd_tt.lib
+	yosys -q -l build/encoder/yosys.log flow/synth.ys \
+	    || { tail -20 build/encoder/yosys.log; exit 1; }
+	@grep -q 'sky130_fd_sc_hd__dfrtp' build/encoder/bf_encoder.v \
+	    || { echo "error: the output register did not map to dfrtp"; exit 1; }
+
+build/encoder/gate_level.log: build/encoder/bf_encoder.json benches/encoder_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o build/encoder/gate_level.vvp \
+	    $(HD_VERILOG) build/encoder/bf_encoder.v benches/encoder_tb.sv
+	vvp -n build/encoder/gate_level.vvp >$@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	@grep -q '^failures = 0$$' $@.tmp && grep -q '^unknown_after_reset = 0$$' $@.tmp \
+	    || { cat $@.tmp; echo "error: the synthesised encoder fails its bench"; exit 1; }
+	@mv $@.tmp $@
+	@grep '=' $@ | sed 's/^/gate level: /'
+
+build/encoder/bf_encoder.spice: build/encoder/bf_encoder.json build/encoder/gate_level.log flow/json2spice.py
+	$(PYTHON) flow/json2spice.py build/encoder/bf_encoder.json $(HD_SPICE) $@
+	@tail -1 $@
+
+# --- ramp: the whole ADC on transistors at one corner, then its codes. The codes
+# are printed whenever the run wrote them (signoff sim also fails while a row of
+# the bench, such as model_agreement, has no value yet); make exits with its status.
+RAMP_DIR = build/signoff/binflash.sim.ramp/spec/ramp/$(CORNER)
+SIGNOFF  ?= signoff
+
+ramp: netlists encoder
+	@rc=0; $(SIGNOFF) sim signoff/binflash.toml ramp --corner $(CORNER) || rc=$$?; \
+	if test -f $(RAMP_DIR)/codes.csv; then $(PYTHON) -m measure.show_codes $(RAMP_DIR)/codes.csv || rc=1; \
+	else echo "error: no codes.csv in $(RAMP_DIR)"; rc=1; fi; exit $$rc
+
+# --- test: pytest over measure/ with the project's own cases, and the encoder bench.
+test: encoder
+	$(PYTHON) -m pytest -q tests

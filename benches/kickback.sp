@@ -1,0 +1,120 @@
+binflash kickback: disturbance at the ladder tap T16 when the latch fires
+* The slice at T16 on the real ladder (tap behind the ladder's mid-scale Thevenin resistance,
+* 8 R_u plus the 10 ohm pins), VIN at T16 + 1 LSB and T16 - 1 LSB on alternate cycles, so the
+* latch fires one way, then the other. Rising edges at the bench source at 1, 11, 21 ... ns;
+* VIN steps (100 ps) 7 ns after each edge, once the latch has fired and reset, and has 3 ns
+* to settle before the next edge. For edges 3..7 the bench takes v(T16) at the source edge
+* (before the clock reaches the latch) as the baseline and the peak |v(T16) - baseline|
+* from that edge to the VIN step (the firing and the reset both fall in this window).
+* kick_mv = the largest of the five, in mV. The other taps' stand-in gate loads lower the
+* ladder's impedance at high frequency; with no load on them at all, the same run read
+* 0.34 mV against 0.13 mV (tt, first cut), both far inside the 1 mV stretch row.
+
+.param vtap=1.22 tclk=1n
+* ---- include: the slice (bf_pre + bf_latch), a level above the leaf cells
+.include $ROOT/top/bf_slice.spice
+
+* ---- supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vss vss 0 0
+
+* ---- reference: ladder ends through 10 ohm each (a reference buffer's output impedance)
+vrefp rp 0 1.54
+vrefn rn 0 0.90
+rrp rp vrefp 10
+rrn rn vrefn 10
+xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss bf_ladder
+
+* ---- the other 30 taps, loaded as in the ADC: each drives one input-device gate of its
+* ---- slice's preamp. Thirty more bf_pre would double the run time, so each tap carries a
+* ---- kit nfet of bf_pre's M3 size (W=80 L=0.15 nf=16 when this deck was written), gate on
+* ---- the tap, S/D/B at VSS: the full Cox*W*L, more than the real Cgs that the tail partly
+* ---- bootstraps, so the ladder's high-frequency impedance reads somewhat low here.
+xg1 vss t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg2 vss t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg3 vss t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg4 vss t4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg5 vss t5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg6 vss t6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg7 vss t7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg8 vss t8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg9 vss t9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg10 vss t10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg11 vss t11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg12 vss t12 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg13 vss t13 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg14 vss t14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg15 vss t15 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg17 vss t17 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg18 vss t18 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg19 vss t19 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg20 vss t20 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg21 vss t21 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg22 vss t22 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg23 vss t23 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg24 vss t24 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg25 vss t25 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg26 vss t26 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg27 vss t27 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg28 vss t28 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg29 vss t29 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg30 vss t30 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg31 vss t31 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+
+* ---- bias: the real bf_bias
+xbias vdd vss vbn vbp vbs bf_bias
+
+* ---- input: bench source through 50 ohm, 100 ps edges
+vvin vs 0 pulse({vtap+0.02} {vtap-0.02} 8n 100p 100p 9.9n 20n)
+rvin vs vin 50
+
+* ---- clock: bench source through 50 ohm, 100 ps edges, into a kit clock buffer on VDDD
+vck ck 0 pulse(0 {vddd} {tclk} 100p 100p 4.9n 10n)
+rck ck cka 50
+xckb cka vss vss vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+
+* ---- device under test: the slice at T16
+xs vdd vddd vss vin t16 clk vbn vbp vbs q bf_slice
+
+* ---- load of Q: the encoder's bubble-fix gates (three gate inputs)
+xq1 q vss vss vddd vddd qb1 sky130_fd_sc_hd__inv_1
+xq2 q vss vss vddd vddd qb2 sky130_fd_sc_hd__inv_1
+xq3 q vss vss vddd vddd qb3 sky130_fd_sc_hd__inv_1
+
+.save v(t16) v(q)
+
+.control
+set num_threads=1
+shell date +%s.%N | dd of=runtime_t0.txt status=none
+op
+let vt = v(t16)
+alterparam vtap = $&vt
+reset
+tran 5p 72n
+let kmax = 0
+let nk = 0
+let k = 3
+repeat 5
+  let tk = 1e-9 + 10e-9*(k-1)
+  let te = tk + 6.9e-9
+  meas tran vb find v(t16) at=$&tk
+  meas tran vhi max v(t16) from=$&tk to=$&te
+  meas tran vlo min v(t16) from=$&tk to=$&te
+  let kk = vhi - vb
+  if vb - vlo gt kk
+    let kk = vb - vlo
+  end
+  if kk gt kmax
+    let kmax = kk
+  end
+  let nk = nk + 1
+  let k = k + 1
+end
+let km = kmax*1e3
+if nk eq 5
+  echo "kick_mv = $&km"
+end
+shell date +%s.%N | cat - runtime_t0.txt | paste -sd- | bc | xargs printf runtime:\\\\040%.1f\\\\040s\\\\n
+.endc
+.end

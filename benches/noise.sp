@@ -1,0 +1,170 @@
+binflash noise: slice input-referred noise, an estimate from .noise
+* ngspice has no periodic noise analysis and its devices are silent in transient, so the
+* slice noise is estimated from two small-signal .noise runs (default sparse solver: KLU
+* breaks .noise):
+* 1) bf_pre at its decision bias (VIN = T16, CLK low: the latch in reset is the preamp's
+*    load), with the real ladder, bias and wire loads: output noise v(OUTP,OUTN) integrated
+*    over 1 kHz..10 GHz (the band holds the preamp's whole output noise bandwidth), divided
+*    by the preamp's gain at 1 MHz.
+* 2) bf_latch alone at its decision point: CLK high, inputs balanced at the preamp's output
+*    common mode, in the integration phase that decides (outputs still precharged, DN/DP
+*    falling, M1/M2 saturated). A DC point cannot hold that phase by itself (the balanced
+*    latch sits at its metastable point, where M1/M2 are in triode and the cross pairs,
+*    off while the decision is made, would dominate), so the bench holds DN and DP at
+*    VDD - 0.3 V and senses their currents: the input-referred density of the pair and
+*    tail, integrated over 1 kHz..10 GHz, i.e. up to 1/(2 T) for an integration window
+*    T = 50 ps (DN falls ~0.5 V on ~6 fF at ~70 uA), then divided by the preamp gain of 1).
+* vn_mv = sqrt(pre^2 + latch^2), mV rms at the slice input.
+* Check: the ladder's poly resistors must make noise in .noise (tap T16 density against
+* 4kT R_th at 1 MHz); if they do not, no figure is printed.
+
+.param vtap=1.22 vcm=0.8
+* ---- include: the slice (bf_pre + bf_latch), a level above the leaf cells
+.include $ROOT/top/bf_slice.spice
+
+* ---- supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vss vss 0 0
+
+* ---- reference: ladder ends through 10 ohm each (a reference buffer's output impedance)
+vrefp rp 0 1.54
+vrefn rn 0 0.90
+rrp rp vrefp 10
+rrn rn vrefn 10
+xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss bf_ladder
+
+* ---- the other 30 taps, loaded as in the ADC: each drives one input-device gate of its
+* ---- slice's preamp. Thirty more bf_pre would double the run time, so each tap carries a
+* ---- kit nfet of bf_pre's M3 size (W=80 L=0.15 nf=16 when this deck was written), gate on
+* ---- the tap, S/D/B at VSS: the full Cox*W*L, more than the real Cgs that the tail partly
+* ---- bootstraps, so the ladder's high-frequency impedance reads somewhat low here.
+xg1 vss t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg2 vss t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg3 vss t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg4 vss t4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg5 vss t5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg6 vss t6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg7 vss t7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg8 vss t8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg9 vss t9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg10 vss t10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg11 vss t11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg12 vss t12 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg13 vss t13 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg14 vss t14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg15 vss t15 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg17 vss t17 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg18 vss t18 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg19 vss t19 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg20 vss t20 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg21 vss t21 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg22 vss t22 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg23 vss t23 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg24 vss t24 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg25 vss t25 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg26 vss t26 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg27 vss t27 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg28 vss t28 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg29 vss t29 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg30 vss t30 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xg31 vss t31 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+
+* ---- bias: the real bf_bias
+xbias vdd vss vbn vbp vbs bf_bias
+
+* ---- input: bench source through 50 ohm, 100 ps edges
+vvin vs 0 dc {vtap} ac 1
+rvin vs vin 50
+
+* ---- clock: bench source through 50 ohm, 100 ps edges, into a kit clock buffer on VDDD
+vck ck 0 dc 0
+rck ck cka 50
+xckb cka vss vss vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+
+* ---- device under test: the slice at T16
+xs vdd vddd vss vin t16 clk vbn vbp vbs q bf_slice
+
+* ---- load of Q: the encoder's bubble-fix gates (three gate inputs)
+xq1 q vss vss vddd vddd qb1 sky130_fd_sc_hd__inv_1
+xq2 q vss vss vddd vddd qb2 sky130_fd_sc_hd__inv_1
+xq3 q vss vss vddd vddd qb3 sky130_fd_sc_hd__inv_1
+
+* ---- 2) a second latch, alone, for its own noise: CLK held high through a kit buffer,
+* ---- inputs from bench sources through 50 ohm at the preamp's output common mode
+vlp lps 0 dc {vcm} ac 1
+vln lns 0 dc {vcm}
+rlp lps lp 50
+rln lns ln 50
+vckh ckh 0 dc {vddd}
+rckh ckh ckha 50
+xckh ckha vss vss vddd vddd clkh sky130_fd_sc_hd__clkbuf_4
+xlt vdd vddd vss lp ln clkh qt bf_latch
+xqt qt vss vss vddd vddd qtb sky130_fd_sc_hd__inv_1
+* ---- the integration phase held: DN, DP at VDD - 0.3 V through 0 V current senses; the
+* ---- differential current read as a voltage (1 kohm transresistance, measurement only)
+vhdn hdn 0 dc {vdd-0.3}
+vhdp hdp 0 dc {vdd-0.3}
+vsdn xlt.dn hdn dc 0
+vsdp xlt.dp hdp dc 0
+hsn idn 0 vsdn 1k
+hsp idd idn vsdp -1k
+
+.control
+set num_threads=1
+shell date +%s.%N | dd of=runtime_t0.txt status=none
+* control variables (set) carry values across plots; each analysis makes new plots
+op
+let vt = v(t16)
+let vc = (v(xs.outp) + v(xs.outn))/2
+let ru = (v(vrefp) - v(vrefn))/32/(-i(vrefp))
+set vtv = "$&vt"
+set vcv = "$&vc"
+set ruv = "$&ru"
+alterparam vtap = $vtv
+alterparam vcm = $vcv
+reset
+* -- 1) the preamplifier with the latch as load: 20 points a decade from 1 kHz,
+* --    so index 60 is 1 MHz
+noise v(xs.outp,xs.outn) vvin dec 20 1k 10g
+setplot noise1
+let gsp = onoise_spectrum/inoise_spectrum
+let g1m = gsp[60]
+let f1m = frequency[60]
+set gv = "$&g1m"
+setplot noise2
+let vnp = onoise_total/$gv
+set vnpv = "$&vnp"
+* -- the ladder's resistors: density at T16 at 1 MHz (index 10), against 4kT R_th,
+* --    R_th = (16 R_u + 10 ohm) || (16 R_u + 10 ohm), T = 300 K (the corners' -40..105 C
+* --    move the ratio by -12..+12 %)
+noise v(t16) vvin dec 10 1e5 1e7
+setplot noise3
+let ntap = onoise_spectrum[10]
+let rth = (16*$ruv + 10)/2
+let nratio = ntap/sqrt(4*1.380649e-23*300*rth)
+set nrv = "$&nratio"
+* -- 2) the latch alone at its balanced decision point, referred to its input
+noise v(idd) vlp dec 20 1k 10g
+setplot noise6
+let vnl = inoise_total/$gv
+let vn = sqrt($vnpv^2 + vnl^2)*1e3
+let vnpm = $vnpv*1e3
+let vnlm = vnl*1e3
+let nr = $nrv
+echo "note: vn_mv is an estimate from .noise (ngspice has no periodic noise)"
+echo "gain_pre = $gv"
+echo "vn_pre_mv = $&vnpm"
+echo "vn_latch_mv = $&vnlm"
+echo "tap_noise_ratio = $&nr"
+if nr gt 0.7
+  if nr lt 1.4
+    echo "vn_mv = $&vn"
+  end
+end
+if nr lt 0.7
+  echo "error: the ladder's resistors make no noise in .noise (T16 density ratio $&nr)"
+end
+shell date +%s.%N | cat - runtime_t0.txt | paste -sd- | bc | xargs printf runtime:\\\\040%.1f\\\\040s\\\\n
+.endc
+.end

@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""preamp_ac: the FRC preamplifier's Gm and Ro from operating-point values against .ac.
+
+Command bench (signoff: command = "python3 benches/preamp_ac.py", cell = bf_pre,
+bf_bias, bf_latch). It writes three small decks into $SIGNOFF_DIR around
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs ngspice on each.
+
+Bench (the specification, use case 2; the architecture, section The slice):
+  VDD           the corner's vdd; bf_bias makes VBN, VBP and VBS for the DUT.
+  Tap           VREFP 1.54 V and VREFN 0.90 V, each through 10 ohm, across two equal
+                res_high_po halves of 8 ladder units' worth each: the midpoint is the
+                T16 level (1.22 V) behind about the ladder's mid-scale Thevenin
+                resistance. (The bench's cells do not include bf_ladder.)
+  INP, INN      both from that tap, each through 50 ohm, with the bench's AC sources
+                in series (zero DC): INP = INN = T16, the slice's decision point.
+  Load          bf_latch (clock held low, through 50 ohm: the latch in reset, its input
+                pair's gates on OUTP/OUTN), as in the slice.
+
+Run 1 (op): the outputs' operating-point voltages.
+Run 2 (op + ac, 10 kHz): OUTP and OUTN held by bench sources at exactly those voltages
+  (no DC current flows in them, so the operating point is unchanged; AC ground), and
+  +-0.5 V AC on INP/INN. Gm_ac = |i(OUTP) - i(OUTN)| per differential input volt: the
+  differential short-circuit output current. The loads carry no AC current (their
+  gates and drains are AC ground), so this is the cascodes' drain current.
+  The same run reads gm and gds of M3 (input), M5 (cascode) and M1 (fold source)
+  from the operating point, and computes
+      Gm_f = gm3 (1/ro5 + 2 gm5) / (1/ro3 + 1/ro5 + 2 gm5)
+      Ro_f = 2 ro3 + 2 ro5 + 4 gm5 ro3 ro5           (differential, cascode side)
+Run 3 (op + ac, 10 kHz): +-0.5 V AC on the holding sources (1 V differential at the
+  outputs), no AC at the inputs. Ro is that of the cascode side alone, so the loads'
+  conductance (diode, cross-coupled pair, keep-alive, latch gates) must be left out.
+  It is, by reading the cascode's current where only the cascode's current flows:
+  a folding node A has M1's drain, M3's drain, M5's source and the gate of the other
+  side's shifter follower (no DC load, and no AC current at 10 kHz). With M1's gate at
+  VBP and M3's gate and source at AC ground (the tail is a virtual ground in the
+  differential mode), every ampere that M5 takes from or gives to A flows in
+  gds1 + gds3, so i5 = (gds1 + gds3) v(A), and likewise i6 = (gds2 + gds4) v(AB).
+  Ro_ac = v_od / i_d with i_d = (gds1 + gds3) |v(AB) - v(A)| / 2. This is the .ac
+  reverse transfer of the regulated cascode (output to folding node) read through the
+  known conductance of the folding node; it contains ro1 and the real shifter gain
+  (alpha < 1), which the formula leaves out, and that is what the comparison tests.
+  alpha = |v(G6) / v(A)| in the same run: the level shifter's small-signal gain.
+
+Prints gm_err_pct and ro_err_pct (|formula - ac| / ac * 100), the op values gm3_us,
+ro3_kohm, gm5_us, ro5_kohm, ro1_kohm, alpha, and gm_ac_us, gm_f_us, ro_ac_mohm,
+ro_f_mohm, and its runtime. Exits non-zero when ngspice fails or a value is missing:
+it never prints a figure it did not compute.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.errors import MeasureError  # noqa: E402
+from measure.spice import check_log  # noqa: E402
+
+FREQ = 1e4
+# tap divider: two halves of 8 ladder units each (unit ~ 75 ohm): ~600 ohm at the tap
+RHALF_L = 6.0          # res_high_po_1p41, L = 6 um: 6/1.41 * 325 ohm = ~1.38 kohm per half
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise MeasureError(f"${name} is not set (run under signoff)")
+    return v
+
+
+def subckt_devices(netlist: Path, cell: str):
+    """Instance lines of .subckt CELL: [(name, nodes list, model)]; continuations joined."""
+    text = netlist.read_text()
+    lines, cur = [], ""
+    for ln in text.splitlines():
+        if ln.startswith("+"):
+            cur += " " + ln[1:]
+        else:
+            if cur:
+                lines.append(cur)
+            cur = ln
+    lines.append(cur)
+    out, inside = [], False
+    for ln in lines:
+        f = ln.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt" and len(f) > 1 and f[1].lower() == cell:
+            inside = True
+            continue
+        if inside and f[0].lower().startswith(".ends"):
+            break
+        if inside and f[0][0].lower() == "x":
+            model = next((t for t in f[1:] if "fet_01v8" in t.lower()), None)
+            if model:
+                i = f.index(model)
+                out.append((f[0], [n.upper() for n in f[1:i]], model))
+    if not out:
+        raise MeasureError(f"no transistor of .subckt {cell} found in {netlist}")
+    return out
+
+
+def find(devs, kind, **pins):
+    """The one device of kind nfet/pfet whose D/G/S nodes match (names as in bf_pre)."""
+    order = {"d": 0, "g": 1, "s": 2}
+    hits = [d for d in devs if kind in d[2].lower()
+            and all(d[1][order[k]] == v.upper() for k, v in pins.items())]
+    if len(hits) != 1:
+        raise MeasureError(f"expected one {kind} with {pins} in bf_pre, found {len(hits)}")
+    name, _, model = hits[0]
+    base = model.split("__")[-1].lower()
+    return f"@m.xdut.{name.lower()}.msky130_fd_pr__{base}"
+
+
+def deck(header, netlist, vop=None, von=None, mode="op", probes=()):
+    hold = ""
+    if vop is not None:
+        hac = {"gm": (0, 0), "ro": (0.5, -0.5)}[mode]
+        hold = (f"vhp outp 0 dc {vop:.12g} ac {hac[0]}\n"
+                f"vhn outn 0 dc {von:.12g} ac {hac[1]}\n")
+    iac = {"op": (0, 0), "gm": (0.5, -0.5), "ro": (0, 0)}[mode]
+    ctl = ["set num_threads=1", "op"]
+    if mode == "op":
+        ctl += ['echo "OP vop = $&v(outp)"', 'echo "OP von = $&v(outn)"']
+    if mode == "gm":
+        for key, path in probes:
+            ctl.append(f'echo "OP {key} = $&{path}"')
+        ctl += [f"ac lin 1 {FREQ} {FREQ}",
+                "let ipr = real(i(vhp))", "let ipi = imag(i(vhp))",
+                "let inr = real(i(vhn))", "let ini = imag(i(vhn))",
+                'echo "AC ipr = $&ipr"', 'echo "AC ipi = $&ipi"',
+                'echo "AC inr = $&inr"', 'echo "AC ini = $&ini"']
+    if mode == "ro":
+        ctl += [f"ac lin 1 {FREQ} {FREQ}"]
+        for n in ("xdut.a", "xdut.ab", "xdut.g6"):
+            k = n.split(".")[1]
+            ctl += [f"let {k}r = real(v({n}))", f"let {k}i = imag(v({n}))",
+                    f'echo "AC {k}r = $&{k}r"',
+                    f'echo "AC {k}i = $&{k}i"']
+    return f"""preamp_ac {mode}: bf_pre at the T16 decision point, bf_bias, bf_latch as load
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+* reference ends through 10 ohm each; T16 from two equal res_high_po halves
+vrefp rp 0 1.54
+vrefn rn 0 0.90
+rrp rp vrefp 10
+rrn rn vrefn 10
+xrt vrefp tap 0 sky130_fd_pr__res_high_po_1p41 l={RHALF_L}
+xrb tap vrefn 0 sky130_fd_pr__res_high_po_1p41 l={RHALF_L}
+* inputs: VIN = TAP = T16, each through 50 ohm; AC in series (no DC)
+vacp tap inx dc 0 ac {iac[0]}
+rinp inx inp 50
+vacn tap inny dc 0 ac {iac[1]}
+rinn inny inn 50
+* bias and DUT
+xb vdd 0 vbn vbp vbs bf_bias
+xdut vdd 0 inp inn outp outn vbn vbp vbs bf_pre
+* load: the latch, clock low through 50 ohm (in reset)
+vclk clks 0 0
+rclk clks clk 50
+xlat vdd vddd 0 outp outn clk q bf_latch
+{hold}.control
+{chr(10).join(ctl)}
+.endc
+.end
+"""
+
+
+def run(work: Path, name: str, text: str) -> dict:
+    sp = work / f"preamp_ac_{name}.sp"
+    sp.write_text(text)
+    p = subprocess.run(["ngspice", "-b", str(sp)], cwd=work, capture_output=True, text=True,
+                       timeout=600)
+    log = p.stdout + p.stderr
+    (work / f"preamp_ac_{name}.log").write_text(log)
+    if p.returncode != 0:
+        raise MeasureError(f"ngspice exited {p.returncode} on {sp.name}")
+    check_log(log)
+    vals = {}
+    for m in re.finditer(r"^(OP|AC) (\w+) = ([-+0-9.eE]+)\s*$", log, re.M):
+        vals[m.group(2)] = float(m.group(3))
+    return vals
+
+
+def need(vals, keys):
+    for k in keys:
+        if k not in vals:
+            raise MeasureError(f"value '{k}' missing from the ngspice output")
+    return [vals[k] for k in keys]
+
+
+def main() -> int:
+    t0 = time.time()
+    work = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    devs = subckt_devices(Path(netlist), "bf_pre")
+    m3 = find(devs, "nfet", d="A", g="INP")
+    m5 = find(devs, "pfet", s="A", g="G5")
+    m1 = find(devs, "pfet", d="A", g="VBP")
+    probes = [("gm3", f"{m3}[gm]"), ("gds3", f"{m3}[gds]"), ("gm5", f"{m5}[gm]"),
+              ("gds5", f"{m5}[gds]"), ("gm1", f"{m1}[gm]"), ("gds1", f"{m1}[gds]")]
+
+    vop, von = need(run(work, "op", deck(header, netlist)), ["vop", "von"])
+    r2 = run(work, "gm", deck(header, netlist, vop, von, "gm", probes))
+    gm3, gds3, gm5, gds5, _gm1, gds1 = need(r2, [k for k, _ in probes])
+    ipr, ipi, inr, ini = need(r2, ["ipr", "ipi", "inr", "ini"])
+    r3 = run(work, "ro", deck(header, netlist, vop, von, "ro"))
+    ar, ai, abr, abi, g6r, g6i = need(r3, ["ar", "ai", "abr", "abi", "g6r", "g6i"])
+
+    ro3, ro5, ro1 = 1 / gds3, 1 / gds5, 1 / gds1
+    gm_f = gm3 * (1 / ro5 + 2 * gm5) / (1 / ro3 + 1 / ro5 + 2 * gm5)
+    ro_f = 2 * ro3 + 2 * ro5 + 4 * gm5 * ro3 * ro5
+    gm_ac = abs(complex(ipr, ipi) - complex(inr, ini)) / 1.0
+    va, vab, vg6 = complex(ar, ai), complex(abr, abi), complex(g6r, g6i)
+    i_d = (gds1 + gds3) * abs(vab - va) / 2
+    if gm_ac <= 0 or i_d <= 0 or abs(va) == 0:
+        raise MeasureError("ac response is zero: the DUT is not biased")
+    ro_ac = 1.0 / i_d
+    alpha = abs(vg6 / va)
+
+    figs = {
+        "gm_err_pct": abs(gm_f - gm_ac) / gm_ac * 100,
+        "ro_err_pct": abs(ro_f - ro_ac) / ro_ac * 100,
+        "gm3_us": gm3 * 1e6, "ro3_kohm": ro3 / 1e3, "gm5_us": gm5 * 1e6,
+        "ro5_kohm": ro5 / 1e3, "ro1_kohm": ro1 / 1e3, "alpha": alpha,
+        "gm_ac_us": gm_ac * 1e6, "gm_f_us": gm_f * 1e6,
+        "ro_ac_mohm": ro_ac / 1e6, "ro_f_mohm": ro_f / 1e6,
+        "vout_cm_v": (vop + von) / 2,
+    }
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    print(f"runtime: {time.time() - t0:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, subprocess.TimeoutExpired, OSError) as exc:
+        print(f"preamp_ac: error: {exc}", file=sys.stderr)
+        sys.exit(1)

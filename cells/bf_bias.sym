@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 120 60 120 {}
+L 4 -60 -10 -60 120 {}
+L 4 60 -10 60 120 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
+L 4 -80 10 -60 10 {}
+T {VDD} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout}
+L 4 -80 30 -60 30 {}
+T {VSS} -55 24 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=VBN dir=out}
+L 4 -80 50 -60 50 {}
+T {VBN} -55 44 0 0 0.2 0.2 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=VBP dir=out}
+L 4 -80 70 -60 70 {}
+T {VBP} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=VBS dir=out}
+L 4 -80 90 -60 90 {}
+T {VBS} -55 84 0 0 0.2 0.2 {}
+T {@symname} -40 125 0 0 0.3 0.3 {}
+T {@name} -40 -30 0 0 0.2 0.2 {}

@@ -1,0 +1,1 @@
+"""binflash measurement helpers: ngspice output, code statistics, logic benches."""
