@@ -10,7 +10,7 @@ CORNER     ?= tt
 BENCH      ?= ramp
 PYTHON     ?= python3
 
-.PHONY: all netlists encoder sim ramp test signoff clean
+.PHONY: all netlists encoder ramp test check clean
 
 all: netlists encoder
 
@@ -73,4 +73,17 @@ ramp: netlists encoder
 
 # --- test: pytest over measure/ with the project's own cases, and the encoder bench.
 test: encoder
+	$(PYTHON) -m pytest -q tests
+
+# --- check: the README's test command, which .ci/run calls. Every configuration
+# in signoff/ (each *.toml but the locked limits files) goes through `signoff run`
+# whole; then pytest. Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN
+# (exit 0) means that all that failed stands in signoff/pending.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: netlists encoder
+	@for c in $(CONFIGS); do \
+	    echo "== signoff run $$c"; \
+	    signoff run $$c || exit 1; \
+	done
 	$(PYTHON) -m pytest -q tests

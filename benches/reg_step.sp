@@ -12,8 +12,15 @@ binflash reg_step: the FRC regulation loop of bf_pre, small differential and com
 * in the differential mode: a 2 mV step of VIN at 5 ns, 100 ps edge, through 50 ohm; and
 *   node A's common mode:       acm = (v(A) + v(AB))/2
 *   the cascodes' mean current: i5c = (i(M5) + i(M6))/2, from the same drops
-* in the common mode: VIN, VREFP and VREFN all step by 20 mV at 20 ns, 100 ps edges, so every
-* tap and the input move together.
+* in the common mode: both inputs step by 20 mV at 20 ns, 100 ps edges.
+* Both inputs hang on the real tap T16 (bf_ladder), each through its own series step source
+* and 50 ohm: VIN = T16 + 2 mV step + 20 mV step, INN = T16 + 20 mV step. (Stepping the
+* ladder ends instead gave no common-mode step: the tap's MIM decoupling settles through the
+* ladder with a ~6 ns time constant, so VIN led T16 by up to 20 mV and the "common-mode"
+* figure timed the ladder; and VIN fed alone from its own source saw the input pair's kick
+* into T16 as a differential error recovering at the same pace.)
+* The latch's SR pair starts in a set state (.ic): from a balanced operating point it
+* resolved by itself at ~11.7 ns at ss_cold and kicked the outputs inside the window.
 * Differential mode: each response is normalised to its own change (y0 = mean over the 2 ns
 * before the step, y1 = mean over the last 2 ns of its 10 ns window); overshoot = largest
 * excursion beyond y1 in % of |y1 - y0|; settle = last time |y - y1| > 1% of |y1 - y0|, from
@@ -34,25 +41,28 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vss vss 0 0
 
-* ---- reference: ladder ends through 10 ohm each; the common-mode step moves both ends
-vrefp rp 0 pwl(0 1.54 20n 1.54 20.1n 1.56)
-vrefn rn 0 pwl(0 0.90 20n 0.90 20.1n 0.92)
+* ---- reference: ladder ends through 10 ohm each
+vrefp rp 0 1.54
+vrefn rn 0 0.90
 rrp rp vrefp 10
 rrn rn vrefn 10
 xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss bf_ladder
 
-* ---- input: T16 level, +2 mV at 5 ns (differential step), +20 mV at 20 ns (with the taps)
-vin vins 0 pwl(0 1.22 5n 1.22 5.1n 1.222 20n 1.222 20.1n 1.242)
+* ---- inputs on T16: VIN +2 mV at 5 ns (differential step), both +20 mV at 20 ns
+vin vins t16 pwl(0 0 5n 0 5.1n 0.002 20n 0.002 20.1n 0.022)
 rin vins vin 50
+vcm innx t16 pwl(0 0 20n 0 20.1n 0.02)
+rinn innx inn 50
 
 * ---- bias, DUT at T16, latch as load
 xb vdd vss vbn vbp vbs bf_bias
-xdut vdd vss vin t16 outp outn vbn vbp vbs bf_pre
+xdut vdd vss vin inn outp outn vbn vbp vbs bf_pre
 vclk clks 0 0
 rclk clks clk 50
 xlat vdd vddd vss outp outn clk q bf_latch
+.ic v(q)=0
 
-.save v(xdut.a) v(xdut.ab) v(xdut.d5) v(xdut.d6) v(outp) v(outn) v(vin) v(t16)
+.save v(xdut.a) v(xdut.ab) v(xdut.d5) v(xdut.d6) v(outp) v(outn) v(vin) v(inn) v(t16)
 
 .control
 set num_threads=1

@@ -249,3 +249,11 @@ C {capa.sym} 320 1820 0 0 {name=Cw_pb m=1 value=2f footprint=1206 device="cerami
 C {lab_pin.sym} 320 1790 0 1 {name=l148 lab=PB}
 C {lab_pin.sym} 320 1850 0 1 {name=l149 lab=VSS}
 T {estimated wire load} 260 1870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1820 0 0 {name=CDN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 1790 0 1 {name=l150 lab=VBN}
+C {lab_pin.sym} 640 1850 0 1 {name=l151 lab=VSS}
+T {CDN: 2 pF MIM on VBN: a common-mode input step moves the tails, whose Cgd kick VBN; from the bias diode (1/gm ~ 10 kohm) VBN recovered over ~5 ns and A's common mode, which turns any current error into 1/(gm5 (1 - alpha)) of voltage, drifted with it (reg_step common mode 7.3-7.9 ns). CDN cuts the kick ~10x; it slows the beta multiplier's start (startup bench) but stays off the VBS servo loop} 580 1870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1820 0 0 {name=CDP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 1790 0 1 {name=l152 lab=VDD}
+C {lab_pin.sym} 960 1850 0 1 {name=l153 lab=VBP}
+T {CDP: 2 pF MIM from VDD to VBP (a pfet gate line, decoupled to the rail its sources sit on), for the same reason. No such cap on VBS: 2 pF there slowed the servo past its 200 ns row (232 ns at ss_cold)} 900 1870 0 0 0.15 0.15 {}

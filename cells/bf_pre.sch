@@ -22,13 +22,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {M7 tail: mirror of VBN (MB1 W=4 L=1, 2 uA/um); W=16 for 32 uA at tt; Vdsat ~0.1 V keeps it saturated at T1, ss_cold} -60 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M3 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M3 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=A}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {M3 input: L=0.15 so ro3 is small (ro1 >= 10 ro3 at every corner, the Gm/Ro formulas); W=80 (12 um2) for sigma(dVt) ~1.8 mV, kit mismatch model, 40 seeds; weak inversion} 260 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M4 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M3 input: L=0.15 so ro3 is small (ro1 >= 10 ro3 at every corner, the Gm/Ro formulas; L=0.2 gave a 24% Ro error at ff_hot); W=100 nf=20 (15 um2): sigma(Vgs) ~1.3 mV a device, pair ~1.8 mV, the largest offset term; W=120 slowed recovery (node A/AB C); weak inversion} 260 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M4 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=AB}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=TAIL}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 20 490 0 1 {name=l46 lab=G5}
 C {lab_pin.sym} -20 520 0 0 {name=l47 lab=VBN}
 C {lab_pin.sym} 20 550 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 20 520 0 1 {name=l49 lab=VSS}
-T {MS5N: fixed part of the sink from VBN (~1.7 uA at tt, below the least need, ff_hot): the shifter conducts before the servo acts (start-up); VBS trims the rest} -60 570 0 0 0.15 0.15 {}
+T {MS5N: fixed part of the sink from VBN (W/L = 1/2, ~1 uA at tt, below the least need at ff_hot): the shifter conducts before the servo acts (start-up; without it 14.6 us at ff_hot); VBS trims the rest} -60 570 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 520 0 0 {name=MF6 L=1.2 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 490 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 300 520 0 0 {name=l51 lab=A}
@@ -114,37 +114,37 @@ C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=VBN}
 C {lab_pin.sym} 1300 550 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1300 520 0 1 {name=l64 lab=VSS}
 T {MS6N: as MS5N} 1220 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MD1 L=0.5 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MD1 L=1.2 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 1 {name=l65 lab=OUTN}
 C {lab_pin.sym} 1580 520 0 0 {name=l66 lab=OUTN}
 C {lab_pin.sym} 1620 550 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1620 520 0 1 {name=l68 lab=VSS}
-T {MD1 diode load: W/L=1.2, Vov ~0.3 V puts the output CM near 0.9 V (nfet StrongARM input) and keeps gm low for gain; short L for low output C} 1540 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MX1 L=1.1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MD1 diode load: W=1.2 L=1.2: sigma(Vgs) 3.8 mV (0.6/0.5 gave 11.6 mV, 3.0 mV of slice offset: short-L excess mismatch); W/L=1 keeps the output CM near 0.9 V (nfet StrongARM input); L not longer: its gate C sets the output pole and the recovery} 1540 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MX1 L=1.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l69 lab=OUTN}
 C {lab_pin.sym} -20 780 0 0 {name=l70 lab=OUTP}
 C {lab_pin.sym} 20 810 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 20 780 0 1 {name=l72 lab=VSS}
-T {MX1 cross-coupled load: W/L 0.38 vs 1.2: gm ratio ~0.4 (<= 0.5 at every corner, never latching)} -60 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 780 0 0 {name=MD2 L=0.5 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MX1 cross-coupled load: W/L 0.38 vs 1.0: gm ratio 0.35-0.39 over corners (<= 0.5, never latching); L=1.3 (0.65 um2): 0.75 mV referred; its gate sits on the other output (0.84/2.0 slowed recovery past the ss_cold limit)} -60 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 780 0 0 {name=MD2 L=1.2 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 750 0 1 {name=l73 lab=OUTP}
 C {lab_pin.sym} 300 780 0 0 {name=l74 lab=OUTP}
 C {lab_pin.sym} 340 810 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 340 780 0 1 {name=l76 lab=VSS}
 T {MD2: as MD1} 260 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MX2 L=1.1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MX2 L=1.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 750 0 1 {name=l77 lab=OUTP}
 C {lab_pin.sym} 620 780 0 0 {name=l78 lab=OUTN}
 C {lab_pin.sym} 660 810 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 660 780 0 1 {name=l80 lab=VSS}
 T {MX2: as MX1} 580 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 780 0 0 {name=MK1 L=4 W=5.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 780 0 0 {name=MK1 L=4 W=15.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 750 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 940 780 0 0 {name=l82 lab=VBP}
 C {lab_pin.sym} 980 810 0 1 {name=l83 lab=OUTN}
 C {lab_pin.sym} 980 780 0 1 {name=l84 lab=VDD}
-T {MK1 keep-alive: ~1.6 uA from VBP so no half cuts off after a full-scale input} 900 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 780 0 0 {name=MK2 L=4 W=5.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MK1 keep-alive: W=15.6 L=4, 4.6 uA at tt (3.3 ss_cold, 6.4 ff_hot) from VBP, 3x the first cut: the half whose cascode is cut off after a full-scale input holds its output up and recovers sooner; L=4 for matching (0.13 mV referred)} 900 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 780 0 0 {name=MK2 L=4 W=15.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 1260 780 0 0 {name=l86 lab=VBP}
 C {lab_pin.sym} 1300 810 0 1 {name=l87 lab=OUTP}
@@ -186,3 +186,15 @@ C {capa.sym} 320 1300 0 0 {name=Cw_d6 m=1 value=2f footprint=1206 device="cerami
 C {lab_pin.sym} 320 1270 0 1 {name=l105 lab=D6}
 C {lab_pin.sym} 320 1330 0 1 {name=l106 lab=VSS}
 T {estimated wire load} 260 1350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1560 0 0 {name=MC1 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1530 0 1 {name=l111 lab=OUTP}
+C {lab_pin.sym} 940 1560 0 0 {name=l112 lab=OUTP}
+C {lab_pin.sym} 980 1590 0 1 {name=l113 lab=OUTN}
+C {lab_pin.sym} 980 1560 0 1 {name=l114 lab=VSS}
+T {MC1 swing clamp OUTP -> OUTN (lvt diode, W=0.5 L=0.35 min size: it bridges the outputs, so its C counts twice): off at the signal (no DC gain change), conducts past |OUTP-OUTN| ~0.6-0.75 V: the low output stays at 0.26 V (ss_cold) to 0.46 V (ff_hot) after a full-scale sample instead of 0.03-0.06 V} 900 1610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1560 0 0 {name=MC2 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1530 0 1 {name=l115 lab=OUTN}
+C {lab_pin.sym} 1260 1560 0 0 {name=l116 lab=OUTN}
+C {lab_pin.sym} 1300 1590 0 1 {name=l117 lab=OUTP}
+C {lab_pin.sym} 1300 1560 0 1 {name=l118 lab=VSS}
+T {MC2: as MC1, OUTN -> OUTP} 1220 1610 0 0 0.15 0.15 {}
