@@ -71,7 +71,14 @@ specification's.
 
 Power at ss_cold and ff_hot is printed by the same ramp runs; the locked row judges tt
 only. The whole-ADC ramp took 855 / 854 / 819 s at tt / ss_cold / ff_hot, one core
-each (the issue's bound is 20 minutes).
+each (the bound set for it is 20 minutes). `.ci/run` from a clean clone on the same
+circuit took 843 s in all on 8 cores, with the same figures.
+
+![transistor ramp at tt](docs/ramp_tt.png)
+
+The ramp at tt: output code against VIN and the DNL of codes 1..30 (schematic, from the
+tt ramp of `.ci/run` on the circuit of commit 7e0a259; drawn by `make plots`, which runs
+measure/plot_codes.py).
 
 ## Set-up and the two commands
 
