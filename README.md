@@ -123,7 +123,7 @@ Everything under build/ is made by make and never committed.
 
 `signoff/pending` lists every row not met and every part not built, with its figure
 or reason; CI prints it. In short: the regulation loop settles in 2.6-5.3 ns against
-1 ns (three attempts recorded in docs/design-review.md); the stack margin falls to
+1 ns (three attempts recorded in the design review table); the stack margin falls to
 42.7 mV in one of ten mismatch samples at ss_cold; the preamplifier's gain (7.0-8.7),
 pole (about 200 MHz) and recovery from full scale at ss_cold fall short of the
 architecture's own targets; the real-number model, the encoder's OpenROAD flow, the

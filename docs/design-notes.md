@@ -28,7 +28,7 @@ named bench on the schematic (no layout exists yet).
    the cross-coupled feedforward has loop gain +alpha (0.83) for the common mode, so
    node A's common-mode time constant is C_A/(gm5(1 - alpha)), 2-3 ns; the
    differential step settles in 2.6-2.8 ns at node A. Not fixed: see
-   signoff/pending and the attempts recorded in docs/design-review.md.
+   signoff/pending and the attempts recorded in the design review table.
 6. **Beta-multiplier current moved by +30 % (10.5 against 8 uA).** Cause: a VBP slew
    branch added inside the core loop changed its effective mirror ratio. Fix: a
    separate VBP output diode fed by its own mirror. Shown by a scratch operating point
@@ -90,7 +90,7 @@ named bench on the schematic (no layout exists yet).
     Fix (a choice of the bench, stated in its header): VIN holds for a full cycle and
     steps 0.5 ns after the sampling edge, so the preamp has 9.5 ns. The stricter timing
     still fails at tt and ss_cold: the overdrive recovery (finding R3) is not fully
-    fixed, see docs/design-review.md.
+    fixed, see the design review table, finding R3.
 19. **noise at tt: vn_mv 0.90 (limit 0.6).** Cause: the latch's .noise at its balanced DC
     point put its input pair in triode and let the cross pairs, which are off during a
     real decision, make 80 % of the noise. Fix: the latch term is taken with DN and DP
