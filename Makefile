@@ -84,7 +84,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: netlists encoder
 	@for c in $(CONFIGS); do \
 	    echo "== signoff run $$c"; \
-	    signoff run $$c || exit 1; \
+	    $(SIGNOFF) run $$c || exit 1; \
 	done
 	$(PYTHON) -m pytest -q tests
 
