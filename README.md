@@ -74,7 +74,7 @@ only. The whole-ADC ramp took 855 / 854 / 819 s at tt / ss_cold / ff_hot, one co
 each (the bound set for it is 20 minutes). `.ci/run` from a clean clone on the same
 circuit took 843 s in all on 8 cores, with the same figures.
 
-![transistor ramp at tt](docs/ramp_tt.png)
+![transistor ramp at tt](doc/ramp_tt.png)
 
 The ramp at tt: output code against VIN and the DNL of codes 1..30 (schematic, from the
 tt ramp of `.ci/run` on the circuit of commit 7e0a259; drawn by `make plots`, which runs
