@@ -4,15 +4,15 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS      := bf_ladder bf_bias bf_pre bf_latch bf_clk
+CELLS      := bf_tap bf_bias bf_pre bf_latch bf_clk
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CORNER     ?= tt
 BENCH      ?= ramp
 PYTHON     ?= python3
 
-.PHONY: all netlists encoder ramp test check plots clean
+.PHONY: all netlists layout encoder ramp test check plots crossings clean
 
-all: netlists encoder
+all: netlists layout encoder
 
 # xschem writes each leaf cell as a .subckt. With an empty HOME some runs exit 1
 # with no netlist unless ~/.xschem exists, and runs started in the same second can
@@ -28,6 +28,22 @@ build/xschem/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# --- layout: each drawn leaf is a Magic Tcl script (layout/NAME.tcl) that writes
+# build/layout/NAME.mag; the .mag files are never committed.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >$*.log 2>&1 </dev/null \
+	    || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "error: $< wrote no $@"; exit 1; }
+
+# the assembled slice reads its three leaves
+build/layout/bf_strip.mag: build/layout/bf_tap.mag build/layout/bf_pre.mag build/layout/bf_latch.mag
 
 # --- encoder: Yosys onto sky130_fd_sc_hd, a gate-level run of the encoder's own
 # bench on the kit's Verilog models, then SPICE of the kit's cells for the
@@ -81,7 +97,7 @@ test: encoder
 # (exit 0) means that all that failed stands in signoff/pending.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlists encoder
+check: netlists layout encoder
 	@for c in $(CONFIGS); do \
 	    echo "== signoff run $$c"; \
 	    $(SIGNOFF) run $$c || exit 1; \

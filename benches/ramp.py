@@ -136,7 +136,7 @@ def deck(env) -> str:
     # the kit's standard cells that the encoder, bf_clk or the latches use and the
     # signoff netlist does not define, copied once from the kit's SPICE
     inc.append(f".include {kit_cells(env, Path(pdk) / KIT_HD)}")
-    for f in ("top/bf_slice.spice", "top/binflash.spice", "build/encoder/bf_encoder.spice"):
+    for f in ("top/bf_ladder.spice", "top/bf_slice.spice", "top/binflash.spice", "build/encoder/bf_encoder.spice"):
         p = ROOT / f
         if not p.is_file():
             raise MeasureError(f"{f} is missing (make encoder / the slice's author)")

@@ -27,6 +27,7 @@ vrefp rp 0 1.54
 vrefn rn 0 0.90
 rrp rp vrefp 10
 rrn rn vrefn 10
+.include $ROOT/top/bf_ladder.spice
 xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss bf_ladder
 vin vins 0 1.22
 rin vins vin 50

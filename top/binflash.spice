@@ -10,8 +10,8 @@
 *   D4..D0        code, latency one cycle: the sample taken at rising edge n is
 *                 on D from edge n+1 to edge n+2
 *
-* Blocks (leaf cells are xschem netlists; bf_slice is top/bf_slice.spice):
-*   xlad   bf_ladder   32 equal res_high_po units, taps T1 (nearest VREFN) .. T31
+* Blocks (leaf cells are xschem netlists; bf_slice and bf_ladder are SPICE in top/):
+*   xlad   bf_ladder   32 drawn units bf_tap, taps T1 (nearest VREFN) .. T31
 *   xbias  bf_bias     beta multiplier + start-up + replica servo -> VBN VBP VBS
 *   xclk   bf_clk      receiver and tree: CLK_S to the 31 latches, CLK_E (leads
 *                      CLK_S) to the encoder register
