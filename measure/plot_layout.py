@@ -1,0 +1,46 @@
+"""A PNG of a drawn cell from its GDS, with the kit's KLayout layer colours."""
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+from measure.errors import MeasureError
+
+LAYER_PROPS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+
+
+def plot(gds, png, width=1200, height=600):
+    gds, png = Path(gds), Path(png)
+    if not gds.is_file():
+        raise MeasureError(f"{gds}: no such file")
+    if not LAYER_PROPS.is_file():
+        raise MeasureError(f"{LAYER_PROPS}: no such file")
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(LAYER_PROPS))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), width, height)
+    if not png.is_file() or png.stat().st_size == 0:
+        raise MeasureError(f"{png} was not written")
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m measure.plot_layout CELL.gds OUT.png", file=sys.stderr)
+        return 2
+    try:
+        plot(argv[1], argv[2])
+    except MeasureError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
