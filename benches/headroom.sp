@@ -3,7 +3,7 @@ binflash headroom: stack margins of bf_pre at its decision point, slices at T1, 
 * INN = its tap, INP = the same tap through 50 ohm (VIN = T_k), each loaded by a bf_latch
 * (clock low through 50 ohm). Bias from bf_bias.
 * For every transistor of bf_pre (the stack M7, M3/M4, M1/M2, M5/M6; the shifters' followers
-* and sinks; the loads and keep-alives) the margin is
+* and sinks; the diode loads) the margin is
 *   |Vds| - |Vdsat|        when |Vgs| > |Vth| (strong or moderate inversion)
 *   |Vds| - 4kT/q          when |Vgs| < |Vth| (weak inversion; T of the corner)
 * and the rule (the architecture, section The slice) is margin >= 50 mV everywhere.
@@ -52,7 +52,7 @@ let nok = 0
 foreach s xs1 xs16 xs31
   let smin = 1e3
   set worst = none
-  foreach d m7 m3 m4 mf5 ms5 ms5n mf6 ms6 ms6n md1 mx1 md2 mx2
+  foreach d m7 m3 m4 mf5 ms5 ms5n mf6 ms6 ms6n md1 md2
     let vds = abs(@m.{$s}.x{$d}.msky130_fd_pr__nfet_01v8[vds])
     let vdsat = abs(@m.{$s}.x{$d}.msky130_fd_pr__nfet_01v8[vdsat])
     let vov = abs(@m.{$s}.x{$d}.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.{$s}.x{$d}.msky130_fd_pr__nfet_01v8[vth])
@@ -67,7 +67,7 @@ foreach s xs1 xs16 xs31
     end
     let nok = nok + 1
   end
-  foreach d m1 m2 m5 m6 mk1 mk2
+  foreach d m1 m2 m5 m6
     let vds = abs(@m.{$s}.x{$d}.msky130_fd_pr__pfet_01v8[vds])
     let vdsat = abs(@m.{$s}.x{$d}.msky130_fd_pr__pfet_01v8[vdsat])
     let vov = abs(@m.{$s}.x{$d}.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.{$s}.x{$d}.msky130_fd_pr__pfet_01v8[vth])
@@ -92,13 +92,13 @@ foreach s xs1 xs16 xs31
     let gmin = smin
   end
 end
-if nok = 57
+if nok = 45
   let gmv = gmin*1e3
   let acm16 = (v(xs16.a) + v(xs16.ab))/2
   echo "min_margin_mv = $&gmv"
   echo "a_cm_v = $&acm16"
 else
-  echo "headroom: only $&nok of 57 device margins read; no figure"
+  echo "headroom: only $&nok of 45 device margins read; no figure"
 end
 shell date +%s.%N | cat - runtime_t0.txt | paste -sd- | bc | xargs printf runtime:\\\\040%.1f\\\\040s\\\\n
 .endc

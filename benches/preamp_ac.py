@@ -42,7 +42,7 @@ Run 3 (op + ac, 10 kHz): +-0.5 V AC on the holding sources (1 V differential at 
   alpha = |v(G6) / v(A)| in the same run: the level shifter's small-signal gain.
 
 Prints gm_err_pct and ro_err_pct (|formula - ac| / ac * 100), the op values gm3_us,
-ro3_kohm, gm5_us, ro5_kohm, ro1_kohm, alpha, and gm_ac_us, gm_f_us, ro_ac_mohm,
+ro3_kohm, gm5_us, ro5_kohm, ro1_kohm, ro1_ro3, alpha, and gm_ac_us, gm_f_us, ro_ac_mohm,
 ro_f_mohm, and its runtime. Exits non-zero when ngspice fails or a value is missing:
 it never prints a figure it did not compute.
 """
@@ -103,16 +103,16 @@ def subckt_devices(netlist: Path, cell: str):
     return out
 
 
-def find(devs, kind, **pins):
-    """The one device of kind nfet/pfet whose D/G/S nodes match (names as in bf_pre)."""
-    order = {"d": 0, "g": 1, "s": 2}
-    hits = [d for d in devs if kind in d[2].lower()
-            and all(d[1][order[k]] == v.upper() for k, v in pins.items())]
-    if len(hits) != 1:
-        raise MeasureError(f"expected one {kind} with {pins} in bf_pre, found {len(hits)}")
-    name, _, model = hits[0]
-    base = model.split("__")[-1].lower()
-    return f"@m.xdut.{name.lower()}.msky130_fd_pr__{base}"
+def find(devs, kind, gate, node):
+    """Probe paths of the devices of kind nfet/pfet with this gate and `node` on a
+    drain or source: one in the schematic, the drawn pieces in an extracted netlist
+    (which may name either end the drain)."""
+    hits = [d for d in devs if kind in d[2].lower() and d[1][1] == gate.upper()
+            and node.upper() in (d[1][0], d[1][2])]
+    if not hits:
+        raise MeasureError(f"no {kind} with gate {gate} and {node} on a drain or source in bf_pre")
+    return [f"@m.xdut.{name.lower()}.msky130_fd_pr__{model.split('__')[-1].lower()}"
+            for name, _, model in hits]
 
 
 def deck(header, netlist, vop=None, von=None, mode="op", probes=()):
@@ -199,15 +199,20 @@ def main() -> int:
     work = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     devs = subckt_devices(Path(netlist), "bf_pre")
-    m3 = find(devs, "nfet", d="A", g="INP")
-    m5 = find(devs, "pfet", s="A", g="G5")
-    m1 = find(devs, "pfet", d="A", g="VBP")
-    probes = [("gm3", f"{m3}[gm]"), ("gds3", f"{m3}[gds]"), ("gm5", f"{m5}[gm]"),
-              ("gds5", f"{m5}[gds]"), ("gm1", f"{m1}[gm]"), ("gds1", f"{m1}[gds]")]
+    m3 = find(devs, "nfet", "INP", "A")
+    m5 = find(devs, "pfet", "G5", "A")
+    m1 = find(devs, "pfet", "VBP", "A")
+    probes = [(f"{key}{par}{i}", f"{path}[{par}]") for key, paths in (("m3", m3), ("m5", m5), ("m1", m1))
+              for i, path in enumerate(paths) for par in ("gm", "gds")]
 
     vop, von = need(run(work, "op", deck(header, netlist)), ["vop", "von"])
     r2 = run(work, "gm", deck(header, netlist, vop, von, "gm", probes))
-    gm3, gds3, gm5, gds5, _gm1, gds1 = need(r2, [k for k, _ in probes])
+    need(r2, [k for k, _ in probes])
+    # parallel pieces of one device add their gm and gds
+    total = {}
+    for key, _ in probes:
+        total[key.rstrip("0123456789")] = total.get(key.rstrip("0123456789"), 0.0) + r2[key]
+    gm3, gds3, gm5, gds5, gds1 = (total[k] for k in ("m3gm", "m3gds", "m5gm", "m5gds", "m1gds"))
     ipr, ipi, inr, ini = need(r2, ["ipr", "ipi", "inr", "ini"])
     r3 = run(work, "ro", deck(header, netlist, vop, von, "ro"))
     ar, ai, abr, abi, g6r, g6i = need(r3, ["ar", "ai", "abr", "abi", "g6r", "g6i"])
@@ -227,7 +232,7 @@ def main() -> int:
         "gm_err_pct": abs(gm_f - gm_ac) / gm_ac * 100,
         "ro_err_pct": abs(ro_f - ro_ac) / ro_ac * 100,
         "gm3_us": gm3 * 1e6, "ro3_kohm": ro3 / 1e3, "gm5_us": gm5 * 1e6,
-        "ro5_kohm": ro5 / 1e3, "ro1_kohm": ro1 / 1e3, "alpha": alpha,
+        "ro5_kohm": ro5 / 1e3, "ro1_kohm": ro1 / 1e3, "alpha": alpha, "ro1_ro3": ro1 / ro3,
         "gm_ac_us": gm_ac * 1e6, "gm_f_us": gm_f * 1e6,
         "ro_ac_mohm": ro_ac / 1e6, "ro_f_mohm": ro_f / 1e6,
         "vout_cm_v": (vop + von) / 2,

@@ -1,39 +1,20 @@
 binflash reg_step: the FRC regulation loop of bf_pre, small differential and common-mode steps
-* The regulation loop of the folded FRC preamplifier (the architecture, section The slice):
-* each folding node (A, AB) drives the other side's cascode gate through a level shifter,
-* so a differential input moves A and AB oppositely and M5/M6 see about twice the swing on
-* their source-gate voltage. This bench steps the input and watches
-*   node A differentially:      ad  = v(A) - v(AB)
-*   M5's drain current:         i5d = i(M5) - i(M6), read as the drops across RD5 and RD6,
-*                               the kit resistors (2 kohm) in series with the cascodes' drains
-*                               inside bf_pre: i(M5) = (v(D5) - v(OUTN)) / RD5. No meter sits
-*                               in the cell; the bench prints the drops (volts), a current
-*                               times the same resistor, so the normalised waveform is i5's.
-* in the differential mode: a 2 mV step of VIN at 5 ns, 100 ps edge, through 50 ohm; and
-*   node A's common mode:       acm = (v(A) + v(AB))/2
-*   the cascodes' mean current: i5c = (i(M5) + i(M6))/2, from the same drops
-* in the common mode: both inputs step by 20 mV at 20 ns, 100 ps edges.
-* Both inputs hang on the real tap T16 (bf_ladder), each through its own series step source
-* and 50 ohm: VIN = T16 + 2 mV step + 20 mV step, INN = T16 + 20 mV step. (Stepping the
-* ladder ends instead gave no common-mode step: the tap's MIM decoupling settles through the
-* ladder with a ~6 ns time constant, so VIN led T16 by up to 20 mV and the "common-mode"
-* figure timed the ladder; and VIN fed alone from its own source saw the input pair's kick
-* into T16 as a differential error recovering at the same pace.)
-* The latch's SR pair starts in a set state (.ic): from a balanced operating point it
-* resolved by itself at ~11.7 ns at ss_cold and kicked the outputs inside the window.
-* Differential mode: each response is normalised to its own change (y0 = mean over the 2 ns
-* before the step, y1 = mean over the last 2 ns of its 10 ns window); overshoot = largest
-* excursion beyond y1 in % of |y1 - y0|; settle = last time |y - y1| > 1% of |y1 - y0|, from
-* the input edge's 50% point.
-* Common mode: the folding nodes and the cascode currents hardly move (the tail takes the
-* step), so a response has almost no change of its own to be normalised to. Each is judged
-* against the signal scale instead: the change that an input step of the same size (20 mV)
-* makes on one folding node, or one cascode current, in the differential mode (10x the
-* 2 mV step's |y1 - y0| / 2). Overshoot = largest excursion beyond the final value, settle =
-* last time |y - y1| exceeds 1% of that scale.
-* overshoot_pct and settle_ns are the worst of the four responses; each is also printed.
-* Load: bf_latch (clock low through 50 ohm: in reset), as in the slice.
-* Tolerances are tightened: 1% of the current step is a few microvolts of drop.
+* Responses, each normalised to its own change (differential) or to the signal scale
+* (common mode):
+*   ad  = v(A) - v(AB) and acm = (v(A) + v(AB))/2 of the DUT, loaded by bf_latch
+*   i5d = i(M5) - i(M6) and i5c = (i(M5) + i(M6))/2, the cascodes' drain currents, read
+*         on a copy of bf_pre (xsc) fed from the same step sources, whose outputs are held
+*         by 1 nF bench capacitors through 0 V meters: its loads carry no signal current,
+*         so the meters carry the cascodes' own currents (the short-circuit Gm current)
+* Steps: VIN +2 mV at 5 ns (differential), then both inputs +20 mV at 20 ns (common mode),
+* 100 ps edges, each input through its own series step source on T16 and 50 ohm.
+* Differential: overshoot beyond y1 in % of |y1 - y0|, settle = last time outside 1% of
+* |y1 - y0| from the edge's 50% point (y0, y1: 2 ns means before the step and at the end).
+* Common mode: judged against the change that a 20 mV differential step makes on one node
+* or one current (10x the 2 mV step's |y1 - y0| / 2), since A and i5 hardly move.
+* node_ratio = |y1 - y0| of ad over the change of v(VIN) - v(INN), same windows.
+* The latch's SR pair starts set (.ic): from a balanced operating point it resolved by
+* itself inside the window at ss_cold.
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14
 
 * ---- supplies
@@ -54,6 +35,8 @@ vin vins t16 pwl(0 0 5n 0 5.1n 0.002 20n 0.002 20.1n 0.022)
 rin vins vin 50
 vcm innx t16 pwl(0 0 20n 0 20.1n 0.02)
 rinn innx inn 50
+rin2 vins vin2 50
+rinn2 innx inn2 50
 
 * ---- bias, DUT at T16, latch as load
 xb vdd vss vbn vbp vbs bf_bias
@@ -63,16 +46,24 @@ rclk clks clk 50
 xlat vdd vddd vss outp outn clk q bf_latch
 .ic v(q)=0
 
-.save v(xdut.a) v(xdut.ab) v(xdut.d5) v(xdut.d6) v(outp) v(outn) v(vin) v(inn) v(t16)
+* ---- current copy: outputs held by 1 nF through 0 V meters
+xsc vdd vss vin2 inn2 op2 on2 vbn vbp vbs bf_pre
+vmp op2 cp 0
+chp cp vss 1n
+vmn on2 cn 0
+chn cn vss 1n
+
+.save v(xdut.a) v(xdut.ab) v(outp) v(outn) v(vin) v(inn) v(t16) i(vmp) i(vmn)
 
 .control
 set num_threads=1
 shell date +%s.%N | dd of=runtime_t0.txt status=none
 tran 2p 30n
 let ad = v(xdut.a) - v(xdut.ab)
-let i5d = (v(xdut.d5) - v(outn)) - (v(xdut.d6) - v(outp))
+let i5d = i(vmn) - i(vmp)
 let acm = (v(xdut.a) + v(xdut.ab))/2
-let i5c = ((v(xdut.d5) - v(outn)) + (v(xdut.d6) - v(outp)))/2
+let i5c = (i(vmn) + i(vmp))/2
+let vind = v(vin) - v(inn)
 let worst_os = -1
 let worst_ts = -1
 let nok = 0
@@ -91,7 +82,7 @@ foreach name ad i5d
       let os = 0
     end
     let tsn = (rs_ts - 5.05e-9)*1e9
-    echo "diff_$name: change $&dy V, overshoot $&os %, settle $&tsn ns"
+    echo "diff_$name: change $&dy, overshoot $&os %, settle $&tsn ns"
     echo "diff_{$name}_overshoot_pct = $&os"
     echo "diff_{$name}_settle_ns = $&tsn"
     let nok = nok + 1
@@ -103,6 +94,16 @@ foreach name ad i5d
       let worst_ts = tsn
     end
   end
+end
+* --- node ratio of the differential step
+meas tran nr_a0 avg ad from=3n to=5n
+meas tran nr_a1 avg ad from=13n to=15n
+meas tran nr_v0 avg vind from=3n to=5n
+meas tran nr_v1 avg vind from=13n to=15n
+if ( length(nr_a1) > 0 & length(nr_v1) > 0 )
+  let nratio = abs(nr_a1 - nr_a0)/abs(nr_v1 - nr_v0)
+  echo "node_ratio = $&nratio"
+  let nok = nok + 1
 end
 * --- common mode: window 20..30 ns, input edge's 50% at 20.05 ns; scale from the diff mode
 let k = 0
@@ -149,11 +150,11 @@ foreach name acm i5c
     end
   end
 end
-if nok = 4
+if nok = 5
   echo "overshoot_pct = $&worst_os"
   echo "settle_ns = $&worst_ts"
 else
-  echo "reg_step: only $&nok of 4 responses measured; no figure"
+  echo "reg_step: only $&nok of 5 responses measured; no figure"
 end
 shell date +%s.%N | cat - runtime_t0.txt | paste -sd- | bc | xargs printf runtime:\\\\040%.1f\\\\040s\\\\n
 .endc

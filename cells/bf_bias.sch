@@ -10,8 +10,8 @@ C {iopin.sym} -600 -570 0 0 {name=p1 lab=VSS}
 C {opin.sym} -600 -540 0 0 {name=p2 lab=VBN}
 C {opin.sym} -600 -510 0 0 {name=p3 lab=VBP}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=VBS}
-T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1 as the tails); VBP is an output pfet diode (MP3, 4 Iref from MB3, L = 4 as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
-T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance). Target VT = 0.8 VDD from a kit-resistor divider (choice: the fold sources keep Vsd = 0.2 VDD at every supply; 1.37 V at 1.71 V, mid of 1.23-1.51). a_cm = (Vsg5 - V0)/(1 - alpha): the servo compares GR with GT (VT through a copy of the shifter, so GT - GR = alpha (VT - AR)) and sets VBS, the sinks, V0.} -400 -630 0 0 0.2 0.2 {}
+T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1 as the tails); VBP is an output pfet diode (MP3, 8 Iref from MB3, L = 4 as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
+T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance). Target VT = 0.76 VDD from a kit-resistor divider (choice: the fold sources keep Vsd = 0.24 VDD at every supply for ro1; 1.30 V at 1.71 V, inside 1.23-1.51). a_cm = (Vsg5 - V0)/(1 - alpha): the servo compares GR with GT (VT through a copy of the shifter, so GT - GR = alpha (VT - AR)) and sets VBS, the sinks, V0.} -400 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VBN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
@@ -41,18 +41,18 @@ C {lab_pin.sym} 1260 0 0 0 {name=l17 lab=PB}
 C {lab_pin.sym} 1300 30 0 1 {name=l18 lab=PB}
 C {lab_pin.sym} 1300 0 0 1 {name=l19 lab=VDD}
 T {MP2: core pfet diode, L as the fold sources, 0.3 uA/um} 1220 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB3 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB3 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l20 lab=VBP}
 C {lab_pin.sym} 1580 0 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 1620 30 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l23 lab=VSS}
-T {MB3: 4 Iref into the VBP output diode, outside the core loop: VBP drives 62 fold-source gates (~120 pF) and must slew in a few us} 1540 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=4 W=104.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MB3: 8 Iref into the VBP output diode, outside the core loop: VBP drives 62 fold-source gates (~500 pF) and must slew in a few us (4 Iref: start-up 8.8 us at ss_cold)} 1540 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=4 W=244 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l24 lab=VDD}
 C {lab_pin.sym} -20 260 0 0 {name=l25 lab=VBP}
 C {lab_pin.sym} 20 290 0 1 {name=l26 lab=VBP}
 C {lab_pin.sym} 20 260 0 1 {name=l27 lab=VDD}
-T {MP3: VBP output diode, same density as MP2} -60 310 0 0 0.15 0.15 {}
+T {MP3: VBP output diode, W/L as M1 scaled to 64 uA at tt (M1 takes 1.79x the tail)} -60 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 260 0 0 {name=MSU1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 300 260 0 0 {name=l29 lab=VSS}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 940 260 0 0 {name=l37 lab=SU}
 C {lab_pin.sym} 980 290 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 980 260 0 1 {name=l39 lab=VSS}
 T {MSU3: kicks PB low at zero current} 900 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=72 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 1280 290 0 1 {name=l41 lab=VT}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=VSS}
-T {RD1..RD3: divider, 280 kohm, 6.5 uA: VT = 0.8 VDD (A target, fold Vsd = 0.2 VDD), VMID = 0.68 VDD (T16 at 1.8 V)} 1220 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=36.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RD1..RD3: divider, 280 kohm, 6.5 uA: VT = 0.76 VDD (A target, fold Vsd = 0.24 VDD), VMID = 0.68 VDD (T16 at 1.8 V)} 1220 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=24.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 230 0 1 {name=l43 lab=VT}
 C {lab_pin.sym} 1600 290 0 1 {name=l44 lab=VMID}
 C {lab_pin.sym} 1580 260 0 0 {name=l45 lab=VSS}
@@ -86,112 +86,112 @@ C {lab_pin.sym} 0 490 0 1 {name=l46 lab=VMID}
 C {lab_pin.sym} 0 550 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} -20 520 0 0 {name=l48 lab=VSS}
 T {RD3} -60 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 520 0 0 {name=MR7 L=1 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 520 0 0 {name=MR7 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 490 0 1 {name=l49 lab=RT}
 C {lab_pin.sym} 300 520 0 0 {name=l50 lab=VBN}
 C {lab_pin.sym} 340 550 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 340 520 0 1 {name=l52 lab=VSS}
-T {MR7: half of the slice tail M7} 260 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 520 0 0 {name=MR3 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MR7: the replica half-slice is two halves wide (x2 W, x2 current, same densities): its mismatch moves node A of every slice, so it is halved in area terms; MR7 = the slice tail M7} 260 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 520 0 0 {name=MR3 L=0.15 W=240 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 490 0 1 {name=l53 lab=AR}
 C {lab_pin.sym} 620 520 0 0 {name=l54 lab=VMID}
 C {lab_pin.sym} 660 550 0 1 {name=l55 lab=RT}
 C {lab_pin.sym} 660 520 0 1 {name=l56 lab=VSS}
-T {MR3: as M3} 580 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=MR1 L=4 W=92 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MR3: two M3} 580 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=MR1 L=4 W=440 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 490 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 940 520 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 980 550 0 1 {name=l59 lab=AR}
 C {lab_pin.sym} 980 520 0 1 {name=l60 lab=VDD}
-T {MR1: as M1} 900 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MR5 L=0.3 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MR1: two M1} 900 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MR5 L=0.2 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 1 {name=l61 lab=AR}
 C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=GR}
-C {lab_pin.sym} 1300 550 0 1 {name=l63 lab=DR}
+C {lab_pin.sym} 1300 550 0 1 {name=l63 lab=OR}
 C {lab_pin.sym} 1300 520 0 1 {name=l64 lab=AR}
-T {MR5: as M5, gate from its own shifter (a = ab at balance)} 1220 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 520 0 0 {name=RRD L=2.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 490 0 1 {name=l65 lab=DR}
-C {lab_pin.sym} 1600 550 0 1 {name=l66 lab=OR}
-C {lab_pin.sym} 1580 520 0 0 {name=l67 lab=VSS}
-T {RRD: as RD5} 1540 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=1.2 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MR5: two M5, gate from its own shifter (a = ab at balance)} 1220 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=1.2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} -20 780 0 0 {name=l69 lab=AR}
 C {lab_pin.sym} 20 810 0 1 {name=l70 lab=SR}
 C {lab_pin.sym} 20 780 0 1 {name=l71 lab=VSS}
-T {MRF: as MF5} -60 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 320 780 0 0 {name=RR L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {MRF: two MF5} -60 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 780 0 0 {name=RR L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 320 750 0 1 {name=l72 lab=SR}
 C {lab_pin.sym} 320 810 0 1 {name=l73 lab=GR}
 C {lab_pin.sym} 300 780 0 0 {name=l74 lab=VSS}
-T {RR: as R5} 260 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 780 0 0 {name=RR2 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 750 0 1 {name=l72_rr2 lab=SR}
+C {lab_pin.sym} 360 810 0 1 {name=l73_rr2 lab=GR}
+C {lab_pin.sym} 340 780 0 0 {name=l74_rr2 lab=VSS}
+T {RR, RR2: R5 twice in parallel} 260 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=1 W=84 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 750 0 1 {name=l75 lab=GR}
 C {lab_pin.sym} 620 780 0 0 {name=l76 lab=VBS}
 C {lab_pin.sym} 660 810 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 660 780 0 1 {name=l78 lab=VSS}
-T {MRS: as MS5} 580 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=MRSN L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MRS: two MS5} 580 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=MRSN L=2 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 750 0 1 {name=l79 lab=GR}
 C {lab_pin.sym} 940 780 0 0 {name=l80 lab=VBN}
 C {lab_pin.sym} 980 810 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 980 780 0 1 {name=l82 lab=VSS}
-T {MRSN: as MS5N} 900 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 780 0 0 {name=MRD L=0.5 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MRSN: two MS5N} 900 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 780 0 0 {name=MRD L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 1 {name=l83 lab=OR}
 C {lab_pin.sym} 1260 780 0 0 {name=l84 lab=OR}
 C {lab_pin.sym} 1300 810 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 1300 780 0 1 {name=l86 lab=VSS}
-T {MRD: as MD1} 1220 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=MRX L=1.1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 750 0 1 {name=l87 lab=OR}
-C {lab_pin.sym} 1580 780 0 0 {name=l88 lab=OR}
-C {lab_pin.sym} 1620 810 0 1 {name=l89 lab=VSS}
-C {lab_pin.sym} 1620 780 0 1 {name=l90 lab=VSS}
-T {MRX: as MX1, gate on its own drain (outputs equal at balance)} 1540 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MRK L=4 W=5.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} -20 1040 0 0 {name=l92 lab=VBP}
-C {lab_pin.sym} 20 1070 0 1 {name=l93 lab=OR}
-C {lab_pin.sym} 20 1040 0 1 {name=l94 lab=VDD}
-T {MRK: as MK1} -60 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=1.2 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MRD: two MD1} 1220 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 780 0 0 {name=RRB L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 750 0 1 {name=l87 lab=OR}
+C {lab_pin.sym} 1600 810 0 1 {name=l88 lab=VSS}
+C {lab_pin.sym} 1580 780 0 0 {name=l89 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1640 780 0 0 {name=RRB2 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 750 0 1 {name=l87_rrb2 lab=OR}
+C {lab_pin.sym} 1640 810 0 1 {name=l88_rrb2 lab=VSS}
+C {lab_pin.sym} 1620 780 0 0 {name=l89_rrb2 lab=VSS}
+T {RRB, RRB2: RB1 twice in parallel} 1540 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=1.2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 300 1040 0 0 {name=l96 lab=VT}
 C {lab_pin.sym} 340 1070 0 1 {name=l97 lab=ST}
 C {lab_pin.sym} 340 1040 0 1 {name=l98 lab=VSS}
-T {MTF: shifter copy on VT} 260 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 640 1040 0 0 {name=RT1 L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {MTF: shifter copy on VT, x2 as the replica's} 260 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 1040 0 0 {name=RT1 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 640 1010 0 1 {name=l99 lab=ST}
 C {lab_pin.sym} 640 1070 0 1 {name=l100 lab=GT}
 C {lab_pin.sym} 620 1040 0 0 {name=l101 lab=VSS}
-T {RT1: as R5} 580 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 680 1040 0 0 {name=RT2 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 680 1010 0 1 {name=l99_rt2 lab=ST}
+C {lab_pin.sym} 680 1070 0 1 {name=l100_rt2 lab=GT}
+C {lab_pin.sym} 660 1040 0 0 {name=l101_rt2 lab=VSS}
+T {RT1, RT2: R5 twice in parallel} 580 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=1 W=84 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1010 0 1 {name=l102 lab=GT}
 C {lab_pin.sym} 940 1040 0 0 {name=l103 lab=VBS}
 C {lab_pin.sym} 980 1070 0 1 {name=l104 lab=VSS}
 C {lab_pin.sym} 980 1040 0 1 {name=l105 lab=VSS}
-T {MTS: as MS5} 900 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1040 0 0 {name=MTSN L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MTS: two MS5} 900 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1040 0 0 {name=MTSN L=2 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1010 0 1 {name=l106 lab=GT}
 C {lab_pin.sym} 1260 1040 0 0 {name=l107 lab=VBN}
 C {lab_pin.sym} 1300 1070 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} 1300 1040 0 1 {name=l109 lab=VSS}
-T {MTSN: as MS5N; keeps GT low enough for the servo pair at VBS = 0 (start-up)} 1220 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=MA7 L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MTSN: two MS5N; keeps GT low enough for the servo pair at VBS = 0 (start-up)} 1220 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=MA7 L=4 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1010 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 1580 1040 0 0 {name=l111 lab=VBP}
 C {lab_pin.sym} 1620 1070 0 1 {name=l112 lab=SA}
 C {lab_pin.sym} 1620 1040 0 1 {name=l113 lab=VDD}
-T {MA7: servo tail from VBP, ~7 uA at tt: slews the VBS line (62 sink gates, ~10 pF) in ~1 us (W=8 gave 12 us start-up at ss_cold)} 1540 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MA1 L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MA7: servo tail from VBP, ~7 uA at tt: slews the VBS line (62 sink gates, ~25 pF) in a few us (a tail of 2 uA gave 12 us start-up at ss_cold)} 1540 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MA1 L=1 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l114 lab=SA}
 C {lab_pin.sym} -20 1300 0 0 {name=l115 lab=GR}
 C {lab_pin.sym} 20 1330 0 1 {name=l116 lab=XA}
 C {lab_pin.sym} 20 1300 0 1 {name=l117 lab=SA}
-T {MA1: pfet pair W/L = 32/0.5, weak inversion: inputs at the low shifter outputs (0.25-0.6 V), sources below VDD - 0.2 V at ss_cold even at start-up (W=8 L=1 starved the tail there); GR side (to the mirror diode): GR down pulls VBS down} -60 1350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1300 0 0 {name=MA2 L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MA1: pfet pair W/L = 64/1 (4x the area of 32/0.5: its offset moves node A of every slice), weak inversion: inputs at the low shifter outputs (0.25-0.6 V), sources below VDD - 0.2 V at ss_cold even at start-up (W=8 L=1 starved the tail there); GR side (to the mirror diode): GR down pulls VBS down} -60 1350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1300 0 0 {name=MA2 L=1 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1270 0 1 {name=l118 lab=SA}
 C {lab_pin.sym} 300 1300 0 0 {name=l119 lab=GT}
 C {lab_pin.sym} 340 1330 0 1 {name=l120 lab=VBS}
@@ -212,7 +212,7 @@ T {MA4: mirror output} 900 1350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1300 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1270 0 1 {name=l130 lab=VBS}
 C {lab_pin.sym} 1280 1330 0 1 {name=l131 lab=VSS}
-T {CC: 200 fF MIM; with the 62 sink gates (~6 pF) on VBS, the dominant pole of the servo loop (loop gain ~ gm_a K / s C, K = d(GT-GR)/dVBS ~ 10)} 1220 1350 0 0 0.15 0.15 {}
+T {CC: 200 fF MIM; with the 62 sink gates (~25 pF) on VBS, the dominant pole of the servo loop (loop gain ~ gm_a K / s C, K = d(GT-GR)/dVBS ~ 10)} 1220 1350 0 0 0.15 0.15 {}
 C {capa.sym} 1600 1300 0 0 {name=Cw_vbn m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 1270 0 1 {name=l132 lab=VBN}
 C {lab_pin.sym} 1600 1330 0 1 {name=l133 lab=VSS}

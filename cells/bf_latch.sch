@@ -17,17 +17,15 @@ C {ipin.sym} -800 -610 0 0 {name=p4 lab=INP}
 C {ipin.sym} -800 -580 0 0 {name=p5 lab=INN}
 C {ipin.sym} -800 -550 0 0 {name=p6 lab=CLK}
 C {opin.sym} -800 -520 0 0 {name=p7 lab=Q}
-C {sky130_fd_pr/nfet_01v8.sym} -200 300 0 0 {name=M1 L=0.2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} -200 300 0 0 {name=M1 L=0.2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} -180 270 0 1 {name=l1 lab=DN}
 C {lab_pin.sym} -180 330 0 1 {name=l2 lab=TAIL}
 C {lab_pin.sym} -220 300 0 0 {name=l3 lab=INP}
 C {lab_pin.sym} -180 300 0 1 {name=l4 lab=VSS}
-T {M1/M2: input pair, W/L = 8/0.2 (1.6 um2, 2 fingers): latch sigma(Vos) 6.0 mV at its input (20 samples, tt;} -140 290 0 0 0.2 0.2 {}
-T {7.7 mV at 6/0.2, 5.5 mV at 12/0.2), 0.7 mV at the slice input behind the first-cut preamp gain of 8.6.} -140 312 0 0 0.2 0.2 {}
-T {Area is traded against the preamp load: at ss_cold bf_pre crosses zero 8.5/8.8/9.0/9.5 ns after a full-scale} -140 332 0 0 0.2 0.2 {}
-T {step with W = 4/6/8/12 here (the period is 10 ns; 12 failed the decision bench). Short L: at ss_cold the input} -140 352 0 0 0.2 0.2 {}
-T {common mode leaves ~0.15-0.3 V of overdrive, so W/L = 40 is what makes DN/DP fall fast: decision bench 0.76 ns, ss_cold.} -140 372 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M2 L=0.2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+T {M1/M2: input pair, W/L = 24/0.2 (4.8 um2, 4 fingers): 3x the area of 8/0.2 (latch sigma(Vos) 6.0 mV, 20 samples, tt), since} -140 290 0 0 0.2 0.2 {}
+T {the preamp gain is now 3.5-3.8 (was 8.6): slice offset sigma 2.23-2.26 mV (30 samples, every corner, schematic). Short L: at ss_cold} -140 312 0 0 0.2 0.2 {}
+T {the input common mode leaves ~0.15-0.3 V of overdrive, so a high W/L is what makes DN/DP fall fast: decision bench 0.95 ns, ss_cold.} -140 332 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M2 L=0.2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 320 270 0 1 {name=l5 lab=DP}
 C {lab_pin.sym} 320 330 0 1 {name=l6 lab=TAIL}
 C {lab_pin.sym} 280 300 0 0 {name=l7 lab=INN}
@@ -97,25 +95,4 @@ C {lab_pin.sym} 1040 220 0 0 {name=l49 lab=Q}
 C {lab_pin.sym} 1160 200 0 1 {name=l50 lab=QB}
 T {XSR1/XSR2: SR latch, kit sky130_fd_sc_hd__nand2_1 on VDDD: holds Q while the StrongARM resets} 1000 -80 0 0 0.2 0.2 {}
 T {(ON, OP both high); Q = NAND(ON, QB), so ON low (INP > INN) sets Q = 1.} 1000 -60 0 0 0.2 0.2 {}
-C {capa.sym} -700 600 0 0 {name=Cw_DN m=1 value=1f}
-C {lab_pin.sym} -700 570 0 1 {name=l51 lab=DN}
-C {lab_pin.sym} -700 630 0 1 {name=l52 lab=VSS}
-C {capa.sym} -600 600 0 0 {name=Cw_DP m=1 value=1f}
-C {lab_pin.sym} -600 570 0 1 {name=l53 lab=DP}
-C {lab_pin.sym} -600 630 0 1 {name=l54 lab=VSS}
-C {capa.sym} -500 600 0 0 {name=Cw_TAIL m=1 value=1f}
-C {lab_pin.sym} -500 570 0 1 {name=l55 lab=TAIL}
-C {lab_pin.sym} -500 630 0 1 {name=l56 lab=VSS}
-C {capa.sym} -400 600 0 0 {name=Cw_ON m=1 value=2f}
-C {lab_pin.sym} -400 570 0 1 {name=l57 lab=ON}
-C {lab_pin.sym} -400 630 0 1 {name=l58 lab=VSS}
-C {capa.sym} -300 600 0 0 {name=Cw_OP m=1 value=2f}
-C {lab_pin.sym} -300 570 0 1 {name=l59 lab=OP}
-C {lab_pin.sym} -300 630 0 1 {name=l60 lab=VSS}
-C {capa.sym} -200 600 0 0 {name=Cw_QB m=1 value=1f}
-C {lab_pin.sym} -200 570 0 1 {name=l61 lab=QB}
-C {lab_pin.sym} -200 630 0 1 {name=l62 lab=VSS}
-C {capa.sym} -100 600 0 0 {name=Cw_Q m=1 value=2f}
-C {lab_pin.sym} -100 570 0 1 {name=l63 lab=Q}
-C {lab_pin.sym} -100 630 0 1 {name=l64 lab=VSS}
 T {Cw_*: estimated wire load} -700 660 0 0 0.2 0.2 {}

@@ -1,0 +1,516 @@
+# bf_pre: folded FRC preamplifier, one slice strip (30 um pitch)
+
+# sizes of the schematic (final): W (total, um), L, nf
+array set SZ {
+  M7   {16   1    4}
+  M3   {120  0.15 24}
+  M1   {220  4    8}
+  M5   {16   0.2  4}
+  MF5  {8    1.2  1}
+  MS5  {42   1    2}
+  MS5N {1    2    1}
+  MD1  {2    2    1}
+}
+# res_high_po_0p35 lengths; RB1/RB2 drawn as a 7-segment snake
+array set RL {R5 2 RB1 34}
+
+# slice contract
+set H 30.0
+set MIR 0
+
+# tracks, lower half (upper half is the mirror about y = 15)
+set T_VSS 2.8
+set T_VDD 4.0
+set T_VBN 4.75
+set T_A   12.0
+set T_X   13.6
+set T_G   9.5
+set T_OUT 13.0
+set T_IN  14.79 ;# INN, INP at 30 - T_IN
+
+proc g {v} {format %.3f [expr {round($v*200.0)/200.0}]}
+proc R {lay x1 y1 x2 y2} {
+  global MIR H
+  if {$MIR} {set a [expr {$H-$y2}]; set y2 [expr {$H-$y1}]; set y1 $a}
+  if {$x2 < $x1} {set t $x1; set x1 $x2; set x2 $t}
+  if {$y2 < $y1} {set t $y1; set y1 $y2; set y2 $t}
+  box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+  paint $lay
+}
+proc v1 {x y} {
+  R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+  R metal1 [expr {$x-0.13}] [expr {$y-0.165}] [expr {$x+0.13}] [expr {$y+0.165}]
+  R metal2 [expr {$x-0.165}] [expr {$y-0.13}] [expr {$x+0.165}] [expr {$y+0.13}]
+}
+proc v1j {x y} {
+  R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+  R metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+  R metal2 [expr {$x-0.165}] [expr {$y-0.13}] [expr {$x+0.165}] [expr {$y+0.13}]
+}
+proc v2 {x y} {
+  R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+  R metal2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
+}
+proc m2h {y x1 x2 {w 0.3}} {R metal2 $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}]}
+proc m1v {x y1 y2} {R metal1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2}
+proc bus {x} {
+  global H
+  set m $::MIR; set ::MIR 0
+  R metal3 [expr {$x-0.4}] 0 [expr {$x+0.4}] $H
+  set ::MIR $m
+}
+
+# one row of fingers; seg = {strips gates}, gate = {net side tl tr};
+# strips of the nets in short {net y ...} are contacted only near y, where their via lands
+proc row {id t x0 y0 L W segs {short {}}} {
+  global SX SN NS BR RY SS
+  if {$t eq "n"} {set dif ndiff; set dc ndc} else {set dif pdiff; set dc pdc}
+  set RY($id) [list $y0 [expr {$y0+$W}]]
+  set BR($id) {}
+  set y1 [expr {$y0+$W}]
+  set k 0; set x $x0; set gl {}
+  foreach seg $segs {
+    lassign $seg strips gates
+    set c [expr {$x+0.145}]
+    set cs {}
+    set n [llength $gates]
+    for {set i 0} {$i <= $n} {incr i} {
+      set SS($id,$k) [dict exists $short [lindex $strips $i]]
+      lappend cs [list $c [expr {$SS($id,$k) ? [dict get $short [lindex $strips $i]] : ""}]]
+      set SX($id,$k) $c; set SN($id,$k) [lindex $strips $i]; incr k
+      if {$i < $n} {
+        set a [expr {$c+0.14}]
+        lappend gl [concat $a [expr {$a+$L}] [lindex $gates $i]]
+        set c [expr {$a+$L+0.14}]
+      }
+    }
+    set xe [expr {$c+0.145}]
+    R $dif $x $y0 $xe $y1
+    foreach cc $cs {
+      lassign $cc c yc
+      if {$yc ne ""} {
+        set a [expr {max($y0+0.06, $yc-0.5)}]; set b [expr {min($y1-0.06, $yc+0.5)}]
+        R $dc [expr {$c-0.085}] $a [expr {$c+0.085}] $b
+        R locali [expr {$c-0.085}] [expr {$a-0.08}] [expr {$c+0.085}] [expr {$b+0.08}]
+        continue
+      }
+      R $dc [expr {$c-0.085}] [expr {$y0+0.06}] [expr {$c+0.085}] [expr {$y1-0.06}]
+      R locali [expr {$c-0.085}] [expr {$y0-0.02}] [expr {$c+0.085}] [expr {$y1+0.02}]
+      R mcon [expr {$c-0.085}] [expr {$y0+0.06}] [expr {$c+0.085}] [expr {$y1-0.06}]
+      R metal1 [expr {$c-0.115}] $y0 [expr {$c+0.115}] $y1
+    }
+    set x [expr {$xe+0.27}]
+  }
+  set NS($id) $k
+  foreach gd $gl {
+    lassign $gd a b net side
+    if {$side eq "hi"} {R poly $a [expr {$y0-0.13}] $b [expr {$y1+0.53}]} \
+    else {R poly $a [expr {$y0-0.53}] $b [expr {$y1+0.13}]}
+  }
+  # bars: consecutive gates with one net, side and trim
+  set grp {}
+  foreach gd [concat $gl [list {0 0 END}]] {
+    lassign $gd a b net side tl tr
+    set key [list $net $side $tl $tr]
+    if {[llength $grp] && $key eq [lindex $grp 2]} {lset grp 1 $b; continue}
+    if {[llength $grp]} {
+      lassign $grp ga gb gk
+      lassign $gk gn gs gtl gtr
+      if {$gtl eq ""} {set gtl 0.05}
+      if {$gtr eq ""} {set gtr 0.05}
+      if {$gb-$ga < 0.27} {set m [expr {($ga+$gb)/2}]; set ga [expr {$m-0.135}]; set gb [expr {$m+0.135}]}
+      if {$gs eq "hi"} {set b1 [expr {$y1+0.2}]} else {set b1 [expr {$y0-0.53}]}
+      set b2 [expr {$b1+0.33}]
+      R poly $ga $b1 $gb $b2
+      set p1 [expr {$ga+$gtl}]; set p2 [expr {$gb-$gtr}]
+      R pc $p1 [expr {$b1+0.08}] $p2 [expr {$b2-0.08}]
+      R locali [expr {$p1-0.08}] [expr {$b1+0.08}] [expr {$p2+0.08}] [expr {$b2-0.08}]
+      R mcon $p1 [expr {$b1+0.08}] $p2 [expr {$b2-0.08}]
+      R metal1 [expr {$p1-0.06}] [expr {$b1+0.05}] [expr {$p2+0.06}] [expr {$b2-0.05}]
+      lappend BR($id) [list $p1 $p2 [expr {($b1+$b2)/2}] $gn $gs]
+    }
+    set grp [list $a $b $key]
+  }
+  return $x
+}
+
+# strip k of row id: met1 out to y (and a via there)
+proc sext {id k y} {
+  global SX RY
+  lassign $RY($id) y0 y1
+  set c $SX($id,$k)
+  if {$y < $y0} {R metal1 [expr {$c-0.115}] [expr {$y-0.165}] [expr {$c+0.115}] $y0}
+  if {$y > $y1} {R metal1 [expr {$c-0.115}] $y1 [expr {$c+0.115}] [expr {$y+0.165}]}
+  return $c
+}
+proc sv {id k y} {
+  if {$::SS($id,$k)} {mc $::SX($id,$k) $y}
+  v1 [sext $id $k $y] $y; return $::SX($id,$k)
+}
+# every strip of a net: via at y; returns {xmin xmax}
+proc conn {id net y {via 1} {tap 0}} {
+  global NS SN SX
+  set xs {}
+  for {set k 0} {$k < $NS($id)} {incr k} {
+    if {$SN($id,$k) ne $net} continue
+    if {$via} {lappend xs [sv $id $k $y]} else {lappend xs [sext $id $k $y]}
+    if {$tap} {mc [lindex $xs end] $y}
+  }
+  return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+# bar i of row id tied in met1 to strip k
+proc tie {id i k} {
+  global BR SX
+  lassign [lindex $BR($id) $i] p1 p2 ym
+  set c $SX($id,$k)
+  sext $id $k $ym
+  set a [expr {min($c-0.115,$p1-0.06)}]; set b [expr {max($c+0.115,$p2+0.06)}]
+  R metal1 $a [expr {$ym-0.115}] $b [expr {$ym+0.115}]
+}
+# bar i of row id: met1 jog at x (default centre) to y, via there
+proc jog {id i y {x ""}} {
+  global BR
+  lassign [lindex $BR($id) $i] p1 p2 ym
+  if {$x eq ""} {set x [expr {($p1+$p2)/2}]}
+  if {$y > $ym} {m1v $x [expr {$ym-0.115}] [expr {$y+0.13}]} else {m1v $x [expr {$y-0.13}] [expr {$ym+0.115}]}
+  v1j $x $y
+  return $x
+}
+proc barx {id i} {lassign [lindex $::BR($id) $i] p1 p2; return [expr {($p1+$p2)/2}]}
+
+# a tap strip (ptap in substrate, ntap in nwell) along x at y, li only
+proc tapx {t x1 x2 y} {
+  if {$t eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
+  R $d $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+  R $c [expr {$x1+0.12}] [expr {$y-0.085}] [expr {$x2-0.12}] [expr {$y+0.085}]
+  R locali [expr {$x1+0.04}] [expr {$y-0.085}] [expr {$x2-0.04}] [expr {$y+0.085}]
+}
+proc mc {x y} {R mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]}
+
+# res_high_po_0p35, lower-left at (x, y): l, or a snake of nx segments of length l
+set RN 0
+proc res {l x y {nx 1}} {
+  global RN MIR H
+  set cell bf_pre_r[incr RN]
+  load $cell
+  set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+  dict set p l $l
+  dict set p guard 0
+  if {$nx > 1} {dict set p nx $nx; dict set p snake 1}
+  sky130::sky130_fd_pr__res_high_po_0p35_draw $p
+  load bf_pre
+  set hh [expr {$nx > 1 ? $l : $l-0.16+4.32}]
+  set yy [expr {$MIR ? $H-$y-$hh : $y}]
+  box [g $x]um [g $yy]um [g $x]um [g $yy]um
+  flatten -doinplace [getcell $cell [expr {$MIR ? "v" : "0"}]]
+  cellname delete $cell
+  return [list [expr {$x+0.175}] [expr {$y+1.08}] [expr {$y+$hh-1.08}] $hh]
+}
+# met1 on a snake's end contact (0.35 x 2.16, lower-left at x, y)
+proc xpad {x y} {
+  R mcon [expr {$x+0.08}] [expr {$y+0.085}] [expr {$x+0.27}] [expr {$y+2.075}]
+  R metal1 [expr {$x+0.05}] [expr {$y+0.025}] [expr {$x+0.30}] [expr {$y+2.135}]
+}
+
+# finger split: {nf_per_piece Wf} for a device cut in n pieces
+proc cut {dev n {maxw 1e9}} {
+  lassign $::SZ($dev) w l nf
+  set k [expr {max(int(ceil(double($nf)/$n)), int(ceil(double($w)/$n/$maxw)))}]
+  return [list $k [expr {round(double($w)/($n*$k)*200.0)/200.0}] $l]
+}
+# drains/gates of pieces sharing source net s
+proc pieces {order k s} {
+  lassign [lindex $order 0] d0
+  set cur [expr {$k % 2 ? $d0 : $s}]
+  set strips [list $cur]; set gates {}
+  foreach p $order {
+    lassign $p d gn side
+    for {set i 0} {$i < $k} {incr i} {
+      set cur [expr {$cur eq $s ? $d : $s}]
+      lappend strips $cur; lappend gates [list $gn $side]
+    }
+  }
+  return [list $strips $gates]
+}
+proc dummy {r side} {return [list [list $r $r] [list [list $r $side]]]}
+
+file delete -force bf_pre.mag
+load bf_pre
+
+##### x plan
+set xVIN 1.2
+set xVBN 3.2
+set xTJ  4.1
+set xQ   4.6
+
+##### input quad M3/M4 (lower row BAAB; upper row the mirror, ABBA) with tail M7 halves
+lassign [cut M3 4 5.3] kq wq lq
+set qorder [list {AB GN hi} {A GF hi} {A GF hi} {AB GN hi}]
+lassign [pieces $qorder $kq TAIL] qs qg
+set qsegs [list [dummy VSS lo] [list $qs $qg] [dummy VSS lo]]
+lassign $SZ(M7) w l nf
+set k7 [expr {max(2, int(ceil($nf/2.0)), int(ceil($w/8.0)))}]
+if {$k7 % 2} {incr k7}
+set w7 [expr {round(double($w)/(2*$k7)*200.0)/200.0}]
+set l7 $l
+if {14.0-$wq-1.4-$w7 < 3.3} {error "input quad and tail do not fit the strip"}
+set y7 [expr {14.0-$wq-1.4-$w7}]
+set m7s [list VSS]; set m7g {}
+for {set i 0} {$i < $k7} {incr i} {lappend m7s [expr {$i % 2 ? "VSS" : "TAIL"}]; lappend m7g {GB hi 0.05 0.05}}
+if {[lindex $m7s end] ne "VSS"} {error "M7 half needs an even finger count"}
+
+foreach MIR {0 1} {
+  set xe [row Q n $xQ [expr {14.0-$wq}] $lq $wq $qsegs [list A $T_A AB $T_X]]
+  if {$MIR == 0} {set xQE $xe}
+  # drains and tail
+  set ax [conn Q A $T_A]; set bx [conn Q AB $T_X]
+  set tx [conn Q TAIL [expr {14.0-$wq+0.5}]]
+  m2h [expr {14.0-$wq+0.5}] $xTJ [lindex $tx 1]
+  # dummies: bars lo tied to strips, strips to VSS track
+  tie Q 0 0; tie Q 0 1
+  set nb [llength $BR(Q)]
+  tie Q [expr {$nb-1}] [expr {$NS(Q)-1}]; tie Q [expr {$nb-1}] [expr {$NS(Q)-2}]
+  foreach k [list 0 1 [expr {$NS(Q)-2}] [expr {$NS(Q)-1}]] {sv Q $k $T_VSS; mc $SX(Q,$k) $T_VSS}
+  # gates: near pieces to the near input track, far pieces across
+  for {set i 1} {$i < $nb-1} {incr i} {
+    lassign [lindex $BR(Q) $i] p1 p2 ym gn
+    if {$gn eq "GN"} {jog Q $i $T_IN [expr {($p1+$p2)/2+($MIR ? 0.25 : -0.25)}]} else {
+      set x [expr {$MIR ? $p2-0.3 : $p1+0.3}]
+      jog Q $i [expr {30.0-$T_IN}] $x
+    }
+  }
+  # tail half M7, centred on the quad
+  set w7r [expr {0.29+$k7*($l7+0.28)}]
+  set x7 [expr {($xQ+$xQE)/2-$w7r/2}]
+  row T n $x7 $y7 $l7 $w7 [list [list $m7s $m7g]]
+  conn T VSS $T_VSS 1 1
+  set t7 [conn T TAIL [expr {$y7+$w7/2}]]
+  m2h [expr {$y7+$w7/2}] $xTJ [lindex $t7 1]
+  lassign [lindex $BR(T) 0] p1 p2 ym
+  v1 [expr {$p1+0.2}] $ym
+  m2h $ym $xVBN [expr {$p1+0.2}]
+  v2 $xVBN $ym
+  if {$MIR == 0} {foreach k [list 0 $k7] {sext T $k 1.5}}
+  if {$MIR == 0} {foreach k [list 0 1 [expr {$NS(Q)-2}] [expr {$NS(Q)-1}]] {sext Q $k 1.5}}
+  set xA [expr {$xQE+0.4}]
+  set xB [expr {$xQE+1.0}]
+}
+set MIR 0
+# tail jumper
+m1v $xTJ [expr {$y7+$w7/2-0.165}] [expr {30-$y7-$w7/2+0.165}]
+foreach y [list [expr {$y7+$w7/2}] [expr {14.0-$wq+0.5}]] {v1 $xTJ $y; v1 $xTJ [expr {30-$y}]}
+# inputs: INN from the left edge, INP from the VIN bus
+R metal2 0 14.7 0.5 15.3
+m2h $T_IN 0 [expr {$xQE-0.3}] 0.26
+m2h [expr {30-$T_IN}] 0.9 [expr {$xQE-0.3}] 0.26
+v2 $xVIN [expr {30-$T_IN}]
+# A and AB jumpers
+m1v $xA [expr {$T_A-0.165}] [expr {30-$T_X+0.165}]
+v1 $xA $T_A; v1 $xA [expr {30-$T_X}]
+m1v $xB [expr {$T_X-0.165}] [expr {30-$T_A+0.165}]
+v1 $xB $T_X; v1 $xB [expr {30-$T_A}]
+
+##### fold sources M1/M2: two rows, ABBA over BAAB in pieces, dummies at the ends
+lassign [cut M1 4 11.5] km wm lm
+set xM [expr {$xB+1.2}]
+set forder [list {AB VBP hi} {A VBP hi} {A VBP hi} {AB VBP hi}]
+lassign [pieces $forder $km VDD] fs fg
+set fsegs [list [dummy VDD hi] [list $fs $fg] [dummy VDD hi]]
+set yM [expr {14.25-$wm}]
+if {$yM < 2.75} {error "M1 fingers too wide for the strip"}
+foreach MIR {0 1} {
+  set xe [row F p $xM $yM $lm $wm $fsegs [list A $T_A AB $T_X]]
+  set xME $xe
+  conn F A $T_A; conn F AB $T_X
+  conn F VDD $T_VDD
+  set nb [llength $BR(F)]
+  tie F 0 0; tie F 0 1
+  tie F [expr {$nb-1}] [expr {$NS(F)-1}]; tie F [expr {$nb-1}] [expr {$NS(F)-2}]
+  # ntap under the row, tied through the dummies
+  set xn1 [expr {$xM}]; set xn2 [expr {$xe-0.27}]
+  tapx n $xn1 $xn2 [expr {$yM-0.42}]
+  foreach k [list 0 1 [expr {$NS(F)-2}] [expr {$NS(F)-1}]] {sext F $k [expr {$yM-0.42}]; mc $SX(F,$k) [expr {$yM-0.42}]}
+  # VBP bar
+  lassign [lindex $BR(F) 1] p1 p2 ym
+  for {set x [expr {$p1+0.3}]} {$x < $p2-0.2} {set x [expr {$x+2.0}]} {
+    v1 $x $ym
+    R metal2 [expr {$x-0.165}] $ym [expr {$x+0.165}] 15.0
+  }
+  m2h 15.0 $p1 $p2
+}
+set MIR 0
+set xFE [expr {$xME-0.27}]
+# upper sources to the VDD rail
+for {set k 0} {$k < $NS(F)} {incr k} {if {$SN(F,$k) eq "VDD"} {set MIR 1; sext F $k 2.1; set MIR 0}}
+tapx n $xM $xFE 28.75
+for {set x [expr {$xM+0.3}]} {$x < $xFE-0.2} {set x [expr {$x+1.0}]} {mc $x 28.75}
+set xVDD [expr {$xM+0.3*($xFE-$xM)}]
+set xVBP [expr {$xM+0.7*($xFE-$xM)}]
+v2 $xVBP 15.0
+
+
+##### halves: follower MF5, R5, sinks MS5/MS5N, cascode M5 (own nwell, body on A)
+proc nfin {dev maxw {even 0}} {
+  lassign $::SZ($dev) w l nf
+  if {$even && $nf % 2} {incr nf}
+  while {double($w)/$nf > $maxw} {set nf [expr {$nf*2}]}
+  return [list $nf [expr {round(double($w)/$nf*200.0)/200.0}] $l]
+}
+proc alt {n a b} {set s [list $a]; for {set i 0} {$i < $n} {incr i} {lappend s [expr {$i % 2 ? $a : $b}]}; return $s}
+proc rep {n g} {set s {}; for {set i 0} {$i < $n} {incr i} {lappend s $g}; return $s}
+# vertical tap strip (0.29 wide) with met1
+proc tapy {t x y1 y2} {
+  if {$t eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
+  R $d $x $y1 [expr {$x+0.29}] $y2
+  R $c [expr {$x+0.06}] [expr {$y1+0.12}] [expr {$x+0.23}] [expr {$y2-0.12}]
+  R locali [expr {$x+0.06}] [expr {$y1+0.04}] [expr {$x+0.23}] [expr {$y2-0.04}]
+  R mcon [expr {$x+0.06}] [expr {$y1+0.12}] [expr {$x+0.23}] [expr {$y2-0.12}]
+  R metal1 [expr {$x+0.03}] [expr {$y1+0.06}] [expr {$x+0.26}] [expr {$y2-0.06}]
+  return [expr {$x+0.145}]
+}
+lassign [nfin MF5 3.0 1] nF wF lF
+lassign [nfin M5 3.0] n5 w5 l5
+lassign [nfin MS5 [expr {$T_G+0.3-3.55}] 1] nS wS lS
+lassign [nfin MS5N 3.0] nN wN lN
+if {$nS % 2 || $nF % 2} {error "MS5 and MF5 need even finger counts"}
+set wFr [expr {0.29+$nF*($lF+0.28)}]
+set wSr [expr {0.29+$nS*($lS+0.28)}]
+set wNr [expr {0.29+$nN*($lN+0.28)}]
+set xF5 [expr {$xFE+1.0}]
+set xNW [expr {$xFE+0.4}]
+set yF 5.34
+set T_SF [expr {$yF+$wF/2}]
+set xR5 [expr {$xF5+$wFr+1.0}]
+set xS [expr {$xR5+0.35+1.0}]
+set xSN [expr {$xS+$wSr+0.6}]
+set xn5 [expr {max($xSN+$wNr+0.6, $xNW+1.27)+0.18}]
+set x5 [expr {$xn5+0.56}]
+set x5E [expr {$x5+0.29+$n5*($l5+0.28)}]
+set y5 [expr {min(13.6-$w5, 11.6)}]
+set xVBS [expr {$xS+$wSr/2}]
+set yS [expr {$T_G+0.3-$wS}]
+set lb [expr {$RL(R5)-0.16}]
+set hh [expr {$lb+4.32}]
+set yr [expr {($T_SF+$T_G)/2-$hh/2}]
+
+# nwell of the fold sources
+R nwell [expr {$xM-0.4}] 2.0 $xNW 29.4
+foreach MIR {0 1} {
+  # MF5 follower
+  row F5 n $xF5 $yF $lF $wF [list [list [alt $nF SF VDD] [rep $nF {HX hi}]]]
+  set xsf [conn F5 SF $T_SF]
+  set xvd [conn F5 VDD $T_VDD]
+  set xx [jog F5 0 $T_X]
+  m2h $T_X $xQ $xx
+  m2h $T_VDD $xM [lindex $xvd 1]
+  # R5 from SF to G
+  set r5 [res $RL(R5) $xR5 $yr]
+  lassign $r5 xr pb pt
+  m1v $xr [expr {min($pb,$T_SF)-0.165}] [expr {max($pb,$T_SF)+0.165}]
+  m1v $xr [expr {min($pt,$T_G)-0.165}] [expr {max($pt,$T_G)+0.165}]
+  v1 $xr $T_SF
+  v1 $xr $T_G
+  m2h $T_SF [lindex $xsf 0] [lindex $r5 0]
+  # MS5 (VBS) and MS5N (VBN)
+  set sg {}
+  for {set i 0} {$i < $nS} {incr i} {lappend sg [expr {$i % 2 ? {VBS lo 0.05 0.35} : {VBS lo 0.35 0.05}}]}
+  row S n $xS $yS $lS $wS [list [list [alt $nS VSS G] $sg]]
+  conn S VSS $T_VSS 1 1
+  conn S G $T_G
+  set bl {}
+  for {set i 0} {$i < $nS} {incr i} {lappend bl [barx S $i]; v1 [barx S $i] [lindex [lindex $BR(S) $i] 2]}
+  m2h [lindex [lindex $BR(S) 0] 2] [lindex $bl 0] [lindex $bl end]
+  v2 $xVBS [lindex [lindex $BR(S) 0] 2]
+  set yN [expr {$T_VBN+0.365}]
+  row N n $xSN $yN $lN $wN [list [list [alt $nN VSS G] [rep $nN {GB lo 0.35 0.05}]]]
+  conn N VSS $T_VSS 1 1
+  conn N G $T_G
+  set xb [jog N 0 $T_VBN]
+  m2h $T_VBN $xVBN $xb
+  v2 $xVBN $T_VBN
+  # M5 cascode, drains straight onto the output track
+  set xt [tapy n $xn5 $y5 [expr {$y5+$w5}]]
+  v1 $xt $T_A
+  row M p $x5 $y5 $l5 $w5 [list [list [alt $n5 HA D] [rep $n5 {G lo}]]]
+  set xa [conn M HA $T_A]
+  set xd [conn M D $T_OUT]
+  R nwell [expr {$xn5-0.18}] [expr {$y5-0.18}] [expr {$x5E+0.18}] [expr {$y5+$w5+0.18}]
+  set xg5 [jog M 0 $T_G]
+  m2h $T_A $xQ [lindex $xa 1]
+  m2h $T_G [lindex $r5 0] $xg5
+  if {$MIR == 0} {foreach id {S N} {conn $id VSS 1.5 0}; set xOUT0 [lindex $xd 0]}
+}
+set MIR 0
+set xCE [expr {$x5E+0.18}]
+
+##### loads: MD1/MD2 on the axis with dummies, bleed resistors RB1/RB2 (snakes, one a half)
+set xVSS [expr {$xCE+0.9}]
+lassign $SZ(MD1) wD lD
+set xD [expr {$xVSS+0.9}]
+set xe [row D n $xD [expr {15.0-$wD/2}] $lD $wD [list [dummy VSS lo] \
+  [list {OUTN VSS OUTP} {{OUTN lo 0.05 0.35} {OUTP hi 0.35 0.05}}] [dummy VSS lo]]]
+tie D 1 2; tie D 2 4
+sv D 2 $T_OUT; sv D 4 [expr {30-$T_OUT}]
+tie D 0 0; tie D 0 1; tie D 3 5; tie D 3 6
+set xRB [expr {$xe+0.6}]
+# 7 segments: extracted l = 7 lsn - 3.38; the snake is 5.33 um wide
+set lsn [expr {round(($RL(RB1)+3.38)/7*100)/100.0}]
+set yRB [expr {$T_OUT+0.3-$lsn}]
+foreach MIR {0 1} {
+  foreach k {0 1 3 5 6} {sv D $k $T_VSS; mc $SX(D,$k) $T_VSS}
+  res $lsn $xRB $yRB 7
+  xpad $xRB $yRB
+  xpad [expr {$xRB+5.33-0.35}] [expr {$yRB+$lsn-2.16}]
+  v1 [expr {$xRB+5.33-0.175}] $T_OUT
+  m1v [expr {$xRB+0.175}] [expr {$T_VSS-0.165}] [expr {$yRB+1.0}]
+  v1 [expr {$xRB+0.175}] $T_VSS
+}
+set MIR 0
+foreach k {0 1 3 5 6} {sext D $k 1.5}
+m1v [expr {$xRB+0.175}] 1.5 $T_VSS
+set W [g [expr {$xRB+5.33+0.6}]]
+
+##### outputs to the right edge (OUTN below the axis, OUTP above)
+R metal2 $xOUT0 [expr {$T_OUT-0.3}] $W [expr {$T_OUT+0.3}]
+R metal2 $xOUT0 [expr {30-$T_OUT-0.3}] $W [expr {30-$T_OUT+0.3}]
+
+##### rails, taps, supply tracks
+R metal1 0 0.5 $W 2.0
+R metal1 0 28.0 $W 29.5
+foreach {a b} [list 0.3 [expr {$xM-0.4-0.2}] [expr {$xNW+0.2}] [expr {$W-0.3}]] {
+  tapx p $a $b 1.25
+  for {set x [expr {$a+0.3}]} {$x < $b-0.2} {set x [expr {$x+1.0}]} {mc $x 1.25}
+}
+foreach MIR {0 1} {
+  m2h $T_VSS $xQ [expr {$W-0.3}]
+  tapx p $xQ [expr {$xQE-0.27}] $T_VSS
+  tapx p [expr {$xNW+0.3}] [expr {$xn5-0.5}] $T_VSS
+  tapx p [expr {$xD-0.1}] [expr {$W-0.3}] $T_VSS
+  v2 $xVSS $T_VSS
+  v2 $xVDD $T_VDD
+}
+set MIR 0
+v1 $xVDD 28.75; v2 $xVDD 28.75
+v1 $xVSS 1.25; v2 $xVSS 1.25
+
+##### buses (met3, full height) and ports
+foreach x [list $xVIN $xVBN $xVDD $xVBP $xVBS $xVSS] {bus $x}
+set i 0
+foreach {name lay x1 y1 x2 y2} [list \
+  VDD metal3 [expr {$xVDD-0.4}] 20.0 [expr {$xVDD+0.4}] 22.0 \
+  VSS metal3 [expr {$xVSS-0.4}] 20.0 [expr {$xVSS+0.4}] 22.0 \
+  INP metal3 [expr {$xVIN-0.4}] 20.0 [expr {$xVIN+0.4}] 22.0 \
+  INN metal2 0 14.7 0.5 15.3 \
+  OUTP metal2 [expr {$W-0.5}] 16.7 $W 17.3 \
+  OUTN metal2 [expr {$W-0.5}] 12.7 $W 13.3 \
+  VBN metal3 [expr {$xVBN-0.4}] 20.0 [expr {$xVBN+0.4}] 22.0 \
+  VBP metal3 [expr {$xVBP-0.4}] 20.0 [expr {$xVBP+0.4}] 22.0 \
+  VBS metal3 [expr {$xVBS-0.4}] 20.0 [expr {$xVBS+0.4}] 22.0] {
+  box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+  label $name FreeSans 0.3 0 0 0 c $lay
+  port make [incr i]
+}
+puts [format "bf_pre: W = %.2f um; quad %.2f-%.2f, fold %.2f-%.2f, halves -%.2f, loads %.2f-%.2f; buses VIN %.2f VBN %.2f VDD %.2f VBP %.2f VBS %.2f VSS %.2f" $W $xQ $xQE $xM $xFE $xCE $xD $W $xVIN $xVBN $xVDD $xVBP $xVBS $xVSS]
+property FIXED_BBOX [list 0 0 [expr {round($W*200)}] [expr {round($H*200)}]]
+save bf_pre
+quit -noprompt

@@ -159,3 +159,65 @@ named bench on the schematic (no layout exists yet).
   `set ngbehavior=hsa`.
 - Two `signoff sim` runs of the same bench at once clash on their output folder: give
   each its own `--out`.
+
+## Third round on the preamplifier (regulation, recovery, mismatch)
+
+The cascodes now carry more than the whole tail (fold 1.79x the tail), the sense
+resistors RD5/RD6 and the keep-alives MK1/MK2 are gone, and the loads are a diode in
+parallel with a bleed resistor. reg_step reads the cascode currents on a copy of bf_pre
+whose outputs are held by 1 nF through 0 V meters, and prints node_ratio; preamp_ac
+prints ro1_ro3; benches/recovery.sp is new. Every figure below is from `signoff sim`
+on the schematic.
+
+32. **reg_step node ratio 1.36 (tt, first cut).** Cause: fold 29 uA against a 32 uA
+    tail left 12 uA in M5 (gm5 151 uS against gm3 373 uS). Fix: fold sources
+    W/L = 220/4 (1.79x the tail at every corner), M5 16/0.2 (40 uA, 484 uS at tt).
+    Shown by reg_step node_ratio 0.497 / 0.497 / 0.526 (tt / ss_cold / ff_hot).
+33. **headroom a_cm 85-106 mV sigma (10 samples, tt / ss_cold / ff_hot) with the
+    followers' bodies on their sources.** Cause: alpha rose to 0.97, and node A's
+    common mode takes every shifter or cascode error times 1/(1 - alpha), about 30.
+    Fix: bodies on VSS (alpha 0.78-0.84). The own row shifter_alpha (>= 0.88) is
+    missed for this reason. Shown by headroom a_cm_v sigma 27-36 mV.
+34. **offset_sigma 4.22 mV at tt (30 samples) with diode loads 1.2/0.6 and a
+    cross-coupled pair, gain 3.8.** Cause: at a gain near 4 the loads' and the
+    latch's mismatch are divided by 4, not 8. Fix: diode 2/2 with a bleed resistor
+    (RB1/RB2, 31 kOhm) in place of the cross-coupled pair, input pair 120/0.15, latch
+    pair 24/0.2. Shown by offset 2.24 / 2.23 / 2.26 mV.
+35. **headroom a_cm still 34-39 mV sigma at ss_cold, correlated across T1, T16, T31.**
+    Cause: most of it was common to the three slices, from the replica half-slice and
+    the servo pair, whose errors move node A of every slice. Fix: replica and target
+    shifter built twice as wide (twice the current, the same densities; resistors as
+    parallel pairs), servo pair 64/1. Shown by headroom a_cm_v sigma 17 / 22 / 10 mV.
+36. **startup settle_us 8.76 at ss_cold.** Cause: VBP slews about 500 pF of fold-source
+    gates on the 4 Iref of MB3. Fix: MB3 8 Iref, MP3 244/4. Shown by startup 2.0 /
+    5.5 / 0 us.
+37. **headroom_margin_mismatch 35-44 mV at ss_cold (sinks MS5/MS6, then MS5N).** Cause:
+    G5 sits near 0.2 V there. Fix: M5 W = 16 (lower Vsg5), sinks 42/1, node A target
+    0.76 VDD (was 0.75). Shown by headroom min_margin_mv 58.8 mV least of 10 samples.
+38. **fold_ro1_ro3 14.5 at ff_hot after the target moved to 0.76 VDD.** Cause: less
+    Vsd on M1. Fix: M1 W = 220 (from 189) at L = 4 (L = 3.5, 5 and 6 gave less: model
+    bins). Shown by preamp_ac ro1_ro3 16.2 / 15.9 / 15.4.
+39. **reg_step overshoot 24.9 % at ff_hot.** Cause: the servo sets the shifter current
+    to 7-13 uA at ff_hot, so G5 lags node A. Fix: follower W = 8, drop resistor
+    L = 2 (1.8 kOhm). Shown by reg_step overshoot 11.1 / 13.3 / 15.3 %.
+
+### regulation_settle: three attempts, still missed
+
+- Attempt 1 (fold 1.38x the tail at L = 2, M5 12/0.2, followers' bodies on their
+  sources, cross-coupled loads): differential node A 1.69 / 1.32 / 1.33 ns,
+  common mode 9.35 / 7.51 / 9.60 ns, overshoot 19.7 / 16.7 / 21.8 %.
+- Attempt 2 (the sizes now in bf_pre: bodies on VSS, bleed-resistor loads, fold 1.79x
+  at L = 4, M5 16/0.2, shifter about 31 uA at tt): differential node A 1.79 / 1.86 /
+  2.10 ns, cascode current 1.75 / 1.84 / 1.92 ns, common mode 5.66 / 5.63 / 3.20 ns.
+- Attempt 3 (CDN and CDP 2 pF to 8 pF, with M5 W = 14): common mode 4.32 / 4.99 /
+  4.00 ns. The bias lines move 10-30 uV after the common-mode step and a_cm moves
+  about 10 V/V with each of VBN, VBP and VBS, but the larger capacitors did not shorten
+  the tail; reverted.
+
+Analysis: the differential figure is set by the shifter's output resistance (about
+0.2 V over the follower current) into C_G5, against C_A/gm5; node A's own time constant
+is about 0.25 ns. The common mode settles with C_A/(gm5(1 - alpha)), about 250 fF over
+85 uS, 3 ns, and the bench judges it against 1 % of a scale that shrank with the node
+ratio (about 50 uV). With alpha near 0.8 the cross-coupling keeps that pole slow; the
+next step would be a local common-mode feedback on A and AB, which this round did not
+try.
