@@ -57,6 +57,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasureError  # noqa: E402
+from measure.netlist import probe, subckt_devices  # noqa: E402
 from measure.spice import check_log  # noqa: E402
 
 FREQ = 1e4
@@ -71,38 +72,6 @@ def env(name):
     return v
 
 
-def subckt_devices(netlist: Path, cell: str):
-    """Instance lines of .subckt CELL: [(name, nodes list, model)]; continuations joined."""
-    text = netlist.read_text()
-    lines, cur = [], ""
-    for ln in text.splitlines():
-        if ln.startswith("+"):
-            cur += " " + ln[1:]
-        else:
-            if cur:
-                lines.append(cur)
-            cur = ln
-    lines.append(cur)
-    out, inside = [], False
-    for ln in lines:
-        f = ln.split()
-        if not f:
-            continue
-        if f[0].lower() == ".subckt" and len(f) > 1 and f[1].lower() == cell:
-            inside = True
-            continue
-        if inside and f[0].lower().startswith(".ends"):
-            break
-        if inside and f[0][0].lower() == "x":
-            model = next((t for t in f[1:] if "fet_01v8" in t.lower()), None)
-            if model:
-                i = f.index(model)
-                out.append((f[0], [n.upper() for n in f[1:i]], model))
-    if not out:
-        raise MeasureError(f"no transistor of .subckt {cell} found in {netlist}")
-    return out
-
-
 def find(devs, kind, gate, node):
     """Probe paths of the devices of kind nfet/pfet with this gate and `node` on a
     drain or source: one in the schematic, the drawn pieces in an extracted netlist
@@ -111,8 +80,7 @@ def find(devs, kind, gate, node):
             and node.upper() in (d[1][0], d[1][2])]
     if not hits:
         raise MeasureError(f"no {kind} with gate {gate} and {node} on a drain or source in bf_pre")
-    return [f"@m.xdut.{name.lower()}.msky130_fd_pr__{model.split('__')[-1].lower()}"
-            for name, _, model in hits]
+    return [probe("xdut", name, model) for name, _, model in hits]
 
 
 def deck(header, netlist, vop=None, von=None, mode="op", probes=()):
