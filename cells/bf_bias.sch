@@ -86,36 +86,36 @@ C {lab_pin.sym} 0 490 0 1 {name=l46 lab=VMID}
 C {lab_pin.sym} 0 550 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} -20 520 0 0 {name=l48 lab=VSS}
 T {RD3} -60 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 520 0 0 {name=MR7 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 520 0 0 {name=MR7 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 490 0 1 {name=l49 lab=RT}
 C {lab_pin.sym} 300 520 0 0 {name=l50 lab=VBN}
 C {lab_pin.sym} 340 550 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 340 520 0 1 {name=l52 lab=VSS}
-T {MR7: the replica half-slice is two halves wide (x2 W, x2 current, same densities): its mismatch moves node A of every slice, so it is halved in area terms; MR7 = the slice tail M7} 260 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 520 0 0 {name=MR3 L=0.15 W=240 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MR7: the replica half-slice is four halves wide (x4 W, x4 current, same densities): its mismatch moves node A of every slice times 1/(1 - alpha), so its area is four halves' (a_cm sigma at ss_cold 29 -> 23 mV, 30 samples, extracted slices); MR7 = two slice tails M7} 260 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 520 0 0 {name=MR3 L=0.15 W=480 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 490 0 1 {name=l53 lab=AR}
 C {lab_pin.sym} 620 520 0 0 {name=l54 lab=VMID}
 C {lab_pin.sym} 660 550 0 1 {name=l55 lab=RT}
 C {lab_pin.sym} 660 520 0 1 {name=l56 lab=VSS}
-T {MR3: two M3} 580 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=MR1 L=4 W=440 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MR3: four M3} 580 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=MR1 L=4 W=880 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 490 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 940 520 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 980 550 0 1 {name=l59 lab=AR}
 C {lab_pin.sym} 980 520 0 1 {name=l60 lab=VDD}
-T {MR1: two M1} 900 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MR5 L=0.2 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MR1: four M1} 900 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MR5 L=0.2 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 1 {name=l61 lab=AR}
 C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=GR}
 C {lab_pin.sym} 1300 550 0 1 {name=l63 lab=OR}
 C {lab_pin.sym} 1300 520 0 1 {name=l64 lab=AR}
-T {MR5: two M5, gate from its own shifter (a = ab at balance)} 1220 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=1.2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MR5: four M5, gate from its own shifter (a = ab at balance)} 1220 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=1.2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} -20 780 0 0 {name=l69 lab=AR}
 C {lab_pin.sym} 20 810 0 1 {name=l70 lab=SR}
 C {lab_pin.sym} 20 780 0 1 {name=l71 lab=VSS}
-T {MRF: two MF5} -60 830 0 0 0.15 0.15 {}
+T {MRF: four MF5} -60 830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 320 780 0 0 {name=RR L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 320 750 0 1 {name=l72 lab=SR}
 C {lab_pin.sym} 320 810 0 1 {name=l73 lab=GR}
@@ -124,25 +124,33 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 360 780 0 0 {name=RR2 L=2 model=res_high_p
 C {lab_pin.sym} 360 750 0 1 {name=l72_rr2 lab=SR}
 C {lab_pin.sym} 360 810 0 1 {name=l73_rr2 lab=GR}
 C {lab_pin.sym} 340 780 0 0 {name=l74_rr2 lab=VSS}
-T {RR, RR2: R5 twice in parallel} 260 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=1 W=84 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 780 0 0 {name=RR3 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 750 0 1 {name=l72_rr3 lab=SR}
+C {lab_pin.sym} 400 810 0 1 {name=l73_rr3 lab=GR}
+C {lab_pin.sym} 380 780 0 0 {name=l74_rr3 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 440 780 0 0 {name=RR4 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 440 750 0 1 {name=l72_rr4 lab=SR}
+C {lab_pin.sym} 440 810 0 1 {name=l73_rr4 lab=GR}
+C {lab_pin.sym} 420 780 0 0 {name=l74_rr4 lab=VSS}
+T {RR..RR4: R5 four times in parallel} 260 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=1 W=168 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 750 0 1 {name=l75 lab=GR}
 C {lab_pin.sym} 620 780 0 0 {name=l76 lab=VBS}
 C {lab_pin.sym} 660 810 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 660 780 0 1 {name=l78 lab=VSS}
-T {MRS: two MS5} 580 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=MRSN L=2 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MRS: four MS5} 580 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=MRSN L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 750 0 1 {name=l79 lab=GR}
 C {lab_pin.sym} 940 780 0 0 {name=l80 lab=VBN}
 C {lab_pin.sym} 980 810 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 980 780 0 1 {name=l82 lab=VSS}
-T {MRSN: two MS5N} 900 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 780 0 0 {name=MRD L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MRSN: four MS5N} 900 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 780 0 0 {name=MRD L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 1 {name=l83 lab=OR}
 C {lab_pin.sym} 1260 780 0 0 {name=l84 lab=OR}
 C {lab_pin.sym} 1300 810 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 1300 780 0 1 {name=l86 lab=VSS}
-T {MRD: two MD1} 1220 830 0 0 0.15 0.15 {}
+T {MRD: four MD1} 1220 830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 780 0 0 {name=RRB L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 750 0 1 {name=l87 lab=OR}
 C {lab_pin.sym} 1600 810 0 1 {name=l88 lab=VSS}
@@ -151,13 +159,21 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1640 780 0 0 {name=RRB2 L=34 model=res_hig
 C {lab_pin.sym} 1640 750 0 1 {name=l87_rrb2 lab=OR}
 C {lab_pin.sym} 1640 810 0 1 {name=l88_rrb2 lab=VSS}
 C {lab_pin.sym} 1620 780 0 0 {name=l89_rrb2 lab=VSS}
-T {RRB, RRB2: RB1 twice in parallel} 1540 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=1.2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 780 0 0 {name=RRB3 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 750 0 1 {name=l87_rrb3 lab=OR}
+C {lab_pin.sym} 1680 810 0 1 {name=l88_rrb3 lab=VSS}
+C {lab_pin.sym} 1660 780 0 0 {name=l89_rrb3 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1720 780 0 0 {name=RRB4 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1720 750 0 1 {name=l87_rrb4 lab=OR}
+C {lab_pin.sym} 1720 810 0 1 {name=l88_rrb4 lab=VSS}
+C {lab_pin.sym} 1700 780 0 0 {name=l89_rrb4 lab=VSS}
+T {RRB..RRB4: RB1 four times in parallel} 1540 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=1.2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 300 1040 0 0 {name=l96 lab=VT}
 C {lab_pin.sym} 340 1070 0 1 {name=l97 lab=ST}
 C {lab_pin.sym} 340 1040 0 1 {name=l98 lab=VSS}
-T {MTF: shifter copy on VT, x2 as the replica's} 260 1090 0 0 0.15 0.15 {}
+T {MTF: shifter copy on VT, four MF5 as the replica's} 260 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 640 1040 0 0 {name=RT1 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 640 1010 0 1 {name=l99 lab=ST}
 C {lab_pin.sym} 640 1070 0 1 {name=l100 lab=GT}
@@ -166,25 +182,33 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 680 1040 0 0 {name=RT2 L=2 model=res_high_
 C {lab_pin.sym} 680 1010 0 1 {name=l99_rt2 lab=ST}
 C {lab_pin.sym} 680 1070 0 1 {name=l100_rt2 lab=GT}
 C {lab_pin.sym} 660 1040 0 0 {name=l101_rt2 lab=VSS}
-T {RT1, RT2: R5 twice in parallel} 580 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=1 W=84 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1040 0 0 {name=RT3 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 1010 0 1 {name=l99_rt3 lab=ST}
+C {lab_pin.sym} 720 1070 0 1 {name=l100_rt3 lab=GT}
+C {lab_pin.sym} 700 1040 0 0 {name=l101_rt3 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 1040 0 0 {name=RT4 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 760 1010 0 1 {name=l99_rt4 lab=ST}
+C {lab_pin.sym} 760 1070 0 1 {name=l100_rt4 lab=GT}
+C {lab_pin.sym} 740 1040 0 0 {name=l101_rt4 lab=VSS}
+T {RT1..RT4: R5 four times in parallel} 580 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=1 W=168 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1010 0 1 {name=l102 lab=GT}
 C {lab_pin.sym} 940 1040 0 0 {name=l103 lab=VBS}
 C {lab_pin.sym} 980 1070 0 1 {name=l104 lab=VSS}
 C {lab_pin.sym} 980 1040 0 1 {name=l105 lab=VSS}
-T {MTS: two MS5} 900 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1040 0 0 {name=MTSN L=2 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MTS: four MS5} 900 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1040 0 0 {name=MTSN L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1010 0 1 {name=l106 lab=GT}
 C {lab_pin.sym} 1260 1040 0 0 {name=l107 lab=VBN}
 C {lab_pin.sym} 1300 1070 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} 1300 1040 0 1 {name=l109 lab=VSS}
-T {MTSN: two MS5N; keeps GT low enough for the servo pair at VBS = 0 (start-up)} 1220 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=MA7 L=4 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MTSN: four MS5N; keeps GT low enough for the servo pair at VBS = 0 (start-up)} 1220 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=MA7 L=4 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1010 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 1580 1040 0 0 {name=l111 lab=VBP}
 C {lab_pin.sym} 1620 1070 0 1 {name=l112 lab=SA}
 C {lab_pin.sym} 1620 1040 0 1 {name=l113 lab=VDD}
-T {MA7: servo tail from VBP, ~7 uA at tt: slews the VBS line (62 sink gates, ~25 pF) in a few us (a tail of 2 uA gave 12 us start-up at ss_cold)} 1540 1090 0 0 0.15 0.15 {}
+T {MA7: servo tail from VBP, ~14 uA at tt: slews the VBS line (62 sink gates, ~25 pF) in a few us (2 uA gave 12 us start-up at ss_cold) and sets the loop gain; 7 uA let a_cm settle in 228 ns at ff_hot after the supply step with extracted slices (limit 200)} 1540 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MA1 L=1 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l114 lab=SA}
 C {lab_pin.sym} -20 1300 0 0 {name=l115 lab=GR}

@@ -11,12 +11,21 @@ from measure.errors import MeasureError
 LAYER_PROPS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def plot(gds, png, width=1200, height=600):
+def plot(gds, png, width=1600):
     gds, png = Path(gds), Path(png)
     if not gds.is_file():
         raise MeasureError(f"{gds}: no such file")
     if not LAYER_PROPS.is_file():
         raise MeasureError(f"{LAYER_PROPS}: no such file")
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise MeasureError(f"{gds}: {len(tops)} top cells, expected one")
+    box = tops[0].dbbox()
+    if box.empty():
+        raise MeasureError(f"{gds}: the top cell is empty")
+    height = max(200, int(width * box.height() / box.width() * 1.2))
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPS))

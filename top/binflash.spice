@@ -1,32 +1,11 @@
 * binflash: 5-bit 100 MS/s flash ADC on SKY130 (top level, SPICE).
-*
-* Ports: VDD VDDD VSS VIN VREFP VREFN CLK RST_N D4 D3 D2 D1 D0
-*   VDD, VSS      analog supply 1.71-1.89 V (slices, bias)
-*   VDDD          digital supply (clock tree, encoder)
-*   VIN           input, 0.90-1.54 V full scale (benches: 50 ohm, 100 ps edges)
-*   VREFP, VREFN  ladder ends (tentative 1.54 / 0.90 V, each behind 10 ohm in benches)
-*   CLK           100 MHz; the rising edge samples
-*   RST_N         encoder reset, active low (asynchronous)
-*   D4..D0        code, latency one cycle: the sample taken at rising edge n is
-*                 on D from edge n+1 to edge n+2
-*
-* Blocks (leaf cells are xschem netlists; bf_slice and bf_ladder are SPICE in top/):
-*   xlad   bf_ladder   32 drawn units bf_tap, taps T1 (nearest VREFN) .. T31
-*   xbias  bf_bias     beta multiplier + start-up + replica servo -> VBN VBP VBS
-*   xclk   bf_clk      receiver and tree: CLK_S to the 31 latches, CLK_E (leads
-*                      CLK_S) to the encoder register
-*   xs1..xs31 bf_slice FRC preamplifier + StrongARM/SR latch; slice k compares VIN
-*                      with T_k, its Q (net q_k) is high when VIN > T_k
-*   xenc   bf_encoder  synthesised onto sky130_fd_sc_hd (build/encoder/bf_encoder.spice):
-*                      VPWR VGND clk rst_n therm_0..therm_30 d_0..d_4, therm_{k-1} = q_k
-*
-* Cw_*: estimated wire loads on the long nets, for a slice pitch of about 20 um
-* (31 slices, a 0.65 mm row) at about 0.12 fF/um of met2/met3 with its neighbours:
-*   VIN spine and CLK_S spine along the row: 80 fF each;
-*   bias lines VBN, VBP, VBS along the row: 60 fF each;
+* Cw_*: estimated wire loads on the long nets. The slices are drawn at a 30 um pitch with
+* the VIN, CLK and bias buses as met3 straps inside each leaf, which its extraction
+* carries; these estimates stand for the feeds from the pins and from bf_bias and bf_clk
+* to the row, and are kept at the first cut's values (about 0.12 fF/um):
+*   VIN and CLK_S: 80 fF each; bias lines VBN, VBP, VBS: 60 fF each;
 *   each SR output q_k from its slice to the encoder: 5 fF.
 * (SPICE is case-blind: the SR outputs are q1..q31, never t1..t31, which are the taps T1..T31.)
-* (The taps' own loads are inside bf_ladder; CLK_E's inside bf_clk.)
 
 .subckt binflash VDD VDDD VSS VIN VREFP VREFN CLK RST_N D4 D3 D2 D1 D0
 

@@ -9,10 +9,12 @@ moves. That keeps the latch's kickback off the ladder and the input, and raises
 the output resistance beyond what a resistor-loaded pair gives. Full scale is
 0.64 V (ladder 0.90-1.54 V), one LSB is 20 mV, latency is one clock cycle.
 
-This is a first cut: every block exists as transistors of the kit and the whole
-ADC converts a ramp at every corner, but two binding rows are still missed, the
-model, the encoder's flow and the layout are not built yet, and nothing is
-signed off. What is open stands in `signoff/pending`.
+The circuit is complete at transistor level and the slice is drawn: the ladder unit
+with its tap capacitor (bf_tap), the preamplifier with a common-centroid input pair
+(bf_pre) and the latch (bf_latch) are Magic layouts that abut pin to pin, and every
+slice row below runs on their extracted netlists. The real-number model and the
+encoder's OpenROAD flow are not built yet, two rows are missed, and nothing is signed
+off. What is open stands in `signoff/pending`.
 
 ```
  VREFP -[10R]-+                        slice k (k = 1..31), all alike
@@ -28,103 +30,125 @@ signed off. What is open stands in `signoff/pending`.
 
 | block | view | what |
 |---|---|---|
-| bf_ladder | cells/bf_ladder.sch | 32 equal res_high_po units (R_u about 65 ohm), 0.8 pF MIM on every tap |
-| bf_bias | cells/bf_bias.sch | beta multiplier with start-up; replica half-slice whose servo sets VBS so node A sits at 0.8 VDD |
-| bf_pre | cells/bf_pre.sch | folded FRC preamplifier: nfet pair, pfet fold sources, pfet regulated cascodes, nfet loads |
-| bf_latch | cells/bf_latch.sch | nfet-input StrongARM on VDD, SR latch of kit NAND gates on VDDD |
+| bf_tap | cells/bf_tap.sch, layout/bf_tap.tcl | ladder unit R_u (six res_high_po_5p73 in parallel, about 65 ohm) and its 0.8 pF MIM on the tap |
+| bf_ladder | top/bf_ladder.spice | 32 bf_tap units in series, taps T1..T31 |
+| bf_bias | cells/bf_bias.sch | beta multiplier with start-up; replica half-slice (four halves wide) whose servo sets VBS so node A sits at 0.76 VDD |
+| bf_pre | cells/bf_pre.sch, layout/bf_pre.tcl | folded FRC preamplifier: nfet pair (cross-quad, dummies), pfet fold sources, pfet regulated cascodes, nfet loads |
+| bf_latch | cells/bf_latch.sch, layout/bf_latch.tcl | nfet-input StrongARM on VDD, SR latch of kit NAND gates on VDDD, mirror-symmetric |
+| bf_strip | top/bf_strip.spice, layout/bf_strip.tcl | the drawn slice: bf_tap, bf_pre and bf_latch abutted at a 30 um pitch |
 | bf_clk | cells/bf_clk.sch | receiver and tree of kit clock buffers: CLK_S to the latches, CLK_E to the encoder |
-| bf_slice | top/bf_slice.spice | bf_pre + bf_latch |
+| bf_slice | top/bf_slice.spice | bf_pre + bf_latch, the level the benches instantiate |
 | binflash | top/binflash.spice | the whole ADC: ports VDD VDDD VSS VIN VREFP VREFN CLK RST_N D4..D0 |
 | bf_encoder | rtl/bf_encoder.sv | 3-input majority bubble fix, one-hot to binary, 5-bit output register |
 
+![the drawn slice](doc/bf_slice.png)
+
+The drawn slice, bf_strip (ladder unit and tap capacitor, preamplifier, latch, left to
+right), drawn by `make plots` from the layout that `make layout` writes.
+
 ## Results
 
-From the full run `signoff run signoff/binflash.toml -j 8`, 2026-12-21, on commit
-7e0a259 (14 min 16 s on 8 cores). View: the schematic (xschem netlists with junction
-areas and estimated wire loads; no layout is drawn yet). Corners: tt (1.80 V, 27 C),
+From the full run `signoff run signoff/binflash.toml -j 8` of 2026-12-22 on the circuit
+of the commit that brings this table (14 min 32 s on 8 cores; last line SIGNOFF OPEN),
+and the slice run `signoff run signoff/bf_slice.toml` (SIGNOFF PASS). View: the
+**extracted** slice, that is the Magic layouts of bf_tap, bf_pre and bf_latch extracted
+by signoff (capacitance only, parallel fingers merged by `make extracted`), with bf_bias
+and bf_clk as schematics; the encoder bench runs in Icarus. Corners: tt (1.80 V, 27 C),
 ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.89 V, 105 C,
 low). Mismatch rows use fixed seeds. Rows marked "own" are the project's, not the
 specification's.
 
 | row (bench.figure) | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| ramp.dnl_max_lsb, whole ADC on transistors, 128 samples | <= 0.5 LSB | 0.244 | 0.244 | 0.237 | met |
+| ramp.dnl_max_lsb, whole ADC, 31 extracted slices, 128 samples | <= 0.5 LSB | 0.244 | 0.244 | 0.244 | met |
 | ramp.code_errors (missing + out of order) | 0 | 0 | 0 | 0 | met |
-| ramp.power_mw (VDD, VDDD, both reference pins) | <= 13 mW at tt | 5.66 | (4.83) | (7.07) | met |
+| ramp.power_mw (VDD, VDDD, both reference pins) | <= 13 mW at tt | 12.08 | (11.65) | (13.53) | met |
 | ramp.model_gap_lsb | <= 0.25 LSB | - | - | - | not built (model) |
-| offset.offset_mv, sigma of 30 samples | <= 3 mV | 2.68 | 2.80 | 2.63 | met |
-| noise.vn_mv, estimate from .noise (preamp + latch over its gain) | <= 0.6 mV rms | 0.326 | 0.294 | 0.334 | met |
-| kickback.kick_mv at T16 | <= 3 mV (stretch 1) | 0.054 | 0.043 | 0.072 | met, stretch met |
-| decision.delay_ns, 10 mV after full scale | <= 3 ns | 0.371 | 0.676 | 0.270 | met |
-| preamp_ac.gm_err_pct | <= 20 % | 1.09 | 0.90 | 1.60 | met |
-| preamp_ac.ro_err_pct | <= 20 % | 14.3 | 16.1 | 15.2 | met |
-| reg_step.overshoot_pct (worst of differential and common mode) | <= 20 % | 7.2 | 6.9 | 12.0 | met |
-| reg_step.settle_ns (worst of differential and common mode) | <= 1 ns | 2.60 | 5.28 | 4.64 | **missed** (pending) |
-| startup.settle_us, supply ramp 0 -> vdd in 10 us | <= 10 us | 1.29 | 4.52 | 0 (settled before the ramp's end) | met |
+| offset.offset_mv, sigma of 30 samples | <= 3 mV | 2.05 | 1.93 | 2.20 | met |
+| noise.vn_mv, from .noise (preamp + latch over its gain) | <= 0.6 mV rms | 0.546 | 0.489 | 0.516 | met |
+| kickback.kick_mv at T16 | <= 3 mV (stretch 1) | 0.123 | 0.078 | 0.262 | met, stretch met |
+| bf_slice: slice_kickback on the drawn strip (signoff's own extraction) | <= 3 mV | 0.118 | 0.073 | 0.277 | met |
+| decision.delay_ns, 10 mV after full scale | <= 3 ns | 0.581 | 1.239 | 0.347 | met |
+| preamp_ac.gm_err_pct | <= 20 % | 0.35 | 0.30 | 0.47 | met |
+| preamp_ac.ro_err_pct | <= 20 % | 14.8 | 18.3 | 13.0 | met |
+| reg_step.overshoot_pct (worst of differential and common mode) | <= 20 % | 13.2 | 12.5 | 15.8 | met |
+| reg_step.settle_ns (worst of differential and common mode) | <= 1 ns | 7.27 | 6.89 | 6.51 | **missed** (pending) |
+| startup.settle_us, supply ramp 0 -> vdd in 10 us | <= 10 us | 1.17 | 5.14 | 0 (settled before the ramp's end) | met |
 | model.dnl_max_lsb / missing_codes / sndr_db | 0.8 LSB / 0 / 28 dB | - | - | - | not built (model) |
 | encoder_tb failures / checks / unknown_after_reset (Icarus, no corner) | 0 / >= 500 / 0 | 0 / 3521 / 0 | | | met |
 | encoder_flow (route, slack slow and fast, derate, period) | see lock | - | - | - | not built (flow) |
-| own: startup.aservo_overshoot_pct, 31 preamplifiers on VBS | <= 20 % | 0.47 | 0.08 | 0.52 | met |
-| own: startup.aservo_settle_ns | <= 200 ns | 76.6 | 95.9 | 85.4 | met |
-| own: headroom.min_margin_mv, T1 / T16 / T31 at decision | >= 50 mV | 176.6 | 98.9 | 135.9 | met |
-| own: headroom.min_margin_mv, 10 mismatch samples | >= 50 mV | 137.9 least | 42.7 least | 111.1 least | **missed** at ss_cold (pending) |
+| own: startup.aservo_overshoot_pct, 31 preamplifiers on VBS | <= 20 % | 4.35 | 2.99 | 6.34 | met |
+| own: startup.aservo_settle_ns | <= 200 ns | 79.9 | 92.1 | 160.5 | met |
+| own: headroom.min_margin_mv, T1 / T16 / T31 at decision | >= 50 mV | 239.8 | 135.8 | 126.0 | met |
+| own: headroom.min_margin_mv, 10 mismatch samples | >= 50 mV | 188.6 least | 91.4 least | 76.1 least | met |
+| own: headroom.a_cm_v, sigma of 10 samples | <= 30 mV | 16.8 | 20.9 | 12.7 | met |
+| own: reg_step.node_ratio | <= 0.6 | 0.488 | 0.477 | 0.540 | met |
+| own: recovery.errors, 10 mV 2 ns after 320 mV of the other sign | 0 | 0 | 0 | 0 | met |
+| own: preamp_ac.alpha (level shifter) | >= 0.88 | 0.820 | 0.791 | 0.832 | **missed** (pending) |
+| own: preamp_ac.ro1_ro3 | >= 15 | 19.8 | 15.6 | 23.6 | met |
 
 Power at ss_cold and ff_hot is printed by the same ramp runs; the locked row judges tt
-only. The whole-ADC ramp took 855 / 854 / 819 s at tt / ss_cold / ff_hot, one core
-each (the bound set for it is 20 minutes). `.ci/run` from a clean clone on the same
-circuit took 843 s in all on 8 cores, with the same figures.
+only. The whole-ADC ramp took 855 / 856 / 808 s at tt / ss_cold / ff_hot, one core each
+(the bound set for it is 20 minutes). The five crossings of the ranges are in
+doc/crossings.md, the findings of the reviews with their runs in doc/design_review.rst.
 
 ![transistor ramp at tt](doc/ramp_tt.png)
 
-The ramp at tt: output code against VIN and the DNL of codes 1..30 (schematic, from the
-tt ramp of `.ci/run` on the circuit of commit 7e0a259; drawn by `make plots`, which runs
+The ramp at tt: output code against VIN and the DNL of codes 1..30 (31 extracted slices,
+from the tt ramp of the full run; drawn by `make plots`, which runs
 measure/plot_codes.py).
 
 ## Set-up and the two commands
 
-The project needs, on the PATH: ngspice 45, xschem, Yosys (with read_slang built
-in), Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib
-(`python3 -m pip install -r requirements.txt`), the SKY130 kit under `$PDK_ROOT`
-(sky130A), and **`signoff`**, the sign-off tool that judges every figure
-against the locked limits of the specification. Only a last line
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that all that
-failed stands in `signoff/pending`, and binflash is not signed off today.
+The project needs, on the PATH: ngspice 45, xschem, Magic (8.3), KLayout, Netgen,
+Yosys (with read_slang built in), Icarus Verilog, Python 3 with numpy, scipy, pytest
+and matplotlib (`python3 -m pip install -r requirements.txt`), the SKY130 kit under
+`$PDK_ROOT` (sky130A), and **`signoff`**, the sign-off tool that judges every figure
+against the locked limits of the specification. Only a last line `SIGNOFF PASS` from
+`signoff run` is signed off; `SIGNOFF OPEN` means that all that failed stands in
+`signoff/pending`, and binflash is not signed off today.
 
-The main job, the whole ADC on transistors converting the 128-sample ramp at
-typical, printing its codes, DNL, code errors and power:
+The main job, the whole ADC on transistors (31 extracted slices) converting the
+128-sample ramp at typical, printing its codes, DNL, code errors and power:
 
     make ramp CORNER=tt
 
-The tests, which `.ci/run` calls: netlists and encoder synthesis from source,
-`signoff run` on every configuration in `signoff/`, then pytest:
+The tests, which `.ci/run` calls: netlists, layouts, extraction and encoder synthesis
+from source, `signoff run` on every configuration in `signoff/`, then pytest:
 
     make check
 
-While designing, one bench at one corner: `make netlists encoder && signoff sim
-signoff/binflash.toml BENCH --corner tt` (`--samples N` for fixed-seed mismatch).
+While designing: `make netlists layout extracted encoder`, then one bench at one
+corner, `signoff sim signoff/binflash.toml BENCH --corner tt` (`--samples N` for
+fixed-seed mismatch, `--schematic` for the schematic view). Outside CI:
+`make crossings` (every bench at the five crossings of the ranges, recorded in
+doc/crossings.md) and `make plots` (the ramp and the drawn slice for the documents).
 
 ## Repository
 
 ```
 cells/      leaf blocks, xschem (.sch and .sym), sizes with their reasons beside the devices
-top/        bf_slice.spice, binflash.spice (SPICE levels above the leaf cells)
+layout/     Magic Tcl, one script a drawn leaf (bf_tap, bf_pre, bf_latch) and bf_strip, which abuts them
+top/        bf_ladder.spice, bf_slice.spice, bf_strip.spice, binflash.spice (SPICE levels above the leaves)
 rtl/        bf_encoder.sv
 flow/       synth.ys and json2spice.py: the encoder onto sky130_fd_sc_hd, written as SPICE of kit cells
-benches/    ngspice decks and their Python drivers, one per bench; encoder_tb.sv
-measure/    Python: raw and log reading, DNL and code errors
-tests/      pytest; cases/ the project's own inputs
-signoff/    binflash.toml, binflash.limits.toml (unchanged copy of the lock), pending
-docs/       design-notes.md (failures, causes, fixes), design-review.md (findings and the runs that answer them)
-Makefile    netlists, encoder, ramp, test, check          .ci/run
+benches/    ngspice decks and their Python drivers, one per bench; encoder_tb.sv; crossings.toml
+measure/    Python: raw and log reading, DNL and code errors, finger merging, tables and plots
+tests/      pytest; cases/ the project's own inputs; faults/ the planted test bugs
+signoff/    binflash.toml, bf_slice.toml, their locked limits (unchanged copies), pending
+doc/        design-notes.md (failures, causes, fixes), design_review.rst (findings and their runs),
+            crossings.md, bf_slice.png, ramp_tt.png
+Makefile    netlists, layout, extracted, encoder, ramp, test, check, crossings, plots   .ci/run
 ```
 Everything under build/ is made by make and never committed.
 
 ## What is open
 
 `signoff/pending` lists every row not met and every part not built, with its figure
-or reason; CI prints it. In short: the regulation loop settles in 2.6-5.3 ns against
-1 ns (three attempts recorded in the design review table); the stack margin falls to
-42.7 mV in one of ten mismatch samples at ss_cold; the preamplifier's gain (7.0-8.7),
-pole (about 200 MHz) and recovery from full scale at ss_cold fall short of the
-architecture's own targets; the real-number model, the encoder's OpenROAD flow, the
-drawn slice with its analog configuration and the four planted faults are not built.
+or reason; CI prints it. In short: the regulation loop's common mode settles in
+6.5-7.3 ns against 1 ns (three attempts recorded in the design notes); the level
+shifter's gain is 0.79-0.83 against the own 0.88, held there by the spread of node A's
+common mode; the preamplifier's output pole (0.32-0.37 GHz) falls short of the
+architecture's target, which leaves no margin in the recovery case at ss_cold; the
+real-number model, the encoder's OpenROAD flow and the last two planted faults are not
+built.

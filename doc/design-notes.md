@@ -3,7 +3,8 @@
 Each design failure met on the way: what failed (bench, corner, figure), the cause,
 the fix, and the run that showed the fix. "Scratch" runs are ngspice decks run by
 hand outside the project's benches; all others are `signoff sim` runs of the
-named bench on the schematic (no layout exists yet).
+named bench, on the schematic up to the section The drawn slice and on the
+extracted slice from there on.
 
 ## FRC preamplifier and bias (bf_pre, bf_bias)
 
@@ -221,3 +222,47 @@ is about 0.25 ns. The common mode settles with C_A/(gm5(1 - alpha)), about 250 f
 ratio (about 50 uV). With alpha near 0.8 the cross-coupling keeps that pole slow; the
 next step would be a local common-mode feedback on A and AB, which this round did not
 try.
+
+## The drawn slice (layout, extraction, extracted rows)
+
+The leaves bf_tap, bf_pre and bf_latch are drawn by the Magic scripts in layout/ and
+abut in bf_strip; signoff's extraction (capacitance only) stands in for their
+schematics in every bench. Figures below are from `signoff sim` on the extracted slice
+unless named otherwise.
+
+40. **startup ran more than 15 minutes a corner on the extracted slice (31 preamps).**
+    Cause: Magic extracts every finger and every shorted dummy as a device of its own
+    (bf_pre 146 devices, bf_latch 28), and ngspice's time goes with the device count.
+    Fix: `make extracted` merges the parallel fingers of signoff's extraction
+    (measure/merge_fingers.py: same terminals, model and length) into one device with
+    the summed width, nf and junction areas, and drops the shorted dummies; every
+    wiring capacitance stays (bf_pre 15 devices, bf_latch 19). Shown by the ramp at tt
+    on 31 extracted slices in 696 s on one core
+    (`signoff sim signoff/binflash.toml ramp --corner tt`).
+41. **slice_kickback failed as "no layout" in signoff/bf_slice.toml.** Cause: bf_bias,
+    the bench's bias generator, was listed among the slice's cells with no layout.
+    Fix: it is no part of the slice; it enters as its schematic netlist through
+    [spice] include. Shown by `signoff run signoff/bf_slice.toml`: slice_kickback met.
+42. **a_cm_sigma 33.3 mV at ss_cold (10 samples) on the extracted slice, 22 mV on the
+    schematic.** Cause: part of it is the draw (extracted devices are renumbered, so the
+    samples differ), but 30 samples showed the design itself at the edge: 29.1 mV at
+    T16 and 36.9 mV at T1, with a spread common to the three slices of about 27 mV
+    against 19 mV of each slice's own. The common part is the replica half-slice in
+    bf_bias, whose shifter and cascode errors move node A of every slice times
+    1/(1 - alpha). Fix: replica and target shifter four halves wide (x4 W, x4 current,
+    same densities; twice the previous round's copy), about 0.25 mA more at tt. Shown by
+    headroom with 30 samples: a_cm sigma 18.6 / 23.4 / 13.4 mV, least stack margin
+    67 mV (was 49.5 mV at ff_hot).
+43. **servo_settle 228 ns at ff_hot (limit 200) on the extracted slice, 127 ns on the
+    schematic.** Cause: after the 20 mV supply step, node A's common mode overshoots by
+    5.6 % and the slow tail of that overshoot (VBP drifting back over about 1 us)
+    crosses the 5 % band late; a faster servo follows it sooner. A larger CC (0.8 pF)
+    changed nothing (233 ns), a weaker tail made it worse (255 ns). Fix: servo tail
+    MA7 twice as wide (about 14 uA). Shown by scratch copies of the startup deck with
+    the four-halves replica: 80 / 93 / 161 ns (tt / ss_cold / ff_hot), overshoot 4.4 /
+    3.0 / 6.3 %.
+44. **recovery at ss_cold: the preamplifier's output is 0.7 mV on the wrong side at the
+    latch's clock edge (extracted), 6.8 mV on the right side on the schematic.** Cause:
+    the drawn wiring of A/AB (47 fF each) and of the outputs slows the large-signal
+    return from 320 mV. The latch still decides right (row met), but the margin is gone.
+    No fix in this round; it stands with the output pole in pending (bf_pre_targets).
