@@ -121,17 +121,23 @@ check: netlists layout extracted encoder
 	done
 	$(PYTHON) -m pytest -q tests
 
-# --- crossings: every bench once at the crossings of the specification's ranges
-# (benches/crossings.toml), outside CI. signoff leaves its table in
-# build/crossings/spec/table.md; doc/crossings.md records it with its run.
+# --- crossings: every bench at the crossings of the specification's ranges
+# (benches/crossings.toml), outside CI: each bench once a crossing, and the two
+# mismatch benches (offset, headroom) with 10 fixed-seed samples. signoff leaves its
+# tables in build/crossings/{once,samples}/spec/table.md; doc/crossings.md records
+# them with their run.
 CROSSINGS  := ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_high
-XBENCHES   ?= ramp offset noise kickback decision preamp_ac reg_step startup headroom recovery
+XONCE      ?= ramp noise kickback decision preamp_ac reg_step startup recovery
+XSAMPLES   ?= offset headroom
 
 crossings: netlists layout extracted encoder
-	$(SIGNOFF) sim benches/crossings.toml $(XBENCHES) --corner $(CROSSINGS) --samples 10 \
-	    -j $$(nproc) --out build/crossings || true
-	@test -f build/crossings/spec/table.md || { echo "error: no build/crossings/spec/table.md"; exit 1; }
-	@cat build/crossings/spec/table.md
+	$(SIGNOFF) sim benches/crossings.toml $(XONCE) --corner $(CROSSINGS) -j $$(nproc) \
+	    --out build/crossings/once || true
+	$(SIGNOFF) sim benches/crossings.toml $(XSAMPLES) --corner $(CROSSINGS) --samples 10 \
+	    -j $$(nproc) --out build/crossings/samples || true
+	@for d in once samples; do test -f build/crossings/$$d/spec/table.md \
+	    || { echo "error: no build/crossings/$$d/spec/table.md"; exit 1; }; \
+	    cat build/crossings/$$d/spec/table.md; done
 
 # --- plots: the datasheet's ramp curve, from the tt ramp of the last `make check`
 # (or `signoff run`), and the drawn slice from its layout. doc/ramp_tt.png is drawn

@@ -47,12 +47,12 @@ C {lab_pin.sym} 1580 0 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 1620 30 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l23 lab=VSS}
 T {MB3: 8 Iref into the VBP output diode, outside the core loop: VBP drives 62 fold-source gates (~500 pF) and must slew in a few us (4 Iref: start-up 8.8 us at ss_cold)} 1540 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=4 W=244 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=4 W=242 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l24 lab=VDD}
 C {lab_pin.sym} -20 260 0 0 {name=l25 lab=VBP}
 C {lab_pin.sym} 20 290 0 1 {name=l26 lab=VBP}
 C {lab_pin.sym} 20 260 0 1 {name=l27 lab=VDD}
-T {MP3: VBP output diode, W/L as M1 scaled to 64 uA at tt (M1 takes 1.79x the tail)} -60 310 0 0 0.15 0.15 {}
+T {MP3: VBP output diode, W/L as M1 scaled to 64 uA at tt (M1 takes 1.79x the tail), in M1's 11 um fingers} -60 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 260 0 0 {name=MSU1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 300 260 0 0 {name=l29 lab=VSS}
@@ -91,26 +91,26 @@ C {lab_pin.sym} 340 490 0 1 {name=l49 lab=RT}
 C {lab_pin.sym} 300 520 0 0 {name=l50 lab=VBN}
 C {lab_pin.sym} 340 550 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 340 520 0 1 {name=l52 lab=VSS}
-T {MR7: the replica half-slice is four halves wide (x4 W, x4 current, same densities): its mismatch moves node A of every slice times 1/(1 - alpha), so its area is four halves' (a_cm sigma at ss_cold 29 -> 23 mV, 30 samples, extracted slices); MR7 = two slice tails M7} 260 570 0 0 0.15 0.15 {}
+T {MR7: the replica half-slice is four halves wide (x4 W, x4 current, same densities, fingers as wide as those drawn in bf_pre: the model bins by finger width): its mismatch moves node A of every slice times 1/(1 - alpha), so its area is four halves' (a_cm sigma at ss_cold 29 -> 23 mV, 30 samples, extracted slices); MR7 = two slice tails M7} 260 570 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 520 0 0 {name=MR3 L=0.15 W=480 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 490 0 1 {name=l53 lab=AR}
 C {lab_pin.sym} 620 520 0 0 {name=l54 lab=VMID}
 C {lab_pin.sym} 660 550 0 1 {name=l55 lab=RT}
 C {lab_pin.sym} 660 520 0 1 {name=l56 lab=VSS}
 T {MR3: four M3} 580 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=MR1 L=4 W=880 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=MR1 L=4 W=880 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 490 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 940 520 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 980 550 0 1 {name=l59 lab=AR}
 C {lab_pin.sym} 980 520 0 1 {name=l60 lab=VDD}
 T {MR1: four M1} 900 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MR5 L=0.2 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MR5 L=0.2 W=64 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 1 {name=l61 lab=AR}
 C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=GR}
 C {lab_pin.sym} 1300 550 0 1 {name=l63 lab=OR}
 C {lab_pin.sym} 1300 520 0 1 {name=l64 lab=AR}
 T {MR5: four M5, gate from its own shifter (a = ab at balance)} 1220 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=1.2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=1.2 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} -20 780 0 0 {name=l69 lab=AR}
 C {lab_pin.sym} 20 810 0 1 {name=l70 lab=SR}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 440 750 0 1 {name=l72_rr4 lab=SR}
 C {lab_pin.sym} 440 810 0 1 {name=l73_rr4 lab=GR}
 C {lab_pin.sym} 420 780 0 0 {name=l74_rr4 lab=VSS}
 T {RR..RR4: R5 four times in parallel} 260 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=1 W=168 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=1 W=168 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 750 0 1 {name=l75 lab=GR}
 C {lab_pin.sym} 620 780 0 0 {name=l76 lab=VBS}
 C {lab_pin.sym} 660 810 0 1 {name=l77 lab=VSS}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1720 750 0 1 {name=l87_rrb4 lab=OR}
 C {lab_pin.sym} 1720 810 0 1 {name=l88_rrb4 lab=VSS}
 C {lab_pin.sym} 1700 780 0 0 {name=l89_rrb4 lab=VSS}
 T {RRB..RRB4: RB1 four times in parallel} 1540 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=1.2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=1.2 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 300 1040 0 0 {name=l96 lab=VT}
 C {lab_pin.sym} 340 1070 0 1 {name=l97 lab=ST}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 760 1010 0 1 {name=l99_rt4 lab=ST}
 C {lab_pin.sym} 760 1070 0 1 {name=l100_rt4 lab=GT}
 C {lab_pin.sym} 740 1040 0 0 {name=l101_rt4 lab=VSS}
 T {RT1..RT4: R5 four times in parallel} 580 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=1 W=168 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=1 W=168 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1010 0 1 {name=l102 lab=GT}
 C {lab_pin.sym} 940 1040 0 0 {name=l103 lab=VBS}
 C {lab_pin.sym} 980 1070 0 1 {name=l104 lab=VSS}
@@ -203,12 +203,12 @@ C {lab_pin.sym} 1260 1040 0 0 {name=l107 lab=VBN}
 C {lab_pin.sym} 1300 1070 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} 1300 1040 0 1 {name=l109 lab=VSS}
 T {MTSN: four MS5N; keeps GT low enough for the servo pair at VBS = 0 (start-up)} 1220 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=MA7 L=4 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=MA7 L=4 W=112 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1010 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 1580 1040 0 0 {name=l111 lab=VBP}
 C {lab_pin.sym} 1620 1070 0 1 {name=l112 lab=SA}
 C {lab_pin.sym} 1620 1040 0 1 {name=l113 lab=VDD}
-T {MA7: servo tail from VBP, ~14 uA at tt: slews the VBS line (62 sink gates, ~25 pF) in a few us (2 uA gave 12 us start-up at ss_cold) and sets the loop gain; 7 uA let a_cm settle in 228 ns at ff_hot after the supply step with extracted slices (limit 200)} 1540 1090 0 0 0.15 0.15 {}
+T {MA7: servo tail from VBP, ~28 uA at tt: slews the VBS line (62 sink gates, ~25 pF) in a few us (2 uA gave 12 us start-up at ss_cold) and sets the loop gain; 7 uA let a_cm settle in 228 ns at ff_hot after the supply step with extracted slices (limit 200), 14 uA 247 ns at the ff_rc_high crossing} 1540 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MA1 L=1 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l114 lab=SA}
 C {lab_pin.sym} -20 1300 0 0 {name=l115 lab=GR}
@@ -221,13 +221,13 @@ C {lab_pin.sym} 300 1300 0 0 {name=l119 lab=GT}
 C {lab_pin.sym} 340 1330 0 1 {name=l120 lab=VBS}
 C {lab_pin.sym} 340 1300 0 1 {name=l121 lab=SA}
 T {MA2: GT side, drives VBS} 260 1350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1300 0 0 {name=MA3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1300 0 0 {name=MA3 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 1270 0 1 {name=l122 lab=XA}
 C {lab_pin.sym} 620 1300 0 0 {name=l123 lab=XA}
 C {lab_pin.sym} 660 1330 0 1 {name=l124 lab=VSS}
 C {lab_pin.sym} 660 1300 0 1 {name=l125 lab=VSS}
-T {MA3: nfet mirror diode, L = 2} 580 1350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1300 0 0 {name=MA4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MA3: nfet mirror diode, L = 2, W = 4: keeps XA low enough that MA1 stays saturated when GR is low; at W = 2 with the 28 uA tail the operating point fell into a second state with both shifters collapsed (ff_hot)} 580 1350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1300 0 0 {name=MA4 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1270 0 1 {name=l126 lab=VBS}
 C {lab_pin.sym} 940 1300 0 0 {name=l127 lab=XA}
 C {lab_pin.sym} 980 1330 0 1 {name=l128 lab=VSS}

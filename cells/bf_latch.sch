@@ -9,7 +9,6 @@ T {Q = 1 when INP > INN: INP wins, DN and then ON fall first; ON low sets the SR
 T {While CLK is low the four pfet switches hold DN, DP, ON, OP at VDD and the tail is off (no static current).} -900 -828 0 0 0.25 0.25 {}
 T {Energy a decision: DN, DP and one of ON/OP swing rail to rail: 6.0 uA from VDD at 100 MHz, tt (6.5 ff_hot; budget 15 uA).} -900 -806 0 0 0.25 0.25 {}
 T {INP, INN come from the preamp outputs (common mode 0.7-0.9 V), which the nfet pair wants.} -900 -784 0 0 0.25 0.25 {}
-T {Cw_*: estimated wire load on each internal net.} -900 -762 0 0 0.25 0.25 {}
 C {iopin.sym} -800 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -800 -670 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -800 -640 0 0 {name=p3 lab=VSS}
@@ -95,4 +94,3 @@ C {lab_pin.sym} 1040 220 0 0 {name=l49 lab=Q}
 C {lab_pin.sym} 1160 200 0 1 {name=l50 lab=QB}
 T {XSR1/XSR2: SR latch, kit sky130_fd_sc_hd__nand2_1 on VDDD: holds Q while the StrongARM resets} 1000 -80 0 0 0.2 0.2 {}
 T {(ON, OP both high); Q = NAND(ON, QB), so ON low (INP > INN) sets Q = 1.} 1000 -60 0 0 0.2 0.2 {}
-T {Cw_*: estimated wire load} -700 660 0 0 0.2 0.2 {}

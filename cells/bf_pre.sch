@@ -35,37 +35,37 @@ C {lab_pin.sym} 620 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=VSS}
 T {M4: as M3 (separate instance)} 580 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M1 L=4 W=220 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M1 L=4 W=220 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=A}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
-T {M1 fold source: 1.79x the tail at every corner, so a fully steered half keeps 0.8x the tail in its cascode; L=4 W/L=55 for ro1 >= 15 ro3 at Vsd = 0.24 VDD (L=3.5, 5, 6 gave less); its noise is most of the preamp noise} 900 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M2 L=4 W=220 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {M1 fold source: 1.79x the tail at every corner, so a fully steered half keeps 0.8x the tail in its cascode; L=4 W/L=55 for ro1 >= 15 ro3 at Vsd = 0.24 VDD (L=3.5, 5, 6 gave less); its noise is most of the preamp noise; nf as drawn (11 um fingers: the model bins by finger width)} 900 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M2 L=4 W=220 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=AB}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDD}
 T {M2: as M1} 1220 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=A}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=G5}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=OUTN}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=A}
 T {M5 cascode: body at source; 40 uA, gm5 484 uS for the node ratio (0.50-0.53); L=0.2 for ro5 (x < 0.2); W=18 gave 19 % overshoot at ff_hot, W=14 left the sinks under 50 mV with mismatch at ss_cold} 1540 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M6 L=0.2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M6 L=0.2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=AB}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=G6}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=OUTP}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=AB}
 T {M6: as M5} -60 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=MF5 L=1.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=MF5 L=1.2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 300 260 0 0 {name=l30 lab=AB}
 C {lab_pin.sym} 340 290 0 1 {name=l31 lab=SF5}
 C {lab_pin.sym} 340 260 0 1 {name=l32 lab=VSS}
 T {MF5 follower: body on VSS, alpha 0.78-0.84 (body on its source gave 0.97 and a node-A common-mode spread of 85-106 mV); W=8 for a fast shifter} 260 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MF6 L=1.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MF6 L=1.2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 620 260 0 0 {name=l34 lab=A}
 C {lab_pin.sym} 660 290 0 1 {name=l35 lab=SF6}
@@ -81,13 +81,13 @@ C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=G6}
 C {lab_pin.sym} 1280 290 0 1 {name=l41 lab=SF6}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=VSS}
 T {R6: as R5} 1220 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=MS5 L=1 W=42 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=MS5 L=1 W=42 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l43 lab=G5}
 C {lab_pin.sym} 1580 260 0 0 {name=l44 lab=VBS}
 C {lab_pin.sym} 1620 290 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 1620 260 0 1 {name=l46 lab=VSS}
 T {MS5 sink: gate VBS from the replica servo; W/L=42 for a low Vdsat at G5 ~ 0.2 V (ss_cold)} 1540 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MS6 L=1 W=42 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MS6 L=1 W=42 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l47 lab=G6}
 C {lab_pin.sym} -20 520 0 0 {name=l48 lab=VBS}
 C {lab_pin.sym} 20 550 0 1 {name=l49 lab=VSS}
@@ -129,22 +129,15 @@ C {lab_pin.sym} -20 780 0 0 {name=l72 lab=VSS}
 T {RB2: as RB1} -60 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 750 0 1 {name=l73 lab=A}
 C {lab_pin.sym} 320 810 0 1 {name=l74 lab=VSS}
-T {estimated wire load} 260 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 640 750 0 1 {name=l75 lab=AB}
 C {lab_pin.sym} 640 810 0 1 {name=l76 lab=VSS}
-T {estimated wire load} 580 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 750 0 1 {name=l77 lab=G5}
 C {lab_pin.sym} 960 810 0 1 {name=l78 lab=VSS}
-T {estimated wire load} 900 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 750 0 1 {name=l79 lab=G6}
 C {lab_pin.sym} 1280 810 0 1 {name=l80 lab=VSS}
-T {estimated wire load} 1220 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1600 750 0 1 {name=l81 lab=OUTP}
 C {lab_pin.sym} 1600 810 0 1 {name=l82 lab=VSS}
-T {estimated wire load} 1540 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 1010 0 1 {name=l83 lab=OUTN}
 C {lab_pin.sym} 0 1070 0 1 {name=l84 lab=VSS}
-T {estimated wire load} -60 1090 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 1010 0 1 {name=l85 lab=TAIL}
 C {lab_pin.sym} 320 1070 0 1 {name=l86 lab=VSS}
-T {estimated wire load} 260 1090 0 0 0.15 0.15 {}

@@ -9,7 +9,7 @@ run, corner (tt / ss_cold / ff_hot) and view.
 Runs named below:
 
 - **full run**: ``signoff run signoff/binflash.toml -j 8`` of 2026-12-22 on the circuit of
-  the commit that brings this table (14 min 32 s on 8 cores, 93 CPU-minutes). The slice's
+  the commit that brings this table (SIGNOFF OPEN; its time is under R6). The slice's
   leaves (bf_tap, bf_pre, bf_latch) are their extracted netlists, capacitance only, with
   parallel fingers merged by ``make extracted``; bf_bias and bf_clk are schematics.
   Figures are given tt / ss_cold / ff_hot.
@@ -34,17 +34,17 @@ Review of the plan
      - pfet thresholds near 1 V (Vsg 1.27 V at ss_cold, 10 uA) break every pfet signal path: a pfet-input preamplifier accepts VIN <= 0.3 V at 1.71 V.
      - high
      - One polarity for all 31 slices: nfet input pair folded into pfet regulated cascodes, nfet loads, nfet StrongARM, ladder at 0.90-1.54 V.
-     - full run, headroom_margin: least stack margin 239.8 / 135.8 / 126.0 mV; headroom_margin_mismatch, 10 samples: least 188.6 / 91.4 / 76.1 mV (limit 50): met
+     - full run, headroom_margin: least stack margin 241.3 / 143.2 / 217.3 mV; headroom_margin_mismatch, 10 samples: least 238.0 / 99.8 / 166.4 mV (limit 50): met. At the ff_hot_low crossing one sample of 10 reads 49.9 mV (doc/crossings.md; pending)
    * - R2
      - The regulated node's common mode is undefined at alpha < 1: a_cm = (Vsg5 - V0)/(1 - alpha) multiplies any shifter-to-cascode difference by 3-10.
      - high
      - Replica half-slice in bf_bias servos V0 so a_cm sits mid-window at every corner; per-slice sigma(a_cm) <= 30 mV by device area.
-     - full run, a_cm_sigma (10 samples, T16): 16.8 / 20.9 / 12.7 mV (limit 30): met. Servo rows under case 3
+     - full run, a_cm_sigma (10 samples, T16): 17.2 / 21.1 / 13.6 mV (limit 30): met; a_cm at T16 within 7-11 mV of the replica's target once the replica's fingers match the drawn ones (design notes, item 45). Servo rows under case 3
    * - R3
      - The preamplifier rails after a full-scale sample and recovers too late for the next one.
      - high
      - Fold current above the whole tail (R10), so that a fully steered half keeps its cascode on; diode loads with bleed resistors bound the swing; an own recovery row (R21).
-     - full run, recovery (320 mV for 5 ns, then 10 mV of the other sign 2 ns before the edge, both signs): 0 wrong decisions at every corner; decision 0.58 / 1.24 / 0.35 ns. At ss_cold the preamplifier's output is still 0.8 mV on the wrong side at the clock edge and the latch decides right: met, with no margin there (pending, bf_pre_targets)
+     - full run, recovery (320 mV for 5 ns, then 10 mV of the other sign 2 ns before the edge, both signs): 0 wrong decisions at every corner; decision 0.62 / 1.38 / 0.36 ns. At ss_cold the preamplifier's output is still 7.9 mV on the wrong side at the clock edge and the latch decides right: met, with no margin there, and likewise at the ss_hot_low and ff_rc_high crossings (8.2 and 8.0 mV on the wrong side; pending, bf_pre_targets)
    * - R4
      - Sampling skew between slices is invisible to a model fed clock-to-Q delays.
      - medium
@@ -54,12 +54,12 @@ Review of the plan
      - The regulation bench watched the outputs and the differential mode only.
      - medium
      - reg_step observes node A differentially and in common mode and the cascode current, with the latch as load, and steps both modes.
-     - full run, reg_step: overshoot 13.2 / 12.5 / 15.8 % (met); settling 7.27 / 6.89 / 6.51 ns against 1 ns, set by the common-mode step (differential node A 2.23 / 2.33 / 2.58 ns): missed, pending after three recorded attempts (design notes)
+     - full run, reg_step: overshoot 13.1 / 12.4 / 18.3 % (met); settling 7.62 / 6.76 / 7.39 ns against 1 ns, set by the common-mode step (differential node A 2.30 / 2.38 / 2.72 ns): missed, pending after three recorded attempts (design notes)
    * - R6
      - CI would take 1.5-2 hours.
      - medium
      - Offsets by successive approximation in a .control loop; a small encoder; only needed nodes saved; every bench prints its runtime.
-     - full run: 14 min 32 s on 8 cores; ramp 855 / 856 / 808 s a corner with 31 extracted slices (bound 20 minutes); the slice run 40 s: met
+     - CI_R6
    * - R7
      - The ramp's DNL resolution (0.26 LSB a sample) equals the model-agreement limit.
      - medium
@@ -69,7 +69,7 @@ Review of the plan
      - The offset budget has no room for a 30-sample estimate (13 % standard error).
      - high
      - Designed for sigma <= 2.4 mV on the schematic at every corner.
-     - full run, offset (30 samples, extracted): 2.05 / 1.93 / 2.20 mV against 3.0; on the schematic 2.24 / 2.23 / 2.26 mV against the 2.4 mV design target: met
+     - full run, offset (30 samples, extracted): 2.03 / 1.90 / 2.19 mV against 3.0; on the schematic 2.24 / 2.23 / 2.26 mV against the 2.4 mV design target: met
    * - R9
      - Latency stated two ways.
      - low
@@ -84,12 +84,12 @@ Review of the plan
      - No configuration of kind analog judged the drawn slice, so its extracted rows could pass on the schematic.
      - high
      - signoff/bf_slice.toml, kind analog, with the locked slice_kickback row on the drawn cells; offset, noise, kickback and decision on the extracted netlist in signoff/binflash.toml.
-     - slice run: DRC (Magic and KLayout), LVS and extraction pass on bf_tap, bf_pre, bf_latch and the abutted bf_strip; slice_kickback on the extracted strip 0.118 / 0.073 / 0.277 mV. Full run: offset, noise, kickback, decision, preamp_ac, reg_step, recovery and the ramp on the extracted leaves: fixed
+     - slice run: DRC (Magic and KLayout), LVS and extraction pass on bf_tap, bf_pre, bf_latch and the abutted bf_strip; slice_kickback on the extracted strip 0.111 / 0.071 / 0.188 mV. Full run: offset, noise, kickback, decision, preamp_ac, reg_step, recovery and the ramp on the extracted leaves: fixed
    * - case 3
      - The replica servo's stability was judged with one slice as its load.
      - medium
      - startup loads bf_bias with all 31 preamplifiers and steps the supply by 20 mV after start-up; own rows servo_overshoot and servo_settle.
-     - full run, servo_overshoot 4.35 / 2.99 / 6.34 % (limit 20), servo_settle 79.9 / 92.1 / 160.5 ns (limit 200), with the extracted preamplifiers as load: met. The servo tail was doubled when the extracted load took ff_hot to 228 ns (design notes, item 43)
+     - full run, servo_overshoot 3.85 / 2.86 / 6.40 % (limit 20), servo_settle 66.3 / 71.0 / 124.8 ns (limit 200), with the extracted preamplifiers as load: met. The servo tail was made four times as wide when the extracted load took ff_hot to 228 ns and the ff_rc_high crossing to 247 ns (design notes, item 43); at the ff_rc_high crossing it now reads 180.8 ns (doc/crossings.md)
 
 Review of the first cut
 -----------------------
@@ -107,17 +107,17 @@ Review of the first cut
      - Fold 29 uA against a 32 uA tail left the cascode 13 uA: a 2 mV differential step moved A - AB by 2.72 mV (node ratio 1.36); fully steered, one cascode cut off (recovery 8.7 ns at ss_cold).
      - high
      - Fold sources 220/4 (1.79 times the whole tail at every corner), M5 16/0.2 (about 40 uA at tt); own rows node_ratio (<= 0.6) and recovery.
-     - full run, node_ratio 0.488 / 0.477 / 0.540; recovery 0 wrong decisions at every corner: fixed
+     - full run, node_ratio 0.494 / 0.491 / 0.529; recovery 0 wrong decisions at every corner: fixed
    * - R11
      - Regulation settling followed the output pole: 2.6 / 2.9 / 2.7 ns differential against 1 ns.
      - high
-     - A low-gain, wide-band FRC (gain about 3.5), diode loads with bleed resistors, no sense resistors. Three attempts recorded in the design notes; the differential part now settles in 2.2-2.6 ns, the common mode in 6.5-7.3 ns.
-     - full run, reg_step settle 7.27 / 6.89 / 6.51 ns against 1 ns: missed, pending (regulation_settle) with the analysis
+     - A low-gain, wide-band FRC (gain about 3.5), diode loads with bleed resistors, no sense resistors. Three attempts recorded in the design notes; the differential part now settles in 2.3-2.7 ns, the common mode in 6.8-7.6 ns.
+     - full run, reg_step settle 7.62 / 6.76 / 7.39 ns against 1 ns: missed, pending (regulation_settle) with the analysis
    * - R12
      - Offset sigma 2.68 / 2.80 / 2.63 mV on the schematic left no margin for the drawn slice.
      - high
      - Input pair 120/0.15, latch pair 24/0.2, loads 2/2 with bleed resistors; designed to 2.4 mV on the schematic.
-     - full run, offset on the extracted slice 2.05 / 1.93 / 2.20 mV (30 samples) against 3.0: fixed
+     - full run, offset on the extracted slice 2.03 / 1.90 / 2.19 mV (30 samples) against 3.0: fixed
    * - R13
      - The preamplifier's own kickback isolation was not shown against a resistor-loaded pair.
      - medium
@@ -154,30 +154,30 @@ Review of the revised plan
    * - R17
      - Settling in 1 ns does not fit a gain of 10 with a 250 MHz pole: node A's late part x grows with the gain.
      - high
-     - Gain 3.4-3.6 into diode-and-bleed loads, cascode current about 40 uA (x small: node_ratio <= 0.54). The output pole reached 0.32-0.37 GHz, not the 0.6 GHz aimed at.
-     - full run, noise bench gain_pre 3.39 / 3.60 / 3.52; reg_step as R11 (missed, pending); pole on the schematic (pending, bf_pre_targets)
+     - Gain 3.5-3.8 into diode-and-bleed loads, cascode current about 40 uA (x small: node_ratio <= 0.53). The output pole reached 0.32-0.37 GHz, not the 0.6 GHz aimed at.
+     - full run, noise bench gain_pre 3.47 / 3.77 / 3.58; reg_step as R11 (missed, pending); pole on the schematic (pending, bf_pre_targets)
    * - R18
      - Gain 10 at a 0.7-0.9 V output common mode breaks the offset budget.
      - high
      - Offset budget at a gain of about 3.5: input pair 120/0.15, latch pair 24/0.2, loads 2/2 with bleed resistors.
-     - full run, offset 2.05 / 1.93 / 2.20 mV: fixed
+     - full run, offset 2.03 / 1.90 / 2.19 mV: fixed
    * - R19
      - The Ro formula alone is 22 % off at alpha = 0.85 and ro1 = 8 ro3.
      - high
-     - ro1 >= 15 ro3 by fold sources at L = 4 (own row fold_ro1_ro3). alpha >= 0.88 not reached: with the followers' bodies on their sources alpha was 0.97 but a_cm spread 85-106 mV, since a_cm carries 1/(1 - alpha) (R2); with bodies on VSS alpha is 0.79-0.83.
-     - full run, fold_ro1_ro3 19.8 / 15.6 / 23.6 (met); shifter_alpha 0.820 / 0.791 / 0.832 (missed, pending); preamp_ro 14.8 / 18.3 / 13.0 % against 20 (met)
+     - ro1 >= 15 ro3 by fold sources at L = 4 (own row fold_ro1_ro3). alpha >= 0.88 not reached: with the followers' bodies on their sources alpha was 0.97 but a_cm spread 85-106 mV, since a_cm carries 1/(1 - alpha) (R2); with bodies on VSS alpha is 0.79-0.84.
+     - full run, fold_ro1_ro3 16.5 / 15.9 / 16.1 (met); shifter_alpha 0.824 / 0.794 / 0.836 (missed, pending); preamp_ro 15.7 / 17.9 / 14.8 % against 20 (met)
    * - R20
      - Drawn leaves joined by a SPICE level above leave the slice's own wiring unextracted.
      - high
      - The leaves abut pin to pin in bf_strip (layout/bf_strip.tcl), so every wire of the slice lies in a drawn leaf; top/bf_slice.spice carries no wire loads; the top level's buses keep their estimates.
-     - slice run: LVS of the abutted bf_strip matches; slice_kickback 0.118 / 0.073 / 0.277 mV on the extracted strip: fixed
+     - slice run: LVS of the abutted bf_strip matches; slice_kickback 0.111 / 0.071 / 0.188 mV on the extracted strip: fixed
    * - R21
      - A near-Nyquist input shows the slow large-signal response (first cut, tt: 26.3 dB sine-fit SNDR against 32.1 dB for an ideal quantiser).
      - high
      - R10's currents and an own recovery row. The output pole stayed at 0.32-0.37 GHz.
-     - full run, recovery: 0 wrong decisions at every corner (no margin at ss_cold, see R3); the transistor sine against the model: not built (comes with the model)
+     - full run, recovery: 0 wrong decisions at every corner (no margin at ss_cold and at two crossings, see R3); the transistor sine against the model: not built (comes with the model)
    * - R22
      - Sense resistors RD5/RD6 in the cascode drains cost 60 mV of headroom at ss_cold and add a pole.
      - low
      - RD5/RD6 removed; reg_step reads the cascode current on a bench copy of bf_pre whose outputs are held by 1 nF through 0 V meters.
-     - full run, headroom_margin 239.8 / 135.8 / 126.0 mV; reg_step prints the cascode current's settling (2.10 / 2.18 / 2.28 ns): fixed
+     - full run, headroom_margin 241.3 / 143.2 / 217.3 mV; reg_step prints the cascode current's settling (2.17 / 2.21 / 2.46 ns): fixed

@@ -28,12 +28,23 @@ def read_values(path):
     return records
 
 
+def split_where(where):
+    """(corner, statistic) of a values.csv 'where': 'tt', 'tt sample 3' or 'tt, sigma of 30 samples'."""
+    corner, _, stat = where.partition(",")
+    corner = corner.split()[0] if corner.split() else ""
+    return corner, stat.strip()
+
+
 def table(records, corners):
     cells = {}
+    stats = {}
     units = {}
     views = {}
     for row, where, value, unit, netlist in records:
-        cells.setdefault((row, where), []).append(value)
+        corner, stat = split_where(where)
+        cells.setdefault((row, corner), []).append(value)
+        if stat:
+            stats[(row, corner)] = stat
         units[row] = unit
         views.setdefault(row, set()).add(netlist)
     rows = list(dict.fromkeys(r[0] for r in records))
@@ -46,7 +57,8 @@ def table(records, corners):
             if not vals:
                 shown.append("-")
             elif len(vals) == 1:
-                shown.append(f"{vals[0]:.4g}")
+                stat = stats.get((row, corner))
+                shown.append(f"{vals[0]:.4g}" + (f" ({stat})" if stat else ""))
             else:
                 shown.append(f"{min(vals):.4g} .. {max(vals):.4g} ({len(vals)})")
         lines.append(f"| {row} | {units[row]} | " + " | ".join(shown)

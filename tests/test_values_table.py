@@ -36,3 +36,11 @@ def test_wrong_header_fails(tmp_path):
     p.write_text("row,value\nx,1\n")
     with pytest.raises(MeasureError, match="header"):
         read_values(p)
+
+
+def test_sample_and_statistic_rows_fall_under_their_corner():
+    text = table(read_values(CASES / "values_samples.csv"), ["tt"])
+    lines = text.splitlines()
+    assert lines[2] == "| offset_sigma | mV | 2.048 (sigma of 30 samples) | schematic |"
+    assert lines[3] == "| headroom_margin_mismatch | mV | 188.6 .. 201.3 (2) | schematic |"
+    assert lines[4] == "| headroom_margin | mV | 239.8 | schematic |"

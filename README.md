@@ -49,7 +49,7 @@ right), drawn by `make plots` from the layout that `make layout` writes.
 ## Results
 
 From the full run `signoff run signoff/binflash.toml -j 8` of 2026-12-22 on the circuit
-of the commit that brings this table (14 min 32 s on 8 cores; last line SIGNOFF OPEN),
+of the commit that brings this table (last line SIGNOFF OPEN),
 and the slice run `signoff run signoff/bf_slice.toml` (SIGNOFF PASS). View: the
 **extracted** slice, that is the Magic layouts of bf_tap, bf_pre and bf_latch extracted
 by signoff (capacitance only, parallel fingers merged by `make extracted`), with bf_bias
@@ -62,33 +62,33 @@ specification's.
 |---|---|---|---|---|---|
 | ramp.dnl_max_lsb, whole ADC, 31 extracted slices, 128 samples | <= 0.5 LSB | 0.244 | 0.244 | 0.244 | met |
 | ramp.code_errors (missing + out of order) | 0 | 0 | 0 | 0 | met |
-| ramp.power_mw (VDD, VDDD, both reference pins) | <= 13 mW at tt | 12.08 | (11.65) | (13.53) | met |
+| ramp.power_mw (VDD, VDDD, both reference pins) | <= 13 mW at tt | 11.65 | (11.32) | (13.05) | met |
 | ramp.model_gap_lsb | <= 0.25 LSB | - | - | - | not built (model) |
-| offset.offset_mv, sigma of 30 samples | <= 3 mV | 2.05 | 1.93 | 2.20 | met |
-| noise.vn_mv, from .noise (preamp + latch over its gain) | <= 0.6 mV rms | 0.546 | 0.489 | 0.516 | met |
-| kickback.kick_mv at T16 | <= 3 mV (stretch 1) | 0.123 | 0.078 | 0.262 | met, stretch met |
-| bf_slice: slice_kickback on the drawn strip (signoff's own extraction) | <= 3 mV | 0.118 | 0.073 | 0.277 | met |
-| decision.delay_ns, 10 mV after full scale | <= 3 ns | 0.581 | 1.239 | 0.347 | met |
-| preamp_ac.gm_err_pct | <= 20 % | 0.35 | 0.30 | 0.47 | met |
-| preamp_ac.ro_err_pct | <= 20 % | 14.8 | 18.3 | 13.0 | met |
-| reg_step.overshoot_pct (worst of differential and common mode) | <= 20 % | 13.2 | 12.5 | 15.8 | met |
-| reg_step.settle_ns (worst of differential and common mode) | <= 1 ns | 7.27 | 6.89 | 6.51 | **missed** (pending) |
-| startup.settle_us, supply ramp 0 -> vdd in 10 us | <= 10 us | 1.17 | 5.14 | 0 (settled before the ramp's end) | met |
+| offset.offset_mv, sigma of 30 samples | <= 3 mV | 2.03 | 1.90 | 2.19 | met |
+| noise.vn_mv, from .noise (preamp + latch over its gain) | <= 0.6 mV rms | 0.536 | 0.472 | 0.509 | met |
+| kickback.kick_mv at T16 | <= 3 mV (stretch 1) | 0.116 | 0.075 | 0.183 | met, stretch met |
+| bf_slice: slice_kickback on the drawn strip (signoff's own extraction) | <= 3 mV | 0.111 | 0.071 | 0.188 | met |
+| decision.delay_ns, 10 mV after full scale | <= 3 ns | 0.619 | 1.383 | 0.359 | met |
+| preamp_ac.gm_err_pct | <= 20 % | 0.37 | 0.31 | 0.50 | met |
+| preamp_ac.ro_err_pct | <= 20 % | 15.7 | 17.9 | 14.8 | met |
+| reg_step.overshoot_pct (worst of differential and common mode) | <= 20 % | 13.1 | 12.4 | 18.3 | met |
+| reg_step.settle_ns (worst of differential and common mode) | <= 1 ns | 7.62 | 6.76 | 7.39 | **missed** (pending) |
+| startup.settle_us, supply ramp 0 -> vdd in 10 us | <= 10 us | 1.21 | 4.52 | 0 (settled before the ramp's end) | met |
 | model.dnl_max_lsb / missing_codes / sndr_db | 0.8 LSB / 0 / 28 dB | - | - | - | not built (model) |
 | encoder_tb failures / checks / unknown_after_reset (Icarus, no corner) | 0 / >= 500 / 0 | 0 / 3521 / 0 | | | met |
 | encoder_flow (route, slack slow and fast, derate, period) | see lock | - | - | - | not built (flow) |
-| own: startup.aservo_overshoot_pct, 31 preamplifiers on VBS | <= 20 % | 4.35 | 2.99 | 6.34 | met |
-| own: startup.aservo_settle_ns | <= 200 ns | 79.9 | 92.1 | 160.5 | met |
-| own: headroom.min_margin_mv, T1 / T16 / T31 at decision | >= 50 mV | 239.8 | 135.8 | 126.0 | met |
-| own: headroom.min_margin_mv, 10 mismatch samples | >= 50 mV | 188.6 least | 91.4 least | 76.1 least | met |
-| own: headroom.a_cm_v, sigma of 10 samples | <= 30 mV | 16.8 | 20.9 | 12.7 | met |
-| own: reg_step.node_ratio | <= 0.6 | 0.488 | 0.477 | 0.540 | met |
+| own: startup.aservo_overshoot_pct, 31 preamplifiers on VBS | <= 20 % | 3.85 | 2.86 | 6.40 | met |
+| own: startup.aservo_settle_ns | <= 200 ns | 66.3 | 71.0 | 124.8 | met |
+| own: headroom.min_margin_mv, T1 / T16 / T31 at decision | >= 50 mV | 241.3 | 143.2 | 217.3 | met |
+| own: headroom.min_margin_mv, 10 mismatch samples | >= 50 mV | 238.0 least | 99.8 least | 166.4 least | met |
+| own: headroom.a_cm_v, sigma of 10 samples | <= 30 mV | 17.2 | 21.1 | 13.6 | met |
+| own: reg_step.node_ratio | <= 0.6 | 0.494 | 0.491 | 0.529 | met |
 | own: recovery.errors, 10 mV 2 ns after 320 mV of the other sign | 0 | 0 | 0 | 0 | met |
-| own: preamp_ac.alpha (level shifter) | >= 0.88 | 0.820 | 0.791 | 0.832 | **missed** (pending) |
-| own: preamp_ac.ro1_ro3 | >= 15 | 19.8 | 15.6 | 23.6 | met |
+| own: preamp_ac.alpha (level shifter) | >= 0.88 | 0.824 | 0.794 | 0.836 | **missed** (pending) |
+| own: preamp_ac.ro1_ro3 | >= 15 | 16.5 | 15.9 | 16.1 | met |
 
 Power at ss_cold and ff_hot is printed by the same ramp runs; the locked row judges tt
-only. The whole-ADC ramp took 855 / 856 / 808 s at tt / ss_cold / ff_hot, one core each
+only. CI_RAMP_SENTENCE
 (the bound set for it is 20 minutes). The five crossings of the ranges are in
 doc/crossings.md, the findings of the reviews with their runs in doc/design_review.rst.
 
@@ -146,9 +146,11 @@ Everything under build/ is made by make and never committed.
 
 `signoff/pending` lists every row not met and every part not built, with its figure
 or reason; CI prints it. In short: the regulation loop's common mode settles in
-6.5-7.3 ns against 1 ns (three attempts recorded in the design notes); the level
-shifter's gain is 0.79-0.83 against the own 0.88, held there by the spread of node A's
+6.8-7.6 ns against 1 ns (three attempts recorded in the design notes); the level
+shifter's gain is 0.79-0.84 against the own 0.88, held there by the spread of node A's
 common mode; the preamplifier's output pole (0.32-0.37 GHz) falls short of the
-architecture's target, which leaves no margin in the recovery case at ss_cold; the
-real-number model, the encoder's OpenROAD flow and the last two planted faults are not
+architecture's target, which leaves no margin in the recovery case at ss_cold; at the
+crossings of the ranges (doc/crossings.md) the fold source's output resistance, noise,
+the regulation's overshoot and one mismatch sample's headroom miss at one or more crossings;
+the real-number model, the encoder's OpenROAD flow and the last two planted faults are not
 built.

@@ -254,15 +254,33 @@ unless named otherwise.
     headroom with 30 samples: a_cm sigma 18.6 / 23.4 / 13.4 mV, least stack margin
     67 mV (was 49.5 mV at ff_hot).
 43. **servo_settle 228 ns at ff_hot (limit 200) on the extracted slice, 127 ns on the
-    schematic.** Cause: after the 20 mV supply step, node A's common mode overshoots by
-    5.6 % and the slow tail of that overshoot (VBP drifting back over about 1 us)
-    crosses the 5 % band late; a faster servo follows it sooner. A larger CC (0.8 pF)
-    changed nothing (233 ns), a weaker tail made it worse (255 ns). Fix: servo tail
-    MA7 twice as wide (about 14 uA). Shown by scratch copies of the startup deck with
-    the four-halves replica: 80 / 93 / 161 ns (tt / ss_cold / ff_hot), overshoot 4.4 /
-    3.0 / 6.3 %.
-44. **recovery at ss_cold: the preamplifier's output is 0.7 mV on the wrong side at the
-    latch's clock edge (extracted), 6.8 mV on the right side on the schematic.** Cause:
-    the drawn wiring of A/AB (47 fF each) and of the outputs slows the large-signal
-    return from 320 mV. The latch still decides right (row met), but the margin is gone.
-    No fix in this round; it stands with the output pole in pending (bf_pre_targets).
+    schematic; 247 ns at the ff_rc_high crossing after a first fix.** Cause: after the
+    20 mV supply step, node A's common mode overshoots by 5-7 % and the slow tail of that
+    overshoot (VBP drifting back over about 1 us) crosses the 5 % band late; a faster
+    servo follows it sooner. A larger CC (0.8 pF) changed nothing (233 ns), a weaker tail
+    made it worse (255 ns). Fix: servo tail MA7 four times as wide (about 28 uA at tt).
+    Shown by scratch copies of the startup deck: ff_rc_high 163 ns (247 ns with twice
+    the first tail), tt / ss_cold / ff_hot 67 / 73 / 107 ns.
+44. **recovery at ss_cold: the preamplifier's output is on the wrong side at the latch's
+    clock edge on the extracted slice (0.8 mV; 7.9 mV after item 45), 6.8 mV on the
+    right side on the schematic.** Cause: the drawn wiring of A/AB (47 fF each) and of
+    the outputs slows the large-signal return from 320 mV. The latch still decides right
+    (row met), but the margin is gone; the first crossings run (before item 45) had one
+    wrong decision at ss_hot_low. No fix in this round; it stands with the output pole
+    in pending (bf_pre_targets).
+45. **headroom at the ff_hot_low crossing: least margin 21.7 mV, -19.4 mV with mismatch
+    (make crossings); node A's common mode of the extracted slices 50-80 mV below the
+    replica's target at every corner.** Cause: the schematic and the replica had fewer,
+    wider fingers than bf_pre as drawn (M1 8 against 20, M5 4 against 8, MF5 1 against
+    4, MS5 2 against 8). The kit's models bin by finger width, so the drawn devices had
+    other thresholds than the replica that sets VBS for them; LVS matches total widths
+    and did not see it. Fix: nf of bf_pre's schematic as drawn, and the replica's and
+    MP3's fingers as wide as the drawn ones. Shown by headroom: a_cm at T16 1.362 /
+    1.297 / 1.425 V against the targets 1.368 / 1.300 / 1.436 V, least margin at
+    ff_hot_low 101 mV (scratch `signoff sim` of headroom at the eight corners).
+46. **headroom at ff_hot after the fix of item 45, with the servo tail at 28 uA: margin
+    -340 mV, both shifters' outputs near 0 V.** Cause: a second operating point. With the
+    2/2 mirror diode MA3 at up to 28 uA, XA sat at 0.96 V and left MA1 in triode once GR
+    fell, so the servo lost its gain with VBS high. Fix: MA3/MA4 4/2 (XA lower, MA1
+    saturated). Shown by headroom at the eight corners: a_cm 1.29-1.43 V, no sample in
+    the collapsed state.
