@@ -119,6 +119,7 @@ check: netlists layout extracted encoder
 	    echo "== signoff run $$c"; \
 	    $(SIGNOFF) run $$c || exit 1; \
 	done
+	@echo "== signoff/pending: not met or not built yet"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests
 
 # --- crossings: every bench at the crossings of the specification's ranges

@@ -9,14 +9,14 @@ run, corner (tt / ss_cold / ff_hot) and view.
 Runs named below:
 
 - **full run**: ``signoff run signoff/binflash.toml -j 8`` of 2026-12-22 on the circuit of
-  the commit that brings this table (SIGNOFF OPEN; its time is under R6). The slice's
+  commit 1900a70 (SIGNOFF OPEN; its time is under R6). The slice's
   leaves (bf_tap, bf_pre, bf_latch) are their extracted netlists, capacitance only, with
   parallel fingers merged by ``make extracted``; bf_bias and bf_clk are schematics.
   Figures are given tt / ss_cold / ff_hot.
 - **slice run**: ``signoff run signoff/bf_slice.toml`` of the same day and circuit (kind
   analog, the drawn strip): SIGNOFF PASS.
-- **schematic runs**: ``signoff sim ... --schematic`` runs of the named bench, as recorded
-  in the design notes.
+- **schematic runs**: ``signoff sim`` runs of the named bench on the schematic (before the
+  drawn cells had their layout keys), as recorded in the design notes.
 
 Review of the plan
 ------------------
@@ -59,7 +59,7 @@ Review of the plan
      - CI would take 1.5-2 hours.
      - medium
      - Offsets by successive approximation in a .control loop; a small encoder; only needed nodes saved; every bench prints its runtime.
-     - CI_R6
+     - ``.ci/run`` from a clean clone of commit 1900a70 (same circuit): 796 s in all on 8 cores, the binflash spec check 735 s; ramp 722 / 731 / 695 s a corner with 31 extracted slices (bound 20 minutes): met
    * - R7
      - The ramp's DNL resolution (0.26 LSB a sample) equals the model-agreement limit.
      - medium

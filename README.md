@@ -49,8 +49,8 @@ right), drawn by `make plots` from the layout that `make layout` writes.
 ## Results
 
 From the full run `signoff run signoff/binflash.toml -j 8` of 2026-12-22 on the circuit
-of the commit that brings this table (last line SIGNOFF OPEN),
-and the slice run `signoff run signoff/bf_slice.toml` (SIGNOFF PASS). View: the
+of commit 1900a70 (last line SIGNOFF OPEN; later commits change documents and the
+Makefile's check target only), and the slice run `signoff run signoff/bf_slice.toml` (SIGNOFF PASS). View: the
 **extracted** slice, that is the Magic layouts of bf_tap, bf_pre and bf_latch extracted
 by signoff (capacitance only, parallel fingers merged by `make extracted`), with bf_bias
 and bf_clk as schematics; the encoder bench runs in Icarus. Corners: tt (1.80 V, 27 C),
@@ -88,8 +88,9 @@ specification's.
 | own: preamp_ac.ro1_ro3 | >= 15 | 16.5 | 15.9 | 16.1 | met |
 
 Power at ss_cold and ff_hot is printed by the same ramp runs; the locked row judges tt
-only. CI_RAMP_SENTENCE
-(the bound set for it is 20 minutes). The five crossings of the ranges are in
+only. The whole-ADC ramp took 722 / 731 / 695 s at tt / ss_cold / ff_hot, one
+core each, in `.ci/run` from a clean clone of commit 1900a70 (796 s in all on 8 cores,
+with the same figures; the bound set for the ramp is 20 minutes). The five crossings of the ranges are in
 doc/crossings.md, the findings of the reviews with their runs in doc/design_review.rst.
 
 ![transistor ramp at tt](doc/ramp_tt.png)
@@ -114,7 +115,8 @@ The main job, the whole ADC on transistors (31 extracted slices) converting the
     make ramp CORNER=tt
 
 The tests, which `.ci/run` calls: netlists, layouts, extraction and encoder synthesis
-from source, `signoff run` on every configuration in `signoff/`, then pytest:
+from source, `signoff run` on every configuration in `signoff/`, the list in
+`signoff/pending`, then pytest:
 
     make check
 
