@@ -20,7 +20,7 @@ _SUMMED = ("w", "ad", "as", "pd", "ps")
 def _device(fields):
     """(d, g, s, b, model, {param: float}) of an extracted fet line, or None."""
     model = next((i for i, t in enumerate(fields) if "fet_01v8" in t and "=" not in t), None)
-    if model is None or model != 5:
+    if model != 5:
         return None
     params = {}
     for t in fields[6:]:

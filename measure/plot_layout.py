@@ -3,7 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 from measure.errors import MeasureError
@@ -17,8 +16,8 @@ def plot(gds, png, width=1600):
         raise MeasureError(f"{gds}: no such file")
     if not LAYER_PROPS.is_file():
         raise MeasureError(f"{LAYER_PROPS}: no such file")
-    layout = db.Layout()
-    layout.read(str(gds))
+    view = lay.LayoutView()
+    layout = view.cellview(view.load_layout(str(gds), True)).layout()
     tops = layout.top_cells()
     if len(tops) != 1:
         raise MeasureError(f"{gds}: {len(tops)} top cells, expected one")
@@ -26,8 +25,6 @@ def plot(gds, png, width=1600):
     if box.empty():
         raise MeasureError(f"{gds}: the top cell is empty")
     height = max(200, int(width * box.height() / box.width() * 1.2))
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPS))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
