@@ -142,13 +142,15 @@ crossings: netlists layout extracted encoder
 
 # --- plots: the datasheet's ramp curve, from the tt ramp of the last `make check`
 # (or `signoff run`), and the drawn slice from its layout. doc/ramp_tt.png is drawn
-# by measure/plot_codes.py, doc/bf_slice.png by measure/plot_layout.py.
+# by measure/plot_codes.py, doc/bf_slice.png by measure/plot_layout.py; the bench
+# plots come first and the model's last (plots-benches, plots-model below).
 PLOT_RUN ?= build/signoff/binflash/spec/ramp/tt
 
-plots: doc/bf_slice.png
+plots: doc/bf_slice.png plots-benches
 	@test -f $(PLOT_RUN)/codes.csv || { echo "error: no $(PLOT_RUN)/codes.csv: run make check first"; exit 1; }
 	$(PYTHON) -m measure.plot_codes $(PLOT_RUN)/codes.csv doc/ramp_tt.png \
 	    "binflash transistor ramp, tt, extracted slices (signoff run)"
+	@$(MAKE) --no-print-directory plots-model
 
 build/layout/bf_strip.gds: build/layout/bf_strip.mag
 	cd build/layout && printf 'load bf_strip\ngds write bf_strip.gds\nquit -noprompt\n' >strip_gds.tcl \
@@ -158,3 +160,125 @@ build/layout/bf_strip.gds: build/layout/bf_strip.mag
 
 doc/bf_slice.png: build/layout/bf_strip.gds measure/plot_layout.py
 	$(PYTHON) -m measure.plot_layout $< $@
+
+# --- flow: the encoder through the kit's stock OpenROAD flow (flow/run.sh, from scratch
+# into build/flow), then its figures; signoff runs the same bench, encoder_flow, in check.
+.PHONY: flow
+
+flow:
+	$(PYTHON) benches/encoder_flow.py
+
+# --- compare: the FRC preamplifier against the resistor-loaded reference pair bf_rpair
+# (benches/compare/), outside CI. Both preamplifiers with the same latch on the same
+# ladder tap: kickback with and without the tap capacitor and at VIN, gain and bandwidth.
+# The first run simulates bf_pre, bf_latch and bf_tap extracted, as CI does, the second
+# their schematics; bf_rpair is hand-written SPICE in both. Table: build/compare/table.md.
+COMPARE_CORNERS := tt,ss_cold,ff_hot
+COMPARE_SIM      = $(SIGNOFF) sim benches/compare.toml compare_kick compare_ac --corner $(COMPARE_CORNERS) -j 2
+
+.PHONY: compare
+
+compare: netlists layout extracted
+	$(COMPARE_SIM) --out build/compare
+	$(COMPARE_SIM) --schematic --out build/compare/schematic
+	{ $(PYTHON) -m measure.compare_table build/compare $(COMPARE_CORNERS) \
+	      "Drawn leaves extracted, as in CI" "$(COMPARE_SIM) --out build/compare" \
+	  && $(PYTHON) -m measure.compare_table build/compare/schematic $(COMPARE_CORNERS) \
+	      "Schematics" "$(COMPARE_SIM) --schematic --out build/compare/schematic"; \
+	} >build/compare/table.md.tmp || { rm -f build/compare/table.md.tmp; exit 1; }
+	mv build/compare/table.md.tmp build/compare/table.md
+	cat build/compare/table.md
+
+# --- plots-benches, plots-model: the datasheet's other plots, each from a run made here
+# at tt into build/plots/BENCH (the slice's leaves extracted, as in CI), drawn by
+# measure/plot_benches.py and measure/plot_model.py. A run that misses one of its rows
+# (reg_step's settling is pending) still draws; a failed run or missing data fails.
+PLOTS      := build/plots
+PLOT_SIM    = $(SIGNOFF) sim signoff/binflash.toml
+PLOT_DRAW   = $(PYTHON) -m measure.plot_benches
+COMPARE_TAPS := build/compare/spec/compare_kick/tt/kick_taps.txt
+
+.PHONY: plots-benches plots-model
+
+# run_checked COMMAND,LOG: a non-zero exit passes only when its cause is a missed row,
+# with no ngspice error
+run_checked = echo "$(1)"; $(1) >$(2) 2>&1 \
+    || { grep -q '^row .*, missed' $(2) && ! grep -qi 'ngspice:\|error' $(2) \
+         && echo "note: a row is missed at tt (see $(2)), drawn all the same"; } \
+    || { cat $(2); echo "error: $(1) failed"; exit 1; }
+plot_run = rm -rf $(PLOTS)/$(1) && $(call run_checked,$(PLOT_SIM) $(1) --corner tt --out $(PLOTS)/$(1),$(PLOTS)/$(1).log)
+
+plots-benches: netlists layout extracted
+	@mkdir -p $(PLOTS)
+	@$(call plot_run,noise)
+	$(PLOT_DRAW) preamp_ac $(PLOTS)/noise/spec/noise/tt/preamp_ac.txt doc/preamp_ac_tt.png \
+	    "bf_pre gain and phase, latch as load, at T16 (noise bench, tt, extracted)"
+	@$(call plot_run,reg_step)
+	$(PLOT_DRAW) reg_step $(PLOTS)/reg_step/spec/reg_step/tt/reg_step_a.txt doc/reg_step_tt.png \
+	    "bf_pre regulation, node A with the latch as load (reg_step bench, tt, extracted)"
+	@$(call plot_run,startup)
+	$(PLOT_DRAW) startup $(PLOTS)/startup/spec/startup/tt/startup_bias.txt doc/startup_tt.png \
+	    "bias start-up, supply 0 to 1.8 V in 10 us, 31 preamplifiers (startup bench, tt, extracted bf_pre)"
+	@$(call plot_run,kickback)
+	$(PLOT_DRAW) kickback $(PLOTS)/kickback/spec/kickback/tt/kickback_tap.txt doc/kickback_tt.png \
+	    "kickback at T16, clock edge at 41 ns, reset at 46 ns (kickback bench, tt, extracted slice)"
+	@if test -f $(COMPARE_TAPS); then \
+	    $(PLOT_DRAW) kick_compare $(COMPARE_TAPS) doc/kick_compare_tt.png \
+	    "kickback at T16 from the clock edge at 41 ns, FRC (extracted) and resistor pair, tt (make compare)"; \
+	else echo "error: no $(COMPARE_TAPS): run make compare first (doc/kick_compare_tt.png)"; exit 1; fi
+
+# The model bench writes code,dnl,inl and frequency,dbfs (or bin,dbfs) into its run folder.
+MODEL_SIM       ?= $(PLOT_SIM) model --corner tt --samples 0 --out $(PLOTS)/model
+MODEL_LINEARITY ?= $(PLOTS)/model/spec/model/tt/linearity.csv
+MODEL_SPECTRUM  ?= $(PLOTS)/model/spec/model/tt/spectrum.csv
+
+plots-model:
+	@mkdir -p $(PLOTS)
+	@rm -rf $(PLOTS)/model && $(call run_checked,$(MODEL_SIM),$(PLOTS)/model.log)
+	@test -f $(MODEL_LINEARITY) || { echo "error: no $(MODEL_LINEARITY) (columns code,dnl,inl) from the model run: doc/model_linearity_tt.png not drawn"; exit 1; }
+	@test -f $(MODEL_SPECTRUM) || { echo "error: no $(MODEL_SPECTRUM) (columns frequency,dbfs or bin,dbfs) from the model run: doc/model_spectrum_tt.png not drawn"; exit 1; }
+	$(PYTHON) -m measure.plot_model linearity $(MODEL_LINEARITY) doc/model_linearity_tt.png \
+	    "binflash model, DNL and INL (model bench, tt, model)"
+	$(PYTHON) -m measure.plot_model spectrum $(MODEL_SPECTRUM) doc/model_spectrum_tt.png \
+	    "binflash model, output spectrum, sine near Nyquist (model bench, tt, model)"
+
+# --- model: the real-number model at one corner, after its own block simulations;
+# one run with no mismatch unless SAMPLES is given (SAMPLES=5: the locked rows' draws).
+# Outside CI, each leaving its tables in build/: model-long (a 16384-point ramp and SNDR
+# against input frequency, one block simulation a corner) and sine-check (a near-Nyquist
+# sine through the whole ADC on transistors and through the model, 6-8 minutes a corner).
+SAMPLES      ?= 0
+JOBS         ?= $(shell nproc)
+LONG_CORNERS ?= tt,ss_cold,ff_hot
+SINE_CORNERS ?= tt,ss_cold,ff_hot
+comma        := ,
+
+.PHONY: model model-long sine-check
+
+model: netlists layout extracted
+	$(SIGNOFF) sim signoff/binflash.toml model --corner $(CORNER) --samples $(SAMPLES)
+
+model-long: netlists layout extracted
+	@mkdir -p build/model-long
+	@rc=0; $(SIGNOFF) sim benches/model_long.toml model_long --corner $(LONG_CORNERS) --samples 0 \
+	    -j $(JOBS) --out build/model-long/run || rc=$$?; \
+	rm -f build/model-long/table.md build/model-long/sndr.csv; \
+	for c in $(subst $(comma), ,$(LONG_CORNERS)); do \
+	    d=build/model-long/run/spec/model_long/$$c; \
+	    if test -f $$d/model_long.md; then cat $$d/model_long.md >>build/model-long/table.md; \
+	        echo >>build/model-long/table.md; \
+	        tail -n +2 $$d/model_long.csv >>build/model-long/sndr.csv; \
+	    else echo "error: no table from $$c (see $$d/command.log)"; rc=1; fi; \
+	done; test -f build/model-long/table.md && cat build/model-long/table.md; exit $$rc
+
+sine-check: netlists layout extracted encoder
+	@mkdir -p build/sine-check
+	@rc=0; $(SIGNOFF) sim benches/sine.toml sine --corner $(SINE_CORNERS) --samples 0 \
+	    -j $(JOBS) --out build/sine-check/run || rc=$$?; \
+	rm -f build/sine-check/table.md; \
+	for c in $(subst $(comma), ,$(SINE_CORNERS)); do \
+	    d=build/sine-check/run/spec/sine/$$c; \
+	    if test -f $$d/sine_check.md; then cat $$d/sine_check.md >>build/sine-check/table.md; \
+	        echo >>build/sine-check/table.md; cp $$d/sine_check.csv build/sine-check/$$c.csv; \
+	    else echo "error: no table from $$c (see $$d/command.log)"; rc=1; fi; \
+	done; test -f build/sine-check/table.md && head -8 build/sine-check/table.md; exit $$rc

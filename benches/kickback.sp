@@ -33,7 +33,7 @@ xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 
 
 * ---- the other 30 taps, loaded as in the ADC: each drives one input-device gate of its
 * ---- slice's preamp. Thirty more bf_pre would double the run time, so each tap carries a
-* ---- kit nfet of bf_pre's M3 size (W=80 L=0.15 nf=16 when this deck was written), gate on
+* ---- kit nfet of W=100 L=0.15 nf=20 (bf_pre's M3 is 120/0.15), gate on
 * ---- the tap, S/D/B at VSS: the full Cox*W*L, more than the real Cgs that the tail partly
 * ---- bootstraps, so the ladder's high-frequency impedance reads somewhat low here.
 xg1 vss t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
@@ -118,6 +118,16 @@ let km = kmax*1e3
 if nk eq 5
   echo "kick_mv = $&km"
 end
+* ---- v(T16) in edge 5's window on a 10 ps grid, for the datasheet
+let tap = v(t16)
+set tranplot = $curplot
+setplot new
+compose time start=41e-9 stop=47.9e-9 step=10e-12
+setscale time
+let tap = interpolate({$tranplot}.tap)
+set wr_singlescale
+set wr_vecnames
+wrdata kickback_tap.txt tap
 shell date +%s.%N | cat - runtime_t0.txt | paste -sd- | bc | xargs printf runtime:\\\\040%.1f\\\\040s\\\\n
 .endc
 .end

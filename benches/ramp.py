@@ -24,7 +24,10 @@ Prints dnl_max_lsb (largest |DNL| of codes 1..30, normalised to the run's mean
 code width over codes 1..30), code_errors (missing codes among 1..30 plus
 decreases in the output sequence), power_mw (mean power into VDD, VDDD, VREFP and
 VREFN over the 128 sampling cycles) and its runtime; writes codes.csv.
-model_gap_lsb is not printed until the model exists.
+Beside the ramp's ngspice a second one simulates the model's blocks at the same
+corner with no mismatch (measure/slices.py, in model/); the model then converts
+the same 128 VIN values in Icarus, and model_gap_lsb is the difference of the two
+dnl_max_lsb. The model's codes go to model_codes.csv.
 Exits non-zero when ngspice fails, a vector is missing or a figure can't be
 computed: it never prints a figure it did not compute.
 """
@@ -32,6 +35,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,7 +44,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from measure.errors import MeasureError  # noqa: E402
-from measure import spice, codes as cm  # noqa: E402
+from measure import spice, codes as cm, model, slices  # noqa: E402
+from measure.kit import KIT_HD, hd_cells  # noqa: E402
 
 # --- stimulus -------------------------------------------------------------
 N_SAMPLES = 128
@@ -57,8 +62,6 @@ R_SRC = 50.0
 C_LOAD_D = 10e-15
 READ_BEFORE = 0.5e-9    # read D this long before edge i+5
 T_RST = 16e-9           # RST_N rises here (mid-cycle, between edges)
-
-KIT_HD = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def t_sample(i):
@@ -86,47 +89,10 @@ def pwl_vin():
     return " ".join(f"{t * 1e9:.4f}n {v:.5f}" for t, v in pts)
 
 
-def subckt_names(text: str) -> set:
-    return {ln.split()[1].lower() for ln in text.splitlines()
-            if ln.lower().startswith(".subckt") and len(ln.split()) > 1}
-
-
-def kit_cells(env, kit: Path) -> Path:
-    """Write hd_cells.spice in the run folder: each sky130_fd_sc_hd cell that the
-    encoder or the leaf netlist instantiates and the leaf netlist does not define."""
-    work = Path(env["SIGNOFF_DIR"])
-    enc = ROOT / "build/encoder/bf_encoder.spice"
-    if not enc.is_file():
-        raise MeasureError("build/encoder/bf_encoder.spice is missing (make encoder)")
-    leaf = Path(env["SIGNOFF_NETLIST"]).read_text()
-    used = set()
-    for text in (enc.read_text(), leaf):
-        for ln in text.splitlines():
-            f = ln.split()
-            if f and f[0][0] in "xX" and f[-1].lower().startswith("sky130_fd_sc_hd__"):
-                used.add(f[-1].lower())
-    need = used - subckt_names(leaf)
-    blocks, cur = {}, None
-    for ln in kit.read_text().splitlines():
-        f = ln.split()
-        if f and f[0].lower() == ".subckt":
-            cur = f[1].lower()
-            blocks[cur] = [ln] if cur in need else None
-        elif cur is not None:
-            if blocks[cur] is not None:
-                blocks[cur].append(ln)
-            if f and f[0].lower() == ".ends":
-                cur = None
-    absent = sorted(c for c in need if not blocks.get(c))
-    if absent:
-        raise MeasureError(f"kit cells not found in {kit}: {', '.join(absent)}")
-    out = work / "hd_cells.spice"
-    out.write_text(f"* sky130_fd_sc_hd cells used by the encoder and not in the leaf netlist, from {kit}\n"
-                   + "\n".join("\n".join(blocks[c]) for c in sorted(need)) + "\n")
-    return out
-
-
-def deck(env) -> str:
+def deck(env, samples=N_SAMPLES, vin=None,
+         title="ramp: 128-sample staircase through binflash on transistors") -> str:
+    """The whole ADC for samples conversions; vin is the VIN source's waveform
+    (the staircase when None)."""
     header = env["SIGNOFF_HEADER"]
     netlist = env["SIGNOFF_NETLIST"]
     vdd = float(env["SIGNOFF_VDD"])
@@ -135,19 +101,26 @@ def deck(env) -> str:
     inc = [f".include {header}", f".include {netlist}"]
     # the kit's standard cells that the encoder, bf_clk or the latches use and the
     # signoff netlist does not define, copied once from the kit's SPICE
-    inc.append(f".include {kit_cells(env, Path(pdk) / KIT_HD)}")
+    enc = ROOT / "build/encoder/bf_encoder.spice"
+    if not enc.is_file():
+        raise MeasureError("build/encoder/bf_encoder.spice is missing (make encoder)")
+    cells = hd_cells(netlist, [enc.read_text()], Path(pdk) / KIT_HD,
+                     Path(env["SIGNOFF_DIR"]) / "hd_cells.spice")
+    inc.append(f".include {cells}")
     for f in ("top/bf_ladder.spice", "top/bf_slice.spice", "top/binflash.spice", "build/encoder/bf_encoder.spice"):
         p = ROOT / f
         if not p.is_file():
             raise MeasureError(f"{f} is missing (make encoder / the slice's author)")
         inc.append(f".include {p}")
-    t_end = t_read(N_SAMPLES - 1) + READ_BEFORE
+    t_end = t_read(samples - 1) + READ_BEFORE
+    if vin is None:
+        vin = f"pwl({pwl_vin()})"
     half = TCLK / 2
     clk = (f"pulse(0 {vddd} {(T_RISE0 - T_EDGE / 2) * 1e9:.4f}n {T_EDGE * 1e12:.0f}p "
            f"{T_EDGE * 1e12:.0f}p {(half - T_EDGE) * 1e9:.4f}n {TCLK * 1e9:.4f}n)")
     rst = (f"pwl(0 0 {(T_RST - T_EDGE / 2) * 1e9:.4f}n 0 "
            f"{(T_RST + T_EDGE / 2) * 1e9:.4f}n {vddd})")
-    return f"""* ramp: 128-sample staircase through binflash on transistors (generated by benches/ramp.py)
+    return f"""* {title} (generated by benches/{Path(sys.argv[0]).name})
 {chr(10).join(inc)}
 
 * ---- supplies and references (VREFP/VREFN each behind 10 ohm)
@@ -162,7 +135,7 @@ Rrefn refn_s vrefn {R_REF}
 * ---- stimulus: clock, input staircase, reset, each through 50 ohm
 Vclk  clk_s 0 {clk}
 Rclk  clk_s clk {R_SRC}
-Vvin  vin_s 0 pwl({pwl_vin()})
+Vvin  vin_s 0 {vin}
 Rvin  vin_s vin {R_SRC}
 Vrst  rst_s 0 {rst}
 Rrst  rst_s rst_n {R_SRC}
@@ -227,6 +200,24 @@ def analyse(work: Path, vdd: float, vddd: float) -> dict:
     return figs
 
 
+def model_ramp(env, work: Path, params, vin) -> dict:
+    """The model, no mismatch, on the transistor ramp's VIN values; writes model_codes.csv."""
+    if (slices.LOW, slices.HIGH) != (VREFN, VREFP):
+        raise MeasureError("the model's blocks and the ramp drive other ladder ends")
+    slices_file = work / "slices.txt"
+    slices.write_params(slices_file, params)
+    vvp = model.compile_model(work)
+    codes, check = model.run(vvp, work, slices_file, "ramp", N_SAMPLES, model.seed(env),
+                             model.ramp_stimulus(VSTART, VSTEP))
+    if check["encode_mismatches"]:
+        raise MeasureError(f"the model's encoder check failed on {check['encode_mismatches']} codes")
+    with open(work.parent / "model_codes.csv", "w") as f:
+        f.write("sample,vin_v,code\n")
+        for i in range(N_SAMPLES):
+            f.write(f"{i},{vin[i]:.5f},{codes[i]}\n")
+    return cm.ramp_figures(vin, codes)
+
+
 def main() -> int:
     t_start = time.time()
     env = dict(os.environ)
@@ -239,15 +230,19 @@ def main() -> int:
     vddd = float(env.get("SIGNOFF_VDDD", vdd))
     try:
         (work / "ramp.sp").write_text(deck(env))
-        with open(work / "ngspice.log", "w") as logf:
-            run = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=work, stdout=logf,
-                                 stderr=subprocess.STDOUT, timeout=40 * 60)
-        log = (work / "ngspice.log").read_text(errors="replace")
-        if run.returncode != 0:
-            raise MeasureError(f"ngspice exited {run.returncode} (see ngspice.log)")
-        spice.check_log(log)
-        figs = analyse(work, vdd, vddd)
-    except (MeasureError, subprocess.TimeoutExpired, OSError) as exc:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            blocks = pool.submit(slices.simulate, env, work / "model")
+            with open(work / "ngspice.log", "w") as logf:
+                run = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=work, stdout=logf,
+                                     stderr=subprocess.STDOUT, timeout=40 * 60)
+            log = (work / "ngspice.log").read_text(errors="replace")
+            if run.returncode != 0:
+                raise MeasureError(f"ngspice exited {run.returncode} (see ngspice.log)")
+            spice.check_log(log)
+            figs = analyse(work, vdd, vddd)
+            params, seconds = blocks.result()
+        mfigs = model_ramp(env, work / "model", params, vin_levels())
+    except (MeasureError, subprocess.TimeoutExpired, OSError, ValueError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     if figs["missing"]:
@@ -258,6 +253,10 @@ def main() -> int:
     print(f"power_mw = {figs['power_mw']:.4f}")
     print(f"power by pin: VDD {figs['power_vdd_mw']:.3f} mW, VDDD {figs['power_vddd_mw']:.3f} mW, "
           f"references {figs['power_mw'] - figs['power_vdd_mw'] - figs['power_vddd_mw']:.3f} mW")
+    print(f"model, no mismatch, same VIN: dnl_max_lsb {mfigs['dnl_max_lsb']:.4f}, "
+          f"missing {mfigs['missing'] or 'none'}, out of order {mfigs['out_of_order']}; "
+          f"blocks {seconds['search'] + seconds['noise']:.0f} s beside the ramp")
+    print(f"model_gap_lsb = {abs(mfigs['dnl_max_lsb'] - figs['dnl_max_lsb']):.4f}")
     print(f"runtime: {time.time() - t_start:.0f} s")
     return 0
 

@@ -156,6 +156,17 @@ if nok = 5
 else
   echo "reg_step: only $&nok of 5 responses measured; no figure"
 end
+* ---- node A's responses on a 10 ps grid, for the datasheet
+set tranplot = $curplot
+setplot new
+compose time start=0 stop=30e-9 step=10e-12
+setscale time
+let a_diff = interpolate({$tranplot}.ad)
+let a_cm = interpolate({$tranplot}.acm)
+let in_diff = interpolate({$tranplot}.vind)
+set wr_singlescale
+set wr_vecnames
+wrdata reg_step_a.txt a_diff a_cm in_diff
 shell date +%s.%N | cat - runtime_t0.txt | paste -sd- | bc | xargs printf runtime:\\\\040%.1f\\\\040s\\\\n
 .endc
 .end

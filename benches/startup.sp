@@ -143,6 +143,19 @@ if ( length(sv_max) > 0 )
   echo "aservo_overshoot_pct = $&os"
   echo "aservo_settle_ns = $&tsn"
 end
+* ---- supply, bias lines and supply current on a 20 ns grid, for the datasheet
+set tranplot = $curplot
+setplot new
+compose time start=0 stop=40e-6 step=20e-9
+setscale time
+let vdd = interpolate({$tranplot}.vdd)
+let vbn = interpolate({$tranplot}.vbn)
+let vbp = interpolate({$tranplot}.vbp)
+let vbs = interpolate({$tranplot}.vbs)
+let itot = interpolate({$tranplot}.itot)
+set wr_singlescale
+set wr_vecnames
+wrdata startup_bias.txt vdd vbn vbp vbs itot
 shell date +%s.%N | cat - runtime_t0.txt | paste -sd- | bc | xargs printf runtime:\\\\040%.1f\\\\040s\\\\n
 .endc
 .end

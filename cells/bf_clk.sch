@@ -11,7 +11,7 @@ T {   so the flops capture the previous sample with hold margin (the SR outputs 
 T {-> x3, x4 clkbuf_16 in parallel -> CLK_S: 31 latch clock inputs (8-15 fF each) plus the spine, about 0.6 pF;} -400 -305 0 0 0.2 0.2 {}
 T {   one clkbuf_16 gives a 0.55 ns 10-90% edge there (tt), two give about 0.3 ns for a crisp latch start.} -400 -280 0 0 0.2 0.2 {}
 T {Budget <= 0.6 mA at tt: 0.6 pF * 1.8 V * 100 MHz = 0.11 mA on CLK_S, plus the buffers' own charge.} -400 -255 0 0 0.2 0.2 {}
-T {Checked with 0.58 pF on CLK_S: CLK to CLK_S 0.47 / 0.66 / 0.41 ns (tt / ss_cold / ff_hot), CLK_E ahead by 0.25 / 0.37 / 0.22 ns, VDDD 0.14 mA at tt.} -400 -230 0 0 0.2 0.2 {}
+T {clk_timing bench (31 latches and the spine on CLK_S): CLK_E leads CLK_S by 0.24 / 0.34 / 0.21 ns (tt / ss_cold / ff_hot).} -400 -230 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -220 0 0 {name=p1 lab=VDDD}
 C {iopin.sym} -360 -190 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -360 -140 0 0 {name=p3 lab=CLK}

@@ -121,8 +121,8 @@ Review of the first cut
    * - R13
      - The preamplifier's own kickback isolation was not shown against a resistor-loaded pair.
      - medium
-     - A reference resistor-loaded pair kept with the benches and a comparison in the datasheet.
-     - not built: the comparison circuit and its table come with the datasheet
+     - A reference resistor-loaded pair kept with the benches (bf_rpair, same input pair, tail and latch, the same lowest gain over the corners) and the comparison "The FRC preamplifier against a resistor-loaded pair".
+     - make compare: kickback at T16 0.116 / 0.075 / 0.183 mV against the pair's 1.53 / 1.18 / 1.85 mV with the tap capacitor, 0.334 / 0.233 / 0.465 against 4.37 / 3.54 / 4.96 mV without it (bf_pre, bf_latch, bf_tap extracted): shown
    * - R14
      - The review table was not where the specification keeps it, and had no severity.
      - low

@@ -5,6 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure.errors import MeasureError
+from measure.kit import hd_cells
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("ramp", ROOT / "benches" / "ramp.py")
 ramp = importlib.util.module_from_spec(spec)
@@ -51,7 +54,7 @@ def test_read_instant_is_inside_the_latency_window():
         assert ramp.t_sample(i + 1) + 2e-9 < tr < ramp.t_sample(i + 2)
 
 
-def test_kit_cells_copies_only_what_the_leaf_netlist_lacks(tmp_path, monkeypatch):
+def test_kit_cells_copies_only_what_the_leaf_netlist_lacks(tmp_path):
     kit = tmp_path / "kit.spice"
     kit.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB n\n.ends\n"
                    ".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\nX0 Y A VGND VNB n\n.ends\n"
@@ -59,10 +62,13 @@ def test_kit_cells_copies_only_what_the_leaf_netlist_lacks(tmp_path, monkeypatch
     leaf = tmp_path / "cells.spice"
     leaf.write_text(".subckt bf_clk A B\nx1 A 0 0 1 1 B sky130_fd_sc_hd__clkbuf_16\n.ends\n"
                     ".subckt sky130_fd_sc_hd__clkbuf_16 A VGND VNB VPB VPWR X\n.ends\n")
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(leaf)}
+    deck = "xq q 0 0 1 1 qb sky130_fd_sc_hd__inv_1\n"
+    out = hd_cells(leaf, [deck], kit, tmp_path / "hd.spice")
+    text = out.read_text()
+    assert "__inv_1" in text and "__nand2_1" not in text and "__clkbuf_16" not in text
     enc = ROOT / "build/encoder/bf_encoder.spice"
     if not enc.is_file():
         pytest.fail("build/encoder/bf_encoder.spice is missing: run make encoder")
     # the real encoder uses cells this toy kit lacks: that is an error, named
-    with pytest.raises(ramp.MeasureError, match="not found"):
-        ramp.kit_cells(env, kit)
+    with pytest.raises(MeasureError, match="not found"):
+        hd_cells(leaf, [enc.read_text()], kit, tmp_path / "hd.spice")

@@ -284,3 +284,79 @@ unless named otherwise.
     fell, so the servo lost its gain with VBS high. Fix: MA3/MA4 4/2 (XA lower, MA1
     saturated). Shown by headroom at the eight corners: a_cm 1.29-1.43 V, no sample in
     the collapsed state.
+
+## The encoder's flow (flow/, clk_timing, encoder_flow)
+
+- **clk_timing at ss_cold: the first decision wrong (Q = 1 after a sample 320 mV
+  below T16).** Cause: VIN stepped 0.5 ns after each source edge, as in the decision
+  bench, but through bf_clk and the 31 latch loads CLK_S lags the source by about
+  0.7 ns at ss_cold, so the latch took the next cycle's value. Fix: VIN steps 2.5 ns
+  after each source edge, once the slowest (10 mV) decision is made. Shown by
+  clk_timing at ss_cold: all six decisions right.
+- **clk_timing's CLK_S load was one bf_latch with m=30** (and the encoder's flops one
+  dfrtp_1 with m=5), to cut the run from 113 s to 25 s. ngspice can drop m= on a
+  subcircuit without a word, so the other 30 latches and the five flops are instances
+  of their own again. The lead read 0.2365 ns at tt either way, so m= was kept here,
+  but nothing would have told had it not been. Shown by clk_timing with 30 instances:
+  lead 0.340 / 0.205 ns and sr_min 1.100 / 0.457 ns at ss_cold / ff_hot, 105 s a corner.
+- **Removal check at the output flops' RESET_B, -0.82 ns before repair (flow, after
+  the tree).** Cause: rst_n may be released right at the clock edge (minimum input
+  delay 0), while the flops want it about 0.9 ns after their clock (removal time at the
+  slow corner), which reaches them 0.5 ns late through the tree. Fix: the timing repair after the tree (flow/post_cts.tcl, hold
+  margin 0.1 ns) put one delay gate on rst_n. Shown by `make flow`: hold slack 0.146 /
+  0.133 ns (slow / fast) on the final layout.
+- **flow/report.tcl: openroad crashed (signal 11 in PathExpanded) reading a path's
+  points.** Cause: path ends found before check_antennas go stale once the timing is
+  updated. Fix: each path end is read as soon as it is found, check_antennas last.
+- **derate_pct read back as 4.9998 % at the fast corner.** Cause: the timer keeps
+  delays in single precision, and the path's arrivals carry the 3.34 ns input delay,
+  so the ratio of two data delays is good to about 2e-4 %. Fix: the ratio from the
+  timer's own arrivals (not the six-digit text), printed to 0.01 %. Shown by
+  `make flow`: derate_pct 5.00.
+
+## The real-number model (model/, benches/model.py, measure/slices.py)
+
+The model's slice parameters come from two decks of 31 slices on the ladder
+(measure/slices.py): a search by successive approximation for each slice's static trip
+point and the instants at which a rising and a falling ramp of 0.1 V/ns cross it, and
+.noise of the preamplifiers and one latch. Figures below are from scratch runs of those
+decks at tt and ss_cold with no mismatch, unless a bench is named.
+
+- **Static offsets of -2.4 to +0.6 mV, scattered over the slices, with no mismatch
+  (search at tt); decisions at -1.5, -0.5 and +0.5 mV not in order.** Cause: the
+  operating point leaves every SR latch balanced (Q at 0.8 V), and the search took its
+  decision at the first clock edge after it. The second edge of the same transient
+  decided in order. Fix: an edge before the static decision, as in the offset bench.
+  Shown by the search at tt: offsets 0.1 to 0.9 mV.
+- **The slice at T1 decided 1 with its preamplifier's output 62 mV negative at the
+  edge (tt).** Cause: VIN moved 0.5 ns after each bench edge, as in the decision bench,
+  but through bf_clk CLK_S lags the bench edge by 0.46 ns, and a 0.62 V move reversed
+  the preamplifier while the latch decided. Fix: VIN moves 3 ns after an edge.
+- **Aperture delays at the end of their search range at tt (-0.2 ns, every slice).**
+  Cause: the range (-0.2 to 1.8 ns) assumed that a slice samples after the bench edge,
+  but at tt the preamplifier's lag exceeds the clock tree's delay. Fix: -1.3 to 1.9 ns,
+  with ramps that start 0.3 V beyond the tap so that they fit between the edges; a
+  figure at the end of its range now fails the bench.
+- **Runtime over the budget of about 3 CPU-minutes a run: 230-250 s for the search with
+  four more edges for memory (a sample at each end of the range and the decision after
+  it), and 139 s for .noise of all 31 slices.** Fix: memory is left out of the model
+  (the model file gives its scratch figures, -5.3 to +1.0 mV), .noise runs for slices 1,
+  8, 16, 24 and 31 and the others are interpolated along the ladder (0.565 mV at T1 to
+  0.512 mV at T31 at tt), each Q carries one encoder gate input instead of three (a
+  third less time), and the time step is held below 1 ns instead of 100 ps (the same
+  decisions at three overdrives, a quarter fewer points). Shown by
+  `signoff sim signoff/binflash.toml model --corner tt,ss_cold,ff_hot -j 2` (five
+  samples a corner, two runs at a time): search 84-137 s, noise 24-67 s, 114-199 s a run.
+- **.noise refused under KLU, and `option sparse` with `reset` does not change the
+  solver within one ngspice process.** Fix: the search (KLU) and the noise (default
+  solver) are two decks, run one after the other.
+- **Every model code one sample late (the model's test on an ideal ramp).** Cause: the
+  model's bench read the output register from the edge that took sample 0. Fix: it reads
+  from the next edge on. The first five-sample run at tt had the shift; a coherent sine
+  and a histogram do not move with it.
+- **Sine check at tt: 35 of 64 codes differ between the transistors and the model, the
+  transistors sampling about 0.2 ns earlier.** Cause: in the ADC one 50 ohm source
+  drives the 31 preamplifier inputs, and VIN at the pins lags it by 0.16 ns; the search
+  gave each slice its own 50 ohm. Fix: each search input through its share, 31 x 50 ohm.
+  Shown by `make sine-check SINE_CORNERS=tt`: 8 of 64 codes differ, each by 1 LSB; the
+  model's mean delays moved from -249 / -329 ps to -414 / -451 ps (rising / falling).
