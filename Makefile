@@ -238,9 +238,9 @@ plots-model:
 	@test -f $(MODEL_LINEARITY) || { echo "error: no $(MODEL_LINEARITY) (columns code,dnl,inl) from the model run: doc/model_linearity_tt.png not drawn"; exit 1; }
 	@test -f $(MODEL_SPECTRUM) || { echo "error: no $(MODEL_SPECTRUM) (columns frequency,dbfs or bin,dbfs) from the model run: doc/model_spectrum_tt.png not drawn"; exit 1; }
 	$(PYTHON) -m measure.plot_model linearity $(MODEL_LINEARITY) doc/model_linearity_tt.png \
-	    "binflash model, DNL and INL (model bench, tt, model)"
+	    "binflash model, DNL and INL, no mismatch (model bench, tt, model)"
 	$(PYTHON) -m measure.plot_model spectrum $(MODEL_SPECTRUM) doc/model_spectrum_tt.png \
-	    "binflash model, output spectrum, sine near Nyquist (model bench, tt, model)"
+	    "binflash model, output spectrum at 2047/4096 fs, no mismatch (model bench, tt, model)"
 
 # --- model: the real-number model at one corner, after its own block simulations;
 # one run with no mismatch unless SAMPLES is given (SAMPLES=5: the locked rows' draws).

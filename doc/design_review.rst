@@ -8,8 +8,9 @@ run, corner (tt / ss_cold / ff_hot) and view.
 
 Runs named below:
 
-- **full run**: ``signoff run signoff/binflash.toml -j 8`` of 2026-12-22 on the circuit of
-  commit 1900a70 (SIGNOFF OPEN; its time is under R6). The slice's
+- **full run**: ``signoff run signoff/binflash.toml`` (8 cores) of 2026-12-22 on the
+  circuit of commit f96f1ff (SIGNOFF OPEN: 39 of 41 rows, 3 of 3 planted faults; its time
+  is under R6). The slice's
   leaves (bf_tap, bf_pre, bf_latch) are their extracted netlists, capacitance only, with
   parallel fingers merged by ``make extracted``; bf_bias and bf_clk are schematics.
   Figures are given tt / ss_cold / ff_hot.
@@ -49,7 +50,7 @@ Review of the plan
      - Sampling skew between slices is invisible to a model fed clock-to-Q delays.
      - medium
      - One polarity (R1); per-slice aperture delay in the model; preamplifier pole >= 250 MHz.
-     - One polarity built. Output pole 0.37 / 0.32 / 0.37 GHz (schematic, scratch .ac with the latch as load) against the architecture's 0.6 GHz: open (pending, bf_pre_targets). Per-slice aperture delay in the model: not built (model)
+     - One polarity built. The model samples each slice at its own aperture delay, found by a 0.1 V/ns ramp through its tap on the 31 extracted slices (full run, model bench, which prints each slice's delays): skew 36.6 / 56.7 / 39.5 ps rms without mismatch, 32-41 / 39-83 / 39-42 ps over 5 mismatch samples, against the architecture's 50 ps; the model's SNDR with these delays is 30.6-31.5 dB (met). Open at ss_cold, where the end slices T1 and T31 lag, and the output pole stays at 0.37 / 0.32 / 0.37 GHz (schematic) against 0.6 GHz (pending, bf_pre_targets)
    * - R5
      - The regulation bench watched the outputs and the differential mode only.
      - medium
@@ -64,7 +65,7 @@ Review of the plan
      - The ramp's DNL resolution (0.26 LSB a sample) equals the model-agreement limit.
      - medium
      - DNL normalised to the run's mean code width; the model runs the transistor ramp's 128 VIN values and ladder-end voltages.
-     - full run, ramp: DNL 0.244 / 0.244 / 0.244 LSB, 0 code errors (met). The model's side of the comparison is not built (pending, model_agreement)
+     - full run, ramp: DNL 0.244 / 0.244 / 0.244 LSB, 0 code errors; model_agreement (the model without mismatch on the ramp's 128 VIN values and ladder ends): gap 0.028 / 0 / 0.028 LSB against 0.25; on its own 2048-point ramp the model reads 0.074 / 0.073 / 0.052 LSB (own row model_dnl_systematic): fixed
    * - R8
      - The offset budget has no room for a 30-sample estimate (13 % standard error).
      - high
@@ -79,7 +80,7 @@ Review of the plan
      - The encoder's hold rows would pass whatever is built if the 3 ns latest arrival were also the earliest.
      - medium
      - SDC input delays referred to CLK_E, maximum from the slowest decision plus CLK_E's lead at ss_cold, minimum from the earliest simulated SR change at ff_hot.
-     - not built: the encoder's flow and its SDC come with the model (pending, encoder_flow)
+     - full run, clk_timing: CLK_E leads CLK_S by 0.237 / 0.340 / 0.205 ns and the SR outputs change 0.620 / 1.100 / 0.457 ns (full scale) to 0.884 / 1.769 / 0.585 ns (10 mV) after CLK_E, inside the SDC's 0.40-3.34 ns (own rows sr_window_min, sr_window_max); encoder_flow at 10 ns with 5 % derate: setup slack 3.92 / 5.96 ns, hold slack 0.146 / 0.133 ns (slow / fast), 0 route violations: fixed
    * - case 2
      - No configuration of kind analog judged the drawn slice, so its extracted rows could pass on the schematic.
      - high
@@ -175,7 +176,7 @@ Review of the revised plan
      - A near-Nyquist input shows the slow large-signal response (first cut, tt: 26.3 dB sine-fit SNDR against 32.1 dB for an ideal quantiser).
      - high
      - R10's currents and an own recovery row. The output pole stayed at 0.32-0.37 GHz.
-     - full run, recovery: 0 wrong decisions at every corner (no margin at ss_cold and at two crossings, see R3); the transistor sine against the model: not built (comes with the model)
+     - full run, recovery: 0 wrong decisions at every corner (no margin at ss_cold and at two crossings, see R3). ``make sine-check`` (64 samples at 31/64 fs, no mismatch, doc/model-records.md): sine-fit SNDR on transistors 32.40 / 29.76 / 31.96 dB against 31.24 dB for an ideal quantiser, the model 31.38 / 30.79 / 31.26 dB on the same input, 8 / 12 / 10 codes of 64 differ by 1 LSB: fixed at tt and ff_hot; at ss_cold 1.5 dB remain lost and the model is 1 dB optimistic (memory left out)
    * - R22
      - Sense resistors RD5/RD6 in the cascode drains cost 60 mV of headroom at ss_cold and add a pole.
      - low

@@ -9,12 +9,15 @@ moves. That keeps the latch's kickback off the ladder and the input, and raises
 the output resistance beyond what a resistor-loaded pair gives. Full scale is
 0.64 V (ladder 0.90-1.54 V), one LSB is 20 mV, latency is one clock cycle.
 
-The circuit is complete at transistor level and the slice is drawn: the ladder unit
-with its tap capacitor (bf_tap), the preamplifier with a common-centroid input pair
-(bf_pre) and the latch (bf_latch) are Magic layouts that abut pin to pin, and every
-slice row below runs on their extracted netlists. The real-number model and the
-encoder's OpenROAD flow are not built yet, two rows are missed, and nothing is signed
-off. What is open stands in `signoff/pending`.
+The slice is drawn: the ladder unit with its tap capacitor (bf_tap), the preamplifier
+with a common-centroid input pair (bf_pre) and the latch (bf_latch) are Magic layouts
+that abut pin to pin, and every slice row below runs on their extracted netlists. A
+real-number SystemVerilog model in Icarus takes each slice's offset, noise and aperture
+delay from block simulations on those extracted slices, and the encoder goes through the
+stock OpenROAD flow. Every row of the specification is built. Two rows are missed
+(the regulation loop's settling and the level shifter's own gain row), so binflash is not
+signed off; they stand in `signoff/pending`. doc/datasheet.md has pins, timing, every row
+at every corner and the curves.
 
 ```
  VREFP -[10R]-+                        slice k (k = 1..31), all alike
@@ -39,7 +42,8 @@ off. What is open stands in `signoff/pending`.
 | bf_clk | cells/bf_clk.sch | receiver and tree of kit clock buffers: CLK_S to the latches, CLK_E to the encoder |
 | bf_slice | top/bf_slice.spice | bf_pre + bf_latch, the level the benches instantiate |
 | binflash | top/binflash.spice | the whole ADC: ports VDD VDDD VSS VIN VREFP VREFN CLK RST_N D4..D0 |
-| bf_encoder | rtl/bf_encoder.sv | 3-input majority bubble fix, one-hot to binary, 5-bit output register |
+| bf_encoder | rtl/bf_encoder.sv, flow/ | 3-input majority bubble fix, one-hot to binary, 5-bit output register; Yosys for the transistor runs, the stock OpenROAD flow (sky130hd) for timing |
+| bf_model | model/bf_model.sv | real-number model: 31 slices with tap, offset, noise and aperture delay, and the encoder RTL |
 
 ![the drawn slice](doc/bf_slice.png)
 
@@ -48,56 +52,53 @@ right), drawn by `make plots` from the layout that `make layout` writes.
 
 ## Results
 
-From the full run `signoff run signoff/binflash.toml -j 8` of 2026-12-22 on the circuit
-of commit 1900a70 (last line SIGNOFF OPEN; later commits change documents and the
-Makefile's check target only), and the slice run `signoff run signoff/bf_slice.toml` (SIGNOFF PASS). View: the
-**extracted** slice, that is the Magic layouts of bf_tap, bf_pre and bf_latch extracted
-by signoff (capacitance only, parallel fingers merged by `make extracted`), with bf_bias
-and bf_clk as schematics; the encoder bench runs in Icarus. Corners: tt (1.80 V, 27 C),
-ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.89 V, 105 C,
-low). Mismatch rows use fixed seeds. Rows marked "own" are the project's, not the
-specification's.
+From the full run `signoff run signoff/binflash.toml` of 2026-12-22 on 8 cores, on the
+circuit of commit f96f1ff (last line SIGNOFF OPEN: 39 of 41 rows met, 3 of 3 planted
+faults caught, lock compared), and the slice run `signoff run signoff/bf_slice.toml`
+of the same day (SIGNOFF PASS: DRC, LVS, extraction and slice_kickback on the drawn
+strip). Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high), ff_hot
+(ff, 1.89 V, 105 C, passives low). Views: **extracted** means bf_tap, bf_pre and
+bf_latch extracted from their layouts (capacitance only) with bf_bias and bf_clk as
+schematics; **model** is the real-number model with its slice parameters simulated on
+the extracted slices at the row's corner and seed; **RTL** and **flow** are the
+encoder in Icarus and after the stock OpenROAD flow. doc/datasheet.md gives every row,
+the project's own rows too.
 
-| row (bench.figure) | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| ramp.dnl_max_lsb, whole ADC, 31 extracted slices, 128 samples | <= 0.5 LSB | 0.244 | 0.244 | 0.244 | met |
-| ramp.code_errors (missing + out of order) | 0 | 0 | 0 | 0 | met |
-| ramp.power_mw (VDD, VDDD, both reference pins) | <= 13 mW at tt | 11.65 | (11.32) | (13.05) | met |
-| ramp.model_gap_lsb | <= 0.25 LSB | - | - | - | not built (model) |
-| offset.offset_mv, sigma of 30 samples | <= 3 mV | 2.03 | 1.90 | 2.19 | met |
-| noise.vn_mv, from .noise (preamp + latch over its gain) | <= 0.6 mV rms | 0.536 | 0.472 | 0.509 | met |
-| kickback.kick_mv at T16 | <= 3 mV (stretch 1) | 0.116 | 0.075 | 0.183 | met, stretch met |
-| bf_slice: slice_kickback on the drawn strip (signoff's own extraction) | <= 3 mV | 0.111 | 0.071 | 0.188 | met |
-| decision.delay_ns, 10 mV after full scale | <= 3 ns | 0.619 | 1.383 | 0.359 | met |
-| preamp_ac.gm_err_pct | <= 20 % | 0.37 | 0.31 | 0.50 | met |
-| preamp_ac.ro_err_pct | <= 20 % | 15.7 | 17.9 | 14.8 | met |
-| reg_step.overshoot_pct (worst of differential and common mode) | <= 20 % | 13.1 | 12.4 | 18.3 | met |
-| reg_step.settle_ns (worst of differential and common mode) | <= 1 ns | 7.62 | 6.76 | 7.39 | **missed** (pending) |
-| startup.settle_us, supply ramp 0 -> vdd in 10 us | <= 10 us | 1.21 | 4.52 | 0 (settled before the ramp's end) | met |
-| model.dnl_max_lsb / missing_codes / sndr_db | 0.8 LSB / 0 / 28 dB | - | - | - | not built (model) |
-| encoder_tb failures / checks / unknown_after_reset (Icarus, no corner) | 0 / >= 500 / 0 | 0 / 3521 / 0 | | | met |
-| encoder_flow (route, slack slow and fast, derate, period) | see lock | - | - | - | not built (flow) |
-| own: startup.aservo_overshoot_pct, 31 preamplifiers on VBS | <= 20 % | 3.85 | 2.86 | 6.40 | met |
-| own: startup.aservo_settle_ns | <= 200 ns | 66.3 | 71.0 | 124.8 | met |
-| own: headroom.min_margin_mv, T1 / T16 / T31 at decision | >= 50 mV | 241.3 | 143.2 | 217.3 | met |
-| own: headroom.min_margin_mv, 10 mismatch samples | >= 50 mV | 238.0 least | 99.8 least | 166.4 least | met |
-| own: headroom.a_cm_v, sigma of 10 samples | <= 30 mV | 17.2 | 21.1 | 13.6 | met |
-| own: reg_step.node_ratio | <= 0.6 | 0.494 | 0.491 | 0.529 | met |
-| own: recovery.errors, 10 mV 2 ns after 320 mV of the other sign | 0 | 0 | 0 | 0 | met |
-| own: preamp_ac.alpha (level shifter) | >= 0.88 | 0.824 | 0.794 | 0.836 | **missed** (pending) |
-| own: preamp_ac.ro1_ro3 | >= 15 | 16.5 | 15.9 | 16.1 | met |
+| row | limit | tt | ss_cold | ff_hot | view | status |
+|---|---|---:|---:|---:|---|---|
+| ramp: largest \|DNL\|, whole ADC, 128 samples | <= 0.5 LSB | 0.244 | 0.244 | 0.244 | extracted | met |
+| ramp: missing and out-of-order codes | 0 | 0 | 0 | 0 | extracted | met |
+| power at 100 MS/s | <= 13 mW at tt | 11.65 | (11.32) | (13.05) | extracted | met |
+| model_agreement: DNL gap, model against the ramp | <= 0.25 LSB | 0.028 | 0 | 0.028 | model, extracted | met |
+| offset sigma, 30 samples | <= 3 mV | 2.03 | 1.90 | 2.19 | extracted | met |
+| noise (estimate from .noise) | <= 0.6 mV rms | 0.536 | 0.472 | 0.509 | extracted | met |
+| kickback at T16 | <= 3 mV (stretch 1) | 0.116 | 0.075 | 0.183 | extracted | met, stretch met |
+| decision at 10 mV overdrive | <= 3 ns | 0.619 | 1.383 | 0.359 | extracted | met |
+| model \|DNL\|, 5 samples | <= 0.8 LSB | 0.32 | 0.29 | 0.35 | model | met |
+| model missing codes, 5 samples | 0 | 0 | 0 | 0 | model | met |
+| model SNDR at 2047/4096 fs, least of 5 samples | >= 28 dB (stretch 30) | 30.93 | 30.60 | 30.98 | model | met, stretch met |
+| Gm formula against .ac | <= 20 % | 0.37 | 0.31 | 0.50 | extracted | met |
+| Ro formula against .ac | <= 20 % | 15.7 | 17.9 | 14.8 | extracted | met |
+| regulation overshoot | <= 20 % | 13.1 | 12.4 | 18.3 | extracted | met |
+| regulation settling to 1 % | <= 1 ns | 7.62 | 6.76 | 7.39 | extracted | **missed** (pending) |
+| bias start-up after the supply ramp | <= 10 us | 1.21 | 4.52 | 0 | extracted | met |
+| encoder bench: failures / vectors / unknown after reset | 0 / >= 500 / 0 | 0 / 3521 / 0 | | | RTL | met |
+| encoder flow: route violations, setup and hold slack slow, fast (ns) | 0, >= 0 | 0; 3.92, 0.146; 5.96, 0.133 | | | flow | met |
+| encoder flow: derate, period | >= 5 %, <= 10 ns | 5.00 %, 10 ns | | | flow | met |
+| own: level shifter's gain alpha | >= 0.88 | 0.824 | 0.794 | 0.836 | extracted | **missed** (pending) |
 
 Power at ss_cold and ff_hot is printed by the same ramp runs; the locked row judges tt
-only. The whole-ADC ramp took 722 / 731 / 695 s at tt / ss_cold / ff_hot, one
-core each, in `.ci/run` from a clean clone of commit 1900a70 (796 s in all on 8 cores,
-with the same figures; the bound set for the ramp is 20 minutes). The five crossings of the ranges are in
-doc/crossings.md, the findings of the reviews with their runs in doc/design_review.rst.
+only. The whole-ADC ramp took 576 / 597 / 550 s a corner on one core, against the
+architecture's bound of 20 minutes. The full run took 1152 s on 8 cores (spec 905 s,
+faults 247 s). The five crossings of the ranges are in doc/crossings.md, the comparison
+with a resistor-loaded pair in doc/compare.md, the longer model records and the sine
+check in doc/model-records.md, the findings of the reviews with their runs in
+doc/design_review.rst.
 
 ![transistor ramp at tt](doc/ramp_tt.png)
 
 The ramp at tt: output code against VIN and the DNL of codes 1..30 (31 extracted slices,
-from the tt ramp of the full run; drawn by `make plots`, which runs
-measure/plot_codes.py).
+the tt ramp of the full run; drawn by `make plots`).
 
 ## Set-up and the two commands
 
@@ -122,9 +123,17 @@ from source, `signoff run` on every configuration in `signoff/`, the list in
 
 While designing: `make netlists layout extracted encoder`, then one bench at one
 corner, `signoff sim signoff/binflash.toml BENCH --corner tt` (`--samples N` for
-fixed-seed mismatch, `--schematic` for the schematic view). Outside CI:
-`make crossings` (every bench at the five crossings of the ranges, recorded in
-doc/crossings.md) and `make plots` (the ramp and the drawn slice for the documents).
+fixed-seed mismatch, `--schematic` for the schematic view), or `make model CORNER=tt`
+for the model alone. Outside CI, each recording its results in doc/:
+
+| target | what | record |
+|---|---|---|
+| `make crossings` | every bench once at the five crossings of the ranges, the mismatch benches with 10 samples | doc/crossings.md |
+| `make compare` | bf_pre against the resistor-loaded reference pair, same latch and tap, extracted and schematic | doc/compare.md |
+| `make sine-check` | a 64-sample near-Nyquist sine through the whole ADC on transistors and through the model, at each corner | doc/model-records.md |
+| `make model-long` | the model's 16384-point ramp (DNL, INL) and SNDR against input frequency, at each corner | doc/model-records.md |
+| `make flow` | the encoder through the stock OpenROAD flow into build/flow, with its slacks | doc/datasheet.md |
+| `make plots` | the PNGs in doc/, each from a run it makes or reads (after `make check` and `make compare`) | doc/datasheet.md |
 
 ## Repository
 
@@ -133,14 +142,18 @@ cells/      leaf blocks, xschem (.sch and .sym), sizes with their reasons beside
 layout/     Magic Tcl, one script a drawn leaf (bf_tap, bf_pre, bf_latch) and bf_strip, which abuts them
 top/        bf_ladder.spice, bf_slice.spice, bf_strip.spice, binflash.spice (SPICE levels above the leaves)
 rtl/        bf_encoder.sv
-flow/       synth.ys and json2spice.py: the encoder onto sky130_fd_sc_hd, written as SPICE of kit cells
-benches/    ngspice decks and their Python drivers, one per bench; encoder_tb.sv; crossings.toml
-measure/    Python: raw and log reading, DNL and code errors, finger merging, tables and plots
+model/      bf_model.sv (the real-number ADC), bf_input.sv, bf_model_tb.sv
+flow/       synth.ys and json2spice.py (the encoder as SPICE of kit cells); run.sh, config.mk,
+            bf_encoder.sdc and Tcl hooks for the stock OpenROAD flow
+benches/    ngspice decks and their Python drivers, one per bench; encoder_tb.sv;
+            compare/ (the reference pair and its fixture); crossings, compare, sine, model_long configurations
+measure/    Python: raw and log reading, DNL, SNDR, code errors, block simulations for the model,
+            finger merging, flow reports, tables and plots
 tests/      pytest; cases/ the project's own inputs; faults/ the planted test bugs
 signoff/    binflash.toml, bf_slice.toml, their locked limits (unchanged copies), pending
-doc/        design-notes.md (failures, causes, fixes), design_review.rst (findings and their runs),
-            crossings.md, bf_slice.png, ramp_tt.png
-Makefile    netlists, layout, extracted, encoder, ramp, test, check, crossings, plots   .ci/run
+doc/        datasheet.md, design-notes.md (failures, causes, fixes), design_review.rst (findings
+            and their runs), compare.md, crossings.md, model-records.md, the PNGs
+Makefile    netlists, layout, extracted, encoder, ramp, model, test, check, and the targets above   .ci/run
 ```
 Everything under build/ is made by make and never committed.
 

@@ -360,3 +360,9 @@ decks at tt and ss_cold with no mismatch, unless a bench is named.
   gave each slice its own 50 ohm. Fix: each search input through its share, 31 x 50 ohm.
   Shown by `make sine-check SINE_CORNERS=tt`: 8 of 64 codes differ, each by 1 LSB; the
   model's mean delays moved from -249 / -329 ps to -414 / -451 ps (rising / falling).
+- **CI took 1831 s from a clean clone of commit f96f1ff, over its aim of 30 minutes.**
+  Cause: the planted ladder fault was aimed at model_dnl, and a fault run repeats its
+  row at every corner and sample, so 15 more model runs of about 2-4 CPU-minutes each.
+  Fix: an own row without mismatch, model_dnl_systematic (<= 0.25 LSB at every corner;
+  0.074 / 0.073 / 0.052 LSB), which the fault now moves, in three runs. Shown by the full
+  run of 2026-12-22: faults 247 s, the whole run 1152 s on 8 cores.
