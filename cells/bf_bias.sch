@@ -11,7 +11,7 @@ C {opin.sym} -600 -540 0 0 {name=p2 lab=VBN}
 C {opin.sym} -600 -510 0 0 {name=p3 lab=VBP}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=VBS}
 T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1 as the tails); VBP is an output pfet diode (MP3, 8 Iref from MB3, L = 4 as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
-T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance). Target VT = 0.76 VDD from a kit-resistor divider (choice: the fold sources keep Vsd = 0.24 VDD at every supply for ro1; 1.30 V at 1.71 V, inside 1.23-1.51). a_cm = (Vsg5 - V0)/(1 - alpha): the servo compares GR with GT (VT through a copy of the shifter, so GT - GR = alpha (VT - AR)) and sets VBS, the sinks, V0.} -400 -630 0 0 0.2 0.2 {}
+T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance), and its own copy of the slices' common-mode loop (MRCT, MRC1, MRC2, MRSD) holds GR on VBS as each slice holds (G5 + G6)/2 on VBS. Target VT = 0.76 VDD from a kit-resistor divider (choice: the fold sources keep Vsd = 0.24 VDD at every supply for ro1; 1.30 V at 1.71 V, inside 1.23-1.51). A = VBS + Vsg5: the servo compares GR with GT (VT through a copy of the shifter carrying the replica's current, so GT - GR = VT - AR) and sets VBS.} -400 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VBN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 940 260 0 0 {name=l37 lab=SU}
 C {lab_pin.sym} 980 290 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 980 260 0 1 {name=l39 lab=VSS}
 T {MSU3: kicks PB low at zero current} 900 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=72 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=73 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 1280 290 0 1 {name=l41 lab=VT}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=VSS}
-T {RD1..RD3: divider, 280 kohm, 6.5 uA: VT = 0.76 VDD (A target, fold Vsd = 0.24 VDD), VMID = 0.68 VDD (T16 at 1.8 V)} 1220 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=24.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RD1..RD3: divider, 280 kohm, 6.5 uA: VT = 0.757 VDD (A target, fold Vsd = 0.243 VDD), VMID = 0.68 VDD (T16 at 1.8 V); 0.76 VDD put the slices' A 6 mV higher at ff_hot once the common-mode loop tracked the replica closely, and fold_ro1_ro3 fell to 14.9} 1220 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=23.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 230 0 1 {name=l43 lab=VT}
 C {lab_pin.sym} 1600 290 0 1 {name=l44 lab=VMID}
 C {lab_pin.sym} 1580 260 0 0 {name=l45 lab=VSS}
@@ -110,35 +110,35 @@ C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=GR}
 C {lab_pin.sym} 1300 550 0 1 {name=l63 lab=OR}
 C {lab_pin.sym} 1300 520 0 1 {name=l64 lab=AR}
 T {MR5: four M5, gate from its own shifter (a = ab at balance)} 1220 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=1.2 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=1.2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} -20 780 0 0 {name=l69 lab=AR}
 C {lab_pin.sym} 20 810 0 1 {name=l70 lab=SR}
-C {lab_pin.sym} 20 780 0 1 {name=l71 lab=VSS}
-T {MRF: four MF5} -60 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 320 780 0 0 {name=RR L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 780 0 1 {name=l71 lab=SR}
+T {MRF: four MF5, body on SR (isolated p-well, as MF5)} -60 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 780 0 0 {name=RR L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 320 750 0 1 {name=l72 lab=SR}
 C {lab_pin.sym} 320 810 0 1 {name=l73 lab=GR}
 C {lab_pin.sym} 300 780 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 780 0 0 {name=RR2 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 780 0 0 {name=RR2 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 360 750 0 1 {name=l72_rr2 lab=SR}
 C {lab_pin.sym} 360 810 0 1 {name=l73_rr2 lab=GR}
 C {lab_pin.sym} 340 780 0 0 {name=l74_rr2 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 780 0 0 {name=RR3 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 780 0 0 {name=RR3 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 750 0 1 {name=l72_rr3 lab=SR}
 C {lab_pin.sym} 400 810 0 1 {name=l73_rr3 lab=GR}
 C {lab_pin.sym} 380 780 0 0 {name=l74_rr3 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 440 780 0 0 {name=RR4 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 440 780 0 0 {name=RR4 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 440 750 0 1 {name=l72_rr4 lab=SR}
 C {lab_pin.sym} 440 810 0 1 {name=l73_rr4 lab=GR}
 C {lab_pin.sym} 420 780 0 0 {name=l74_rr4 lab=VSS}
 T {RR..RR4: R5 four times in parallel} 260 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=1 W=168 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 750 0 1 {name=l75 lab=GR}
-C {lab_pin.sym} 620 780 0 0 {name=l76 lab=VBS}
+C {lab_pin.sym} 620 780 0 0 {name=l76 lab=SKR}
 C {lab_pin.sym} 660 810 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 660 780 0 1 {name=l78 lab=VSS}
-T {MRS: four MS5} 580 830 0 0 0.15 0.15 {}
+T {MRS: four MS5, gate SKR from the replica's loop} 580 830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=MRSN L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 750 0 1 {name=l79 lab=GR}
 C {lab_pin.sym} 940 780 0 0 {name=l80 lab=VBN}
@@ -168,59 +168,59 @@ C {lab_pin.sym} 1720 750 0 1 {name=l87_rrb4 lab=OR}
 C {lab_pin.sym} 1720 810 0 1 {name=l88_rrb4 lab=VSS}
 C {lab_pin.sym} 1700 780 0 0 {name=l89_rrb4 lab=VSS}
 T {RRB..RRB4: RB1 four times in parallel} 1540 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=1.2 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=1.2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 300 1040 0 0 {name=l96 lab=VT}
 C {lab_pin.sym} 340 1070 0 1 {name=l97 lab=ST}
-C {lab_pin.sym} 340 1040 0 1 {name=l98 lab=VSS}
-T {MTF: shifter copy on VT, four MF5 as the replica's} 260 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 640 1040 0 0 {name=RT1 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 340 1040 0 1 {name=l98 lab=ST}
+T {MTF: shifter copy on VT, four MF5 as the replica's, body on ST (isolated p-well)} 260 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 1040 0 0 {name=RT1 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 640 1010 0 1 {name=l99 lab=ST}
 C {lab_pin.sym} 640 1070 0 1 {name=l100 lab=GT}
 C {lab_pin.sym} 620 1040 0 0 {name=l101 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 680 1040 0 0 {name=RT2 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 680 1040 0 0 {name=RT2 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 680 1010 0 1 {name=l99_rt2 lab=ST}
 C {lab_pin.sym} 680 1070 0 1 {name=l100_rt2 lab=GT}
 C {lab_pin.sym} 660 1040 0 0 {name=l101_rt2 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 1040 0 0 {name=RT3 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1040 0 0 {name=RT3 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 1010 0 1 {name=l99_rt3 lab=ST}
 C {lab_pin.sym} 720 1070 0 1 {name=l100_rt3 lab=GT}
 C {lab_pin.sym} 700 1040 0 0 {name=l101_rt3 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 760 1040 0 0 {name=RT4 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 1040 0 0 {name=RT4 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 760 1010 0 1 {name=l99_rt4 lab=ST}
 C {lab_pin.sym} 760 1070 0 1 {name=l100_rt4 lab=GT}
 C {lab_pin.sym} 740 1040 0 0 {name=l101_rt4 lab=VSS}
 T {RT1..RT4: R5 four times in parallel} 580 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=1 W=168 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1010 0 1 {name=l102 lab=GT}
-C {lab_pin.sym} 940 1040 0 0 {name=l103 lab=VBS}
+C {lab_pin.sym} 940 1040 0 0 {name=l103 lab=SKR}
 C {lab_pin.sym} 980 1070 0 1 {name=l104 lab=VSS}
 C {lab_pin.sym} 980 1040 0 1 {name=l105 lab=VSS}
-T {MTS: four MS5} 900 1090 0 0 0.15 0.15 {}
+T {MTS: four MS5 on SKR: the target copy carries the replica shifter's current} 900 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1040 0 0 {name=MTSN L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1010 0 1 {name=l106 lab=GT}
 C {lab_pin.sym} 1260 1040 0 0 {name=l107 lab=VBN}
 C {lab_pin.sym} 1300 1070 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} 1300 1040 0 1 {name=l109 lab=VSS}
 T {MTSN: four MS5N; keeps GT low enough for the servo pair at VBS = 0 (start-up)} 1220 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=MA7 L=4 W=112 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=MA7 L=4 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1010 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 1580 1040 0 0 {name=l111 lab=VBP}
 C {lab_pin.sym} 1620 1070 0 1 {name=l112 lab=SA}
 C {lab_pin.sym} 1620 1040 0 1 {name=l113 lab=VDD}
-T {MA7: servo tail from VBP, ~28 uA at tt: slews the VBS line (62 sink gates, ~25 pF) in a few us (2 uA gave 12 us start-up at ss_cold) and sets the loop gain; 7 uA let a_cm settle in 228 ns at ff_hot after the supply step with extracted slices (limit 200), 14 uA 247 ns at the ff_rc_high crossing} 1540 1090 0 0 0.15 0.15 {}
+T {MA7: servo tail from VBP, W/L = 28/4, about 7 uA at tt (was 112/4, 28 uA, to slew 62 sink gates): VBS now drives only the slices' reference gates MC2A/B (about 1.3 pF with CC), and the 28 uA tail would put the servo's unity gain near the replica loop's pole; startup bench: servo settles in 73-101 ns, 0.6-1.8 % overshoot} 1540 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MA1 L=1 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l114 lab=SA}
-C {lab_pin.sym} -20 1300 0 0 {name=l115 lab=GR}
+C {lab_pin.sym} -20 1300 0 0 {name=l115 lab=GT}
 C {lab_pin.sym} 20 1330 0 1 {name=l116 lab=XA}
 C {lab_pin.sym} 20 1300 0 1 {name=l117 lab=SA}
-T {MA1: pfet pair W/L = 64/1 (4x the area of 32/0.5: its offset moves node A of every slice), weak inversion: inputs at the low shifter outputs (0.25-0.6 V), sources below VDD - 0.2 V at ss_cold even at start-up (W=8 L=1 starved the tail there); GR side (to the mirror diode): GR down pulls VBS down} -60 1350 0 0 0.15 0.15 {}
+T {MA1: pfet pair W/L = 64/1 (4x the area of 32/0.5: its offset moves node A of every slice), weak inversion: inputs at the low shifter outputs (0.2-0.65 V), sources below VDD - 0.2 V at ss_cold even at start-up (W=8 L=1 starved the tail there); GT side (to the mirror diode). The sign is the reverse of the first servo's: VBS now raises GR through the replica's loop} -60 1350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 1300 0 0 {name=MA2 L=1 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1270 0 1 {name=l118 lab=SA}
-C {lab_pin.sym} 300 1300 0 0 {name=l119 lab=GT}
+C {lab_pin.sym} 300 1300 0 0 {name=l119 lab=GR}
 C {lab_pin.sym} 340 1330 0 1 {name=l120 lab=VBS}
 C {lab_pin.sym} 340 1300 0 1 {name=l121 lab=SA}
-T {MA2: GT side, drives VBS} 260 1350 0 0 0.15 0.15 {}
+T {MA2: GR side, drives VBS: GR low pulls VBS up} 260 1350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1300 0 0 {name=MA3 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 1270 0 1 {name=l122 lab=XA}
 C {lab_pin.sym} 620 1300 0 0 {name=l123 lab=XA}
@@ -233,10 +233,10 @@ C {lab_pin.sym} 940 1300 0 0 {name=l127 lab=XA}
 C {lab_pin.sym} 980 1330 0 1 {name=l128 lab=VSS}
 C {lab_pin.sym} 980 1300 0 1 {name=l129 lab=VSS}
 T {MA4: mirror output} 900 1350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1300 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1300 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1270 0 1 {name=l130 lab=VBS}
 C {lab_pin.sym} 1280 1330 0 1 {name=l131 lab=VSS}
-T {CC: 200 fF MIM; with the 62 sink gates (~25 pF) on VBS, the dominant pole of the servo loop (loop gain ~ gm_a K / s C, K = d(GT-GR)/dVBS ~ 10)} 1220 1350 0 0 0.15 0.15 {}
+T {CC: 1 pF MIM (22 x 22 um) on VBS with the 31 slices' reference gates (~1.3 pF): the servo's dominant pole (loop gain ~ gm_a / s C, VBS to GR ~ 1 through the replica's loop)} 1220 1350 0 0 0.15 0.15 {}
 C {capa.sym} 1600 1300 0 0 {name=Cw_vbn m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 1270 0 1 {name=l132 lab=VBN}
 C {lab_pin.sym} 1600 1330 0 1 {name=l133 lab=VSS}
@@ -281,3 +281,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1820 0 0 {name=CDP model=cap_mim_m3_1 W=32
 C {lab_pin.sym} 960 1790 0 1 {name=l152 lab=VDD}
 C {lab_pin.sym} 960 1850 0 1 {name=l153 lab=VBP}
 T {CDP: 2 pF MIM from VDD to VBP (a pfet gate line, decoupled to the rail its sources sit on), for the same reason. No such cap on VBS: 2 pF there slowed the servo past its 200 ns row (232 ns at ss_cold)} 900 1870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MRCT L=4 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l901 lab=VDD}
+C {lab_pin.sym} -20 2100 0 0 {name=l902 lab=VBP}
+C {lab_pin.sym} 20 2130 0 1 {name=l903 lab=CSR}
+C {lab_pin.sym} 20 2100 0 1 {name=l904 lab=VDD}
+T {MRCT: two MCT (the replica is four halves, two slices' loops)} -60 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 2100 0 0 {name=MRC1 L=0.35 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 2070 0 1 {name=l905 lab=CSR}
+C {lab_pin.sym} 300 2100 0 0 {name=l906 lab=GR}
+C {lab_pin.sym} 340 2130 0 1 {name=l907 lab=VSS}
+C {lab_pin.sym} 340 2100 0 1 {name=l908 lab=CSR}
+T {MRC1: four MC1A-sized sense devices, all on GR; n-well on CSR} 260 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2100 0 0 {name=MRC2 L=0.35 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 2070 0 1 {name=l909 lab=CSR}
+C {lab_pin.sym} 620 2100 0 0 {name=l910 lab=VBS}
+C {lab_pin.sym} 660 2130 0 1 {name=l911 lab=SKR}
+C {lab_pin.sym} 660 2100 0 1 {name=l912 lab=CSR}
+T {MRC2: four MC2A-sized reference devices on VBS} 580 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2100 0 0 {name=MRSD L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2070 0 1 {name=l913 lab=SKR}
+C {lab_pin.sym} 940 2100 0 0 {name=l914 lab=SKR}
+C {lab_pin.sym} 980 2130 0 1 {name=l915 lab=VSS}
+C {lab_pin.sym} 980 2100 0 1 {name=l916 lab=VSS}
+T {MRSD: two MSD, SKR diode} 900 2150 0 0 0.15 0.15 {}

@@ -6,13 +6,18 @@ array set SZ {
   M3   {120  0.15 24}
   M1   {220  4    8}
   M5   {16   0.2  4}
-  MF5  {8    1.2  1}
-  MS5  {42   1    2}
+  MF5  {4    1.2  2}
+  MS5  {16   1    4}
   MS5N {1    2    1}
+  MCT  {16   4    2}
+  MC1A {4    0.35 4}
+  MSD  {1    1    1}
   MD1  {2    2    1}
 }
 # res_high_po_0p35 lengths; RB1/RB2 drawn as a 7-segment snake
-array set RL {R5 2 RB1 34}
+array set RL {R5 1.5 RB1 34}
+# cap_mim_m3_1 W, L (CA6, CF6 as CA5, CF5)
+array set CM {CA5 {4 4} CF5 {3 3}}
 
 # slice contract
 set H 30.0
@@ -242,6 +247,9 @@ set xVIN 1.2
 set xVBN 3.2
 set xTJ  4.1
 set xQ   4.6
+# buses of the strip that no longer follow a device
+set xVBS 130.055
+set xVSS 145.04
 
 ##### input quad M3/M4 (lower row BAAB; upper row the mirror, ABBA) with tail M7 halves
 lassign [cut M3 4 5.3] kq wq lq
@@ -349,7 +357,9 @@ set xVBP [expr {$xM+0.7*($xFE-$xM)}]
 v2 $xVBP 15.0
 
 
-##### halves: follower MF5, R5, sinks MS5/MS5N, cascode M5 (own nwell, body on A)
+##### halves: follower MF5 in its own p-well (deep nwell, body on SF), R5, sinks MS5/MS5N,
+##### common-mode loop (MCT in the fold's nwell, MC1/MC2 in an nwell on CS, MSD on the axis),
+##### cascode M5 (own nwell, body on A), MIM capacitors over them
 proc nfin {dev maxw {even 0}} {
   lassign $::SZ($dev) w l nf
   if {$even && $nf % 2} {incr nf}
@@ -368,38 +378,109 @@ proc tapy {t x y1 y2} {
   R metal1 [expr {$x+0.03}] [expr {$y1+0.06}] [expr {$x+0.26}] [expr {$y2-0.06}]
   return [expr {$x+0.145}]
 }
+proc E {lay x1 y1 x2 y2} {
+  global MIR H
+  if {$MIR} {set a [expr {$H-$y2}]; set y2 [expr {$H-$y1}]; set y1 $a}
+  box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+  erase $lay
+}
+# met4 onto a met3 pad (via3), 0.6 um square
+proc v3 {x y} {
+  R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+  R metal3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+  R metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+}
+# cap_mim_m3_1 of capm w x l, lower-left (x, y): met3 plate 0.2 around it, top contact 0.2 inside
+proc mim {name x y} {
+  lassign $::CM($name) w l
+  R metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+$w+0.2}] [expr {$y+$l+0.2}]
+  R mimcap $x $y [expr {$x+$w}] [expr {$y+$l}]
+  R metal4 [expr {$x+0.195}] [expr {$y+0.195}] [expr {$x+$w-0.195}] [expr {$y+$l-0.195}]
+  R mimcc [expr {$x+0.2}] [expr {$y+0.2}] [expr {$x+$w-0.2}] [expr {$y+$l-0.2}]
+  return [list [expr {$x+$w}] [expr {$y+$l}]]
+}
 lassign [nfin MF5 3.0 1] nF wF lF
 lassign [nfin M5 3.0] n5 w5 l5
 lassign [nfin MS5 [expr {$T_G+0.3-3.55}] 1] nS wS lS
 lassign [nfin MS5N 3.0] nN wN lN
+lassign $SZ(MCT) wC lC nC
+set wC [expr {double($wC)/$nC}]
+lassign $SZ(MC1A) wL lL nL
+set wL [expr {double($wL)/$nL}]
+lassign $SZ(MSD) wK lK
 if {$nS % 2 || $nF % 2} {error "MS5 and MF5 need even finger counts"}
+if {$nC != 2} {error "MCT is drawn as one finger a half"}
 set wFr [expr {0.29+$nF*($lF+0.28)}]
 set wSr [expr {0.29+$nS*($lS+0.28)}]
 set wNr [expr {0.29+$nN*($lN+0.28)}]
-set xF5 [expr {$xFE+1.0}]
-set xNW [expr {$xFE+0.4}]
-set yF 5.34
-set T_SF [expr {$yF+$wF/2}]
-set xR5 [expr {$xF5+$wFr+1.0}]
-set xS [expr {$xR5+0.35+1.0}]
+set wLr [expr {0.29+2*$nL*($lL+0.28)}]
+set wKr [expr {0.29+$lK+0.28}]
+# pair strips: MC1A's fingers end on CS, MC2A's start there
+if {$nL % 2} {set lstrips [alt $nL VSS CS]} else {set lstrips [alt $nL CS VSS]}
+set kCS $nL
+set lstrips [concat $lstrips [lrange [alt $nL CS SK] 1 end]]
+# x plan: MCT | ring, deep nwell, isolated p-well | R5 | MS5 | MS5N | loop pair | MSD | M5
+set xC  [expr {$xFE+0.6}]
+set dx0 [expr {$xC+0.29+$lC+0.28+0.3}]     ;# deep nwell: p+ diff may not straddle it
+set xPT [expr {$dx0+1.03+0.3}]              ;# ring reaches 1.03 into the deep nwell
+set xF5 [expr {$xPT+0.29+0.3}]
+set dx1 [expr {$xF5+$wFr+0.4+1.03}]
+set xNW [expr {$dx0+0.5}]                   ;# fold nwell merges with the ring (same VDD)
+set xR5 [expr {$dx1+0.4+1.0}]               ;# ring 0.4 outside the deep nwell
+set xS  [expr {$xR5+0.35+1.0}]
 set xSN [expr {$xS+$wSr+0.6}]
-set xn5 [expr {max($xSN+$wNr+0.6, $xNW+1.27)+0.18}]
+set xLN [expr {$xSN+$wNr+0.5}]              ;# CS nwell, 4.5 um and more from the deep nwell
+set xL  [expr {$xLN+0.4}]
+set xLNE [expr {$xL+$wLr+0.4}]
+set xSK [expr {$xL+$wLr+0.35}]
+set xK  [expr {$xSK-0.145}]
+set xCJ [expr {$xR5+0.85}]                  ;# CS jumper between R5 and MS5
+set xn5 [expr {max($xLNE+1.27, $xK+$wKr+0.34)+0.18}]
 set x5 [expr {$xn5+0.56}]
 set x5E [expr {$x5+0.29+$n5*($l5+0.28)}]
+# y plan (lower half)
+set yF 5.34
+set T_SF [expr {$yF+$wF/2}]
+set dy0 [expr {$yF-0.59-1.03}]              ;# p-well 0.59 below MF5, 0.53 beyond its gate bar
+set dy1 [expr {$yF+$wF+1.06+1.03}]
+set yC [expr {14.25-$wC}]
+set T_CS 6.3
+set T_CSH 11.3
+set T_VBS 10.75
+set yL 7.3
 set y5 [expr {min(13.6-$w5, 11.6)}]
-set xVBS [expr {$xS+$wSr/2}]
 set yS [expr {$T_G+0.3-$wS}]
+set T_SK [expr {$yS-0.365}]
 set lb [expr {$RL(R5)-0.16}]
 set hh [expr {$lb+4.32}]
 set yr [expr {($T_SF+$T_G)/2-$hh/2}]
+if {$dy1 > 15.0-3.15} {error "deep nwells closer than 6.3 um"}
+if {$xLN-$dx1 < 4.5 || $xn5-0.18-$dx1 < 4.5} {error "nwell within 4.5 um of the deep nwell"}
 
-# nwell of the fold sources
+set pF2 $p2                                 ;# right end of the fold's VBP bar
+# nwell of the fold sources and MCT, reaching into the followers' rings
 R nwell [expr {$xM-0.4}] 2.0 $xNW 29.4
 foreach MIR {0 1} {
-  # MF5 follower
+  # MCT: one 8/4 finger a half, gate bar on the VBP track of the fold
+  row C p $xC $yC $lC $wC [list [list {VDD CS} {{VBP hi 0.05 0.4}}]]
+  conn C VDD $T_VDD
+  sext C 1 15.0
+  lassign [lindex $BR(C) 0] p1 p2 ym
+  set xv [expr {$p1+0.3}]
+  v1 $xv $ym
+  R metal2 [expr {$xv-0.165}] $ym [expr {$xv+0.165}] 15.0
+  m2h 15.0 $pF2 [expr {$xv+0.165}]
+  # MF5 in its isolated p-well: deep nwell, nwell ring (VDD), p-tap on SF
+  R dnwell $dx0 $dy0 $dx1 $dy1
+  R nwell [expr {$dx0-0.4}] [expr {$dy0-0.4}] [expr {$dx1+0.4}] [expr {$dy1+0.4}]
+  E nwell [expr {$dx0+1.03}] [expr {$dy0+1.03}] [expr {$dx1-1.03}] [expr {$dy1-1.03}]
+  tapx n $dx0 $dx1 $T_VDD
+  set xpt [tapy p $xPT $yF [expr {$yF+$wF}]]
   row F5 n $xF5 $yF $lF $wF [list [list [alt $nF SF VDD] [rep $nF {HX hi}]]]
-  set xsf [conn F5 SF $T_SF]
+  conn F5 SF $T_SF
   set xvd [conn F5 VDD $T_VDD]
+  foreach x $xvd {mc $x $T_VDD}
+  v1 $xpt $T_SF
   set xx [jog F5 0 $T_X]
   m2h $T_X $xQ $xx
   m2h $T_VDD $xM [lindex $xvd 1]
@@ -410,17 +491,15 @@ foreach MIR {0 1} {
   m1v $xr [expr {min($pt,$T_G)-0.165}] [expr {max($pt,$T_G)+0.165}]
   v1 $xr $T_SF
   v1 $xr $T_G
-  m2h $T_SF [lindex $xsf 0] [lindex $r5 0]
-  # MS5 (VBS) and MS5N (VBN)
+  m2h $T_SF $xpt $xr
+  # MS5 (gate SK) and MS5N (VBN)
   set sg {}
-  for {set i 0} {$i < $nS} {incr i} {lappend sg [expr {$i % 2 ? {VBS lo 0.05 0.35} : {VBS lo 0.35 0.05}}]}
+  for {set i 0} {$i < $nS} {incr i} {lappend sg [expr {$i % 2 ? {SK lo 0.05 0.35} : {SK lo 0.35 0.05}}]}
   row S n $xS $yS $lS $wS [list [list [alt $nS VSS G] $sg]]
   conn S VSS $T_VSS 1 1
   conn S G $T_G
   set bl {}
   for {set i 0} {$i < $nS} {incr i} {lappend bl [barx S $i]; v1 [barx S $i] [lindex [lindex $BR(S) $i] 2]}
-  m2h [lindex [lindex $BR(S) 0] 2] [lindex $bl 0] [lindex $bl end]
-  v2 $xVBS [lindex [lindex $BR(S) 0] 2]
   set yN [expr {$T_VBN+0.365}]
   row N n $xSN $yN $lN $wN [list [list [alt $nN VSS G] [rep $nN {GB lo 0.35 0.05}]]]
   conn N VSS $T_VSS 1 1
@@ -428,6 +507,29 @@ foreach MIR {0 1} {
   set xb [jog N 0 $T_VBN]
   m2h $T_VBN $xVBN $xb
   v2 $xVBN $T_VBN
+  # loop pair MC1A (G5, drain VSS) and MC2A (VBS, drain SK) on a shared source CS, nwell on CS;
+  # both bars on top, so that every strip leaves downwards
+  row L p $xL $yL $lL $wL [list [list $lstrips [concat [rep $nL {G hi}] [rep $nL {VBS hi}]]]]
+  R nwell $xLN [expr {$T_CS-0.05}] $xLNE [expr {$yL+$wL+0.4}]
+  tapx n [expr {$SX(L,$kCS)-0.4}] [expr {$SX(L,$kCS)+0.4}] [expr {$yL-0.55}]
+  conn L VSS $T_VSS 1 1
+  set xcs [conn L CS $T_CS]
+  mc $SX(L,$kCS) [expr {$yL-0.55}]
+  conn L SK $T_SK
+  jog L 0 $T_G
+  set xj [jog L 1 $T_VBS]
+  m2h $T_VBS [expr {$xVBS-0.185}] $xj
+  v2 $xVBS $T_VBS
+  # SK: the sinks' gates, the pair's drain and up to MSD on the axis
+  m2h $T_SK [lindex $bl 0] $xSK
+  v1 $xSK $T_SK
+  m1v $xSK [expr {$T_SK-0.165}] 14.5
+  # CS: from MCT's drain over the follower, down beside R5, to the pair
+  v1 $SX(C,1) $T_CSH
+  m2h $T_CSH $SX(C,1) $xCJ
+  v1 $xCJ $T_CSH; v1 $xCJ $T_CS
+  m1v $xCJ [expr {$T_CS-0.165}] [expr {$T_CSH+0.165}]
+  m2h $T_CS $xCJ [lindex $xcs 1]
   # M5 cascode, drains straight onto the output track
   set xt [tapy n $xn5 $y5 [expr {$y5+$w5}]]
   v1 $xt $T_A
@@ -437,16 +539,44 @@ foreach MIR {0 1} {
   R nwell [expr {$xn5-0.18}] [expr {$y5-0.18}] [expr {$x5E+0.18}] [expr {$y5+$w5+0.18}]
   set xg5 [jog M 0 $T_G]
   m2h $T_A $xQ [lindex $xa 1]
-  m2h $T_G [lindex $r5 0] $xg5
   if {$MIR == 0} {foreach id {S N} {conn $id VSS 1.5 0}; set xOUT0 [lindex $xd 0]}
 }
 set MIR 0
+# MSD on the axis: SK diode joining both halves' SK, source to the VSS bus
+row K n $xK [expr {15.0-$wK/2.0}] $lK $wK [list [list {SK VSS} {{SK lo 0.05 0.35}}]]
+tie K 0 0
+v1 $SX(K,1) 15.0
+m2h 15.0 $SX(K,1) [expr {$xVSS+0.185}]
+v2 $xVSS 15.0
 set xCE [expr {$x5E+0.18}]
 
+##### MIM capacitors (met3 plate, capm, met4 top), 1.2 um and more from the met3 buses
+# CF5: AB (top) to G5 (plate); CA5: A (top) to SK (plate); upper half mirrored (CF6, CA6)
+set xCF [expr {$xC+3.17}]
+set xCA [expr {$xVBS+2.945}]
+lassign $CM(CF5) wf lf
+foreach MIR {0 1} {
+  lassign [mim CF5 [expr {$xCF+3.0-$wf/2.0}] [expr {11.5-$lf}]] xe ye
+  v3 [expr {$xCF+3.0}] $T_X
+  R metal4 [expr {$xCF+2.7}] [expr {$ye-0.2}] [expr {$xCF+3.3}] $T_X
+  R metal3 [expr {$xCF+2.7}] [expr {$T_X-0.3}] [expr {$xCF+3.9}] [expr {$T_X+0.3}]
+  v2 [expr {$xCF+3.6}] $T_X
+  R metal3 [expr {$xCF-0.9}] [expr {$T_G-0.3}] [expr {$xCF+3.0-$wf/2.0}] [expr {$T_G+0.3}]
+  v2 [expr {$xCF-0.6}] $T_G
+  lassign [mim CA5 $xCA 6.0] xe ye
+  v3 [expr {$xCA+2.0}] $T_A
+  R metal4 [expr {$xCA+1.7}] [expr {$ye-0.2}] [expr {$xCA+2.3}] $T_A
+  R metal3 [expr {$xCA+1.7}] [expr {$T_A-0.3}] [expr {$xCA+2.9}] [expr {$T_A+0.3}]
+  v2 [expr {$xCA+2.6}] $T_A
+  R metal3 [expr {$xCA+1.7}] [expr {$T_SK-0.35}] [expr {$xCA+2.3}] 5.8
+  v2 [expr {$xCA+2.0}] $T_SK
+  m2h $T_G [expr {$xC-1.73}] $xg5
+}
+set MIR 0
+
 ##### loads: MD1/MD2 on the axis with dummies, bleed resistors RB1/RB2 (snakes, one a half)
-set xVSS [expr {$xCE+0.9}]
 lassign $SZ(MD1) wD lD
-set xD [expr {$xVSS+0.9}]
+set xD [expr {max($xVSS, $xCE)+0.9}]
 set xe [row D n $xD [expr {15.0-$wD/2}] $lD $wD [list [dummy VSS lo] \
   [list {OUTN VSS OUTP} {{OUTN lo 0.05 0.35} {OUTP hi 0.35 0.05}}] [dummy VSS lo]]]
 tie D 1 2; tie D 2 4
@@ -484,7 +614,7 @@ foreach {a b} [list 0.3 [expr {$xM-0.4-0.2}] [expr {$xNW+0.2}] [expr {$W-0.3}]] 
 foreach MIR {0 1} {
   m2h $T_VSS $xQ [expr {$W-0.3}]
   tapx p $xQ [expr {$xQE-0.27}] $T_VSS
-  tapx p [expr {$xNW+0.3}] [expr {$xn5-0.5}] $T_VSS
+  tapx p [expr {$dx1+0.7}] [expr {$xn5-0.5}] $T_VSS
   tapx p [expr {$xD-0.1}] [expr {$W-0.3}] $T_VSS
   v2 $xVSS $T_VSS
   v2 $xVDD $T_VDD

@@ -55,7 +55,8 @@ The tables are `python3 -m measure.compare_table` of each run, which reads the v
 the runs' own netlists. bf_rpair and the ladder without tap capacitors are hand-written
 SPICE in both runs; signoff labels the first run "schematic" in its own table although
 bf_pre, bf_latch and bf_tap are extracted there. Every fixture decided correctly on every
-edge in both runs.
+edge in both runs. `make compare` run again on commit dc208d6 (the same circuit) printed
+the same tables.
 
 ### bf_pre, bf_latch and bf_tap extracted, as in CI
 
