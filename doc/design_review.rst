@@ -9,8 +9,9 @@ run, corner (tt / ss_cold / ff_hot) and view.
 Runs named below:
 
 - **full run**: ``signoff run signoff/binflash.toml`` (8 cores) of 2026-12-22 on the
-  circuit of commit f96f1ff (SIGNOFF OPEN: 39 of 41 rows, 3 of 3 planted faults; its time
-  is under R6). The slice's
+  circuit of commit 6561b43 (40 of 42 spec items, 3 of 3 planted faults; it ended SIGNOFF
+  FAIL only because the pending row of shifter_alpha, met in this run, was still listed;
+  its time is under R6). The slice's
   leaves (bf_tap, bf_pre, bf_latch) are their extracted netlists, capacitance only, with
   parallel fingers merged by ``make extracted``; bf_bias and bf_clk are schematics.
   Figures are given tt / ss_cold / ff_hot.
@@ -35,27 +36,27 @@ Review of the plan
      - pfet thresholds near 1 V (Vsg 1.27 V at ss_cold, 10 uA) break every pfet signal path: a pfet-input preamplifier accepts VIN <= 0.3 V at 1.71 V.
      - high
      - One polarity for all 31 slices: nfet input pair folded into pfet regulated cascodes, nfet loads, nfet StrongARM, ladder at 0.90-1.54 V.
-     - full run, headroom_margin: least stack margin 241.3 / 143.2 / 217.3 mV; headroom_margin_mismatch, 10 samples: least 238.0 / 99.8 / 166.4 mV (limit 50): met. At the ff_hot_low crossing one sample of 10 reads 49.9 mV (doc/crossings.md; pending)
+     - full run, headroom_margin: least stack margin 241.1 / 139.5 / 218.8 mV; headroom_margin_mismatch, 10 samples: least 239.5 / 97.6 / 165.8 mV (limit 50): met. At the ff_hot_low crossing the least of 10 samples reads 51.7 mV (doc/crossings.md)
    * - R2
      - The regulated node's common mode is undefined at alpha < 1: a_cm = (Vsg5 - V0)/(1 - alpha) multiplies any shifter-to-cascode difference by 3-10.
      - high
      - Replica half-slice in bf_bias servos V0 so a_cm sits mid-window at every corner; per-slice sigma(a_cm) <= 30 mV by device area.
-     - full run, a_cm_sigma (10 samples, T16): 17.2 / 21.1 / 13.6 mV (limit 30): met; a_cm at T16 within 7-11 mV of the replica's target once the replica's fingers match the drawn ones (design notes, item 45). Servo rows under case 3
+     - full run, a_cm_sigma (10 samples, T16): 13.7 / 21.4 / 12.7 mV (limit 30): met. The local common-mode loop on G5/G6 (design notes, item 47) takes the shifter's common-mode gain to 0.33-0.41, so errors reach node A about 1.6 times instead of 1/(1 - alpha) times; a_cm at T16 within 7-11 mV of the replica's target once the replica's fingers match the drawn ones (design notes, item 45). Servo rows under case 3
    * - R3
      - The preamplifier rails after a full-scale sample and recovers too late for the next one.
      - high
      - Fold current above the whole tail (R10), so that a fully steered half keeps its cascode on; diode loads with bleed resistors bound the swing; an own recovery row (R21).
-     - full run, recovery (320 mV for 5 ns, then 10 mV of the other sign 2 ns before the edge, both signs): 0 wrong decisions at every corner; decision 0.62 / 1.38 / 0.36 ns. At ss_cold the preamplifier's output is still 7.9 mV on the wrong side at the clock edge and the latch decides right: met, with no margin there, and likewise at the ss_hot_low and ff_rc_high crossings (8.2 and 8.0 mV on the wrong side; pending, bf_pre_targets)
+     - full run, recovery (320 mV for 5 ns, then 10 mV of the other sign 2 ns before the edge, both signs): 0 wrong decisions at every corner; decision 0.62 / 1.39 / 0.36 ns. At ss_cold the preamplifier's output is still 10.7 mV on the wrong side at the clock edge and the latch decides right: met, with no margin there (design notes, item 52). At the ss_hot_low and ff_rc_high crossings the latch now decides wrong once, with the output 18.4 / 14.5 mV on the wrong side (doc/crossings.md; pending, crossings_recovery): open
    * - R4
      - Sampling skew between slices is invisible to a model fed clock-to-Q delays.
      - medium
      - One polarity (R1); per-slice aperture delay in the model; preamplifier pole >= 250 MHz.
-     - One polarity built. The model samples each slice at its own aperture delay, found by a 0.1 V/ns ramp through its tap on the 31 extracted slices (full run, model bench, which prints each slice's delays): skew 36.6 / 56.7 / 39.5 ps rms without mismatch, 32-41 / 39-83 / 39-42 ps over 5 mismatch samples, against the architecture's 50 ps; the model's SNDR with these delays is 30.6-31.5 dB (met). Open at ss_cold, where the end slices T1 and T31 lag, and the output pole stays at 0.37 / 0.32 / 0.37 GHz (schematic) against 0.6 GHz (pending, bf_pre_targets)
+     - One polarity built. The model samples each slice at its own aperture delay, found by a 0.1 V/ns ramp through its tap on the 31 extracted slices (full run, model bench, which prints each slice's delays): skew 40.2 / 68.2 / 42.9 ps rms without mismatch, 38-44 / 64-115 / 40-46 ps over 5 mismatch samples, against the architecture's 50 ps; the model's SNDR with these delays is 29.8-31.2 dB (binding 28 dB met; the 30 dB stretch row missed in one ss_cold sample). Open at ss_cold, where the end slices T1 and T31 lag, and the output pole is 0.285 / 0.252 / 0.286 GHz (make compare, extracted) against 0.6 GHz (pending, bf_pre_targets)
    * - R5
      - The regulation bench watched the outputs and the differential mode only.
      - medium
      - reg_step observes node A differentially and in common mode and the cascode current, with the latch as load, and steps both modes.
-     - full run, reg_step: overshoot 13.1 / 12.4 / 18.3 % (met); settling 7.62 / 6.76 / 7.39 ns against 1 ns, set by the common-mode step (differential node A 2.30 / 2.38 / 2.72 ns): missed, pending after three recorded attempts (design notes)
+     - full run, reg_step: overshoot 14.4 / 16.9 / 17.2 % (met); settling 2.78 / 2.86 / 4.65 ns against 1 ns (differential node A 2.78 / 2.86 / 3.01 ns, common mode 2.67 / 2.36 / 4.65 ns; 7.62 / 6.76 / 7.39 ns before the common-mode loop): missed, pending after four recorded attempts (design notes)
    * - R6
      - CI would take 1.5-2 hours.
      - medium
@@ -65,12 +66,12 @@ Review of the plan
      - The ramp's DNL resolution (0.26 LSB a sample) equals the model-agreement limit.
      - medium
      - DNL normalised to the run's mean code width; the model runs the transistor ramp's 128 VIN values and ladder-end voltages.
-     - full run, ramp: DNL 0.244 / 0.244 / 0.244 LSB, 0 code errors; model_agreement (the model without mismatch on the ramp's 128 VIN values and ladder ends): gap 0.028 / 0 / 0.028 LSB against 0.25; on its own 2048-point ramp the model reads 0.074 / 0.073 / 0.052 LSB (own row model_dnl_systematic): fixed
+     - full run, ramp: DNL 0.244 / 0.244 / 0.244 LSB, 0 code errors; model_agreement (the model without mismatch on the ramp's 128 VIN values and ladder ends): gap 0.028 / 0 / 0.028 LSB against 0.25; on its own 2048-point ramp the model reads 0.058 / 0.041 / 0.060 LSB (own row model_dnl_systematic): fixed
    * - R8
      - The offset budget has no room for a 30-sample estimate (13 % standard error).
      - high
      - Designed for sigma <= 2.4 mV on the schematic at every corner.
-     - full run, offset (30 samples, extracted): 2.03 / 1.90 / 2.19 mV against 3.0; on the schematic 2.24 / 2.23 / 2.26 mV against the 2.4 mV design target: met
+     - full run, offset (30 samples, extracted): 1.82 / 1.65 / 1.91 mV against 3.0; on the schematic 2.24 / 2.23 / 2.26 mV against the 2.4 mV design target: met
    * - R9
      - Latency stated two ways.
      - low
@@ -80,17 +81,17 @@ Review of the plan
      - The encoder's hold rows would pass whatever is built if the 3 ns latest arrival were also the earliest.
      - medium
      - SDC input delays referred to CLK_E, maximum from the slowest decision plus CLK_E's lead at ss_cold, minimum from the earliest simulated SR change at ff_hot.
-     - full run, clk_timing: CLK_E leads CLK_S by 0.237 / 0.340 / 0.205 ns and the SR outputs change 0.620 / 1.100 / 0.457 ns (full scale) to 0.884 / 1.769 / 0.585 ns (10 mV) after CLK_E, inside the SDC's 0.40-3.34 ns (own rows sr_window_min, sr_window_max); encoder_flow at 10 ns with 5 % derate: setup slack 3.92 / 5.96 ns, hold slack 0.146 / 0.133 ns (slow / fast), 0 route violations: fixed
+     - full run, clk_timing: CLK_E leads CLK_S by 0.237 / 0.340 / 0.205 ns and the SR outputs change 0.621 / 1.105 / 0.459 ns (full scale) to 0.882 / 1.778 / 0.588 ns (10 mV) after CLK_E, inside the SDC's 0.40-3.34 ns (own rows sr_window_min, sr_window_max); encoder_flow at 10 ns with 5 % derate: setup slack 3.92 / 5.96 ns, hold slack 0.146 / 0.133 ns (slow / fast), 0 route violations: fixed
    * - case 2
      - No configuration of kind analog judged the drawn slice, so its extracted rows could pass on the schematic.
      - high
      - signoff/bf_slice.toml, kind analog, with the locked slice_kickback row on the drawn cells; offset, noise, kickback and decision on the extracted netlist in signoff/binflash.toml.
-     - slice run: DRC (Magic and KLayout), LVS and extraction pass on bf_tap, bf_pre, bf_latch and the abutted bf_strip; slice_kickback on the extracted strip 0.111 / 0.071 / 0.188 mV. Full run: offset, noise, kickback, decision, preamp_ac, reg_step, recovery and the ramp on the extracted leaves: fixed
+     - slice run: DRC (Magic and KLayout), LVS and extraction pass on bf_tap, bf_pre, bf_latch and the abutted bf_strip; slice_kickback on the extracted strip 0.110 / 0.071 / 0.184 mV. Full run: offset, noise, kickback, decision, preamp_ac, reg_step, recovery and the ramp on the extracted leaves: fixed
    * - case 3
      - The replica servo's stability was judged with one slice as its load.
      - medium
      - startup loads bf_bias with all 31 preamplifiers and steps the supply by 20 mV after start-up; own rows servo_overshoot and servo_settle.
-     - full run, servo_overshoot 3.85 / 2.86 / 6.40 % (limit 20), servo_settle 66.3 / 71.0 / 124.8 ns (limit 200), with the extracted preamplifiers as load: met. The servo tail was made four times as wide when the extracted load took ff_hot to 228 ns and the ff_rc_high crossing to 247 ns (design notes, item 43); at the ff_rc_high crossing it now reads 180.8 ns (doc/crossings.md)
+     - full run, servo_overshoot 2.77 / 2.14 / 4.05 % (limit 20), servo_settle 86.0 / 105.5 / 74.9 ns (limit 200), with the extracted preamplifiers as load: met. The servo tail was made four times as wide when the extracted load took ff_hot to 228 ns and the ff_rc_high crossing to 247 ns (design notes, item 43); at the ff_rc_high crossing it now reads 102.0 ns (doc/crossings.md)
 
 Review of the first cut
 -----------------------
@@ -108,22 +109,22 @@ Review of the first cut
      - Fold 29 uA against a 32 uA tail left the cascode 13 uA: a 2 mV differential step moved A - AB by 2.72 mV (node ratio 1.36); fully steered, one cascode cut off (recovery 8.7 ns at ss_cold).
      - high
      - Fold sources 220/4 (1.79 times the whole tail at every corner), M5 16/0.2 (about 40 uA at tt); own rows node_ratio (<= 0.6) and recovery.
-     - full run, node_ratio 0.494 / 0.491 / 0.529; recovery 0 wrong decisions at every corner: fixed
+     - full run, node_ratio 0.460 / 0.464 / 0.493; recovery 0 wrong decisions at every corner: fixed
    * - R11
      - Regulation settling followed the output pole: 2.6 / 2.9 / 2.7 ns differential against 1 ns.
      - high
-     - A low-gain, wide-band FRC (gain about 3.5), diode loads with bleed resistors, no sense resistors. Three attempts recorded in the design notes; the differential part now settles in 2.3-2.7 ns, the common mode in 6.8-7.6 ns.
-     - full run, reg_step settle 7.62 / 6.76 / 7.39 ns against 1 ns: missed, pending (regulation_settle) with the analysis
+     - A low-gain, wide-band FRC (gain about 3.5), diode loads with bleed resistors, no sense resistors. Four attempts recorded in the design notes; the fourth, a local common-mode loop on G5/G6, took the common mode from 6.8-7.6 ns to 2.4-4.6 ns, and the differential part settles in 2.8-3.0 ns.
+     - full run, reg_step settle 2.78 / 2.86 / 4.65 ns against 1 ns (7.62 / 6.76 / 7.39 before the common-mode loop): missed, pending (regulation_settle) with the analysis
    * - R12
      - Offset sigma 2.68 / 2.80 / 2.63 mV on the schematic left no margin for the drawn slice.
      - high
      - Input pair 120/0.15, latch pair 24/0.2, loads 2/2 with bleed resistors; designed to 2.4 mV on the schematic.
-     - full run, offset on the extracted slice 2.03 / 1.90 / 2.19 mV (30 samples) against 3.0: fixed
+     - full run, offset on the extracted slice 1.82 / 1.65 / 1.91 mV (30 samples) against 3.0: fixed
    * - R13
      - The preamplifier's own kickback isolation was not shown against a resistor-loaded pair.
      - medium
      - A reference resistor-loaded pair kept with the benches (bf_rpair, same input pair, tail and latch, the same lowest gain over the corners) and the comparison "The FRC preamplifier against a resistor-loaded pair".
-     - make compare: kickback at T16 0.116 / 0.075 / 0.183 mV against the pair's 1.53 / 1.18 / 1.85 mV with the tap capacitor, 0.334 / 0.233 / 0.465 against 4.37 / 3.54 / 4.96 mV without it (bf_pre, bf_latch, bf_tap extracted): shown
+     - make compare on commit 6561b43: kickback at T16 0.115 / 0.074 / 0.181 mV against the pair's 1.53 / 1.18 / 1.85 mV with the tap capacitor, 0.331 / 0.230 / 0.460 against 4.37 / 3.54 / 4.96 mV without it, at VIN 0.303 / 0.191 / 0.442 against 4.03 / 2.98 / 4.82 mV (bf_pre, bf_latch, bf_tap extracted); the datasheet carries the table: shown
    * - R14
      - The review table was not where the specification keeps it, and had no severity.
      - low
@@ -156,29 +157,29 @@ Review of the revised plan
      - Settling in 1 ns does not fit a gain of 10 with a 250 MHz pole: node A's late part x grows with the gain.
      - high
      - Gain 3.5-3.8 into diode-and-bleed loads, cascode current about 40 uA (x small: node_ratio <= 0.53). The output pole reached 0.32-0.37 GHz, not the 0.6 GHz aimed at.
-     - full run, noise bench gain_pre 3.47 / 3.77 / 3.58; reg_step as R11 (missed, pending); pole on the schematic (pending, bf_pre_targets)
+     - full run, noise bench gain_pre 3.48 / 3.78 / 3.59; reg_step as R11 (missed, pending); output pole 0.285 / 0.252 / 0.286 GHz (make compare, extracted; pending, bf_pre_targets)
    * - R18
      - Gain 10 at a 0.7-0.9 V output common mode breaks the offset budget.
      - high
      - Offset budget at a gain of about 3.5: input pair 120/0.15, latch pair 24/0.2, loads 2/2 with bleed resistors.
-     - full run, offset 2.03 / 1.90 / 2.19 mV: fixed
+     - full run, offset 1.82 / 1.65 / 1.91 mV: fixed
    * - R19
      - The Ro formula alone is 22 % off at alpha = 0.85 and ro1 = 8 ro3.
      - high
-     - ro1 >= 15 ro3 by fold sources at L = 4 (own row fold_ro1_ro3). alpha >= 0.88 not reached: with the followers' bodies on their sources alpha was 0.97 but a_cm spread 85-106 mV, since a_cm carries 1/(1 - alpha) (R2); with bodies on VSS alpha is 0.79-0.84.
-     - full run, fold_ro1_ro3 16.5 / 15.9 / 16.1 (met); shifter_alpha 0.824 / 0.794 / 0.836 (missed, pending); preamp_ro 15.7 / 17.9 / 14.8 % against 20 (met)
+     - ro1 >= 15 ro3 by fold sources at L = 4 (own row fold_ro1_ro3). alpha >= 0.88 (own row shifter_alpha): followers' bodies on their sources in isolated p-wells, with a local common-mode loop on G5/G6 so that node A's common mode no longer carries 1/(1 - alpha) (R2). The first two attempts, bodies on sources without the loop (a_cm 85-106 mV) and bodies on VSS (alpha 0.79-0.84), are in the design notes.
+     - full run, fold_ro1_ro3 16.5 / 16.4 / 15.7; shifter_alpha 0.964 / 0.901 / 0.978 with the followers' bodies on their sources and the common-mode loop (design notes, item 47; 0.824 / 0.794 / 0.836 before); preamp_ro 7.7 / 11.3 / 7.3 % against 20: fixed
    * - R20
      - Drawn leaves joined by a SPICE level above leave the slice's own wiring unextracted.
      - high
      - The leaves abut pin to pin in bf_strip (layout/bf_strip.tcl), so every wire of the slice lies in a drawn leaf; top/bf_slice.spice carries no wire loads; the top level's buses keep their estimates.
-     - slice run: LVS of the abutted bf_strip matches; slice_kickback 0.111 / 0.071 / 0.188 mV on the extracted strip: fixed
+     - slice run: LVS of the abutted bf_strip matches; slice_kickback 0.110 / 0.071 / 0.184 mV on the extracted strip: fixed
    * - R21
      - A near-Nyquist input shows the slow large-signal response (first cut, tt: 26.3 dB sine-fit SNDR against 32.1 dB for an ideal quantiser).
      - high
      - R10's currents and an own recovery row. The output pole stayed at 0.32-0.37 GHz.
-     - full run, recovery: 0 wrong decisions at every corner (no margin at ss_cold and at two crossings, see R3). ``make sine-check`` (64 samples at 31/64 fs, no mismatch, doc/model-records.md): sine-fit SNDR on transistors 32.40 / 29.76 / 31.96 dB against 31.24 dB for an ideal quantiser, the model 31.38 / 30.79 / 31.26 dB on the same input, 8 / 12 / 10 codes of 64 differ by 1 LSB: fixed at tt and ff_hot; at ss_cold 1.5 dB remain lost and the model is 1 dB optimistic (memory left out)
+     - full run, recovery: 0 wrong decisions at every corner (no margin at ss_cold, see R3). ``make sine-check`` on commit 6561b43 (64 samples at 31/64 fs, no mismatch, doc/model-records.md): sine-fit SNDR on transistors 32.31 / 28.60 / 31.56 dB against 31.24 dB for an ideal quantiser, the model 32.46 / 30.36 / 31.67 dB on the same input, 4 / 16 / 10 codes of 64 differ by 1 LSB: fixed at tt and ff_hot; at ss_cold 2.6 dB remain lost and the model is 1.8 dB optimistic (memory left out). At the ss_hot_low and ff_rc_high crossings recovery now decides wrong once (doc/crossings.md; pending, crossings_recovery)
    * - R22
      - Sense resistors RD5/RD6 in the cascode drains cost 60 mV of headroom at ss_cold and add a pole.
      - low
      - RD5/RD6 removed; reg_step reads the cascode current on a bench copy of bf_pre whose outputs are held by 1 nF through 0 V meters.
-     - full run, headroom_margin 241.3 / 143.2 / 217.3 mV; reg_step prints the cascode current's settling (2.17 / 2.21 / 2.46 ns): fixed
+     - full run, headroom_margin 241.1 / 139.5 / 218.8 mV; reg_step prints the cascode current's settling (2.57 / 2.61 / 2.65 ns): fixed

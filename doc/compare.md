@@ -45,8 +45,8 @@ units have no capacitor (benches/compare/bf_ladder_nocap.spice).
 
 ## Runs
 
-`make compare`, run on 2026-12-22 on the circuit of commit c302eae (bf_pre, bf_latch and
-bf_tap as committed there):
+`make compare`, run on 2026-12-22 on the circuit of commit 6561b43 (bf_pre with its
+common-mode loop, bf_latch and bf_tap as committed there):
 
     signoff sim benches/compare.toml compare_kick compare_ac --corner tt,ss_cold,ff_hot -j 2 --out build/compare
     signoff sim benches/compare.toml compare_kick compare_ac --corner tt,ss_cold,ff_hot -j 2 --schematic --out build/compare/schematic
@@ -55,33 +55,34 @@ The tables are `python3 -m measure.compare_table` of each run, which reads the v
 the runs' own netlists. bf_rpair and the ladder without tap capacitors are hand-written
 SPICE in both runs; signoff labels the first run "schematic" in its own table although
 bf_pre, bf_latch and bf_tap are extracted there. Every fixture decided correctly on every
-edge in both runs. `make compare` run again on commit dc208d6 (the same circuit) printed
-the same tables.
+edge in both runs. The first run of the day, on commit c302eae (bf_pre before its
+common-mode loop), gave the same kicks within 3 %, a bandwidth of 0.27-0.31 GHz and
+166-177 uA.
 
 ### bf_pre, bf_latch and bf_tap extracted, as in CI
 
 | figure | unit | tt bf_pre | tt bf_rpair | ss_cold bf_pre | ss_cold bf_rpair | ff_hot bf_pre | ff_hot bf_rpair |
 |---|---|---:|---:|---:|---:|---:|---:|
-| kickback at T16, tap capacitor as drawn | mV | 0.116 | 1.53 | 0.075 | 1.18 | 0.183 | 1.85 |
-| kickback at T16, no tap capacitor | mV | 0.334 | 4.37 | 0.233 | 3.54 | 0.465 | 4.96 |
-| kickback at VIN, 50 ohm source | mV | 0.306 | 4.03 | 0.194 | 2.98 | 0.445 | 4.82 |
-| differential gain, latch as load | V/V | 3.47 | 4.96 | 3.77 | 5.82 | 3.58 | 3.54 |
-| -3 dB bandwidth | GHz | 0.305 | 0.121 | 0.269 | 0.0903 | 0.299 | 0.198 |
-| gain x bandwidth | GHz | 1.06 | 0.599 | 1.02 | 0.525 | 1.07 | 0.703 |
-| preamplifier supply current | uA | 166 | 56.4 | 174 | 46.3 | 177 | 70.3 |
+| kickback at T16, tap capacitor as drawn | mV | 0.115 | 1.53 | 0.074 | 1.18 | 0.181 | 1.85 |
+| kickback at T16, no tap capacitor | mV | 0.331 | 4.37 | 0.23 | 3.54 | 0.46 | 4.96 |
+| kickback at VIN, 50 ohm source | mV | 0.303 | 4.03 | 0.191 | 2.98 | 0.442 | 4.82 |
+| differential gain, latch as load | V/V | 3.48 | 4.96 | 3.78 | 5.82 | 3.59 | 3.54 |
+| -3 dB bandwidth | GHz | 0.285 | 0.121 | 0.252 | 0.0903 | 0.286 | 0.198 |
+| gain x bandwidth | GHz | 0.991 | 0.599 | 0.951 | 0.525 | 1.03 | 0.703 |
+| preamplifier supply current | uA | 181 | 56.4 | 181 | 46.3 | 199 | 70.3 |
 | output common mode | V | 0.912 | 0.908 | 0.84 | 0.913 | 1.03 | 0.882 |
 
 ### All schematics
 
 | figure | unit | tt bf_pre | tt bf_rpair | ss_cold bf_pre | ss_cold bf_rpair | ff_hot bf_pre | ff_hot bf_rpair |
 |---|---|---:|---:|---:|---:|---:|---:|
-| kickback at T16, tap capacitor as drawn | mV | 0.101 | 1.65 | 0.063 | 1.23 | 0.198 | 1.99 |
-| kickback at T16, no tap capacitor | mV | 0.239 | 4.04 | 0.165 | 3.14 | 0.505 | 4.63 |
-| kickback at VIN, 50 ohm source | mV | 0.214 | 3.69 | 0.127 | 2.75 | 0.334 | 4.46 |
-| differential gain, latch as load | V/V | 3.47 | 4.96 | 3.77 | 5.82 | 3.58 | 3.54 |
-| -3 dB bandwidth | GHz | 0.389 | 0.126 | 0.344 | 0.0942 | 0.376 | 0.208 |
-| gain x bandwidth | GHz | 1.35 | 0.626 | 1.3 | 0.548 | 1.35 | 0.737 |
-| preamplifier supply current | uA | 166 | 56.4 | 173 | 46.3 | 177 | 70.3 |
+| kickback at T16, tap capacitor as drawn | mV | 0.094 | 1.65 | 0.056 | 1.23 | 0.196 | 1.99 |
+| kickback at T16, no tap capacitor | mV | 0.225 | 4.04 | 0.142 | 3.14 | 0.44 | 4.63 |
+| kickback at VIN, 50 ohm source | mV | 0.219 | 3.69 | 0.129 | 2.75 | 0.344 | 4.46 |
+| differential gain, latch as load | V/V | 3.48 | 4.96 | 3.78 | 5.82 | 3.59 | 3.54 |
+| -3 dB bandwidth | GHz | 0.356 | 0.126 | 0.314 | 0.0942 | 0.359 | 0.208 |
+| gain x bandwidth | GHz | 1.24 | 0.626 | 1.19 | 0.548 | 1.29 | 0.737 |
+| preamplifier supply current | uA | 181 | 56.4 | 181 | 46.3 | 199 | 70.3 |
 | output common mode | V | 0.912 | 0.908 | 0.84 | 0.913 | 1.03 | 0.882 |
 
 ![kickback at T16, both preamplifiers](kick_compare_tt.png)
@@ -92,21 +93,21 @@ The tt kick runs of the first table, from the clock edge of edge 5 to the VIN st
 ## What the regulated cascode buys
 
 - Kickback. With the tap capacitor as drawn, bf_pre's kick at the tap is 10-16 times
-  lower than the pair's (extracted), 10-20 times on schematics; at ff_hot, where both
+  lower than the pair's (extracted), 10-22 times on schematics; at ff_hot, where both
   gains are 3.5, the ratio is 10. Without the capacitor the pair kicks the tap by
-  3.5-5.0 mV, over the specification's 3 mV, while bf_pre stays at 0.23-0.47 mV, inside
-  even the 1 mV stretch row. The kick at VIN, which no capacitor guards, is 11-15 times
+  3.5-5.0 mV, over the specification's 3 mV, while bf_pre stays at 0.23-0.46 mV, inside
+  even the 1 mV stretch row. The kick at VIN, which no capacitor guards, is 11-16 times
   lower. The isolation is the preamplifier's own, not the MIM's.
-- Bandwidth at equal lowest gain. bf_pre's output pole is 1.5-3 times higher
-  (0.27-0.31 GHz extracted against 0.09-0.20 GHz), because the regulated node keeps M3's
-  drain capacitance off the output and its gain holds within 3.47-3.77 over the corners,
+- Bandwidth at equal lowest gain. bf_pre's output pole is 1.4-2.8 times higher
+  (0.25-0.29 GHz extracted against 0.09-0.20 GHz), because the regulated node keeps M3's
+  drain capacitance off the output and its gain holds within 3.48-3.78 over the corners,
   where the pair's spreads over 3.5-5.8.
 - Gain. At this current and the latch's 0.9 V common mode the pair's gain is capped by
   ro3 at 0.24-0.42 V of Vds, not by headroom for R_L. bf_pre, as a low-gain wide-band
   transconductor (design review, R17), gives no more gain than the pair; its gain buys
   nothing here, its isolation and bandwidth do.
-- Cost. bf_pre draws 166-177 uA against the pair's 46-70 uA: the fold sources (1.8 times
-  the tail) and the level shifters.
+- Cost. bf_pre draws 181-199 uA against the pair's 46-70 uA: the fold sources (1.8 times
+  the tail), the level shifters and their common-mode loop.
 
 Not run: the pair's offset and noise, mismatch samples, the recovery case and a layout.
 Its load-mismatch share of the offset (about 0.5 mV at the input) is a hand estimate from

@@ -13,9 +13,9 @@ corners (benches/crossings.toml):
 
 ## Runs
 
-Both invocations of `make crossings`, run on 2026-12-22 on the circuit of the commit
-that brings this file, with `-j 5` and `-j 2` in place of `-j $(nproc)` (they ran
-beside the full run):
+Both invocations of `make crossings`, run on 2026-12-22 on the circuit of commit
+6561b43 (bf_pre with its followers in isolated p-wells and a local common-mode loop),
+with `-j 8` and beside other runs:
 
     signoff sim benches/crossings.toml ramp noise kickback decision preamp_ac reg_step startup recovery \
         --corner ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_high --out build/crossings/once
@@ -36,61 +36,51 @@ samples (offset_sigma is then a sigma of 10 samples, not of the locked row's 30)
 | ramp_typical_codes | codes | 0 | 0 | 0 | 0 | 0 | schematic |
 | ramp_corners | LSB | 0.2437 | 0.2437 | 0.2373 | 0.2373 | 0.2437 | schematic |
 | ramp_corners_codes | codes | 0 | 0 | 0 | 0 | 0 | schematic |
-| power | mW | 9.669 | 11.74 | 14.33 | 15.36 | 9.185 | schematic |
-| noise | mV rms | 0.6004 | 0.5103 | 0.4306 | 0.413 | 0.5684 | schematic |
-| kickback | mV | 0.111 | 0.208 | 0.124 | 0.086 | 0.146 | schematic |
-| kickback_stretch | mV | 0.111 | 0.208 | 0.124 | 0.086 | 0.146 | schematic |
-| decision | ns | 0.6092 | 0.3923 | 0.6837 | 0.9338 | 0.4631 | schematic |
-| preamp_gm | % | 0.4285 | 0.6145 | 0.3195 | 0.3799 | 0.4225 | schematic |
-| preamp_ro | % | 20.34 | 15.78 | 13.96 | 19.69 | 13.7 | schematic |
-| regulation_overshoot | % | 15.91 | 12.51 | 9.35 | 11.25 | 23.77 | schematic |
-| regulation_settle | ns | 7.63 | 7.105 | 6.536 | 5.765 | 4.397 | schematic |
-| startup | us | 1.203 | 0.1515 | 1.143 | 2.926 | 0.3789 | schematic |
-| servo_overshoot | % | 5.54 | 5.753 | 2.904 | 2.745 | 8.192 | schematic |
-| servo_settle | ns | 123.6 | 117.1 | 61.37 | 65.85 | 180.8 | schematic |
-| node_ratio | V/V | 0.4762 | 0.5624 | 0.5448 | 0.5576 | 0.4612 | schematic |
-| recovery | decisions | 0 | 0 | 0 | 0 | 0 | schematic |
-| shifter_alpha | V/V | 0.8252 | 0.8287 | 0.8243 | 0.777 | 0.8386 | schematic |
-| fold_ro1_ro3 | ratio | 9.519 | 14.61 | 22.33 | 14.39 | 19.33 | schematic |
+| power | mW | 10.38 | 12.68 | 15.46 | 15.34 | 10.31 | schematic |
+| model_agreement | LSB | 0.0168 | 0.0275 | 0.0339 | 0.0339 | 0 | schematic |
+| noise | mV rms | 0.6351 | 0.5449 | 0.4364 | 0.4025 | 0.6255 | schematic |
+| kickback | mV | 0.11 | 0.201 | 0.119 | 0.087 | 0.148 | schematic |
+| kickback_stretch | mV | 0.11 | 0.201 | 0.119 | 0.087 | 0.148 | schematic |
+| decision | ns | 0.6147 | 0.3958 | 0.6807 | 0.9455 | 0.4657 | schematic |
+| preamp_gm | % | 0.2571 | 0.3455 | 0.1776 | 0.3007 | 0.2105 | schematic |
+| preamp_ro | % | 11.45 | 8.179 | 6.613 | 14.98 | 6.115 | schematic |
+| regulation_overshoot | % | 16.7 | 14.11 | 11.17 | 14.93 | 17.39 | schematic |
+| regulation_settle | ns | 3.834 | 4.66 | 2.069 | 2.456 | 4.213 | schematic |
+| startup | us | 1.383 | 0.3039 | 1.551 | 2.236 | 0.5792 | schematic |
+| servo_overshoot | % | 3.405 | 3.977 | 2.288 | 2.451 | 4.482 | schematic |
+| servo_settle | ns | 99.97 | 77.25 | 75 | 76.8 | 102 | schematic |
+| node_ratio | V/V | 0.4434 | 0.5214 | 0.509 | 0.5364 | 0.43 | schematic |
+| recovery | decisions | 1 | 0 | 0 | 0 | 1 | schematic |
+| shifter_alpha | V/V | 0.9719 | 0.9749 | 0.9585 | 0.851 | 0.9799 | schematic |
+| fold_ro1_ro3 | ratio | 9.826 | 13.87 | 21.72 | 14.59 | 18.96 | schematic |
 
-The ramp took 1240 / 1218 / 1308 / 1275 / 1247 s a crossing, one core each but with
-sixteen simulations sharing eight cores. The power row judges tt alone (the
-specification states power at typical); at the crossings it is printed, not judged:
-15.4 mW at ss_rc_low and 14.3 mW at ff_cold_high, where the low resistors raise the
-beta multiplier's current.
+The ramp took 1058 / 984 / 997 / 985 / 1018 s a crossing on one core each, with more
+simulations than cores. The power row judges tt alone (the specification states power
+at typical); at the crossings it is printed, not judged: 15.5 mW at ff_cold_high and
+15.3 mW at ss_rc_low, where the low resistors raise the beta multiplier's current.
 
 ## Mismatch, 10 samples
 
 | row | unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low | ff_rc_high | view |
 |---|---|---|---|---|---|---|---|
-| offset_sigma | mV | 2.582 (sigma of 10 samples) | 2.663 (sigma of 10 samples) | 2.239 (sigma of 10 samples) | 2.125 (sigma of 10 samples) | 2.652 (sigma of 10 samples) | schematic |
-| headroom_margin | mV | 151.1 | 100.9 | 256.9 | 114.6 | 325 | schematic |
-| headroom_margin_mismatch | mV | 96.53 .. 209 (10) | 49.9 .. 160 (10) | 253.6 .. 260.8 (10) | 75.47 .. 151.1 (10) | 292.6 .. 322.5 (10) | schematic |
-| a_cm_sigma | V | 0.01479 (sigma of 10 samples) | 0.01275 (sigma of 10 samples) | 0.01968 (sigma of 10 samples) | 0.01958 (sigma of 10 samples) | 0.01371 (sigma of 10 samples) | schematic |
+| offset_sigma | mV | 1.62 (sigma of 10 samples) | 1.557 (sigma of 10 samples) | 1.348 (sigma of 10 samples) | 1.352 (sigma of 10 samples) | 1.668 (sigma of 10 samples) | schematic |
+| headroom_margin | mV | 143 | 104.3 | 257 | 114.1 | 325 | schematic |
+| headroom_margin_mismatch | mV | 89.35 .. 198.1 (10) | 51.66 .. 162.1 (10) | 255.3 .. 260.1 (10) | 78.86 .. 131 (10) | 289.5 .. 325.3 (10) | schematic |
+| a_cm_sigma | V | 0.01307 (sigma of 10 samples) | 0.01241 (sigma of 10 samples) | 0.01694 (sigma of 10 samples) | 0.01573 (sigma of 10 samples) | 0.01337 (sigma of 10 samples) | schematic |
 
 ## What missed, and what was done
 
 | crossing | row | figure | limit | what was done |
 |---|---|---|---|---|
-| every one | regulation_settle | 4.40-7.63 ns | <= 1 ns | as at the locked corners: pending after three recorded attempts |
-| every one | shifter_alpha | 0.777-0.839 | >= 0.88 | as at the locked corners: pending |
-| ss_hot_low | fold_ro1_ro3 | 9.52 | >= 15 | pending (crossings_fold_ro): M1's Vsd is 0.24 VDD, and at ss, 105 C its Vdsat leaves too little of it; also 14.61 at ff_hot_low and 14.39 at ss_rc_low |
-| ss_hot_low | preamp_ro | 20.34 % | <= 20 % | pending (crossings_fold_ro): the same cause, ro1 / ro3 |
-| ss_hot_low | noise | 0.6004 mV | <= 0.6 mV | pending (crossings_noise) |
-| ff_rc_high | regulation_overshoot | 23.77 % | <= 20 % | pending (crossings_overshoot): the shifter's lag at ff, 105 C (design notes, item 39) |
-| ff_hot_low | headroom_margin_mismatch | 49.9 mV, sample 7 of 10 | >= 50 mV | pending (crossings_headroom): the sinks MS5/MS6 at G5 near 0.2 V |
-| ss_hot_low, ff_rc_high | recovery | 0 wrong decisions, but the output is 8.2 / 8.0 mV on the wrong side at the clock edge | 0 | met without margin; with the output pole in pending (bf_pre_targets) |
+| every one | regulation_settle | 2.07-4.66 ns | <= 1 ns | as at the locked corners: pending after four recorded attempts |
+| ss_hot_low, ff_rc_high | recovery | 1 wrong decision each; the output 18.4 / 14.5 mV on the wrong side at the clock edge | 0 | pending (crossings_recovery): the output pole and CF5/CF6 (design notes, item 52); 8.2 / 8.0 mV on the wrong side and right decisions before the common-mode loop |
+| ss_hot_low, ff_rc_high | noise | 0.635 / 0.626 mV | <= 0.6 mV | pending (crossings_noise): the sinks' noise on G5/G6 without CGG (design notes, items 49 and 52); 0.600 / 0.568 mV before |
+| ss_hot_low | fold_ro1_ro3 | 9.83 (13.87 at ff_hot_low, 14.59 at ss_rc_low) | >= 15 | pending (crossings_fold_ro): M1's Vsd is 0.24 VDD, and at ss, 105 C its Vdsat leaves too little of it; preamp_ro stays at 11.5 % there (20.3 % before) |
+| ss_rc_low | shifter_alpha | 0.851 | >= 0.88 | pending (crossings_alpha): not analysed yet; 0.777 before the common-mode loop |
+| ff_hot_low | headroom_margin_mismatch | 51.7 mV least of 10 | >= 50 mV | met, with 1.7 mV to spare (49.9 mV before) |
+| ff_rc_high | regulation_overshoot | 17.4 % | <= 20 % | met (23.8 % before the common-mode loop) |
 
-A first run of the same benches on commit c58c4d6 (servo tail 14 uA, the replica's
-fingers wider than the drawn ones) missed more, and was mended before this run:
-
-| crossing | row | figure on c58c4d6 | mend | figure now |
-|---|---|---|---|---|
-| ff_hot_low | headroom_margin | 21.7 mV (-19.4 mV with mismatch, 11 of 50 samples under 50 mV) | schematic and replica fingers as drawn (design notes, item 45); servo mirror 4/2 (item 46) | 100.9 mV (49.9 mV least with mismatch) |
-| ss_hot_low | recovery | 1 wrong decision | as item 45 (node A's common mode back at its target) | 0 |
-| ff_rc_high | servo_settle | 246.6 ns | servo tail four times the first (design notes, item 43) | 180.8 ns |
-| ff_hot_low | node_ratio | 0.657 | as item 45 | 0.562 |
-| ss_rc_low | preamp_ro | 20.17 % | as item 45 | 19.69 % |
-
-The mended cases stay in `make crossings`, which runs them again; they are not CI
-rows, since CI runs the three locked corners only.
+The earlier runs (on commit c58c4d6, and on the circuit before the common-mode loop) and
+the cases mended after them are in this file's history. Every case stays in
+`make crossings`, which runs them again; they are not CI rows, since CI runs the three
+locked corners only.

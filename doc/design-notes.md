@@ -178,7 +178,7 @@ on the schematic.
     followers' bodies on their sources.** Cause: alpha rose to 0.97, and node A's
     common mode takes every shifter or cascode error times 1/(1 - alpha), about 30.
     Fix: bodies on VSS (alpha 0.78-0.84). The own row shifter_alpha (>= 0.88) is
-    missed for this reason. Shown by headroom a_cm_v sigma 27-36 mV.
+    missed for this reason (met since item 47). Shown by headroom a_cm_v sigma 27-36 mV.
 34. **offset_sigma 4.22 mV at tt (30 samples) with diode loads 1.2/0.6 and a
     cross-coupled pair, gain 3.8.** Cause: at a gain near 4 the loads' and the
     latch's mismatch are divided by 4, not 8. Fix: diode 2/2 with a bleed resistor
@@ -366,3 +366,71 @@ decks at tt and ss_cold with no mismatch, unless a bench is named.
   Fix: an own row without mismatch, model_dnl_systematic (<= 0.25 LSB at every corner;
   0.074 / 0.073 / 0.052 LSB), which the fault now moves, in three runs. Shown by the full
   run of 2026-12-22: faults 247 s, the whole run 1152 s on 8 cores.
+
+## Fourth round on the preamplifier (level shifter, common-mode loop)
+
+The followers' bodies go on their own sources, each in an isolated p-well (deep n-well),
+and a small loop in each slice holds the mean of G5 and G6 on VBS: a pfet tail MCT from
+VBP, a sense pair MC1A/MC1B on G5 and G6 against a reference pair MC2A/MC2B on VBS, and
+the diode MSD on SK, which drives the sinks MS5/MS6. The replica in bf_bias copies it.
+Figures are from `signoff sim` at tt / ss_cold / ff_hot, on the schematic where it says
+so and otherwise on the extracted slice.
+
+47. **shifter_alpha, third attempt (the first two under item 33).** With bodies on their
+    sources the differential alpha is 0.964 / 0.901 / 0.978. The loop takes the
+    shifter's common-mode gain to 0.33-0.41 with VBS held (0.79-0.84 before), so shifter
+    and cascode errors reach node A about 1.6 times, not 1/(1 - alpha) times. Shown by
+    preamp_ac and headroom with 10 samples on the schematic: a_cm sigma 13.5 / 20.7 /
+    11.7 mV (22.5 / 28.8 / 16.2 before), preamp_ro 7.8 / 11.3 / 7.3 % (15.8 / 18.0 /
+    15.0 before).
+48. **The loop ran out of range in its first cut (schematic).** Cause: with bodies on
+    sources the follower shifts about 0.1 V less, and with R5 at 2 um the sinks could not
+    carry the current that the loop asked for. R5 at 5 um with 8/1.2 followers gave 26-28 %
+    differential overshoot, G5 lagging node A. Fix: followers 4/1.2 (more of the shift in
+    their overdrive, a lower output resistance), R5/R6 at 1.5 um, sinks 16/1, and CA5/CA6
+    (A and AB to SK) as a fast common-mode path into the sinks.
+49. **noise 0.689 mV at ff_hot and 0.678 mV at tt with the loop (schematic).** Cause: the
+    sinks' thermal noise reaches M5's gate above the shifter's pole. Fix on the
+    schematic: CGG (20 fF across G5-G6) with CF5/CF6 (76 fF, AB to G5 and A to G6), a
+    noiseless fast path around each shifter; CGG alone gave 27-30 % overshoot.
+50. **fold_ro1_ro3 14.88 at ff_hot (schematic).** Cause: the tighter loop put node A
+    6.6 mV higher than the old servo did. Fix: the divider's target 0.757 VDD (was 0.76).
+51. **A stacked two-device SK diode, tried for matching, left its lower device in triode
+    (margin -77 mV).** Reverted to one 1/1 diode.
+52. **recovery at ss_cold on the extracted slice: one wrong decision, the preamplifier's
+    output 23.2 mV on the wrong side at the clock edge (+7.6 mV on the schematic).**
+    Cause: the 76 fF CF5/CF6 and CGG slow the large-signal return of G5/G6 after 320 mV,
+    and the drawn wiring of A/AB, which the old layout already had, takes the rest of the
+    margin (without the A/AB wiring capacitance the scratch run read -7.2 mV and decided
+    right). Sweeping the three capacitors in the extracted netlist: without CGG and with
+    CF5/CF6 of 3 x 3 um the output is 10.7 mV on the wrong side and the latch decides
+    right, overshoot 17.2 % and noise 0.554 mV at ff_hot; with a 1 x 1 um CGG kept, 4 x 4 um
+    CF decided wrong (14.1 mV) and 2 x 2 um left 19.9 % of overshoot. Fix: CF5/CF6 3 x 3 um, CGG removed.
+    Shown by recovery 0 wrong decisions at every corner (vod 16.0 / -10.7 / 27.3 mV).
+53. **Metal-1 spacing at MSD in the first slice run of the redrawn bf_pre.** Cause: Tcl's
+    integer division put the row at `15.0-$wK/2` half a micron too high, beside the SK
+    wire. Fix: `/2.0`.
+
+The redrawn bf_pre (layout/bf_pre.tcl) puts each follower in its own isolated p-well
+inside a deep n-well ring that merges with the fold sources' n-well, the loop's pfets in
+an n-well on CS, MSD on the axis and the MIM capacitors between the met3 buses; the cell
+grew from 4898 to 5108 um2. Full run on commit 6561b43, extracted: shifter_alpha 0.964 /
+0.901 / 0.978, a_cm sigma 13.7 / 21.4 / 12.7 mV, preamp_ro 7.7 / 11.3 / 7.3 %, offset
+1.82 / 1.65 / 1.91 mV, noise 0.552 / 0.468 / 0.555 mV, recovery 0 wrong decisions,
+power 12.46 mW at tt (11.65 before). The sampling skew at ss_cold rose from 57 to 68 ps
+rms (64-115 ps with mismatch), and one ss_cold sample's model SNDR fell to 29.78 dB, under
+the 30 dB stretch row.
+
+regulation_settle, fourth attempt (this round): node A settles in 2.78 / 2.86 / 4.65 ns
+on the extracted slice (7.62 / 6.76 / 7.39 before), differentially in 2.78 / 2.86 /
+3.01 ns and in common mode in 2.67 / 2.36 / 4.65 ns. The loop removed the slow
+common-mode pole; what is left is the shifter's output resistance into G5 (with CF5/CF6,
+which overshoot needs and recovery limits) and node A's late part, which follows the
+0.25-0.29 GHz output pole. The row stays missed; a pole near 0.6 GHz, which the
+architecture asks for, is the next step, and it needs the output stage and the latch's
+input redrawn.
+
+- **`make sine-check` at tt and ss_cold: ngspice exited -9.** Cause: the kernel's
+  out-of-memory killer; the sine check ran beside `make crossings` and `make model-long`,
+  and each whole-ADC ngspice run holds about 1.6 GB. Fix: run the sine check with
+  JOBS=2 once the crossings had finished (`make sine-check JOBS=2 SINE_CORNERS=tt,ss_cold`).
