@@ -61,7 +61,7 @@ Review of the plan
      - CI would take 1.5-2 hours.
      - medium
      - Offsets by successive approximation in a .control loop; a small encoder; only needed nodes saved; every bench prints its runtime.
-     - ``.ci/run`` from a clean clone of commit 1900a70 (same circuit): 796 s in all on 8 cores, the binflash spec check 735 s; ramp 722 / 731 / 695 s a corner with 31 extracted slices (bound 20 minutes): met
+     - ``.ci/run`` from a clean clone of commit a0edbc6 with an empty HOME: 1411 s in all on 8 cores (binflash spec check 1092 s, its faults 274 s; SIGNOFF PASS for bf_slice, SIGNOFF OPEN for binflash with regulation_settle alone pending); the whole-ADC ramp 696 / 712 / 695 s a corner in the full run (bound 20 minutes). Commit f96f1ff took 1831 s, over the 30 minutes aimed at, before the ladder fault moved to a row of three runs (design notes): met
    * - R7
      - The ramp's DNL resolution (0.26 LSB a sample) equals the model-agreement limit.
      - medium

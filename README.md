@@ -91,7 +91,8 @@ the project's own rows too.
 Power at ss_cold and ff_hot is printed by the same ramp runs; the locked row judges tt
 only. The whole-ADC ramp took 696 / 712 / 695 s a corner on one core, against the
 architecture's bound of 20 minutes. The full run took 1384 s on 8 cores (spec 1048 s,
-faults 335 s), with `make compare` running beside it. The five crossings of the ranges are in doc/crossings.md, the comparison
+faults 335 s), with `make compare` running beside it; `.ci/run` from a clean clone of
+commit a0edbc6 with an empty HOME passed in 1411 s on 8 cores, with the same figures. The five crossings of the ranges are in doc/crossings.md, the comparison
 with a resistor-loaded pair in doc/compare.md, the longer model records and the sine
 check in doc/model-records.md, the findings of the reviews with their runs in
 doc/design_review.rst.
