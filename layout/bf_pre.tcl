@@ -34,13 +34,13 @@ set T_OUT 13.0
 set T_IN  14.79 ;# INN, INP at 30 - T_IN
 
 proc g {v} {format %.3f [expr {round($v*200.0)/200.0}]}
-proc R {lay x1 y1 x2 y2} {
+proc R {lay x1 y1 x2 y2 {op paint}} {
   global MIR H
   if {$MIR} {set a [expr {$H-$y2}]; set y2 [expr {$H-$y1}]; set y1 $a}
   if {$x2 < $x1} {set t $x1; set x1 $x2; set x2 $t}
   if {$y2 < $y1} {set t $y1; set y1 $y2; set y2 $t}
   box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-  paint $lay
+  $op $lay
 }
 proc v1 {x y} {
   R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
@@ -378,12 +378,6 @@ proc tapy {t x y1 y2} {
   R metal1 [expr {$x+0.03}] [expr {$y1+0.06}] [expr {$x+0.26}] [expr {$y2-0.06}]
   return [expr {$x+0.145}]
 }
-proc E {lay x1 y1 x2 y2} {
-  global MIR H
-  if {$MIR} {set a [expr {$H-$y2}]; set y2 [expr {$H-$y1}]; set y1 $a}
-  box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-  erase $lay
-}
 # met4 onto a met3 pad (via3), 0.6 um square
 proc v3 {x y} {
   R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
@@ -473,7 +467,7 @@ foreach MIR {0 1} {
   # MF5 in its isolated p-well: deep nwell, nwell ring (VDD), p-tap on SF
   R dnwell $dx0 $dy0 $dx1 $dy1
   R nwell [expr {$dx0-0.4}] [expr {$dy0-0.4}] [expr {$dx1+0.4}] [expr {$dy1+0.4}]
-  E nwell [expr {$dx0+1.03}] [expr {$dy0+1.03}] [expr {$dx1-1.03}] [expr {$dy1-1.03}]
+  R nwell [expr {$dx0+1.03}] [expr {$dy0+1.03}] [expr {$dx1-1.03}] [expr {$dy1-1.03}] erase
   tapx n $dx0 $dx1 $T_VDD
   set xpt [tapy p $xPT $yF [expr {$yF+$wF}]]
   row F5 n $xF5 $yF $lF $wF [list [list [alt $nF SF VDD] [rep $nF {HX hi}]]]
