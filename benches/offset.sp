@@ -101,7 +101,7 @@ repeat 8
   alterparam vprev = $vpv
   alterparam vnew = $vv
   reset
-  tran 5p 15.5n
+  tran 20p 15.5n
   meas tran qv find v(q) at=15.4n
   meas tran vtd find v(t16) at=11n
   let vnow = $vv
