@@ -1,11 +1,12 @@
 # bf_pre: folded FRC preamplifier, one slice strip (30 um pitch)
 
-# sizes of the schematic (final): W (total, um), L, nf
+# sizes of the schematic: W (total, um), L, nf; drawn with exactly this nf
+# (finger W = W/nf: the models bin by finger width)
 array set SZ {
   M7   {16   1    4}
   M3   {120  0.15 24}
-  M1   {220  4    8}
-  M5   {16   0.2  4}
+  M1   {220  4    20}
+  M5   {16   0.2  8}
   MF5  {4    1.2  2}
   MS5  {16   1    4}
   MS5N {1    2    1}
@@ -14,9 +15,9 @@ array set SZ {
   MSD  {1    1    1}
   MD1  {2    2    1}
 }
-# res_high_po_0p35 lengths; RB1/RB2 drawn as a 7-segment snake
+# res_high_po_0p35 lengths; RB1/RB2 drawn as a 7-segment snake; R5 0: none (SF5 = G5)
 array set RL {R5 1.5 RB1 34}
-# cap_mim_m3_1 W, L (CA6, CF6 as CA5, CF5)
+# cap_mim_m3_1 W, L (CA6, CF6 as CA5, CF5); CF5 {}: none
 array set CM {CA5 {4 4} CF5 {3 3}}
 
 # slice contract
@@ -217,11 +218,13 @@ proc xpad {x y} {
   R metal1 [expr {$x+0.05}] [expr {$y+0.025}] [expr {$x+0.30}] [expr {$y+2.135}]
 }
 
-# finger split: {nf_per_piece Wf} for a device cut in n pieces
-proc cut {dev n {maxw 1e9}} {
+# finger split: {nf_per_piece Wf L} for a device cut in n pieces
+proc cut {dev n maxw} {
   lassign $::SZ($dev) w l nf
-  set k [expr {max(int(ceil(double($nf)/$n)), int(ceil(double($w)/$n/$maxw)))}]
-  return [list $k [expr {round(double($w)/($n*$k)*200.0)/200.0}] $l]
+  if {$nf % $n} {error "$dev: nf $nf is no multiple of $n (pieces)"}
+  set wf [expr {round(double($w)/$nf*200.0)/200.0}]
+  if {$wf > $maxw} {error "$dev: fingers of $wf um, $maxw um at most"}
+  return [list [expr {$nf/$n}] $wf $l]
 }
 # drains/gates of pieces sharing source net s
 proc pieces {order k s} {
@@ -247,9 +250,6 @@ set xVIN 1.2
 set xVBN 3.2
 set xTJ  4.1
 set xQ   4.6
-# buses of the strip that no longer follow a device
-set xVBS 130.055
-set xVSS 145.04
 
 ##### input quad M3/M4 (lower row BAAB; upper row the mirror, ABBA) with tail M7 halves
 lassign [cut M3 4 5.3] kq wq lq
@@ -257,9 +257,9 @@ set qorder [list {AB GN hi} {A GF hi} {A GF hi} {AB GN hi}]
 lassign [pieces $qorder $kq TAIL] qs qg
 set qsegs [list [dummy VSS lo] [list $qs $qg] [dummy VSS lo]]
 lassign $SZ(M7) w l nf
-set k7 [expr {max(2, int(ceil($nf/2.0)), int(ceil($w/8.0)))}]
-if {$k7 % 2} {incr k7}
-set w7 [expr {round(double($w)/(2*$k7)*200.0)/200.0}]
+if {$nf % 4} {error "M7: nf $nf is no multiple of 4 (two halves, even)"}
+set k7 [expr {$nf/2}]
+set w7 [expr {round(double($w)/$nf*200.0)/200.0}]
 set l7 $l
 if {14.0-$wq-1.4-$w7 < 3.3} {error "input quad and tail do not fit the strip"}
 set y7 [expr {14.0-$wq-1.4-$w7}]
@@ -319,13 +319,16 @@ m1v $xB [expr {$T_X-0.165}] [expr {30-$T_A+0.165}]
 v1 $xB $T_X; v1 $xB [expr {30-$T_A}]
 
 ##### fold sources M1/M2: two rows, ABBA over BAAB in pieces, dummies at the ends
-lassign [cut M1 4 11.5] km wm lm
-set xM [expr {$xB+1.2}]
+lassign [cut M1 4 12.05] km wm lm
+# fingers over 11.5 um leave no room for the n-tap under the row: taps at its ends
+set ftap [expr {$wm > 11.5 ? 0.56 : 0}]
+set xNL [expr {$xB+0.8}]                    ;# fold nwell, left edge
+set xM [expr {$xNL+0.4+$ftap}]
 set forder [list {AB VBP hi} {A VBP hi} {A VBP hi} {AB VBP hi}]
 lassign [pieces $forder $km VDD] fs fg
 set fsegs [list [dummy VDD hi] [list $fs $fg] [dummy VDD hi]]
 set yM [expr {14.25-$wm}]
-if {$yM < 2.75} {error "M1 fingers too wide for the strip"}
+if {$yM > $T_A-0.5} {error "M1: fingers of $wm um, 2.75 um at least"}
 foreach MIR {0 1} {
   set xe [row F p $xM $yM $lm $wm $fsegs [list A $T_A AB $T_X]]
   set xME $xe
@@ -334,10 +337,18 @@ foreach MIR {0 1} {
   set nb [llength $BR(F)]
   tie F 0 0; tie F 0 1
   tie F [expr {$nb-1}] [expr {$NS(F)-1}]; tie F [expr {$nb-1}] [expr {$NS(F)-2}]
-  # ntap under the row, tied through the dummies
-  set xn1 [expr {$xM}]; set xn2 [expr {$xe-0.27}]
-  tapx n $xn1 $xn2 [expr {$yM-0.42}]
-  foreach k [list 0 1 [expr {$NS(F)-2}] [expr {$NS(F)-1}]] {sext F $k [expr {$yM-0.42}]; mc $SX(F,$k) [expr {$yM-0.42}]}
+  if {$ftap} {
+    # ntaps at the row's ends, met1 to the dummies' VDD strips
+    foreach xt [list [expr {$xM-0.56}] $xe] k [list 0 [expr {$NS(F)-1}]] {
+      set c [tapy n $xt $yM [expr {$yM+$wm}]]
+      R metal1 [expr {min($c,$SX(F,$k))}] [expr {$T_VDD-0.165}] [expr {max($c,$SX(F,$k))}] [expr {$T_VDD+0.165}]
+    }
+  } else {
+    # ntap under the row, tied through the dummies
+    set xn1 [expr {$xM}]; set xn2 [expr {$xe-0.27}]
+    tapx n $xn1 $xn2 [expr {$yM-0.42}]
+    foreach k [list 0 1 [expr {$NS(F)-2}] [expr {$NS(F)-1}]] {sext F $k [expr {$yM-0.42}]; mc $SX(F,$k) [expr {$yM-0.42}]}
+  }
   # VBP bar
   lassign [lindex $BR(F) 1] p1 p2 ym
   for {set x [expr {$p1+0.3}]} {$x < $p2-0.2} {set x [expr {$x+2.0}]} {
@@ -347,7 +358,7 @@ foreach MIR {0 1} {
   m2h 15.0 $p1 $p2
 }
 set MIR 0
-set xFE [expr {$xME-0.27}]
+set xFE [expr {$xME-0.27+$ftap}]
 # upper sources to the VDD rail
 for {set k 0} {$k < $NS(F)} {incr k} {if {$SN(F,$k) eq "VDD"} {set MIR 1; sext F $k 2.1; set MIR 0}}
 tapx n $xM $xFE 28.75
@@ -362,9 +373,10 @@ v2 $xVBP 15.0
 ##### cascode M5 (own nwell, body on A), MIM capacitors over them
 proc nfin {dev maxw {even 0}} {
   lassign $::SZ($dev) w l nf
-  if {$even && $nf % 2} {incr nf}
-  while {double($w)/$nf > $maxw} {set nf [expr {$nf*2}]}
-  return [list $nf [expr {round(double($w)/$nf*200.0)/200.0}] $l]
+  if {$even && $nf % 2} {error "$dev: nf $nf, drawn with an even nf only"}
+  set wf [expr {round(double($w)/$nf*200.0)/200.0}]
+  if {$wf > $maxw} {error "$dev: fingers of $wf um, $maxw um at most"}
+  return [list $nf $wf $l]
 }
 proc alt {n a b} {set s [list $a]; for {set i 0} {$i < $n} {incr i} {lappend s [expr {$i % 2 ? $a : $b}]}; return $s}
 proc rep {n g} {set s {}; for {set i 0} {$i < $n} {incr i} {lappend s $g}; return $s}
@@ -393,16 +405,15 @@ proc mim {name x y} {
   R mimcc [expr {$x+0.2}] [expr {$y+0.2}] [expr {$x+$w-0.2}] [expr {$y+$l-0.2}]
   return [list [expr {$x+$w}] [expr {$y+$l}]]
 }
-lassign [nfin MF5 3.0 1] nF wF lF
-lassign [nfin M5 3.0] n5 w5 l5
-lassign [nfin MS5 [expr {$T_G+0.3-3.55}] 1] nS wS lS
+lassign [nfin MF5 7.0 1] nF wF lF
+lassign [nfin M5 3.35] n5 w5 l5                  ;# its bars above T_G
+lassign [nfin MS5 6.15 1] nS wS lS               ;# T_SK clear of T_VSS
 lassign [nfin MS5N 3.0] nN wN lN
 lassign $SZ(MCT) wC lC nC
 set wC [expr {double($wC)/$nC}]
 lassign $SZ(MC1A) wL lL nL
 set wL [expr {double($wL)/$nL}]
 lassign $SZ(MSD) wK lK
-if {$nS % 2 || $nF % 2} {error "MS5 and MF5 need even finger counts"}
 if {$nC != 2} {error "MCT is drawn as one finger a half"}
 set wFr [expr {0.29+$nF*($lF+0.28)}]
 set wSr [expr {0.29+$nS*($lS+0.28)}]
@@ -428,6 +439,8 @@ set xL  [expr {$xLN+0.4}]
 set xLNE [expr {$xL+$wLr+0.4}]
 set xSK [expr {$xL+$wLr+0.35}]
 set xK  [expr {$xSK-0.145}]
+set xVBS [expr {$xS+0.005}]                 ;# met3 buses over MS5 and MSD
+set xVSS [expr {$xK-0.025}]
 set xCJ [expr {$xR5+0.85}]                  ;# CS jumper between R5 and MS5
 set xn5 [expr {max($xLNE+1.27, $xK+$wKr+0.34)+0.18}]
 set x5 [expr {$xn5+0.56}]
@@ -436,24 +449,29 @@ set x5E [expr {$x5+0.29+$n5*($l5+0.28)}]
 set yF 5.34
 set T_SF [expr {$yF+$wF/2}]
 set dy0 [expr {$yF-0.59-1.03}]              ;# p-well 0.59 below MF5, 0.53 beyond its gate bar
-set dy1 [expr {$yF+$wF+1.06+1.03}]
+set pT [expr {$yF+$wF+1.06}]
+set dy1 [expr {$pT+1.03}]
+set dnS [expr {$dy1 > 15.0-3.15}]           ;# one deep nwell, both p-wells in it
+if {$dnS} {set dy1 [expr {30.0-$dy0}]}
 set yC [expr {14.25-$wC}]
 set T_CS 6.3
 set T_CSH 11.3
 set T_VBS 10.75
 set yL 7.3
 set y5 [expr {min(13.6-$w5, 11.6)}]
-set yS [expr {$T_G+0.3-$wS}]
+# SK track (the sinks' bars) clear of the VBN and CS tracks: at 5.435 or under 4.3
+set yS [expr {min($T_G+0.3-$wS, 5.8)}]
+if {$yS-0.365 > $T_VBN-0.45 && $yS-0.365 < $T_VBN+0.45} {set yS [expr {$T_VBN-0.45+0.365}]}
 set T_SK [expr {$yS-0.365}]
-set lb [expr {$RL(R5)-0.16}]
-set hh [expr {$lb+4.32}]
+set hh [expr {$RL(R5)-0.16+4.32}]
 set yr [expr {($T_SF+$T_G)/2-$hh/2}]
-if {$dy1 > 15.0-3.15} {error "deep nwells closer than 6.3 um"}
+if {$pT > 15.0-0.42} {error "MF5: fingers of $wF um, p-wells closer than 0.84 um"}
+if {$T_SF > $T_G-0.45} {error "MF5: fingers of $wF um, SF track on T_G"}
 if {$xLN-$dx1 < 4.5 || $xn5-0.18-$dx1 < 4.5} {error "nwell within 4.5 um of the deep nwell"}
 
 set pF2 $p2                                 ;# right end of the fold's VBP bar
 # nwell of the fold sources and MCT, reaching into the followers' rings
-R nwell [expr {$xM-0.4}] 2.0 $xNW 29.4
+R nwell $xNL 2.0 $xNW 29.4
 foreach MIR {0 1} {
   # MCT: one 8/4 finger a half, gate bar on the VBP track of the fold
   row C p $xC $yC $lC $wC [list [list {VDD CS} {{VBP hi 0.05 0.4}}]]
@@ -465,9 +483,11 @@ foreach MIR {0 1} {
   R metal2 [expr {$xv-0.165}] $ym [expr {$xv+0.165}] 15.0
   m2h 15.0 $pF2 [expr {$xv+0.165}]
   # MF5 in its isolated p-well: deep nwell, nwell ring (VDD), p-tap on SF
-  R dnwell $dx0 $dy0 $dx1 $dy1
-  R nwell [expr {$dx0-0.4}] [expr {$dy0-0.4}] [expr {$dx1+0.4}] [expr {$dy1+0.4}]
-  R nwell [expr {$dx0+1.03}] [expr {$dy0+1.03}] [expr {$dx1-1.03}] [expr {$dy1-1.03}] erase
+  if {!$dnS || !$MIR} {
+    R dnwell $dx0 $dy0 $dx1 $dy1
+    R nwell [expr {$dx0-0.4}] [expr {$dy0-0.4}] [expr {$dx1+0.4}] [expr {$dy1+0.4}]
+  }
+  R nwell [expr {$dx0+1.03}] [expr {$dy0+1.03}] [expr {$dx1-1.03}] $pT erase
   tapx n $dx0 $dx1 $T_VDD
   set xpt [tapy p $xPT $yF [expr {$yF+$wF}]]
   row F5 n $xF5 $yF $lF $wF [list [list [alt $nF SF VDD] [rep $nF {HX hi}]]]
@@ -479,10 +499,15 @@ foreach MIR {0 1} {
   m2h $T_X $xQ $xx
   m2h $T_VDD $xM [lindex $xvd 1]
   # R5 from SF to G
-  set r5 [res $RL(R5) $xR5 $yr]
-  lassign $r5 xr pb pt
-  m1v $xr [expr {min($pb,$T_SF)-0.165}] [expr {max($pb,$T_SF)+0.165}]
-  m1v $xr [expr {min($pt,$T_G)-0.165}] [expr {max($pt,$T_G)+0.165}]
+  if {$RL(R5) > 0} {
+    lassign [res $RL(R5) $xR5 $yr] xr pb pt
+    m1v $xr [expr {min($pb,$T_SF)-0.165}] [expr {max($pb,$T_SF)+0.165}]
+    m1v $xr [expr {min($pt,$T_G)-0.165}] [expr {max($pt,$T_G)+0.165}]
+  } else {
+    # no R5: SF shorted to G
+    set xr [expr {$xR5+0.175}]
+    m1v $xr [expr {$T_SF-0.165}] [expr {$T_G+0.165}]
+  }
   v1 $xr $T_SF
   v1 $xr $T_G
   m2h $T_SF $xpt $xr
@@ -548,15 +573,22 @@ set xCE [expr {$x5E+0.18}]
 # CF5: AB (top) to G5 (plate); CA5: A (top) to SK (plate); upper half mirrored (CF6, CA6)
 set xCF [expr {$xC+3.17}]
 set xCA [expr {$xVBS+2.945}]
-lassign $CM(CF5) wf lf
+set xG [expr {$xr-0.165}]                  ;# G5 track's left end
+if {[llength $CM(CF5)]} {
+  lassign $CM(CF5) wf lf
+  if {$wf > 6.0 || $lf > 6.0 || $lf < 1.6} {error "CF5: 6 x 6 um at most, L 1.6 um at least (plate on T_G)"}
+  set xG [expr {$xC-1.73}]
+}
 foreach MIR {0 1} {
-  lassign [mim CF5 [expr {$xCF+3.0-$wf/2.0}] [expr {11.5-$lf}]] xe ye
-  v3 [expr {$xCF+3.0}] $T_X
-  R metal4 [expr {$xCF+2.7}] [expr {$ye-0.2}] [expr {$xCF+3.3}] $T_X
-  R metal3 [expr {$xCF+2.7}] [expr {$T_X-0.3}] [expr {$xCF+3.9}] [expr {$T_X+0.3}]
-  v2 [expr {$xCF+3.6}] $T_X
-  R metal3 [expr {$xCF-0.9}] [expr {$T_G-0.3}] [expr {$xCF+3.0-$wf/2.0}] [expr {$T_G+0.3}]
-  v2 [expr {$xCF-0.6}] $T_G
+  if {[llength $CM(CF5)]} {
+    lassign [mim CF5 [expr {$xCF+3.0-$wf/2.0}] [expr {11.5-$lf}]] xe ye
+    v3 [expr {$xCF+3.0}] $T_X
+    R metal4 [expr {$xCF+2.7}] [expr {$ye-0.2}] [expr {$xCF+3.3}] $T_X
+    R metal3 [expr {$xCF+2.7}] [expr {$T_X-0.3}] [expr {$xCF+3.9}] [expr {$T_X+0.3}]
+    v2 [expr {$xCF+3.6}] $T_X
+    R metal3 [expr {$xCF-0.9}] [expr {$T_G-0.3}] [expr {$xCF+3.0-$wf/2.0}] [expr {$T_G+0.3}]
+    v2 [expr {$xCF-0.6}] $T_G
+  }
   lassign [mim CA5 $xCA 6.0] xe ye
   v3 [expr {$xCA+2.0}] $T_A
   R metal4 [expr {$xCA+1.7}] [expr {$ye-0.2}] [expr {$xCA+2.3}] $T_A
@@ -564,7 +596,7 @@ foreach MIR {0 1} {
   v2 [expr {$xCA+2.6}] $T_A
   R metal3 [expr {$xCA+1.7}] [expr {$T_SK-0.35}] [expr {$xCA+2.3}] 5.8
   v2 [expr {$xCA+2.0}] $T_SK
-  m2h $T_G [expr {$xC-1.73}] $xg5
+  m2h $T_G $xG $xg5
 }
 set MIR 0
 
@@ -601,7 +633,7 @@ R metal2 $xOUT0 [expr {30-$T_OUT-0.3}] $W [expr {30-$T_OUT+0.3}]
 ##### rails, taps, supply tracks
 R metal1 0 0.5 $W 2.0
 R metal1 0 28.0 $W 29.5
-foreach {a b} [list 0.3 [expr {$xM-0.4-0.2}] [expr {$xNW+0.2}] [expr {$W-0.3}]] {
+foreach {a b} [list 0.3 [expr {$xNL-0.2}] [expr {$xNW+0.2}] [expr {$W-0.3}]] {
   tapx p $a $b 1.25
   for {set x [expr {$a+0.3}]} {$x < $b-0.2} {set x [expr {$x+1.0}]} {mc $x 1.25}
 }
