@@ -66,7 +66,7 @@ proc bus {x} {
   set ::MIR $m
 }
 
-# one row of fingers; seg = {strips gates}, gate = {net side tl tr};
+# one row of fingers; seg = {strips gates ?gap?} (gap: extra space before it), gate = {net side tl tr};
 # strips of the nets in short {net y ...} are contacted only near y, where their via lands
 proc row {id t x0 y0 L W segs {short {}}} {
   global SX SN NS BR RY SS
@@ -76,7 +76,8 @@ proc row {id t x0 y0 L W segs {short {}}} {
   set y1 [expr {$y0+$W}]
   set k 0; set x $x0; set gl {}
   foreach seg $segs {
-    lassign $seg strips gates
+    lassign $seg strips gates gap
+    if {$gap ne ""} {set x [expr {$x+$gap}]}
     set c [expr {$x+0.145}]
     set cs {}
     set n [llength $gates]
@@ -192,6 +193,16 @@ proc tapx {t x1 x2 y} {
   R locali [expr {$x1+0.04}] [expr {$y-0.085}] [expr {$x2-0.04}] [expr {$y+0.085}]
 }
 proc mc {x y} {R mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]}
+# vertical tap strip (0.29 wide) with met1
+proc tapy {t x y1 y2} {
+  if {$t eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
+  R $d $x $y1 [expr {$x+0.29}] $y2
+  R $c [expr {$x+0.06}] [expr {$y1+0.12}] [expr {$x+0.23}] [expr {$y2-0.12}]
+  R locali [expr {$x+0.06}] [expr {$y1+0.04}] [expr {$x+0.23}] [expr {$y2-0.04}]
+  R mcon [expr {$x+0.06}] [expr {$y1+0.12}] [expr {$x+0.23}] [expr {$y2-0.12}]
+  R metal1 [expr {$x+0.03}] [expr {$y1+0.06}] [expr {$x+0.26}] [expr {$y2-0.06}]
+  return [expr {$x+0.145}]
+}
 
 # res_high_po_0p35, lower-left at (x, y): l, or a snake of nx segments of length l
 set RN 0
@@ -327,6 +338,13 @@ set xM [expr {$xNL+0.4+$ftap}]
 set forder [list {AB VBP hi} {A VBP hi} {A VBP hi} {AB VBP hi}]
 lassign [pieces $forder $km VDD] fs fg
 set fsegs [list [dummy VDD hi] [list $fs $fg] [dummy VDD hi]]
+if {$ftap} {
+  # split in the middle for a third n-tap (LU.3: p-diff within 15 um of one)
+  lassign [pieces [lrange $forder 0 1] $km VDD] fs1 fg1
+  lassign [pieces [lrange $forder 2 3] $km VDD] fs2 fg2
+  set fsegs [list [dummy VDD hi] [list $fs1 $fg1] [list $fs2 $fg2 $ftap] [dummy VDD hi]]
+  set kmid [expr {1+[llength $fs1]}]
+}
 set yM [expr {14.25-$wm}]
 if {$yM > $T_A-0.5} {error "M1: fingers of $wm um, 2.75 um at least"}
 foreach MIR {0 1} {
@@ -343,6 +361,7 @@ foreach MIR {0 1} {
       set c [tapy n $xt $yM [expr {$yM+$wm}]]
       R metal1 [expr {min($c,$SX(F,$k))}] [expr {$T_VDD-0.165}] [expr {max($c,$SX(F,$k))}] [expr {$T_VDD+0.165}]
     }
+    v1 [tapy n [expr {$SX(F,$kmid)+0.415}] $yM [expr {$yM+$wm}]] $T_VDD
   } else {
     # ntap under the row, tied through the dummies
     set xn1 [expr {$xM}]; set xn2 [expr {$xe-0.27}]
@@ -380,16 +399,6 @@ proc nfin {dev maxw {even 0}} {
 }
 proc alt {n a b} {set s [list $a]; for {set i 0} {$i < $n} {incr i} {lappend s [expr {$i % 2 ? $a : $b}]}; return $s}
 proc rep {n g} {set s {}; for {set i 0} {$i < $n} {incr i} {lappend s $g}; return $s}
-# vertical tap strip (0.29 wide) with met1
-proc tapy {t x y1 y2} {
-  if {$t eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
-  R $d $x $y1 [expr {$x+0.29}] $y2
-  R $c [expr {$x+0.06}] [expr {$y1+0.12}] [expr {$x+0.23}] [expr {$y2-0.12}]
-  R locali [expr {$x+0.06}] [expr {$y1+0.04}] [expr {$x+0.23}] [expr {$y2-0.04}]
-  R mcon [expr {$x+0.06}] [expr {$y1+0.12}] [expr {$x+0.23}] [expr {$y2-0.12}]
-  R metal1 [expr {$x+0.03}] [expr {$y1+0.06}] [expr {$x+0.26}] [expr {$y2-0.06}]
-  return [expr {$x+0.145}]
-}
 # met4 onto a met3 pad (via3), 0.6 um square
 proc v3 {x y} {
   R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
@@ -465,6 +474,7 @@ if {$yS-0.365 > $T_VBN-0.45 && $yS-0.365 < $T_VBN+0.45} {set yS [expr {$T_VBN-0.
 set T_SK [expr {$yS-0.365}]
 set hh [expr {$RL(R5)-0.16+4.32}]
 set yr [expr {($T_SF+$T_G)/2-$hh/2}]
+if {$RL(R5) > 0 && $RL(R5) < 0.51} {error "R5: L 0.51 um at least (the kit's cell at 0.5 draws a 0.34 um body, P+poly.1a)"}
 if {$pT > 15.0-0.42} {error "MF5: fingers of $wF um, p-wells closer than 0.84 um"}
 if {$T_SF > $T_G-0.45} {error "MF5: fingers of $wF um, SF track on T_G"}
 if {$xLN-$dx1 < 4.5 || $xn5-0.18-$dx1 < 4.5} {error "nwell within 4.5 um of the deep nwell"}
