@@ -47,12 +47,12 @@ C {lab_pin.sym} 1580 0 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 1620 30 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l23 lab=VSS}
 T {MB3: 8 Iref into the VBP output diode, outside the core loop: VBP drives 62 fold-source gates (~500 pF) and must slew in a few us (4 Iref: start-up 8.8 us at ss_cold)} 1540 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=4 W=242 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=10 W=170 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l24 lab=VDD}
 C {lab_pin.sym} -20 260 0 0 {name=l25 lab=VBP}
 C {lab_pin.sym} 20 290 0 1 {name=l26 lab=VBP}
 C {lab_pin.sym} 20 260 0 1 {name=l27 lab=VDD}
-T {MP3: VBP output diode, W/L as M1 scaled to 64 uA at tt (M1 takes 1.79x the tail), in M1's 11 um fingers} -60 310 0 0 0.15 0.15 {}
+T {MP3: VBP output diode, W/L as M1 (120/10) scaled to 8 Iref, 17 fingers of 10 um: fold 1.36 x the tail at T16, tt} -60 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 260 0 0 {name=MSU1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 300 260 0 0 {name=l29 lab=VSS}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 940 260 0 0 {name=l37 lab=SU}
 C {lab_pin.sym} 980 290 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 980 260 0 1 {name=l39 lab=VSS}
 T {MSU3: kicks PB low at zero current} 900 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=73 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=78 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 1280 290 0 1 {name=l41 lab=VT}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=VSS}
-T {RD1..RD3: divider, 280 kohm, 6.5 uA: VT = 0.757 VDD (A target, fold Vsd = 0.243 VDD), VMID = 0.68 VDD (T16 at 1.8 V); 0.76 VDD put the slices' A 6 mV higher at ff_hot once the common-mode loop tracked the replica closely, and fold_ro1_ro3 fell to 14.9} 1220 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=23.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RD1..RD3: divider, 300 kohm: VT = 0.74 VDD (A target, fold Vsd 0.26 VDD for ro1 at M1's higher overdrive; 0.757 before), VMID = 0.678 VDD (T16 at 1.8 V)} 1220 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=18.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 230 0 1 {name=l43 lab=VT}
 C {lab_pin.sym} 1600 290 0 1 {name=l44 lab=VMID}
 C {lab_pin.sym} 1580 260 0 0 {name=l45 lab=VSS}
@@ -98,42 +98,42 @@ C {lab_pin.sym} 620 520 0 0 {name=l54 lab=VMID}
 C {lab_pin.sym} 660 550 0 1 {name=l55 lab=RT}
 C {lab_pin.sym} 660 520 0 1 {name=l56 lab=VSS}
 T {MR3: four M3} 580 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=MR1 L=4 W=880 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=MR1 L=10 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 490 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 940 520 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 980 550 0 1 {name=l59 lab=AR}
 C {lab_pin.sym} 980 520 0 1 {name=l60 lab=VDD}
 T {MR1: four M1} 900 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MR5 L=0.2 W=64 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MR5 L=0.2 W=128 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 1 {name=l61 lab=AR}
 C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=GR}
 C {lab_pin.sym} 1300 550 0 1 {name=l63 lab=OR}
 C {lab_pin.sym} 1300 520 0 1 {name=l64 lab=AR}
 T {MR5: four M5, gate from its own shifter (a = ab at balance)} 1220 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=1.2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} -20 780 0 0 {name=l69 lab=AR}
 C {lab_pin.sym} 20 810 0 1 {name=l70 lab=SR}
 C {lab_pin.sym} 20 780 0 1 {name=l71 lab=SR}
-T {MRF: four MF5, body on SR (isolated p-well, as MF5)} -60 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 320 780 0 0 {name=RR L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 320 750 0 1 {name=l72 lab=SR}
-C {lab_pin.sym} 320 810 0 1 {name=l73 lab=GR}
-C {lab_pin.sym} 300 780 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 780 0 0 {name=RR2 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 360 750 0 1 {name=l72_rr2 lab=SR}
-C {lab_pin.sym} 360 810 0 1 {name=l73_rr2 lab=GR}
-C {lab_pin.sym} 340 780 0 0 {name=l74_rr2 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 780 0 0 {name=RR3 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 750 0 1 {name=l72_rr3 lab=SR}
-C {lab_pin.sym} 400 810 0 1 {name=l73_rr3 lab=GR}
-C {lab_pin.sym} 380 780 0 0 {name=l74_rr3 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 440 780 0 0 {name=RR4 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 440 750 0 1 {name=l72_rr4 lab=SR}
-C {lab_pin.sym} 440 810 0 1 {name=l73_rr4 lab=GR}
-C {lab_pin.sym} 420 780 0 0 {name=l74_rr4 lab=VSS}
+T {MRF: four MF5 (32/0.5, 16 fingers), body on SR (isolated p-well, as MF5)} -60 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 780 0 0 {name=RR L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 320 750 0 1 {name=l72_0 lab=SR}
+C {lab_pin.sym} 320 810 0 1 {name=l73_0 lab=GR}
+C {lab_pin.sym} 300 780 0 0 {name=l74_0 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 780 0 0 {name=RR2 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 750 0 1 {name=l72_1 lab=SR}
+C {lab_pin.sym} 360 810 0 1 {name=l73_1 lab=GR}
+C {lab_pin.sym} 340 780 0 0 {name=l74_1 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 780 0 0 {name=RR3 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 750 0 1 {name=l72_2 lab=SR}
+C {lab_pin.sym} 400 810 0 1 {name=l73_2 lab=GR}
+C {lab_pin.sym} 380 780 0 0 {name=l74_2 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 440 780 0 0 {name=RR4 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 440 750 0 1 {name=l72_3 lab=SR}
+C {lab_pin.sym} 440 810 0 1 {name=l73_3 lab=GR}
+C {lab_pin.sym} 420 780 0 0 {name=l74_3 lab=VSS}
 T {RR..RR4: R5 four times in parallel} 260 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=1 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 750 0 1 {name=l75 lab=GR}
 C {lab_pin.sym} 620 780 0 0 {name=l76 lab=SKR}
 C {lab_pin.sym} 660 810 0 1 {name=l77 lab=VSS}
@@ -168,30 +168,30 @@ C {lab_pin.sym} 1720 750 0 1 {name=l87_rrb4 lab=OR}
 C {lab_pin.sym} 1720 810 0 1 {name=l88_rrb4 lab=VSS}
 C {lab_pin.sym} 1700 780 0 0 {name=l89_rrb4 lab=VSS}
 T {RRB..RRB4: RB1 four times in parallel} 1540 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=1.2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 300 1040 0 0 {name=l96 lab=VT}
 C {lab_pin.sym} 340 1070 0 1 {name=l97 lab=ST}
 C {lab_pin.sym} 340 1040 0 1 {name=l98 lab=ST}
 T {MTF: shifter copy on VT, four MF5 as the replica's, body on ST (isolated p-well)} 260 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 640 1040 0 0 {name=RT1 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 640 1010 0 1 {name=l99 lab=ST}
-C {lab_pin.sym} 640 1070 0 1 {name=l100 lab=GT}
-C {lab_pin.sym} 620 1040 0 0 {name=l101 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 680 1040 0 0 {name=RT2 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 680 1010 0 1 {name=l99_rt2 lab=ST}
-C {lab_pin.sym} 680 1070 0 1 {name=l100_rt2 lab=GT}
-C {lab_pin.sym} 660 1040 0 0 {name=l101_rt2 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 1040 0 0 {name=RT3 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 720 1010 0 1 {name=l99_rt3 lab=ST}
-C {lab_pin.sym} 720 1070 0 1 {name=l100_rt3 lab=GT}
-C {lab_pin.sym} 700 1040 0 0 {name=l101_rt3 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 760 1040 0 0 {name=RT4 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 760 1010 0 1 {name=l99_rt4 lab=ST}
-C {lab_pin.sym} 760 1070 0 1 {name=l100_rt4 lab=GT}
-C {lab_pin.sym} 740 1040 0 0 {name=l101_rt4 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 1040 0 0 {name=RT1 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 640 1010 0 1 {name=l99_0 lab=ST}
+C {lab_pin.sym} 640 1070 0 1 {name=l100_0 lab=GT}
+C {lab_pin.sym} 620 1040 0 0 {name=l101_0 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 680 1040 0 0 {name=RT2 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 680 1010 0 1 {name=l99_1 lab=ST}
+C {lab_pin.sym} 680 1070 0 1 {name=l100_1 lab=GT}
+C {lab_pin.sym} 660 1040 0 0 {name=l101_1 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1040 0 0 {name=RT3 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 1010 0 1 {name=l99_2 lab=ST}
+C {lab_pin.sym} 720 1070 0 1 {name=l100_2 lab=GT}
+C {lab_pin.sym} 700 1040 0 0 {name=l101_2 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 1040 0 0 {name=RT4 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 760 1010 0 1 {name=l99_3 lab=ST}
+C {lab_pin.sym} 760 1070 0 1 {name=l100_3 lab=GT}
+C {lab_pin.sym} 740 1040 0 0 {name=l101_3 lab=VSS}
 T {RT1..RT4: R5 four times in parallel} 580 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=1 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1010 0 1 {name=l102 lab=GT}
 C {lab_pin.sym} 940 1040 0 0 {name=l103 lab=SKR}
 C {lab_pin.sym} 980 1070 0 1 {name=l104 lab=VSS}
@@ -281,7 +281,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1820 0 0 {name=CDP model=cap_mim_m3_1 W=32
 C {lab_pin.sym} 960 1790 0 1 {name=l152 lab=VDD}
 C {lab_pin.sym} 960 1850 0 1 {name=l153 lab=VBP}
 T {CDP: 2 pF MIM from VDD to VBP (a pfet gate line, decoupled to the rail its sources sit on), for the same reason. No such cap on VBS: 2 pF there slowed the servo past its 200 ns row (232 ns at ss_cold)} 900 1870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MRCT L=4 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MRCT L=10 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=l901 lab=VDD}
 C {lab_pin.sym} -20 2100 0 0 {name=l902 lab=VBP}
 C {lab_pin.sym} 20 2130 0 1 {name=l903 lab=CSR}
