@@ -10,8 +10,8 @@ C {iopin.sym} -600 -570 0 0 {name=p1 lab=VSS}
 C {opin.sym} -600 -540 0 0 {name=p2 lab=VBN}
 C {opin.sym} -600 -510 0 0 {name=p3 lab=VBP}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=VBS}
-T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1 as the tails); VBP is an output pfet diode (MP3, 8 Iref from MB3, L = 4 as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
-T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance), and its own copy of the slices' common-mode loop (MRCT, MRC1, MRC2, MRSD) holds GR on VBS as each slice holds (G5 + G6)/2 on VBS. Target VT = 0.76 VDD from a kit-resistor divider (choice: the fold sources keep Vsd = 0.24 VDD at every supply for ro1; 1.30 V at 1.71 V, inside 1.23-1.51). A = VBS + Vsg5: the servo compares GR with GT (VT through a copy of the shifter carrying the replica's current, so GT - GR = VT - AR) and sets VBS.} -400 -630 0 0 0.2 0.2 {}
+T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1 as the tails); VBP is an output pfet diode (MP3 on RP3, 7.6 Iref from MB3, degenerated as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
+T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance), and its own copy of the slices' common-mode loop (MRCT, MRC1, MRC2, MRSD) holds GR on VBS as each slice holds (G5 + G6)/2 on VBS. Target VT = 0.72 VDD from a kit-resistor divider (choice: the fold sources and their source resistors keep 0.28 VDD at every supply for ro1; 1.23 V at 1.71 V, inside 1.23-1.51). A = VBS + Vsg5: the servo compares GR with GT (VT through a copy of the shifter carrying the replica's current, so GT - GR = VT - AR) and sets VBS.} -400 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VBN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
@@ -41,18 +41,18 @@ C {lab_pin.sym} 1260 0 0 0 {name=l17 lab=PB}
 C {lab_pin.sym} 1300 30 0 1 {name=l18 lab=PB}
 C {lab_pin.sym} 1300 0 0 1 {name=l19 lab=VDD}
 T {MP2: core pfet diode, L as the fold sources, 0.3 uA/um} 1220 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB3 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB3 L=1 W=30.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l20 lab=VBP}
 C {lab_pin.sym} 1580 0 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 1620 30 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l23 lab=VSS}
-T {MB3: 8 Iref into the VBP output diode, outside the core loop: VBP drives 62 fold-source gates (~500 pF) and must slew in a few us (4 Iref: start-up 8.8 us at ss_cold)} 1540 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=10 W=170 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l24 lab=VDD}
+T {MB3: 7.6 Iref into the VBP output diode (30.4/1, 8 fingers of 3.8 um; 32 put T1 at 1.41 x the tail), outside the core loop: VBP drives 62 fold-source gates and must slew in a few us} 1540 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=4 W=308.0 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l24 lab=FSP}
 C {lab_pin.sym} -20 260 0 0 {name=l25 lab=VBP}
 C {lab_pin.sym} 20 290 0 1 {name=l26 lab=VBP}
 C {lab_pin.sym} 20 260 0 1 {name=l27 lab=VDD}
-T {MP3: VBP output diode, W/L as M1 (120/10) scaled to 8 Iref, 17 fingers of 10 um: fold 1.36 x the tail at T16, tt} -60 310 0 0 0.15 0.15 {}
+T {MP3: VBP output diode, 308/4 in 28 fingers of 11 um on RP3 (7 units): M1 with its R1, scaled 28/20; fold 1.34 x the tail at T16, tt (1.38 at T1)} -60 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 260 0 0 {name=MSU1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 300 260 0 0 {name=l29 lab=VSS}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 940 260 0 0 {name=l37 lab=SU}
 C {lab_pin.sym} 980 290 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 980 260 0 1 {name=l39 lab=VSS}
 T {MSU3: kicks PB low at zero current} 900 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=78 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=84 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 1280 290 0 1 {name=l41 lab=VT}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=VSS}
-T {RD1..RD3: divider, 300 kohm: VT = 0.74 VDD (A target, fold Vsd 0.26 VDD for ro1 at M1's higher overdrive; 0.757 before), VMID = 0.678 VDD (T16 at 1.8 V)} 1220 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=18.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RD1..RD3: divider, 300 kohm: VT = 0.72 VDD (A target; 0.74 before: 36 mV more Vsd for M1 and R1), VMID = 0.678 VDD (T16 at 1.8 V)} 1220 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=12.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 230 0 1 {name=l43 lab=VT}
 C {lab_pin.sym} 1600 290 0 1 {name=l44 lab=VMID}
 C {lab_pin.sym} 1580 260 0 0 {name=l45 lab=VSS}
@@ -98,12 +98,12 @@ C {lab_pin.sym} 620 520 0 0 {name=l54 lab=VMID}
 C {lab_pin.sym} 660 550 0 1 {name=l55 lab=RT}
 C {lab_pin.sym} 660 520 0 1 {name=l56 lab=VSS}
 T {MR3: four M3} 580 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=MR1 L=10 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 490 0 1 {name=l57 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=MR1 L=4 W=880 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 490 0 1 {name=l57 lab=FSR}
 C {lab_pin.sym} 940 520 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 980 550 0 1 {name=l59 lab=AR}
 C {lab_pin.sym} 980 520 0 1 {name=l60 lab=VDD}
-T {MR1: four M1} 900 570 0 0 0.15 0.15 {}
+T {MR1: four M1 (880/4, 80 fingers of 11 um) on RR1A..RR1T (20 units)} 900 570 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MR5 L=0.2 W=128 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 1 {name=l61 lab=AR}
 C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=GR}
@@ -145,29 +145,29 @@ C {lab_pin.sym} 940 780 0 0 {name=l80 lab=VBN}
 C {lab_pin.sym} 980 810 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 980 780 0 1 {name=l82 lab=VSS}
 T {MRSN: four MS5N} 900 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 780 0 0 {name=MRD L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 780 0 0 {name=MRD L=1.7 W=6.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 1 {name=l83 lab=OR}
 C {lab_pin.sym} 1260 780 0 0 {name=l84 lab=OR}
 C {lab_pin.sym} 1300 810 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 1300 780 0 1 {name=l86 lab=VSS}
-T {MRD: four MD1} 1220 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 780 0 0 {name=RRB L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {MRD: four MD1 (1.7/1.7, nf 4)} 1220 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 780 0 0 {name=RRB L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 750 0 1 {name=l87 lab=OR}
 C {lab_pin.sym} 1600 810 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 1580 780 0 0 {name=l89 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1640 780 0 0 {name=RRB2 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1640 780 0 0 {name=RRB2 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1640 750 0 1 {name=l87_rrb2 lab=OR}
 C {lab_pin.sym} 1640 810 0 1 {name=l88_rrb2 lab=VSS}
 C {lab_pin.sym} 1620 780 0 0 {name=l89_rrb2 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 780 0 0 {name=RRB3 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 780 0 0 {name=RRB3 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 750 0 1 {name=l87_rrb3 lab=OR}
 C {lab_pin.sym} 1680 810 0 1 {name=l88_rrb3 lab=VSS}
 C {lab_pin.sym} 1660 780 0 0 {name=l89_rrb3 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1720 780 0 0 {name=RRB4 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1720 780 0 0 {name=RRB4 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1720 750 0 1 {name=l87_rrb4 lab=OR}
 C {lab_pin.sym} 1720 810 0 1 {name=l88_rrb4 lab=VSS}
 C {lab_pin.sym} 1700 780 0 0 {name=l89_rrb4 lab=VSS}
-T {RRB..RRB4: RB1 four times in parallel} 1540 830 0 0 0.15 0.15 {}
+T {RRB..RRB4: RB1 (200 um) four times in parallel} 1540 830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 300 1040 0 0 {name=l96 lab=VT}
@@ -281,12 +281,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1820 0 0 {name=CDP model=cap_mim_m3_1 W=32
 C {lab_pin.sym} 960 1790 0 1 {name=l152 lab=VDD}
 C {lab_pin.sym} 960 1850 0 1 {name=l153 lab=VBP}
 T {CDP: 2 pF MIM from VDD to VBP (a pfet gate line, decoupled to the rail its sources sit on), for the same reason. No such cap on VBS: 2 pF there slowed the servo past its 200 ns row (232 ns at ss_cold)} 900 1870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MRCT L=10 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 1 {name=l901 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MRCT L=4 W=44.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l901 lab=FSRC}
 C {lab_pin.sym} -20 2100 0 0 {name=l902 lab=VBP}
 C {lab_pin.sym} 20 2130 0 1 {name=l903 lab=CSR}
 C {lab_pin.sym} 20 2100 0 1 {name=l904 lab=VDD}
-T {MRCT: two MCT (the replica is four halves, two slices' loops)} -60 2150 0 0 0.15 0.15 {}
+T {MRCT: two MCT (44/4, 4 fingers) on RRCTA/B} -60 2150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 2100 0 0 {name=MRC1 L=0.35 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 2070 0 1 {name=l905 lab=CSR}
 C {lab_pin.sym} 300 2100 0 0 {name=l906 lab=GR}
@@ -305,3 +305,122 @@ C {lab_pin.sym} 940 2100 0 0 {name=l914 lab=SKR}
 C {lab_pin.sym} 980 2130 0 1 {name=l915 lab=VSS}
 C {lab_pin.sym} 980 2100 0 1 {name=l916 lab=VSS}
 T {MRSD: two MSD, SKR diode} 900 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1920 260 0 0 {name=RP3A L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 230 0 1 {name=l_RP3A_t lab=VDD}
+C {lab_pin.sym} 1920 290 0 1 {name=l_RP3A_b lab=FSP}
+C {lab_pin.sym} 1900 260 0 0 {name=l_RP3A_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1960 260 0 0 {name=RP3B L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1960 230 0 1 {name=l_RP3B_t lab=VDD}
+C {lab_pin.sym} 1960 290 0 1 {name=l_RP3B_b lab=FSP}
+C {lab_pin.sym} 1940 260 0 0 {name=l_RP3B_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2000 260 0 0 {name=RP3C L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 230 0 1 {name=l_RP3C_t lab=VDD}
+C {lab_pin.sym} 2000 290 0 1 {name=l_RP3C_b lab=FSP}
+C {lab_pin.sym} 1980 260 0 0 {name=l_RP3C_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2040 260 0 0 {name=RP3D L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2040 230 0 1 {name=l_RP3D_t lab=VDD}
+C {lab_pin.sym} 2040 290 0 1 {name=l_RP3D_b lab=FSP}
+C {lab_pin.sym} 2020 260 0 0 {name=l_RP3D_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2080 260 0 0 {name=RP3E L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 230 0 1 {name=l_RP3E_t lab=VDD}
+C {lab_pin.sym} 2080 290 0 1 {name=l_RP3E_b lab=FSP}
+C {lab_pin.sym} 2060 260 0 0 {name=l_RP3E_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2120 260 0 0 {name=RP3F L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2120 230 0 1 {name=l_RP3F_t lab=VDD}
+C {lab_pin.sym} 2120 290 0 1 {name=l_RP3F_b lab=FSP}
+C {lab_pin.sym} 2100 260 0 0 {name=l_RP3F_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2160 260 0 0 {name=RP3G L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2160 230 0 1 {name=l_RP3G_t lab=VDD}
+C {lab_pin.sym} 2160 290 0 1 {name=l_RP3G_b lab=FSP}
+C {lab_pin.sym} 2140 260 0 0 {name=l_RP3G_w lab=VSS}
+T {RP3A..RP3G: seven R1 units (0.69 x 20 um) in parallel, one per 4 fingers of MP3} 1860 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1920 520 0 0 {name=RR1A L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 490 0 1 {name=l_RR1A_t lab=VDD}
+C {lab_pin.sym} 1920 550 0 1 {name=l_RR1A_b lab=FSR}
+C {lab_pin.sym} 1900 520 0 0 {name=l_RR1A_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1960 520 0 0 {name=RR1B L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1960 490 0 1 {name=l_RR1B_t lab=VDD}
+C {lab_pin.sym} 1960 550 0 1 {name=l_RR1B_b lab=FSR}
+C {lab_pin.sym} 1940 520 0 0 {name=l_RR1B_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2000 520 0 0 {name=RR1C L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 490 0 1 {name=l_RR1C_t lab=VDD}
+C {lab_pin.sym} 2000 550 0 1 {name=l_RR1C_b lab=FSR}
+C {lab_pin.sym} 1980 520 0 0 {name=l_RR1C_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2040 520 0 0 {name=RR1D L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2040 490 0 1 {name=l_RR1D_t lab=VDD}
+C {lab_pin.sym} 2040 550 0 1 {name=l_RR1D_b lab=FSR}
+C {lab_pin.sym} 2020 520 0 0 {name=l_RR1D_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2080 520 0 0 {name=RR1E L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 490 0 1 {name=l_RR1E_t lab=VDD}
+C {lab_pin.sym} 2080 550 0 1 {name=l_RR1E_b lab=FSR}
+C {lab_pin.sym} 2060 520 0 0 {name=l_RR1E_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2120 520 0 0 {name=RR1F L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2120 490 0 1 {name=l_RR1F_t lab=VDD}
+C {lab_pin.sym} 2120 550 0 1 {name=l_RR1F_b lab=FSR}
+C {lab_pin.sym} 2100 520 0 0 {name=l_RR1F_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2160 520 0 0 {name=RR1G L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2160 490 0 1 {name=l_RR1G_t lab=VDD}
+C {lab_pin.sym} 2160 550 0 1 {name=l_RR1G_b lab=FSR}
+C {lab_pin.sym} 2140 520 0 0 {name=l_RR1G_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2200 520 0 0 {name=RR1H L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 490 0 1 {name=l_RR1H_t lab=VDD}
+C {lab_pin.sym} 2200 550 0 1 {name=l_RR1H_b lab=FSR}
+C {lab_pin.sym} 2180 520 0 0 {name=l_RR1H_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2240 520 0 0 {name=RR1I L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2240 490 0 1 {name=l_RR1I_t lab=VDD}
+C {lab_pin.sym} 2240 550 0 1 {name=l_RR1I_b lab=FSR}
+C {lab_pin.sym} 2220 520 0 0 {name=l_RR1I_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2280 520 0 0 {name=RR1J L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2280 490 0 1 {name=l_RR1J_t lab=VDD}
+C {lab_pin.sym} 2280 550 0 1 {name=l_RR1J_b lab=FSR}
+C {lab_pin.sym} 2260 520 0 0 {name=l_RR1J_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2320 520 0 0 {name=RR1K L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 490 0 1 {name=l_RR1K_t lab=VDD}
+C {lab_pin.sym} 2320 550 0 1 {name=l_RR1K_b lab=FSR}
+C {lab_pin.sym} 2300 520 0 0 {name=l_RR1K_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2360 520 0 0 {name=RR1L L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 490 0 1 {name=l_RR1L_t lab=VDD}
+C {lab_pin.sym} 2360 550 0 1 {name=l_RR1L_b lab=FSR}
+C {lab_pin.sym} 2340 520 0 0 {name=l_RR1L_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2400 520 0 0 {name=RR1M L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 490 0 1 {name=l_RR1M_t lab=VDD}
+C {lab_pin.sym} 2400 550 0 1 {name=l_RR1M_b lab=FSR}
+C {lab_pin.sym} 2380 520 0 0 {name=l_RR1M_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2440 520 0 0 {name=RR1N L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2440 490 0 1 {name=l_RR1N_t lab=VDD}
+C {lab_pin.sym} 2440 550 0 1 {name=l_RR1N_b lab=FSR}
+C {lab_pin.sym} 2420 520 0 0 {name=l_RR1N_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2480 520 0 0 {name=RR1O L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2480 490 0 1 {name=l_RR1O_t lab=VDD}
+C {lab_pin.sym} 2480 550 0 1 {name=l_RR1O_b lab=FSR}
+C {lab_pin.sym} 2460 520 0 0 {name=l_RR1O_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2520 520 0 0 {name=RR1P L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2520 490 0 1 {name=l_RR1P_t lab=VDD}
+C {lab_pin.sym} 2520 550 0 1 {name=l_RR1P_b lab=FSR}
+C {lab_pin.sym} 2500 520 0 0 {name=l_RR1P_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2560 520 0 0 {name=RR1Q L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2560 490 0 1 {name=l_RR1Q_t lab=VDD}
+C {lab_pin.sym} 2560 550 0 1 {name=l_RR1Q_b lab=FSR}
+C {lab_pin.sym} 2540 520 0 0 {name=l_RR1Q_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2600 520 0 0 {name=RR1R L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 490 0 1 {name=l_RR1R_t lab=VDD}
+C {lab_pin.sym} 2600 550 0 1 {name=l_RR1R_b lab=FSR}
+C {lab_pin.sym} 2580 520 0 0 {name=l_RR1R_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2640 520 0 0 {name=RR1S L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2640 490 0 1 {name=l_RR1S_t lab=VDD}
+C {lab_pin.sym} 2640 550 0 1 {name=l_RR1S_b lab=FSR}
+C {lab_pin.sym} 2620 520 0 0 {name=l_RR1S_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2680 520 0 0 {name=RR1T L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2680 490 0 1 {name=l_RR1T_t lab=VDD}
+C {lab_pin.sym} 2680 550 0 1 {name=l_RR1T_b lab=FSR}
+C {lab_pin.sym} 2660 520 0 0 {name=l_RR1T_w lab=VSS}
+T {RR1A..RR1T: twenty R1 units, one per 4 fingers of MR1} 1860 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1920 2100 0 0 {name=RRCTA L=41.1 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 2070 0 1 {name=l_RRCTA_t lab=VDD}
+C {lab_pin.sym} 1920 2130 0 1 {name=l_RRCTA_b lab=FSRC}
+C {lab_pin.sym} 1900 2100 0 0 {name=l_RRCTA_w lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1960 2100 0 0 {name=RRCTB L=41.1 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1960 2070 0 1 {name=l_RRCTB_t lab=VDD}
+C {lab_pin.sym} 1960 2130 0 1 {name=l_RRCTB_b lab=FSRC}
+C {lab_pin.sym} 1940 2100 0 0 {name=l_RRCTB_w lab=VSS}
+T {RRCTA/B: two RCT (0.69 x 41.1 um)} 1860 2150 0 0 0.15 0.15 {}
