@@ -434,3 +434,108 @@ input redrawn.
   out-of-memory killer; the sine check ran beside `make crossings` and `make model-long`,
   and each whole-ADC ngspice run holds about 1.6 GB. Fix: run the sine check with
   JOBS=2 once the crossings had finished (`make sine-check JOBS=2 SINE_CORNERS=tt,ss_cold`).
+
+## Fifth round on the preamplifier (current, shifter)
+
+Targets from the architecture, section Where the preamplifier's current goes: fold at
+1.2-1.4 times the tail, gm1 <= 0.7 gm3, shifter time constant <= 0.2 ns, noise <= 0.54 mV,
+<= 185 uA a slice, regulation_settle <= 1 ns. reg_step now prints shifter_tau_ns (G5 - G6
+of the held copy to 63 % of its change, from the input edge's 50 % point), preamp_ac
+gm1_gm3 and ipre_ua (the preamplifier's own supply), headroom fold_ratio_1/16/31 and
+fold_ratio_min. Figures are from `signoff sim` on the schematic at tt / ss_cold / ff_hot
+unless marked scratch.
+
+Start (the sizes of commit 5467c15, schematic): regulation_settle 2.25 / 2.32 / 3.01 ns,
+node_ratio 0.463 / 0.467 / 0.496, overshoot 12.9 / 18.0 / 15.3 %, noise 0.620 mV at tt
+(0.552 on the extracted slice), shifter time constant 0.648 / 0.674 / 0.662 ns (scratch).
+
+### Shifter sweep (scratch, outputs held)
+
+A copy of bf_pre on T16 with its outputs on 1 nF, bias from bf_bias, fold as before
+(220/4), the slice's loop tail doubled so that the sinks never ran out; the replica was not
+changed, so node A sat 1.20-1.44 V in these runs. I_F as the loop set it; R_sh =
+1/gm_F + R5 (R5 = drop / I_F); tau = G5 - G6 to 63 %. F1 = 4/1.2 (2 fingers), F2 = 8/0.5
+(4), F3 = 16/0.5 (8); R5 is 0.35 um wide, L as given (0 = none).
+
+| follower | R5 L | tt I_F | gm_F | drop | R_sh | tau | ss_cold I_F | gm_F | drop | R_sh | tau |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| F1 | 0   | 52.0 uA | 0.273 mS | 0 | 3.66 k | 0.518 ns | 94.6 uA | 0.423 mS | 0 | 2.36 k | 0.524 ns |
+| F1 | 0.5 | 38.2 | 0.238 | 56 mV | 5.67 | 0.594 | 59.6 | 0.346 | 94 mV | 4.47 | 0.640 |
+| F1 | 1.0 | 35.2 | 0.229 | 69 | 6.32 | 0.619 | 53.5 | 0.329 | 113 | 5.15 | 0.674 |
+| F1 | 1.5 | 32.7 | 0.221 | 80 | 6.97 | 0.642 | 48.6 | 0.315 | 129 | 5.82 | 0.705 |
+| F1 | 3   | 27.2 | 0.203 | 107 | 8.88 | 0.709 | 38.5 | 0.282 | 164 | 7.79 | 0.790 |
+| F2 | 0   | 149 (loop out of range) | 1.003 | 0 | 1.00 | 1.72 | 128 (out of range) | 1.081 | 0 | 0.93 | 3.69 |
+| F2 | 0.5 | 78.3 | 0.736 | 114 | 2.82 | 0.483 | 109 | 1.007 | 173 | 2.58 | 0.531 |
+| F2 | 1.0 | 67.1 | 0.677 | 131 | 3.44 | 0.508 | 91.4 | 0.920 | 194 | 3.20 | 0.563 |
+| F2 | 1.5 | 59.0 | 0.630 | 145 | 4.04 | 0.533 | 78.9 | 0.851 | 209 | 3.82 | 0.598 |
+| F2 | 3   | 43.7 | 0.527 | 173 | 5.84 | 0.604 | 56.5 | 0.704 | 240 | 5.67 | 0.694 |
+| F3 | 0   | 151 (out of range) | 1.433 | 0 | 0.70 | 2.96 | 129 (out of range) | 1.507 | 0 | 0.66 | 3.90 |
+| F3 | 0.5 | 104 | 1.169 | 152 | 2.32 | 0.477 | 126 (out of range) | 1.491 | 199 | 2.26 | 2.13 |
+| F3 | 1.0 | 86.6 | 1.047 | 170 | 2.91 | 0.495 | 111 | 1.395 | 236 | 2.83 | 0.551 |
+| F3 | 1.5 | 74.4 | 0.952 | 183 | 3.51 | 0.518 | 94.7 | 1.266 | 251 | 3.44 | 0.578 |
+| F3 | 3   | 53.1 | 0.760 | 210 | 5.26 | 0.588 | 65.7 | 1.002 | 279 | 5.24 | 0.675 |
+
+What the sweep shows:
+- R30 holds for R_sh: at a given current the whole shift in the overdrive (R5 = 0) gives
+  the lowest R_sh (F1 at 52 uA: 3.66 k; F2 with 1 um of R5 at 67 uA: 3.44 k).
+- The time constant does not follow R_sh: halving R_sh (7.0 -> 2.3 k) takes it only from
+  0.65 to 0.48 ns. Node A's own difference reaches 63 % in 0.30 ns (same runs), and with
+  an ideal shifter (G5 - G6 = 0.96 (AB - A), no delay, scratch) G5 - G6 takes 0.34 ns: the
+  floor is node A, C_A / (gm5 (1 + alpha)). On top of it G5 lags A by about 0.25 ns
+  (waveform of the scratch run): M5's gate-source capacitance is driven from both sides
+  (G5 moves against A), so C_G5 is about 70 fF with CF5 and the sink's drain.
+- With R5 = 0 the follower current is set by S - V_T, the difference of a pfet and an nfet
+  threshold: 12 / 35 / 74 uA (ff_hot / tt / ss_cold) for 4/1.2 with the new cascode, a
+  spread of six, so the loop either runs out of range at ss_cold or starves the shifter at
+  ff_hot. R5 narrows the spread (F2, 1.5 um: 1.34 from tt to ss_cold).
+- The input step first kicks node A the wrong way through M3's gate-drain capacitance
+  (-0.19 of the step at 0.05 ns), which every time constant here includes.
+
+### Design failures of this round
+
+54. **fold_ro1_ro3 10.5 at tt and 5.9 at ff_hot with M1 96/8 at A = 0.757 VDD.** Cause: at
+    gm1 = 0.66 gm3 M1's Vdsat is 0.29 V at tt against a Vsd of 0.44 V, and ro1 falls steeply
+    as the two close (16.2 in a scratch run with A 56 mV lower). Fix tried: node A's target
+    0.74 VDD (RD1 78, RD2 18.6 um) and L = 10 (120/10): 13.7 / 13.7 / 9.6. Still missed: the
+    fold source at 0.7 gm3 wants more Vsd than 0.26 VDD or an L past 10 um.
+55. **Loop out of range at ss_cold with followers 5/1.2 and no R5: VBS at 11 mV, node A
+    1.47 V (target 1.29), node_ratio 0.61, settle 5.19 ns.** Cause: the followers took
+    101 uA at ss_cold (48 at tt), past what the sinks could carry from the loop tail's
+    1.5 uA (and the replica's loop in the same way). Fix: R5 back (1 um) with 8/0.5
+    followers, sinks 24/1, loop tail 15/10.
+56. **node_ratio 0.612 at ss_cold with M5 24/0.2 (27 uA, gm5 328 uS at tt).** Cause: the
+    cascode carries the fold less half the tail, 27 uA against 40 uA before. Fix: M5 32/0.2
+    (gm5 397 / 365 / 443 uS): 0.549 / 0.591 / 0.558.
+57. **Common-mode settling of node A 4.99 / 3.91 / 2.66 ns (2.04 / ... before).** Cause: a
+    weaker cascode and a heavier SK node (sinks 32/1) slow the loop's fast path through
+    CA5/CA6. Sinks back to 24/1: 4.57 / 3.57 / 2.35 ns. Open.
+58. **recovery at ss_cold: one wrong decision, the preamplifier's output 134 mV on the
+    wrong side at the clock edge; 35 mV on the wrong side at tt (right decision); 5.2 mV
+    right at ff_hot.** Cause: with the fold at 1.36 times the tail, a fully steered half
+    keeps 0.36 of the tail in its cascode (0.8 before), so after the full-scale sample
+    node A and the output of that half return on about 11 uA, and the load diodes at
+    27 uA put the gain at 4.8 / 7.9 / 4.4 (noise bench), slowing the output pole. Not
+    fixed: the fold rule of this round (<= 1.4 at tt) and the recovery row pull against
+    each other in this topology.
+59. **headroom at ff_hot: 20 mV at MCT (loop tail 15/10).** Cause: the loop tail's Vsd at
+    ff_hot with the sense pair's sources high. Fix not run: a wider MCT.
+
+### regulation_settle: attempt five (sixth and seventh not made)
+
+Attempt five (the sizes now in bf_pre and bf_bias: fold 120/10 at 1.36 times the tail,
+M5 32/0.2, followers 8/0.5 with 1 um of R5, sinks 24/1, MCT 15/10, node A at 0.74 VDD):
+settle_ns 4.57 / 3.57 / 2.83, differential node A 2.53 / 2.80 / 2.83 ns, common mode
+4.57 / 3.57 / 2.35 ns, overshoot 8.6 / 12.9 / 12.8 %, shifter_tau_ns 0.746 / 0.750 /
+0.886 (0.648 / 0.674 / 0.662 before). Missed, and worse than before: the cascode current
+that the fold rule took away cost node A's speed more than the faster follower gave.
+
+What would meet it, from these runs: a 1 % settle in 1 ns needs node A's differential
+time constant near 0.2 ns and the shifter's lag well under it. With an ideal shifter node
+A takes 0.34 ns at gm5 = 477 uS, so gm5 (1 + alpha) must grow about 1.7 times at the same
+C_A: gm5 about 0.8 mS, about 70 uA a cascode at its gm/I, a fold of about 85 uA a side
+(2.7 times the tail). The shifter's lag of 0.25 ns must fall to about 0.05 ns into its
+70 fF: R_sh about 0.7 kohm, gm_F about 1.4 mS with R5 = 0, which F3 (16/0.5) reached at
+150 uA in the sweep, with a loop tail that covers the 3:1 spread of that current over
+corners. Per slice: 2 x 85 + 2 x 150 uA, about 0.47 mA, 0.85 mW; 31 slices 26 mW, against
+the 10.3 mW that the power budget leaves the preamplifiers. regulation_settle is out of
+reach of this topology inside the budget.
