@@ -506,7 +506,7 @@ What the sweep shows:
 56. **node_ratio 0.612 at ss_cold with M5 24/0.2 (27 uA, gm5 328 uS at tt).** Cause: the
     cascode carries the fold less half the tail, 27 uA against 40 uA before. Fix: M5 32/0.2
     (gm5 397 / 365 / 443 uS): 0.549 / 0.591 / 0.558.
-57. **Common-mode settling of node A 4.99 / 3.91 / 2.66 ns (2.04 / ... before).** Cause: a
+57. **Common-mode settling of node A 4.99 / 3.91 / 2.66 ns (2.04 / 1.97 / 3.01 before).** Cause: a
     weaker cascode and a heavier SK node (sinks 32/1) slow the loop's fast path through
     CA5/CA6. Sinks back to 24/1: 4.57 / 3.57 / 2.35 ns. Open.
 58. **recovery at ss_cold: one wrong decision, the preamplifier's output 134 mV on the
