@@ -539,3 +539,51 @@ C_A: gm5 about 0.8 mS, about 70 uA a cascode at its gm/I, a fold of about 85 uA 
 corners. Per slice: 2 x 85 + 2 x 150 uA, about 0.47 mA, 0.85 mW; 31 slices 26 mW, against
 the 10.3 mW that the power budget leaves the preamplifiers. regulation_settle is out of
 reach of this topology inside the budget.
+
+### Attempt six: the rows of the old circuit back (schematic)
+
+60. **Fold sources as source resistors with mult: VBP at 0.08 V, every fold source in
+    triode (preamp_ac, first run).** Cause: the kit's res_high_po ignores `mult` in
+    ngspice, so RP3 was one 10 k unit, not seven in parallel. Fix: each unit drawn as its
+    own device (R1A..R1E, RP3A..RP3G, RR1A..RR1T). Shown by preamp_ac: fold 43.7 uA at tt.
+61. **Fold 1.41 times the tail at tt with MP3 28 fingers over 7 units and MB3 at 8 Iref
+    (T1 1.41, T16 1.37).** Cause: M1 and MP3 must keep one R unit per 4 fingers, so their
+    ratio moves in steps of 1/7. Fix: MB3 30.4/1 (7.6 Iref). Shown by headroom: T1 1.384,
+    T16 1.341, T31 1.310 at tt; least 1.261 with mismatch (ss_cold, T31).
+62. **Recovery at ss_cold, the preamplifier's output 130 mV on the wrong side (v2: the
+    new fold sources with the attempt-five loads).** Cause: at ss_cold the 2/2 diode ran at
+    0.8-1.3 uA beside the 31 k bleed (gain 7.6). Loads tried (noise at tt, recovery vod at
+    ss_cold): 4/2 with RB 68 um, gain 2.7, 0.552 mV, -20.6 mV; 3/2 with 60 um, 3.3, 0.518,
+    -42.8; 2/2 with 90 um, 3.9, 0.497, -4.9; 2/2 with 200 um, 3.7, 0.500, +2.6; 2/1.5 with
+    200 um, 3.2, 0.573, +13.7; 1.5/1.5 with 200 um, 3.7, 0.537, +12.2. The diode's gate
+    capacitance sets the output pole, and its flicker noise and its gm set the noise. Fix:
+    1.7/1.7 with RB1 at 200 um. Shown by recovery +21.8 / +6.4 / +29.2 mV, noise 0.515 /
+    0.467 / 0.515 mV.
+63. **Recovery at the hot crossings: 2 wrong decisions at ss_hot_low (output 95 mV on the
+    wrong side) and 1 at ff_rc_high (27.5 mV).** Cause: the output common mode is 1.05 V
+    at ss_hot_low, so M5 keeps 0.18 V of Vsd over a Vdsat of 0.11 V and leaves saturation as
+    the output swings. RB1 at 110 um: 61 and 27.6 mV on the wrong side and 3.4 mV at
+    ss_cold (under 5). Open (the old circuit missed both too: 18.4 / 14.5 mV).
+64. **fold_ro1_ro3 12.1 at ss_hot_low (9.83 in the old circuit).** Cause: M1's Vsd is
+    0.38 V there. Open.
+
+Attempt six (commit of this note; schematic, tt / ss_cold / ff_hot): the fold sources are
+220/4 (20 fingers of 11 um), each on R1, five 0.69 x 20 um units in parallel (2 k); the
+VBP diode MP3 (308/4, 28 fingers on 7 units), the replica MR1 (880/4 on 20 units), the loop
+tail MCT (22/4 on two units in series) and MRCT are degenerated alike; node A's target is
+0.72 VDD; the loads are 1.7/1.7 with RB1 0.35 x 200 um; MB3 30.4/1. gm1_gm3 in preamp_ac
+reads the device's gm1 (1.28 / 1.33 / 1.23); the fold source's own figure is
+gm1/(1 + gm1 R1), 0.66 gm3 at tt. ro1_ro3 reads the device alone: the source's real
+output resistance is about twice it. Figures: fold 1.34 / 1.33 / 1.34 at T16, least 1.261
+with mismatch; ro1_ro3 22.9 / 23.4 / 20.5; noise 0.515 / 0.467 / 0.515 mV (0.548 / 0.576 at
+ss_hot_low / ff_rc_high); gain 3.8 / 3.5 / 4.2; ipre 178 / 209 / 160 uA; recovery 0 wrong,
+vod +21.8 / +6.4 / +29.2 mV; node_ratio 0.553 / 0.551 / 0.594; overshoot 10.9 / 13.2 /
+15.4 %; alpha 0.971 / 0.911 / 0.982; gm_err 0.16 / 0.18 / 0.21 %, ro_err 5.7 / 8.9 / 5.6 %;
+headroom 202 / 101 / 140 mV, least 51.4 mV with mismatch (ss_cold); a_cm sigma 14.2 /
+25.6 / 11.7 mV, a_cm on the replica's target; shifter_tau 0.717 / 0.762 / 0.775 ns and
+settle_ns 3.87 / 3.03 / 5.04 ns (old circuit 0.65 / 0.67 / 0.66 and 2.25 / 2.32 / 3.01 ns;
+attempt five 0.75 / 0.75 / 0.89 and 4.57 / 3.57 / 2.83); decision 0.318 / 0.533 / 0.221 ns;
+kickback 0.177 / 0.111 / 0.353 mV; startup 1.93 / 3.95 / 0.31 us, servo overshoot 1.9 / 1.6 /
+4.8 %, servo settle 68 / 75 / 65 ns; offset 1.89 mV at tt (30 samples). The cascode current that the fold
+rule took is not back, and at ff_hot the common mode of A settles last (5.0 ns). Not run:
+a follower other than 8/0.5 with the final M5, and the redrawn cell.
