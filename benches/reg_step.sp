@@ -53,7 +53,7 @@ chp cp vss 1n
 vmn on2 cn 0
 chn cn vss 1n
 
-.save v(xdut.a) v(xdut.ab) v(outp) v(outn) v(vin) v(inn) v(t16) i(vmp) i(vmn)
+.save v(xdut.a) v(xdut.ab) v(outp) v(outn) v(vin) v(inn) v(t16) i(vmp) i(vmn) v(xsc.g5) v(xsc.g6)
 
 .control
 set num_threads=1
@@ -104,6 +104,29 @@ if ( length(nr_a1) > 0 & length(nr_v1) > 0 )
   let nratio = abs(nr_a1 - nr_a0)/abs(nr_v1 - nr_v0)
   echo "node_ratio = $&nratio"
   let nok = nok + 1
+end
+* --- shifter time constant: G5 - G6 of the held copy to 63 % of its step
+let gd = v(xsc.g5) - v(xsc.g6)
+meas tran sh_y0 avg gd from=3n to=5n
+meas tran sh_y1 avg gd from=13n to=15n
+let sh_ok = 0
+if ( length(sh_y0) > 0 & length(sh_y1) > 0 )
+  * a step under 1 % of the input's is no response to time
+  let sh_ok = abs(sh_y1 - sh_y0) gt 20e-6
+end
+if sh_ok
+  let gn = (gd - sh_y0)/(sh_y1 - sh_y0)
+  meas tran sh_t63 when gn=0.63 rise=1 from=5n to=15n
+  if length(sh_t63) > 0
+    let tau = (sh_t63 - 5.05e-9)*1e9
+    let dg = (sh_y1 - sh_y0)*1e3
+    echo "shifter: G5 - G6 step $&dg mV, 63 % at $&tau ns after the edge"
+    echo "shifter_tau_ns = $&tau"
+  else
+    echo "reg_step: G5 - G6 never reached 63 % of its step; no shifter_tau_ns"
+  end
+else
+  echo "reg_step: G5 - G6 not measured; no shifter_tau_ns"
 end
 * --- common mode: window 20..30 ns, input edge's 50% at 20.05 ns; scale from the diff mode
 let k = 0
