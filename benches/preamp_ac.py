@@ -92,7 +92,8 @@ def deck(header, netlist, vop=None, von=None, mode="op", probes=()):
     iac = {"op": (0, 0), "gm": (0.5, -0.5), "ro": (0, 0)}[mode]
     ctl = ["set num_threads=1", "op"]
     if mode == "op":
-        ctl += ['echo "OP vop = $&v(outp)"', 'echo "OP von = $&v(outn)"']
+        ctl += ['echo "OP vop = $&v(outp)"', 'echo "OP von = $&v(outn)"',
+                "let idd = i(vmdd)", 'echo "OP idd = $&idd"']
     if mode == "gm":
         for key, path in probes:
             ctl.append(f'echo "OP {key} = $&{path}"')
@@ -125,9 +126,10 @@ vacp tap inx dc 0 ac {iac[0]}
 rinp inx inp 50
 vacn tap inny dc 0 ac {iac[1]}
 rinn inny inn 50
-* bias and DUT
+* bias and DUT, the DUT's supply through its own meter
 xb vdd 0 vbn vbp vbs bf_bias
-xdut vdd 0 inp inn outp outn vbn vbp vbs bf_pre
+vmdd vdd vddp 0
+xdut vddp 0 inp inn outp outn vbn vbp vbs bf_pre
 * load: the latch, clock low through 50 ohm (in reset)
 vclk clks 0 0
 rclk clks clk 50
@@ -170,17 +172,27 @@ def main() -> int:
     m3 = find(devs, "nfet", "INP", "A")
     m5 = find(devs, "pfet", "G5", "A")
     m1 = find(devs, "pfet", "VBP", "A")
+    m7 = find(devs, "nfet", "VBN", "TAIL")
     probes = [(f"{key}{par}{i}", f"{path}[{par}]") for key, paths in (("m3", m3), ("m5", m5), ("m1", m1))
               for i, path in enumerate(paths) for par in ("gm", "gds")]
+    probes += [(f"{key}id{i}", f"{path}[id]") for key, paths in (("m1", m1), ("m7", m7))
+               for i, path in enumerate(paths)]
 
-    vop, von = need(run(work, "op", deck(header, netlist)), ["vop", "von"])
+    vop, von, idd = need(run(work, "op", deck(header, netlist)), ["vop", "von", "idd"])
+    if idd <= 0:
+        raise MeasureError(f"bf_pre's supply current reads {idd:.3g} A: the meter is not in its supply")
     r2 = run(work, "gm", deck(header, netlist, vop, von, "gm", probes))
     need(r2, [k for k, _ in probes])
-    # parallel pieces of one device add their gm and gds
+    # parallel pieces of one device add their gm, gds and current; an extracted piece
+    # may name its source the drain, so currents add by magnitude
     total = {}
     for key, _ in probes:
-        total[key.rstrip("0123456789")] = total.get(key.rstrip("0123456789"), 0.0) + r2[key]
-    gm3, gds3, gm5, gds5, gds1 = (total[k] for k in ("m3gm", "m3gds", "m5gm", "m5gds", "m1gds"))
+        v = abs(r2[key]) if "id" in key else r2[key]
+        total[key.rstrip("0123456789")] = total.get(key.rstrip("0123456789"), 0.0) + v
+    gm3, gds3, gm5, gds5, gm1, gds1, id1, id7 = (
+        total[k] for k in ("m3gm", "m3gds", "m5gm", "m5gds", "m1gm", "m1gds", "m1id", "m7id"))
+    if id7 <= 0 or gm3 <= 0:
+        raise MeasureError("tail current or input gm is zero: the DUT is not biased")
     ipr, ipi, inr, ini = need(r2, ["ipr", "ipi", "inr", "ini"])
     r3 = run(work, "ro", deck(header, netlist, vop, von, "ro"))
     ar, ai, abr, abi, g6r, g6i = need(r3, ["ar", "ai", "abr", "abi", "g6r", "g6i"])
@@ -204,6 +216,9 @@ def main() -> int:
         "gm_ac_us": gm_ac * 1e6, "gm_f_us": gm_f * 1e6,
         "ro_ac_mohm": ro_ac / 1e6, "ro_f_mohm": ro_f / 1e6,
         "vout_cm_v": (vop + von) / 2,
+        "gm1_us": gm1 * 1e6, "gm1_gm3": gm1 / gm3,
+        "id1_ua": id1 * 1e6, "id7_ua": id7 * 1e6, "fold_ratio": id1 / id7,
+        "idd_ua": idd * 1e6,
     }
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
