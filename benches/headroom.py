@@ -20,7 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasureError  # noqa: E402
-from measure.netlist import probe, subckt_devices  # noqa: E402
+from measure.fold import fold_ratios  # noqa: E402
+from measure.netlist import find_devices, probe, subckt_devices  # noqa: E402
 from measure.spice import check_log  # noqa: E402
 
 SLICES = ("xs1", "xs16", "xs31")
@@ -35,10 +36,13 @@ def env(name):
     return v
 
 
-def deck(header, netlist, devs):
+def deck(header, netlist, devs, fold):
     taps = " ".join(f"t{k}" for k in range(1, 32))
     echo = []
     for s in SLICES:
+        for role, pieces in fold.items():
+            for name, _, model in pieces:
+                echo.append(f'echo "FOLD {s} {role} $&{probe(s, name, model)}[id]"')
         for name, _, model in devs:
             p = probe(s, name, model)
             vals = " ".join(f"$&{p}[{q}]" for q in PARAMS)
@@ -103,9 +107,11 @@ def main() -> int:
     temp_c = float(env("SIGNOFF_TEMP"))
     # shorted dummies (drain on source) carry no signal and no margin
     devs = [d for d in subckt_devices(netlist, "bf_pre") if d[1][0] != d[1][2]]
+    fold = {"M1": find_devices(devs, "pfet", "VBP", "A"), "M2": find_devices(devs, "pfet", "VBP", "AB"),
+            "M7": find_devices(devs, "nfet", "VBN", "TAIL")}
 
     sp = work / "headroom.sp"
-    sp.write_text(deck(header, netlist, devs))
+    sp.write_text(deck(header, netlist, devs, fold))
     p = subprocess.run(["ngspice", "-b", str(sp)], cwd=work, capture_output=True, text=True,
                        timeout=600)
     log = p.stdout + p.stderr
@@ -115,14 +121,17 @@ def main() -> int:
     check_log(log)
 
     per, nodes = margins(log, devs, temp_c)
+    ratio = fold_ratios(log, SLICES)
     for s in SLICES:
         m, dev = min(per[s])
         acm = sum(nodes[s]) / 2
         print(f"headroom {s}: least margin {m * 1e3:.1f} mV at {dev}; a_cm {acm:.4f} V")
         print(f"margin_{s}_mv = {m * 1e3:.6g}")
         print(f"a_cm_{s}_v = {acm:.6g}")
+        print(f"fold_ratio_t{s[2:]} = {ratio[s]:.6g}")
     print(f"min_margin_mv = {min(min(per[s]) for s in SLICES)[0] * 1e3:.6g}")
     print(f"a_cm_v = {sum(nodes['xs16']) / 2:.6g}")
+    print(f"fold_ratio_min = {min(ratio.values()):.6g}")
     print(f"runtime: {time.time() - t0:.1f} s")
     return 0
 

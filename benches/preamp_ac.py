@@ -57,7 +57,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasureError  # noqa: E402
-from measure.netlist import probe, subckt_devices  # noqa: E402
+from measure.netlist import find_devices, probe, subckt_devices  # noqa: E402
 from measure.spice import check_log  # noqa: E402
 
 FREQ = 1e4
@@ -73,14 +73,7 @@ def env(name):
 
 
 def find(devs, kind, gate, node):
-    """Probe paths of the devices of kind nfet/pfet with this gate and `node` on a
-    drain or source: one in the schematic, the drawn pieces in an extracted netlist
-    (which may name either end the drain)."""
-    hits = [d for d in devs if kind in d[2].lower() and d[1][1] == gate.upper()
-            and node.upper() in (d[1][0], d[1][2])]
-    if not hits:
-        raise MeasureError(f"no {kind} with gate {gate} and {node} on a drain or source in bf_pre")
-    return [probe("xdut", name, model) for name, _, model in hits]
+    return [probe("xdut", name, model) for name, _, model in find_devices(devs, kind, gate, node)]
 
 
 def deck(header, netlist, vop=None, von=None, mode="op", probes=()):

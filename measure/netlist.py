@@ -45,3 +45,14 @@ def probe(slice_path, instance, model):
     """ngspice path of a kit fet's inner model instance inside the instance slice_path."""
     base = model.split("__")[-1].lower()
     return f"@m.{slice_path}.{instance.lower()}.msky130_fd_pr__{base}"
+
+
+def find_devices(devs, kind, gate, node):
+    """Devices of subckt_devices() of kind nfet/pfet with this gate and node on a drain
+    or source: one in a schematic, one or more pieces in an extracted netlist, which
+    may name either end the drain."""
+    hits = [d for d in devs if kind in d[2].lower() and d[1][1] == gate.upper()
+            and node.upper() in (d[1][0], d[1][2])]
+    if not hits:
+        raise MeasureError(f"no {kind} with gate {gate} and {node} on a drain or source")
+    return hits
