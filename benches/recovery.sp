@@ -110,6 +110,8 @@ if ( length(q3) > 0 & length(tc3) > 0 )
     echo "recovery: edge 1 (full scale above) decided 0; no figure"
   else
     echo "errors = $&nerr"
+    echo "vod_fall_mv = $&v2"
+    echo "vod_rise_mv = $&v3"
     echo "vod_mv = $&vmin"
   end
 else
