@@ -1,13 +1,12 @@
 binflash clk_timing: CLK_E's lead over CLK_S and the SR outputs' change after CLK_E
-* Rising edges at 5, 15, ..., 55 ns at the bench source; VIN steps 2.5 ns after each,
-* once the latch has decided (CLK_S lags the source by up to 0.7 ns, and 10 mV takes 1.4 ns):
+* bench edges at 5, 15 ... 55 ns; VIN steps 2.5 ns after each, once the latch has decided
 *   edge 1: T16 - 320 mV (Q = 0)
-*   edge 2: T16 + 320 mV (Q rises: sr_min_up)
-*   edge 3: T16 - 320 mV (Q falls: sr_min_dn)
-*   edge 4: T16 + 10 mV  (Q rises after full scale below: sr_max_up)
+*   edge 2: T16 + 320 mV (sr_min_up)
+*   edge 3: T16 - 320 mV (sr_min_dn)
+*   edge 4: T16 + 10 mV  (sr_max_up)
 *   edge 5: T16 + 320 mV (Q stays 1)
-*   edge 6: T16 - 10 mV  (Q falls after full scale above: sr_max_dn)
-* Times from CLK_E 50 % rising to Q 50 %; clke_lead_ns from CLK_E 50 % to CLK_S 50 %.
+*   edge 6: T16 - 10 mV  (sr_max_dn)
+* times from CLK_E 50 % to Q 50 %; clke_lead_ns from CLK_E 50 % to CLK_S 50 %
 
 .param vtap=1.22 tclk=5n
 .csparam vh={vddd/2}

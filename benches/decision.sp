@@ -1,21 +1,17 @@
 binflash decision: 10 mV overdrive after a full-scale opposite sample, both signs
-* Four clock cycles at 100 MHz (rising edges at 5, 15, 25, 35 ns at the bench source):
-*   edge 1: VIN = T16 - 320 mV (full scale below: Q = 0)
-*   edge 2: VIN = T16 + 10 mV  (Q rises: delay_up)
-*   edge 3: VIN = T16 + 320 mV (full scale above: Q stays 1)
-*   edge 4: VIN = T16 - 10 mV  (Q falls: delay_dn)
-* Each VIN value holds for one cycle: VIN steps (100 ps) 0.5 ns after each rising edge at the
-* bench source, once the latch has taken the sample, so the preamplifier has the rest of the
-* period (9.5 ns) to recover from the full-scale sample before the next edge.
-* delay_ns = the worse of the two, CLK 50% at the latch's CLK pin to Q 50%.
+* bench edges at 5, 15, 25, 35 ns; VIN steps 0.5 ns after each
+*   edge 1: T16 - 320 mV (Q = 0)
+*   edge 2: T16 + 10 mV  (delay_up)
+*   edge 3: T16 + 320 mV (Q stays 1)
+*   edge 4: T16 - 10 mV  (delay_dn)
+* delay_ns: the worse, latch CLK 50 % to Q 50 %
 
 .param vtap=1.22 tclk=5n
 .csparam vh={vddd/2}
 * ---- include: the slice (bf_pre + bf_latch), a level above the leaf cells
 .include $ROOT/top/bf_slice.spice
 
-* ---- device under test: the slice at T16. It comes first, so that its mismatch draws
-* ---- (taken in netlist order) do not move when the fixture below changes.
+* ---- device under test first: its mismatch draws stay put
 xs vdd vddd vss vin t16 clk vbn vbp vbs q bf_slice
 
 * ---- supplies
@@ -31,11 +27,8 @@ rrn rn vrefn 10
 .include $ROOT/top/bf_ladder.spice
 xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss bf_ladder
 
-* ---- the other 30 taps, loaded as in the ADC: each drives one input-device gate of its
-* ---- slice's preamp. Thirty more bf_pre would double the run time, so each tap carries a
-* ---- kit nfet of W=100 L=0.15 nf=20 (bf_pre's M3 is 120/0.15), gate on
-* ---- the tap, S/D/B at VSS: the full Cox*W*L, more than the real Cgs that the tail partly
-* ---- bootstraps, so the ladder's high-frequency impedance reads somewhat low here.
+* ---- the other 30 taps: one input-device gate each (kit nfet 100/0.15)
+* Their full Cox*W*L, more than the real Cgs, makes the ladder's high-frequency impedance read low.
 xg1 vss t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg2 vss t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg3 vss t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'

@@ -1,21 +1,12 @@
 binflash kickback: disturbance at the ladder tap T16 when the latch fires
-* The slice at T16 on the real ladder (tap behind the ladder's mid-scale Thevenin resistance,
-* 8 R_u plus the 10 ohm pins), VIN at T16 + 1 LSB and T16 - 1 LSB on alternate cycles, so the
-* latch fires one way, then the other. Rising edges at the bench source at 1, 11, 21 ... ns;
-* VIN steps (100 ps) 7 ns after each edge, once the latch has fired and reset, and has 3 ns
-* to settle before the next edge. For edges 3..7 the bench takes v(T16) at the source edge
-* (before the clock reaches the latch) as the baseline and the peak |v(T16) - baseline|
-* from that edge to the VIN step (the firing and the reset both fall in this window).
-* kick_mv = the largest of the five, in mV. The other taps' stand-in gate loads lower the
-* ladder's impedance at high frequency; with no load on them at all, the same run read
-* 0.34 mV against 0.13 mV (tt, first cut), both far inside the 1 mV stretch row.
+* VIN at T16 +- 1 LSB on alternate cycles; bench edges at 1, 11, 21 ... ns; VIN steps 7 ns after each
+* kick_mv: largest peak |v(T16) - v(T16) at the edge| of edges 3..7, up to the VIN step
 
 .param vtap=1.22 tclk=1n
 * ---- include: the slice (bf_pre + bf_latch), a level above the leaf cells
 .include $ROOT/top/bf_slice.spice
 
-* ---- device under test: the slice at T16. It comes first, so that its mismatch draws
-* ---- (taken in netlist order) do not move when the fixture below changes.
+* ---- device under test first: its mismatch draws stay put
 xs vdd vddd vss vin t16 clk vbn vbp vbs q bf_slice
 
 * ---- supplies
@@ -31,11 +22,8 @@ rrn rn vrefn 10
 .include $ROOT/top/bf_ladder.spice
 xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss bf_ladder
 
-* ---- the other 30 taps, loaded as in the ADC: each drives one input-device gate of its
-* ---- slice's preamp. Thirty more bf_pre would double the run time, so each tap carries a
-* ---- kit nfet of W=100 L=0.15 nf=20 (bf_pre's M3 is 120/0.15), gate on
-* ---- the tap, S/D/B at VSS: the full Cox*W*L, more than the real Cgs that the tail partly
-* ---- bootstraps, so the ladder's high-frequency impedance reads somewhat low here.
+* ---- the other 30 taps: one input-device gate each (kit nfet 100/0.15)
+* Their full Cox*W*L, more than the real Cgs, makes the ladder's high-frequency impedance read low.
 xg1 vss t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg2 vss t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg3 vss t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'

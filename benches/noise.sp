@@ -1,29 +1,15 @@
 binflash noise: slice input-referred noise, an estimate from .noise
-* ngspice has no periodic noise analysis and its devices are silent in transient, so the
-* slice noise is estimated from two small-signal .noise runs (default sparse solver: KLU
-* breaks .noise):
-* 1) bf_pre at its decision bias (VIN = T16, CLK low: the latch in reset is the preamp's
-*    load), with the real ladder, bias and wire loads: output noise v(OUTP,OUTN) integrated
-*    over 1 kHz..10 GHz (the band holds the preamp's whole output noise bandwidth), divided
-*    by the preamp's gain at 1 MHz.
-* 2) bf_latch alone at its decision point: CLK high, inputs balanced at the preamp's output
-*    common mode, in the integration phase that decides (outputs still precharged, DN/DP
-*    falling, M1/M2 saturated). A DC point cannot hold that phase by itself (the balanced
-*    latch sits at its metastable point, where M1/M2 are in triode and the cross pairs,
-*    off while the decision is made, would dominate), so the bench holds DN and DP at
-*    VDD - 0.3 V and senses their currents: the input-referred density of the pair and
-*    tail, integrated over 1 kHz..10 GHz, i.e. up to 1/(2 T) for an integration window
-*    T = 50 ps (DN falls ~0.5 V on ~6 fF at ~70 uA), then divided by the preamp gain of 1).
-* vn_mv = sqrt(pre^2 + latch^2), mV rms at the slice input.
-* Check: the ladder's poly resistors must make noise in .noise (tap T16 density against
-* 4kT R_th at 1 MHz); if they do not, no figure is printed.
+* Two .noise runs, since ngspice has no periodic noise analysis; KLU breaks .noise, so the
+* default solver stays.
+*   1) bf_pre at T16, latch in reset as load: v(OUTP,OUTN) over 1 kHz..10 GHz / gain at 1 MHz
+*   2) bf_latch alone, integration phase held, referred to its input
+* vn_mv = sqrt(pre^2 + latch^2); no figure if the ladder's resistors make no noise
 
 .param vtap=1.22 vcm=0.8
 * ---- include: the slice (bf_pre + bf_latch), a level above the leaf cells
 .include $ROOT/top/bf_slice.spice
 
-* ---- device under test: the slice at T16. It comes first, so that its mismatch draws
-* ---- (taken in netlist order) do not move when the fixture below changes.
+* ---- device under test first: its mismatch draws stay put
 xs vdd vddd vss vin t16 clk vbn vbp vbs q bf_slice
 
 * ---- supplies
@@ -39,11 +25,8 @@ rrn rn vrefn 10
 .include $ROOT/top/bf_ladder.spice
 xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss bf_ladder
 
-* ---- the other 30 taps, loaded as in the ADC: each drives one input-device gate of its
-* ---- slice's preamp. Thirty more bf_pre would double the run time, so each tap carries a
-* ---- kit nfet of W=100 L=0.15 nf=20 (bf_pre's M3 is 120/0.15), gate on
-* ---- the tap, S/D/B at VSS: the full Cox*W*L, more than the real Cgs that the tail partly
-* ---- bootstraps, so the ladder's high-frequency impedance reads somewhat low here.
+* ---- the other 30 taps: one input-device gate each (kit nfet 100/0.15)
+* Their full Cox*W*L, more than the real Cgs, makes the ladder's high-frequency impedance read low.
 xg1 vss t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg2 vss t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg3 vss t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
@@ -104,6 +87,8 @@ rckh ckh ckha 50
 xckh ckha vss vss vddd vddd clkh sky130_fd_sc_hd__clkbuf_4
 xlt vdd vddd vss lp ln clkh qt bf_latch
 xqt qt vss vss vddd vddd qtb sky130_fd_sc_hd__inv_1
+* A DC point cannot hold the integration phase by itself: the balanced latch sits at its
+* metastable point, with M1/M2 in triode.
 * ---- the integration phase held: DN, DP at VDD - 0.3 V through 0 V current senses; the
 * ---- differential current read as a voltage (1 kohm transresistance, measurement only)
 vhdn hdn 0 dc {vdd-0.3}

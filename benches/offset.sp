@@ -1,18 +1,15 @@
 binflash offset: slice at T16, successive approximation at 100 MHz
-* Eight decisions, each a transient of two clock cycles: the first edge (1 ns) samples the
-* previous VIN (so each decision follows a real previous one), VIN then steps (100 ps, at
-* 1.5 ns) to the new value and the second edge (11 ns) decides; Q is read at 15.4 ns.
-* VIN starts at the tap, moves by 16 mV against the decision, then 8, 4, ... 0.125 mV:
-* offset_mv = VIN - T16 at the trip point (signed, at the slice input, resolution
-* 0.125 mV, range +-32 mV). Mismatch comes from signoff's samples (fixed seeds).
+* successive approximation: 8 decisions, 16 mV first step, resolution 0.125 mV
+*   edge 1 (1 ns): previous VIN, so that each decision follows a real one
+*   VIN step (1.5 ns), edge 2 (11 ns) decides, Q read at 15.4 ns
+* offset_mv: VIN - T16 at the trip point
 
 .param vtap=1.22 vprev=0 vnew=0 tclk=1n
 .csparam vh={vddd/2}
 * ---- include: the slice (bf_pre + bf_latch), a level above the leaf cells
 .include $ROOT/top/bf_slice.spice
 
-* ---- device under test: the slice at T16. It comes first, so that its mismatch draws
-* ---- (taken in netlist order) do not move when the fixture below changes.
+* ---- device under test first: its mismatch draws stay put
 xs vdd vddd vss vin t16 clk vbn vbp vbs q bf_slice
 
 * ---- supplies
@@ -28,11 +25,8 @@ rrn rn vrefn 10
 .include $ROOT/top/bf_ladder.spice
 xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss bf_ladder
 
-* ---- the other 30 taps, loaded as in the ADC: each drives one input-device gate of its
-* ---- slice's preamp. Thirty more bf_pre would double the run time, so each tap carries a
-* ---- kit nfet of W=100 L=0.15 nf=20 (bf_pre's M3 is 120/0.15), gate on
-* ---- the tap, S/D/B at VSS: the full Cox*W*L, more than the real Cgs that the tail partly
-* ---- bootstraps, so the ladder's high-frequency impedance reads somewhat low here.
+* ---- the other 30 taps: one input-device gate each (kit nfet 100/0.15)
+* Their full Cox*W*L, more than the real Cgs, makes the ladder's high-frequency impedance read low.
 xg1 vss t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg2 vss t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg3 vss t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'

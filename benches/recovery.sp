@@ -1,13 +1,10 @@
 binflash recovery: 10 mV decisions 2 ns after a full-scale opposite input, both signs
-* Slice at T16 on the real ladder, VIN through 50 ohm with 100 ps edges, clock through 50 ohm
-* into a kit clock buffer; rising edges at the bench source at 5, 15, 25 ns.
-*   0-13 ns   VIN = T16 + 320 mV (edge 1 decides 1)
-*   13 ns     VIN -> T16 - 10 mV, 2 ns before edge 2 (must decide 0)
-*   15.5 ns   VIN -> T16 - 320 mV, held 7.5 ns
-*   23 ns     VIN -> T16 + 10 mV, 2 ns before edge 3 (must decide 1)
-* errors = wrong decisions at edges 2 and 3 (0 = both right). vod_mv = the preamplifier's
-* differential output at the latch's CLK 50% crossing, signed so that positive is the right
-* side; the smaller of the two cases.
+* bench edges at 5, 15, 25 ns
+*   0-13 ns     T16 + 320 mV (edge 1 decides 1)
+*   13 ns       T16 - 10 mV  (edge 2 must decide 0: vod_fall_mv)
+*   15.5 ns     T16 - 320 mV
+*   23 ns       T16 + 10 mV  (edge 3 must decide 1: vod_rise_mv)
+* vod: OUTP - OUTN at the latch's CLK 50 %, positive on the right side; vod_mv the smaller
 
 .param vtap=1.22 tclk=5n
 .csparam vh={vddd/2}

@@ -1,18 +1,9 @@
 binflash reg_step: the FRC regulation loop of bf_pre, small differential and common-mode steps
-* Responses, each normalised to its own change (differential) or to the signal scale
-* (common mode):
-*   ad  = v(A) - v(AB) and acm = (v(A) + v(AB))/2 of the DUT, loaded by bf_latch
-*   i5d = i(M5) - i(M6) and i5c = (i(M5) + i(M6))/2, the cascodes' drain currents, read
-*         on a copy of bf_pre (xsc) fed from the same step sources, whose outputs are held
-*         by 1 nF bench capacitors through 0 V meters: its loads carry no signal current,
-*         so the meters carry the cascodes' own currents (the short-circuit Gm current)
-* Steps: VIN +2 mV at 5 ns (differential), then both inputs +20 mV at 20 ns (common mode),
-* 100 ps edges, each input through its own series step source on T16 and 50 ohm.
-* Differential: overshoot beyond y1 in % of |y1 - y0|, settle = last time outside 1% of
-* |y1 - y0| from the edge's 50% point (y0, y1: 2 ns means before the step and at the end).
-* Common mode: judged against the change that a 20 mV differential step makes on one node
-* or one current (10x the 2 mV step's |y1 - y0| / 2), since A and i5 hardly move.
-* node_ratio = |y1 - y0| of ad over the change of v(VIN) - v(INN), same windows.
+* steps: VIN +2 mV at 5 ns (differential), both inputs +20 mV at 20 ns (common mode)
+*   ad, acm: node A of the DUT, latch as load
+*   i5d, i5c: cascode currents of the held copy xsc (outputs on 1 nF through 0 V meters)
+*   overshoot and 1 % settling from the edge's 50 % point, y0 and y1 2 ns means
+*   common mode against 10x the differential step's half change
 * The latch's SR pair starts set (.ic): from a balanced operating point it resolved by
 * itself inside the window at ss_cold.
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14

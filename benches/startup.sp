@@ -1,20 +1,8 @@
 binflash startup: bias start-up from a supply ramp, and the replica servo after it
-* bf_bias (beta multiplier + start-up + replica half-slice + VBS servo) with its real load:
-* the 31 preamplifiers of the ADC (bf_pre, slice k: INP = VIN, INN = T_k on the real
-* ladder), whose tails, fold sources, keep-alives and shifter sinks hang on VBN, VBP and
-* VBS, plus one latch (bf_latch, clock low through 50 ohm) on the T16 slice as its load.
-* VDD ramps 0 -> vdd in 10 us (from 1 us) through 1 ohm (the supply's source resistance);
-* the ladder ends and VIN follow their own sources through 10 / 50 ohm.
-* settle_us: from the ramp's end (11 us) to the last time the bias current leaves 5% of its
-*   final value (mean over 27..29 us), the worst of
-*     the beta multiplier's current, read as the drop across its kit resistor RB (v(xb.rs))
-*     the total VDD current (bias + 31 preamplifiers), i.e. every mirror and the servo
-* Then VDD steps up by 20 mV at 30 us (100 ps edge): a small step injected into the
-* replica servo's loop. a_cm = (v(A) + v(AB))/2 of the T16 slice, and the replica's AR:
-*   aservo_overshoot_pct: largest excursion of a_cm beyond its new final value (mean over
-*                         38..40 us), in % of its change; a change under 1 mV (5% of the
-*                         step) is judged against 1 mV instead
-*   aservo_settle_ns:     last time |a_cm - final| > 5% of that change, from the edge
+* bf_bias with its real load: 31 preamplifiers on the ladder, one latch on T16
+* VDD ramps 0 -> vdd over 1..11 us through 1 ohm, then +20 mV at 30 us
+*   settle_us: worst of the beta multiplier's and the total VDD current, 5 % band from 11 us
+*   aservo_overshoot_pct, aservo_settle_ns: a_cm of T16 after the step, 5 % band
 
 * ---- supplies: ramp, then a 20 mV step
 vsup vdds 0 pwl(0 0 1u 0 11u {vdd} 30.0001u {vdd} 30.1001u {vdd+0.02})

@@ -1,21 +1,8 @@
-// bf_encoder: thermometer-to-binary encoder of binflash (5 bits, 31 slices).
-//
-// therm[k-1] is the SR output of slice k (high when VIN > T_k), k = 1..31.
-// Combinational from the SR outputs:
-//   t'[k] = maj(t[k-1], t[k], t[k+1]),  t[0] = 1 below, t[32] = 0 above
-//           (removes every isolated bubble: a lone 0 among 1s or a lone 1 among 0s)
-//   h[k]  = t'[k] & ~t'[k+1]            (one-hot: the top of the thermometer)
-//   d     = OR over k of (h[k] ? k : 0)  (a ROM of OR trees, one per bit)
-// then a 5-bit register on the rising edge of clk, asynchronous active-low reset
-// to 0. Latency one cycle: the SR outputs of the sample taken at CLK_S edge n are
-// registered at edge n+1 (clk is CLK_E, which leads CLK_S) and held to edge n+2.
-//
-// Kept small on purpose: it is simulated as transistors in the ramp bench
-// (about 100 sky130_fd_sc_hd cells after synthesis).
+// Thermometer-to-binary encoder of binflash's 31 slices, with a one-cycle output register.
 module bf_encoder (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [30:0] therm,
+    input  logic [30:0] therm,   // therm[k-1]: SR output of slice k
     output logic [4:0]  d
 );
 
@@ -47,7 +34,8 @@ module bf_encoder (
         end
     end
 
-    // output register: rising edge, asynchronous active-low reset to 0
+    // output register, asynchronous reset to 0
+    // clk is CLK_E, which leads CLK_S: a sample's code is registered one edge later
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) d <= '0;
         else        d <= code;
