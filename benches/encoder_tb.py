@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Run the encoder's self-checking Icarus bench and print its figures.
-
-Compiles rtl/bf_encoder.sv with benches/encoder_tb.sv (iverilog -g2012), runs
-vvp, and prints failures, checks and unknown_after_reset as "name = N" with the
-runtime. Exits non-zero when compilation or simulation fails or a figure line
-is missing: a figure that was not computed is never printed.
-Work folder: $SIGNOFF_DIR when signoff runs it, else build/encoder_tb.
-"""
 import os
 import sys
 import time

@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""headroom: stack margins of bf_pre at the decision points of the slices at T1, T16, T31.
-
-Three preamplifiers on the real ladder (ends through 10 ohm), each with INN on its tap
-and INP on the same tap through 50 ohm, each loaded by a bf_latch in reset; bias from
-bf_bias. Every transistor of bf_pre as simulated (the schematic's devices, or the
-extracted pieces of the drawn cell; shorted dummies left out) gets the margin
-    |Vds| - |Vdsat|   where |Vgs| > |Vth|
-    |Vds| - 4kT/q     where |Vgs| < |Vth| (weak inversion, T of the corner)
-and the architecture's rule is >= 50 mV everywhere. Prints min_margin_mv, the least a
-slice, a_cm_v (common mode of node A of the T16 slice) and a_cm at T1 and T31.
-"""
 import os
 import subprocess
 import sys
@@ -27,6 +16,7 @@ from measure.spice import check_log  # noqa: E402
 SLICES = ("xs1", "xs16", "xs31")
 PARAMS = ("vds", "vdsat", "vgs", "vth")
 Q_OVER_K = 1.602177e-19 / 1.380649e-23
+# margin: |Vds| - |Vdsat| in strong inversion, |Vds| - 4kT/q in weak
 
 
 def env(name):

@@ -1,51 +1,4 @@
 #!/usr/bin/env python3
-"""preamp_ac: the FRC preamplifier's Gm and Ro from operating-point values against .ac.
-
-Command bench (signoff: command = "python3 benches/preamp_ac.py", cell = bf_pre,
-bf_bias, bf_latch). It writes three small decks into $SIGNOFF_DIR around
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs ngspice on each.
-
-Bench (the specification, use case 2; the architecture, section The slice):
-  VDD           the corner's vdd; bf_bias makes VBN, VBP and VBS for the DUT.
-  Tap           VREFP 1.54 V and VREFN 0.90 V, each through 10 ohm, across two equal
-                res_high_po halves of 8 ladder units' worth each: the midpoint is the
-                T16 level (1.22 V) behind about the ladder's mid-scale Thevenin
-                resistance. (The bench's cells do not include bf_ladder.)
-  INP, INN      both from that tap, each through 50 ohm, with the bench's AC sources
-                in series (zero DC): INP = INN = T16, the slice's decision point.
-  Load          bf_latch (clock held low, through 50 ohm: the latch in reset, its input
-                pair's gates on OUTP/OUTN), as in the slice.
-
-Run 1 (op): the outputs' operating-point voltages.
-Run 2 (op + ac, 10 kHz): OUTP and OUTN held by bench sources at exactly those voltages
-  (no DC current flows in them, so the operating point is unchanged; AC ground), and
-  +-0.5 V AC on INP/INN. Gm_ac = |i(OUTP) - i(OUTN)| per differential input volt: the
-  differential short-circuit output current. The loads carry no AC current (their
-  gates and drains are AC ground), so this is the cascodes' drain current.
-  The same run reads gm and gds of M3 (input), M5 (cascode) and M1 (fold source)
-  from the operating point, and computes
-      Gm_f = gm3 (1/ro5 + 2 gm5) / (1/ro3 + 1/ro5 + 2 gm5)
-      Ro_f = 2 ro3 + 2 ro5 + 4 gm5 ro3 ro5           (differential, cascode side)
-Run 3 (op + ac, 10 kHz): +-0.5 V AC on the holding sources (1 V differential at the
-  outputs), no AC at the inputs. Ro is that of the cascode side alone, so the loads'
-  conductance (diode, cross-coupled pair, keep-alive, latch gates) must be left out.
-  It is, by reading the cascode's current where only the cascode's current flows:
-  a folding node A has M1's drain, M3's drain, M5's source and the gate of the other
-  side's shifter follower (no DC load, and no AC current at 10 kHz). With M1's gate at
-  VBP and M3's gate and source at AC ground (the tail is a virtual ground in the
-  differential mode), every ampere that M5 takes from or gives to A flows in
-  gds1 + gds3, so i5 = (gds1 + gds3) v(A), and likewise i6 = (gds2 + gds4) v(AB).
-  Ro_ac = v_od / i_d with i_d = (gds1 + gds3) |v(AB) - v(A)| / 2. This is the .ac
-  reverse transfer of the regulated cascode (output to folding node) read through the
-  known conductance of the folding node; it contains ro1 and the real shifter gain
-  (alpha < 1), which the formula leaves out, and that is what the comparison tests.
-  alpha = |v(G6) / v(A)| in the same run: the level shifter's small-signal gain.
-
-Prints gm_err_pct and ro_err_pct (|formula - ac| / ac * 100), the op values gm3_us,
-ro3_kohm, gm5_us, ro5_kohm, ro1_kohm, ro1_ro3, alpha, and gm_ac_us, gm_f_us, ro_ac_mohm,
-ro_f_mohm, and its runtime. Exits non-zero when ngspice fails or a value is missing:
-it never prints a figure it did not compute.
-"""
 import os
 import re
 import subprocess
@@ -171,6 +124,7 @@ def main() -> int:
     probes += [(f"{key}id{i}", f"{path}[id]") for key, paths in (("m1", m1), ("m7", m7))
                for i, path in enumerate(paths)]
 
+    # RUN 1: op (output voltages, supply current); RUN 2: inputs driven; RUN 3: outputs driven
     vop, von, idd = need(run(work, "op", deck(header, netlist)), ["vop", "von", "idd"])
     if idd <= 0:
         raise MeasureError(f"bf_pre's supply current reads {idd:.3g} A: the meter is not in its supply")
@@ -190,10 +144,15 @@ def main() -> int:
     r3 = run(work, "ro", deck(header, netlist, vop, von, "ro"))
     ar, ai, abr, abi, g6r, g6i = need(r3, ["ar", "ai", "abr", "abi", "g6r", "g6i"])
 
+    # FORMULAS from the op values
     ro3, ro5, ro1 = 1 / gds3, 1 / gds5, 1 / gds1
     gm_f = gm3 * (1 / ro5 + 2 * gm5) / (1 / ro3 + 1 / ro5 + 2 * gm5)
     ro_f = 2 * ro3 + 2 * ro5 + 4 * gm5 * ro3 * ro5
+    # Gm: differential short-circuit current per input volt
     gm_ac = abs(complex(ipr, ipi) - complex(inr, ini)) / 1.0
+    # Ro of the cascode side alone: at 10 kHz every ampere that M5 moves flows in the
+    # folding node's gds1 + gds3, so its current is read through them and the loads
+    # stay out of it.
     va, vab, vg6 = complex(ar, ai), complex(abr, abi), complex(g6r, g6i)
     i_d = (gds1 + gds3) * abs(vab - va) / 2
     if gm_ac <= 0 or i_d <= 0 or abs(va) == 0:

@@ -1,36 +1,4 @@
 #!/usr/bin/env python3
-"""ramp: a 128-sample staircase through the whole ADC on transistors.
-
-Command bench (signoff: command = "python3 benches/ramp.py", cell = the five
-leaf cells). It writes ramp.sp into $SIGNOFF_DIR around $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, with top/bf_slice.spice, top/binflash.spice and the
-synthesised encoder build/encoder/bf_encoder.spice, runs ngspice once, and reads
-the code on D[4:0] for every sample.
-
-Bench (the specification, section The product; the architecture, section Top level):
-  VDD, VDDD     from $SIGNOFF_VDD and $SIGNOFF_VDDD, straight to the pins
-  VREFP, VREFN  1.54 / 0.90 V, each through 10 ohm (a reference buffer)
-  CLK           100 MHz, 0 to VDDD, 100 ps edges, through 50 ohm; rising edge samples
-  VIN           128-step staircase, 5 mV a step from 0.9025 V, through 50 ohm with
-                100 ps edges; it steps at the falling clock edge and is steady at
-                the rising one; about 4 samples a code for codes 1..30
-  RST_N         low for the first cycle and a half, then high, through 50 ohm
-  D4..D0        10 fF each
-Timing: rising CLK edges at 1 ns + m*10 ns; three lead-in cycles, then sample i
-at edge m = i + 3. Latency one cycle: sample i's code is on D from edge i+4 to
-edge i+5, and is read 0.5 ns before edge i+5.
-
-Prints dnl_max_lsb (largest |DNL| of codes 1..30, normalised to the run's mean
-code width over codes 1..30), code_errors (missing codes among 1..30 plus
-decreases in the output sequence), power_mw (mean power into VDD, VDDD, VREFP and
-VREFN over the 128 sampling cycles) and its runtime; writes codes.csv.
-Beside the ramp's ngspice a second one simulates the model's blocks at the same
-corner with no mismatch (measure/slices.py, in model/); the model then converts
-the same 128 VIN values in Icarus, and model_gap_lsb is the difference of the two
-dnl_max_lsb. The model's codes go to model_codes.csv.
-Exits non-zero when ngspice fails, a vector is missing or a figure can't be
-computed: it never prints a figure it did not compute.
-"""
 import os
 import subprocess
 import sys
