@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""headroom: stack margins of bf_pre at the decision points of the slices at T1, T16, T31.
-
-Three preamplifiers on the real ladder (ends through 10 ohm), each with INN on its tap
-and INP on the same tap through 50 ohm, each loaded by a bf_latch in reset; bias from
-bf_bias. Every transistor of bf_pre as simulated (the schematic's devices, or the
-extracted pieces of the drawn cell; shorted dummies left out) gets the margin
-    |Vds| - |Vdsat|   where |Vgs| > |Vth|
-    |Vds| - 4kT/q     where |Vgs| < |Vth| (weak inversion, T of the corner)
-and the architecture's rule is >= 50 mV everywhere. Prints min_margin_mv, the least a
-slice, a_cm_v (common mode of node A of the T16 slice) and a_cm at T1 and T31.
-"""
 import os
 import subprocess
 import sys
@@ -20,12 +9,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasureError  # noqa: E402
-from measure.netlist import probe, subckt_devices  # noqa: E402
+from measure.fold import fold_ratios  # noqa: E402
+from measure.netlist import find_devices, probe, subckt_devices  # noqa: E402
 from measure.spice import check_log  # noqa: E402
 
 SLICES = ("xs1", "xs16", "xs31")
 PARAMS = ("vds", "vdsat", "vgs", "vth")
 Q_OVER_K = 1.602177e-19 / 1.380649e-23
+# margin: |Vds| - |Vdsat| in strong inversion, |Vds| - 4kT/q in weak
 
 
 def env(name):
@@ -35,10 +26,13 @@ def env(name):
     return v
 
 
-def deck(header, netlist, devs):
+def deck(header, netlist, devs, fold):
     taps = " ".join(f"t{k}" for k in range(1, 32))
     echo = []
     for s in SLICES:
+        for role, pieces in fold.items():
+            for name, _, model in pieces:
+                echo.append(f'echo "FOLD {s} {role} $&{probe(s, name, model)}[id]"')
         for name, _, model in devs:
             p = probe(s, name, model)
             vals = " ".join(f"$&{p}[{q}]" for q in PARAMS)
@@ -103,9 +97,11 @@ def main() -> int:
     temp_c = float(env("SIGNOFF_TEMP"))
     # shorted dummies (drain on source) carry no signal and no margin
     devs = [d for d in subckt_devices(netlist, "bf_pre") if d[1][0] != d[1][2]]
+    fold = {"M1": find_devices(devs, "pfet", "VBP", "A"), "M2": find_devices(devs, "pfet", "VBP", "AB"),
+            "M7": find_devices(devs, "nfet", "VBN", "TAIL")}
 
     sp = work / "headroom.sp"
-    sp.write_text(deck(header, netlist, devs))
+    sp.write_text(deck(header, netlist, devs, fold))
     p = subprocess.run(["ngspice", "-b", str(sp)], cwd=work, capture_output=True, text=True,
                        timeout=600)
     log = p.stdout + p.stderr
@@ -115,14 +111,17 @@ def main() -> int:
     check_log(log)
 
     per, nodes = margins(log, devs, temp_c)
+    ratio = fold_ratios(log, SLICES)
     for s in SLICES:
         m, dev = min(per[s])
         acm = sum(nodes[s]) / 2
         print(f"headroom {s}: least margin {m * 1e3:.1f} mV at {dev}; a_cm {acm:.4f} V")
         print(f"margin_{s}_mv = {m * 1e3:.6g}")
         print(f"a_cm_{s}_v = {acm:.6g}")
+        print(f"fold_ratio_t{s[2:]} = {ratio[s]:.6g}")
     print(f"min_margin_mv = {min(min(per[s]) for s in SLICES)[0] * 1e3:.6g}")
     print(f"a_cm_v = {sum(nodes['xs16']) / 2:.6g}")
+    print(f"fold_ratio_min = {min(ratio.values()):.6g}")
     print(f"runtime: {time.time() - t0:.1f} s")
     return 0
 

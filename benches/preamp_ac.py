@@ -1,51 +1,4 @@
 #!/usr/bin/env python3
-"""preamp_ac: the FRC preamplifier's Gm and Ro from operating-point values against .ac.
-
-Command bench (signoff: command = "python3 benches/preamp_ac.py", cell = bf_pre,
-bf_bias, bf_latch). It writes three small decks into $SIGNOFF_DIR around
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs ngspice on each.
-
-Bench (the specification, use case 2; the architecture, section The slice):
-  VDD           the corner's vdd; bf_bias makes VBN, VBP and VBS for the DUT.
-  Tap           VREFP 1.54 V and VREFN 0.90 V, each through 10 ohm, across two equal
-                res_high_po halves of 8 ladder units' worth each: the midpoint is the
-                T16 level (1.22 V) behind about the ladder's mid-scale Thevenin
-                resistance. (The bench's cells do not include bf_ladder.)
-  INP, INN      both from that tap, each through 50 ohm, with the bench's AC sources
-                in series (zero DC): INP = INN = T16, the slice's decision point.
-  Load          bf_latch (clock held low, through 50 ohm: the latch in reset, its input
-                pair's gates on OUTP/OUTN), as in the slice.
-
-Run 1 (op): the outputs' operating-point voltages.
-Run 2 (op + ac, 10 kHz): OUTP and OUTN held by bench sources at exactly those voltages
-  (no DC current flows in them, so the operating point is unchanged; AC ground), and
-  +-0.5 V AC on INP/INN. Gm_ac = |i(OUTP) - i(OUTN)| per differential input volt: the
-  differential short-circuit output current. The loads carry no AC current (their
-  gates and drains are AC ground), so this is the cascodes' drain current.
-  The same run reads gm and gds of M3 (input), M5 (cascode) and M1 (fold source)
-  from the operating point, and computes
-      Gm_f = gm3 (1/ro5 + 2 gm5) / (1/ro3 + 1/ro5 + 2 gm5)
-      Ro_f = 2 ro3 + 2 ro5 + 4 gm5 ro3 ro5           (differential, cascode side)
-Run 3 (op + ac, 10 kHz): +-0.5 V AC on the holding sources (1 V differential at the
-  outputs), no AC at the inputs. Ro is that of the cascode side alone, so the loads'
-  conductance (diode, cross-coupled pair, keep-alive, latch gates) must be left out.
-  It is, by reading the cascode's current where only the cascode's current flows:
-  a folding node A has M1's drain, M3's drain, M5's source and the gate of the other
-  side's shifter follower (no DC load, and no AC current at 10 kHz). With M1's gate at
-  VBP and M3's gate and source at AC ground (the tail is a virtual ground in the
-  differential mode), every ampere that M5 takes from or gives to A flows in
-  gds1 + gds3, so i5 = (gds1 + gds3) v(A), and likewise i6 = (gds2 + gds4) v(AB).
-  Ro_ac = v_od / i_d with i_d = (gds1 + gds3) |v(AB) - v(A)| / 2. This is the .ac
-  reverse transfer of the regulated cascode (output to folding node) read through the
-  known conductance of the folding node; it contains ro1 and the real shifter gain
-  (alpha < 1), which the formula leaves out, and that is what the comparison tests.
-  alpha = |v(G6) / v(A)| in the same run: the level shifter's small-signal gain.
-
-Prints gm_err_pct and ro_err_pct (|formula - ac| / ac * 100), the op values gm3_us,
-ro3_kohm, gm5_us, ro5_kohm, ro1_kohm, ro1_ro3, alpha, and gm_ac_us, gm_f_us, ro_ac_mohm,
-ro_f_mohm, and its runtime. Exits non-zero when ngspice fails or a value is missing:
-it never prints a figure it did not compute.
-"""
 import os
 import re
 import subprocess
@@ -57,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasureError  # noqa: E402
-from measure.netlist import probe, subckt_devices  # noqa: E402
+from measure.netlist import find_devices, probe, subckt_devices  # noqa: E402
 from measure.spice import check_log  # noqa: E402
 
 FREQ = 1e4
@@ -73,14 +26,7 @@ def env(name):
 
 
 def find(devs, kind, gate, node):
-    """Probe paths of the devices of kind nfet/pfet with this gate and `node` on a
-    drain or source: one in the schematic, the drawn pieces in an extracted netlist
-    (which may name either end the drain)."""
-    hits = [d for d in devs if kind in d[2].lower() and d[1][1] == gate.upper()
-            and node.upper() in (d[1][0], d[1][2])]
-    if not hits:
-        raise MeasureError(f"no {kind} with gate {gate} and {node} on a drain or source in bf_pre")
-    return [probe("xdut", name, model) for name, _, model in hits]
+    return [probe("xdut", name, model) for name, _, model in find_devices(devs, kind, gate, node)]
 
 
 def deck(header, netlist, vop=None, von=None, mode="op", probes=()):
@@ -92,7 +38,8 @@ def deck(header, netlist, vop=None, von=None, mode="op", probes=()):
     iac = {"op": (0, 0), "gm": (0.5, -0.5), "ro": (0, 0)}[mode]
     ctl = ["set num_threads=1", "op"]
     if mode == "op":
-        ctl += ['echo "OP vop = $&v(outp)"', 'echo "OP von = $&v(outn)"']
+        ctl += ['echo "OP vop = $&v(outp)"', 'echo "OP von = $&v(outn)"',
+                "let idd = i(vmdd)", 'echo "OP idd = $&idd"']
     if mode == "gm":
         for key, path in probes:
             ctl.append(f'echo "OP {key} = $&{path}"')
@@ -125,9 +72,10 @@ vacp tap inx dc 0 ac {iac[0]}
 rinp inx inp 50
 vacn tap inny dc 0 ac {iac[1]}
 rinn inny inn 50
-* bias and DUT
+* bias and DUT, the DUT's supply through its own meter
 xb vdd 0 vbn vbp vbs bf_bias
-xdut vdd 0 inp inn outp outn vbn vbp vbs bf_pre
+vmdd vdd vddp 0
+xdut vddp 0 inp inn outp outn vbn vbp vbs bf_pre
 * load: the latch, clock low through 50 ohm (in reset)
 vclk clks 0 0
 rclk clks clk 50
@@ -170,25 +118,41 @@ def main() -> int:
     m3 = find(devs, "nfet", "INP", "A")
     m5 = find(devs, "pfet", "G5", "A")
     m1 = find(devs, "pfet", "VBP", "A")
+    m7 = find(devs, "nfet", "VBN", "TAIL")
     probes = [(f"{key}{par}{i}", f"{path}[{par}]") for key, paths in (("m3", m3), ("m5", m5), ("m1", m1))
               for i, path in enumerate(paths) for par in ("gm", "gds")]
+    probes += [(f"{key}id{i}", f"{path}[id]") for key, paths in (("m1", m1), ("m7", m7))
+               for i, path in enumerate(paths)]
 
-    vop, von = need(run(work, "op", deck(header, netlist)), ["vop", "von"])
+    # RUN 1: op (output voltages, supply current); RUN 2: inputs driven; RUN 3: outputs driven
+    vop, von, idd = need(run(work, "op", deck(header, netlist)), ["vop", "von", "idd"])
+    if idd <= 0:
+        raise MeasureError(f"bf_pre's supply current reads {idd:.3g} A: the meter is not in its supply")
     r2 = run(work, "gm", deck(header, netlist, vop, von, "gm", probes))
     need(r2, [k for k, _ in probes])
-    # parallel pieces of one device add their gm and gds
+    # parallel pieces of one device add their gm, gds and current; an extracted piece
+    # may name its source the drain, so currents add by magnitude
     total = {}
     for key, _ in probes:
-        total[key.rstrip("0123456789")] = total.get(key.rstrip("0123456789"), 0.0) + r2[key]
-    gm3, gds3, gm5, gds5, gds1 = (total[k] for k in ("m3gm", "m3gds", "m5gm", "m5gds", "m1gds"))
+        v = abs(r2[key]) if "id" in key else r2[key]
+        total[key.rstrip("0123456789")] = total.get(key.rstrip("0123456789"), 0.0) + v
+    gm3, gds3, gm5, gds5, gm1, gds1, id1, id7 = (
+        total[k] for k in ("m3gm", "m3gds", "m5gm", "m5gds", "m1gm", "m1gds", "m1id", "m7id"))
+    if id7 <= 0 or gm3 <= 0:
+        raise MeasureError("tail current or input gm is zero: the DUT is not biased")
     ipr, ipi, inr, ini = need(r2, ["ipr", "ipi", "inr", "ini"])
     r3 = run(work, "ro", deck(header, netlist, vop, von, "ro"))
     ar, ai, abr, abi, g6r, g6i = need(r3, ["ar", "ai", "abr", "abi", "g6r", "g6i"])
 
+    # FORMULAS from the op values
     ro3, ro5, ro1 = 1 / gds3, 1 / gds5, 1 / gds1
     gm_f = gm3 * (1 / ro5 + 2 * gm5) / (1 / ro3 + 1 / ro5 + 2 * gm5)
     ro_f = 2 * ro3 + 2 * ro5 + 4 * gm5 * ro3 * ro5
+    # Gm: differential short-circuit current per input volt
     gm_ac = abs(complex(ipr, ipi) - complex(inr, ini)) / 1.0
+    # Ro of the cascode side alone: at 10 kHz every ampere that M5 moves flows in the
+    # folding node's gds1 + gds3, so its current is read through them and the loads
+    # stay out of it.
     va, vab, vg6 = complex(ar, ai), complex(abr, abi), complex(g6r, g6i)
     i_d = (gds1 + gds3) * abs(vab - va) / 2
     if gm_ac <= 0 or i_d <= 0 or abs(va) == 0:
@@ -204,6 +168,9 @@ def main() -> int:
         "gm_ac_us": gm_ac * 1e6, "gm_f_us": gm_f * 1e6,
         "ro_ac_mohm": ro_ac / 1e6, "ro_f_mohm": ro_f / 1e6,
         "vout_cm_v": (vop + von) / 2,
+        "gm1_us": gm1 * 1e6, "gm1_gm3": gm1 / gm3,
+        "id1_ua": id1 * 1e6, "id7_ua": id7 * 1e6, "fold_ratio": id1 / id7,
+        "idd_ua": idd * 1e6,
     }
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")

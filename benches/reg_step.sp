@@ -1,18 +1,9 @@
 binflash reg_step: the FRC regulation loop of bf_pre, small differential and common-mode steps
-* Responses, each normalised to its own change (differential) or to the signal scale
-* (common mode):
-*   ad  = v(A) - v(AB) and acm = (v(A) + v(AB))/2 of the DUT, loaded by bf_latch
-*   i5d = i(M5) - i(M6) and i5c = (i(M5) + i(M6))/2, the cascodes' drain currents, read
-*         on a copy of bf_pre (xsc) fed from the same step sources, whose outputs are held
-*         by 1 nF bench capacitors through 0 V meters: its loads carry no signal current,
-*         so the meters carry the cascodes' own currents (the short-circuit Gm current)
-* Steps: VIN +2 mV at 5 ns (differential), then both inputs +20 mV at 20 ns (common mode),
-* 100 ps edges, each input through its own series step source on T16 and 50 ohm.
-* Differential: overshoot beyond y1 in % of |y1 - y0|, settle = last time outside 1% of
-* |y1 - y0| from the edge's 50% point (y0, y1: 2 ns means before the step and at the end).
-* Common mode: judged against the change that a 20 mV differential step makes on one node
-* or one current (10x the 2 mV step's |y1 - y0| / 2), since A and i5 hardly move.
-* node_ratio = |y1 - y0| of ad over the change of v(VIN) - v(INN), same windows.
+* steps: VIN +2 mV at 5 ns (differential), both inputs +20 mV at 20 ns (common mode)
+*   ad, acm: node A of the DUT, latch as load
+*   i5d, i5c: cascode currents of the held copy xsc (outputs on 1 nF through 0 V meters)
+*   overshoot and 1 % settling from the edge's 50 % point, y0 and y1 2 ns means
+*   common mode against 10x the differential step's half change
 * The latch's SR pair starts set (.ic): from a balanced operating point it resolved by
 * itself inside the window at ss_cold.
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14
@@ -53,7 +44,7 @@ chp cp vss 1n
 vmn on2 cn 0
 chn cn vss 1n
 
-.save v(xdut.a) v(xdut.ab) v(outp) v(outn) v(vin) v(inn) v(t16) i(vmp) i(vmn)
+.save v(xdut.a) v(xdut.ab) v(outp) v(outn) v(vin) v(inn) v(t16) i(vmp) i(vmn) v(xsc.g5) v(xsc.g6)
 
 .control
 set num_threads=1
@@ -104,6 +95,29 @@ if ( length(nr_a1) > 0 & length(nr_v1) > 0 )
   let nratio = abs(nr_a1 - nr_a0)/abs(nr_v1 - nr_v0)
   echo "node_ratio = $&nratio"
   let nok = nok + 1
+end
+* --- shifter time constant: G5 - G6 of the held copy to 63 % of its step
+let gd = v(xsc.g5) - v(xsc.g6)
+meas tran sh_y0 avg gd from=3n to=5n
+meas tran sh_y1 avg gd from=13n to=15n
+let sh_ok = 0
+if ( length(sh_y0) > 0 & length(sh_y1) > 0 )
+  * a step under 1 % of the input's is no response to time
+  let sh_ok = abs(sh_y1 - sh_y0) gt 20e-6
+end
+if sh_ok
+  let gn = (gd - sh_y0)/(sh_y1 - sh_y0)
+  meas tran sh_t63 when gn=0.63 rise=1 from=5n to=15n
+  if length(sh_t63) > 0
+    let tau = (sh_t63 - 5.05e-9)*1e9
+    let dg = (sh_y1 - sh_y0)*1e3
+    echo "shifter: G5 - G6 step $&dg mV, 63 % at $&tau ns after the edge"
+    echo "shifter_tau_ns = $&tau"
+  else
+    echo "reg_step: G5 - G6 never reached 63 % of its step; no shifter_tau_ns"
+  end
+else
+  echo "reg_step: G5 - G6 not measured; no shifter_tau_ns"
 end
 * --- common mode: window 20..30 ns, input edge's 50% at 20.05 ns; scale from the diff mode
 let k = 0
