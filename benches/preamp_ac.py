@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasureError  # noqa: E402
+from measure.fold import degenerated  # noqa: E402
 from measure.netlist import find_devices, probe, subckt_devices  # noqa: E402
 from measure.spice import check_log  # noqa: E402
 
@@ -119,10 +120,19 @@ def main() -> int:
     m5 = find(devs, "pfet", "G5", "A")
     m1 = find(devs, "pfet", "VBP", "A")
     m7 = find(devs, "nfet", "VBN", "TAIL")
+    # the fold source's source: VDD, or a node above its degeneration resistors
+    fs = {d[1][2] if d[1][0] == "A" else d[1][0] for d in find_devices(devs, "pfet", "VBP", "A")}
+    if len(fs) != 1:
+        raise MeasureError(f"the fold source's pieces have sources on {sorted(fs)}")
+    fs = fs.pop()
     probes = [(f"{key}{par}{i}", f"{path}[{par}]") for key, paths in (("m3", m3), ("m5", m5), ("m1", m1))
               for i, path in enumerate(paths) for par in ("gm", "gds")]
     probes += [(f"{key}id{i}", f"{path}[id]") for key, paths in (("m1", m1), ("m7", m7))
                for i, path in enumerate(paths)]
+    probes += [(f"m1gmbs{i}", f"{path}[gmbs]") for i, path in enumerate(m1)]
+    probes += [("vddp", "v(vddp)")]
+    if fs != "VDD":
+        probes += [("vfs", f"v(xdut.{fs.lower()})")]
 
     # RUN 1: op (output voltages, supply current); RUN 2: inputs driven; RUN 3: outputs driven
     vop, von, idd = need(run(work, "op", deck(header, netlist)), ["vop", "von", "idd"])
@@ -136,25 +146,29 @@ def main() -> int:
     for key, _ in probes:
         v = abs(r2[key]) if "id" in key else r2[key]
         total[key.rstrip("0123456789")] = total.get(key.rstrip("0123456789"), 0.0) + v
-    gm3, gds3, gm5, gds5, gm1, gds1, id1, id7 = (
-        total[k] for k in ("m3gm", "m3gds", "m5gm", "m5gds", "m1gm", "m1gds", "m1id", "m7id"))
-    if id7 <= 0 or gm3 <= 0:
-        raise MeasureError("tail current or input gm is zero: the DUT is not biased")
+    gm3, gds3, gm5, gds5, gm1, gds1, gmb1, id1, id7 = (
+        total[k] for k in ("m3gm", "m3gds", "m5gm", "m5gds", "m1gm", "m1gds", "m1gmbs", "m1id", "m7id"))
+    if id7 <= 0 or gm3 <= 0 or id1 <= 0:
+        raise MeasureError("tail, fold current or input gm is zero: the DUT is not biased")
+
+    # fold source with its degeneration: the resistors' drop over M1's current
+    r_s = (r2["vddp"] - r2["vfs"]) / id1 if fs != "VDD" else 0.0
+    gm1_eff, ro1_eff = degenerated(gm1, abs(gmb1), gds1, r_s)
     ipr, ipi, inr, ini = need(r2, ["ipr", "ipi", "inr", "ini"])
     r3 = run(work, "ro", deck(header, netlist, vop, von, "ro"))
     ar, ai, abr, abi, g6r, g6i = need(r3, ["ar", "ai", "abr", "abi", "g6r", "g6i"])
 
     # FORMULAS from the op values
-    ro3, ro5, ro1 = 1 / gds3, 1 / gds5, 1 / gds1
+    ro3, ro5, ro1 = 1 / gds3, 1 / gds5, ro1_eff
     gm_f = gm3 * (1 / ro5 + 2 * gm5) / (1 / ro3 + 1 / ro5 + 2 * gm5)
     ro_f = 2 * ro3 + 2 * ro5 + 4 * gm5 * ro3 * ro5
     # Gm: differential short-circuit current per input volt
     gm_ac = abs(complex(ipr, ipi) - complex(inr, ini)) / 1.0
     # Ro of the cascode side alone: at 10 kHz every ampere that M5 moves flows in the
-    # folding node's gds1 + gds3, so its current is read through them and the loads
-    # stay out of it.
+    # folding node's fold source (degenerated) and gds3, so its current is read through
+    # them and the loads stay out of it.
     va, vab, vg6 = complex(ar, ai), complex(abr, abi), complex(g6r, g6i)
-    i_d = (gds1 + gds3) * abs(vab - va) / 2
+    i_d = (1 / ro1 + gds3) * abs(vab - va) / 2
     if gm_ac <= 0 or i_d <= 0 or abs(va) == 0:
         raise MeasureError("ac response is zero: the DUT is not biased")
     ro_ac = 1.0 / i_d
@@ -168,7 +182,8 @@ def main() -> int:
         "gm_ac_us": gm_ac * 1e6, "gm_f_us": gm_f * 1e6,
         "ro_ac_mohm": ro_ac / 1e6, "ro_f_mohm": ro_f / 1e6,
         "vout_cm_v": (vop + von) / 2,
-        "gm1_us": gm1 * 1e6, "gm1_gm3": gm1 / gm3,
+        "gm1_us": gm1_eff * 1e6, "gm1_gm3": gm1_eff / gm3,
+        "gm1_device_us": gm1 * 1e6, "ro1_device_kohm": 1 / gds1 / 1e3, "r_fold_kohm": r_s / 1e3,
         "id1_ua": id1 * 1e6, "id7_ua": id7 * 1e6, "fold_ratio": id1 / id7,
         "idd_ua": idd * 1e6,
     }

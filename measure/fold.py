@@ -35,3 +35,13 @@ def fold_ratios(log: str, slices) -> dict:
             raise MeasureError(f"{s}: the tail carries no current")
         out[s] = min(cur[s]["M1"], cur[s]["M2"]) / cur[s]["M7"]
     return out
+
+
+def degenerated(gm, gmb, gds, r_s):
+    """(transconductance, output resistance) of a source with r_s in its source lead:
+    gm / (1 + (gm + gmb + gds) r_s) and ro (1 + (gm + gmb) r_s) + r_s."""
+    if gm <= 0 or gds <= 0 or r_s < 0 or gmb < 0:
+        raise MeasureError(f"degenerated source: gm {gm:.3g}, gmb {gmb:.3g}, gds {gds:.3g}, "
+                           f"r_s {r_s:.3g} out of range")
+    ro = 1 / gds
+    return gm / (1 + (gm + gmb + gds) * r_s), ro * (1 + (gm + gmb) * r_s) + r_s

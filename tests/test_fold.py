@@ -66,3 +66,24 @@ def test_find_devices_schematic_and_extracted_pieces():
         find_devices(devs, "pfet", "INP", "A")
     with pytest.raises(MeasureError, match="no nfet with gate VBN and TAIL"):
         find_devices(devs, "nfet", "VBN", "TAIL")
+
+
+def test_degenerated_source_known_values():
+    from measure.fold import degenerated
+    # no resistor: the device alone
+    g, r = degenerated(0.5e-3, 0.1e-3, 2e-6, 0.0)
+    assert g == pytest.approx(0.5e-3) and r == pytest.approx(500e3)
+    # 2 kohm: gm / (1 + 1.202) and ro (1 + 1.2) + 2 k
+    g, r = degenerated(0.5e-3, 0.1e-3, 2e-6, 2e3)
+    assert g == pytest.approx(0.5e-3 / 2.204, rel=1e-9)
+    assert r == pytest.approx(500e3 * 2.2 + 2e3, rel=1e-9)
+    # gm and gmb swapped is a different device: not symmetric in them
+    g2, _ = degenerated(0.1e-3, 0.5e-3, 2e-6, 2e3)
+    assert g2 < g
+
+
+def test_degenerated_source_rejects_garbage():
+    from measure.fold import degenerated
+    for args in ((0.0, 0.0, 1e-6, 1e3), (1e-3, 0.0, 0.0, 1e3), (1e-3, 0.0, 1e-6, -1.0)):
+        with pytest.raises(MeasureError):
+            degenerated(*args)
