@@ -11,7 +11,7 @@ C {opin.sym} -600 -540 0 0 {name=p2 lab=VBN}
 C {opin.sym} -600 -510 0 0 {name=p3 lab=VBP}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=VBS}
 T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1 as the tails); VBP is an output pfet diode (MP3 on RP3, 7.6 Iref from MB3, degenerated as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
-T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance), and its own copy of the slices' common-mode loop (MRCT, MRC1, MRC2, MRSD) holds GR on VBS as each slice holds (G5 + G6)/2 on VBS. Target VT = 0.72 VDD from a kit-resistor divider (choice: the fold sources and their source resistors keep 0.28 VDD at every supply for ro1; 1.23 V at 1.71 V, inside 1.23-1.51). A = VBS + Vsg5: the servo compares GR with GT (VT through a copy of the shifter carrying the replica's current, so GT - GR = VT - AR) and sets VBS.} -400 -630 0 0 0.2 0.2 {}
+T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance), and its own copy of the slices' common-mode loop (MRCT, MRC1, MRC2, MRSD) holds GR on VBS as each slice holds (G5 + G6)/2 on VBS. Target VT = 0.745 VDD from a kit-resistor divider (choice: the cascodes keep their Vsd at 105 C and low supply, and the fold sources with their source resistors keep 0.255 VDD; 1.27 V at 1.71 V, inside 1.23-1.51). A = VBS + Vsg5: the servo compares GR with GT (VT through a copy of the shifter carrying the replica's current, so GT - GR = VT - AR) and sets VBS.} -400 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VBN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 940 260 0 0 {name=l37 lab=SU}
 C {lab_pin.sym} 980 290 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 980 260 0 1 {name=l39 lab=VSS}
 T {MSU3: kicks PB low at zero current} 900 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=84 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=76.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 1280 290 0 1 {name=l41 lab=VT}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=VSS}
-T {RD1..RD3: divider, 300 kohm: VT = 0.72 VDD (A target; 0.74 before: 36 mV more Vsd for M1 and R1), VMID = 0.678 VDD (T16 at 1.8 V)} 1220 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=12.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RD1..RD3: divider, 300 kohm: VT = 0.745 VDD (A target; 0.72 left the cascodes 20 mV with mismatch at ss_hot_low, and M1 and its resistors keep 190 mV or more), VMID = 0.678 VDD (T16 at 1.8 V)} 1220 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=20.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 230 0 1 {name=l43 lab=VT}
 C {lab_pin.sym} 1600 290 0 1 {name=l44 lab=VMID}
 C {lab_pin.sym} 1580 260 0 0 {name=l45 lab=VSS}
