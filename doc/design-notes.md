@@ -587,3 +587,23 @@ kickback 0.177 / 0.111 / 0.353 mV; startup 1.93 / 3.95 / 0.31 us, servo overshoo
 4.8 %, servo settle 68 / 75 / 65 ns; offset 1.89 mV at tt (30 samples). The cascode current that the fold
 rule took is not back, and at ff_hot the common mode of A settles last (5.0 ns). Not run:
 a follower other than 8/0.5 with the final M5, and the redrawn cell.
+
+The redrawn cell for attempt six (layout/bf_pre.tcl): the fold rows keep their
+common-centroid order (ABBA over BAAB) and end dummies, but each piece of five fingers
+now has its own diffusion, with its sources on FS1 or FS2, so no strip is shared
+between M1 and M2. The ten 0.69 x 20 um source units stand over the substrate between
+the input quad and the fold's n-well, in the order R1 R2 R2 R1 R2 | RCT | R1 R2 R1 R1 R2:
+each side is the mirror image of the other about RCT, and their centroids are 0.2 pitch
+apart. RCT is a two-segment snake (extracted l = 41.11 um), and the MCT sources are
+joined across the axis. RB1/RB2 are 19-segment snakes (199.96 um). The cell is
+202.51 x 30 um, 6075 um2 (170.25 um and 5108 um2 before). Merged extraction: M1 and M2
+are one 220/4 device each, with five l = 20 units on each of FS1 and FS2. Wiring:
+A/AB 61.0 fF (52.1 before), OUTP/OUTN 12.1 fF (7.9), G5/G6 17.6 fF (13.9).
+`signoff run signoff/bf_slice.toml -j 2`: SIGNOFF PASS, kickback 0.293 mV. Not run:
+the extracted rows of signoff/binflash.toml on the new cell.
+
+65. **LVS of the first redraw: the pieces on FS1 and on FS2 each drained into both A
+    and AB.** Cause: the A/AB jumpers cross between the halves, so the upper row's strips
+    drawn as A are AB, but both rows named their source net from the strip label. Fix:
+    in the upper row, A strips sit on FS2 and AB strips on FS1. Shown by `signoff run
+    signoff/bf_slice.toml --only drc,lvs`: LVS match.
