@@ -607,3 +607,34 @@ the extracted rows of signoff/binflash.toml on the new cell.
     drawn as A are AB, but both rows named their source net from the strip label. Fix:
     in the upper row, A strips sit on FS2 and AB strips on FS1. Shown by `signoff run
     signoff/bf_slice.toml --only drc,lvs`: LVS match.
+
+### After attempt six: node A's target, the loads and the hot crossings
+
+The figures below are from `signoff sim` on the schematic, with bf_bias and bf_pre as in
+attempt six unless a change is named.
+
+66. **headroom_margin_mismatch 19.9 mV at ss_hot_low (bf_hot, 10 samples, slice at T1), and
+    27.7 mV at the ff_hot_low crossing without mismatch.** Cause: node A at 0.72 VDD left
+    the cascodes 0.15 V of Vsd at 105 C and 1.71 V, with the output common mode near 1.06 V.
+    M1 and its source resistors kept 219 mV of margin there. Fix: the divider's target
+    0.745 VDD (RD1 76.5 um, RD2 20.1 um, RD3 unchanged, so VMID stays). Shown by headroom
+    with 10 samples: least 62.6 mV at ss_hot_low and 95.8 mV at ss_cold (was 51.4), nominal
+    72 mV at ff_hot_low. Noise did not move (0.516 / 0.474 / 0.517 mV). At 0.76 VDD
+    recovery at ss_cold fell to 4.4 mV and ro1/ro3 at ss_hot_low to 14.2.
+67. **Recovery at the hot crossings is not the cascodes' headroom (item 63).** With the
+    cascodes kept in saturation (item 66), ss_hot_low still reads 85 mV on the wrong side.
+    Waveforms of the recovery deck show why: the full-scale sample drives the output 464 mV
+    apart at ss_hot_low (340 at tt, 254 at ss_cold), and the return to zero is set by the
+    output node's time constant, C_out over the diode's gm, which is lowest at 105 C, where
+    the strong-inversion diode loses mobility. The followers run at 12-20 uA at the hot
+    crossings against 45 uA at tt. Wider diodes (load W 1.7 / 2.2 / 2.8 um at L = 1.7)
+    trade the one row for the other: recovery at ss_hot_low -95 / -18 / -4.5 mV,
+    at ff_rc_high -27.5 / -18 / -11 mV, but noise at ss_hot_low 0.548 / 0.601 / 0.640 mV
+    and at ff_rc_high 0.576 / 0.609 / 0.641 mV against the locked 0.6 mV. We kept 1.7 um,
+    since noise is a binding row and recovery an own one. Open: more Gm for the same
+    output capacitance (input pair current) or a swing bound that engages near 150 mV.
+68. **preamp_ac read the degenerated fold source as its bare device** (gm1_gm3 1.28 at tt,
+    ro1_ro3 22.9). Fix: the bench reads R1 as the resistors' drop over M1's current and
+    prints gm1 / (1 + (gm1 + gmb1 + gds1) R1) and ro1 (1 + (gm1 + gmb1) R1) + R1, which
+    the .ac Ro also uses; the device's own gm1 and ro1 are printed beside. Shown by
+    preamp_ac at tt: gm1_gm3 0.582, ro1_ro3 50.4, ro_err_pct 3.3 %.
