@@ -10,8 +10,8 @@ C {iopin.sym} -600 -570 0 0 {name=p1 lab=VSS}
 C {opin.sym} -600 -540 0 0 {name=p2 lab=VBN}
 C {opin.sym} -600 -510 0 0 {name=p3 lab=VBP}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=VBS}
-T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1 as the tails); VBP is an output pfet diode (MP3 on RP3, 7.6 Iref from MB3, degenerated as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
-T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance), and its own copy of the slices' common-mode loop (MRCT, MRC1, MRC2, MRSD) holds GR on VBS as each slice holds (G5 + G6)/2 on VBS. Target VT = 0.745 VDD from a kit-resistor divider (choice: the cascodes keep their Vsd at 105 C and low supply, and the fold sources with their source resistors keep 0.255 VDD; 1.27 V at 1.71 V, inside 1.23-1.51). A = VBS + Vsg5: the servo compares GR with GT (VT through a copy of the shifter carrying the replica's current, so GT - GR = VT - AR) and sets VBS.} -400 -630 0 0 0.2 0.2 {}
+T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1 as the tails); VBP is an output pfet diode (MP3, 8 Iref from MB3, L = 4 as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
+T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance), and its own copy of the slices' common-mode loop (MRCT, MRC1, MRC2, MRSD) holds GR on VBS as each slice holds (G5 + G6)/2 on VBS. Target VT = 0.76 VDD from a kit-resistor divider (choice: the fold sources keep Vsd = 0.24 VDD at every supply for ro1; 1.30 V at 1.71 V, inside 1.23-1.51). A = VBS + Vsg5: the servo compares GR with GT (VT through a copy of the shifter carrying the replica's current, so GT - GR = VT - AR) and sets VBS.} -400 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VBN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
@@ -41,18 +41,18 @@ C {lab_pin.sym} 1260 0 0 0 {name=l17 lab=PB}
 C {lab_pin.sym} 1300 30 0 1 {name=l18 lab=PB}
 C {lab_pin.sym} 1300 0 0 1 {name=l19 lab=VDD}
 T {MP2: core pfet diode, L as the fold sources, 0.3 uA/um} 1220 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB3 L=1 W=30.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB3 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l20 lab=VBP}
 C {lab_pin.sym} 1580 0 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 1620 30 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l23 lab=VSS}
-T {MB3: 7.6 Iref into the VBP output diode (30.4/1, 8 fingers of 3.8 um; 32 put T1 at 1.41 x the tail), outside the core loop: VBP drives 62 fold-source gates and must slew in a few us} 1540 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=4 W=308.0 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l24 lab=FSP}
+T {MB3: 8 Iref into the VBP output diode, outside the core loop: VBP drives 62 fold-source gates (~500 pF) and must slew in a few us (4 Iref: start-up 8.8 us at ss_cold)} 1540 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=4 W=242 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l24 lab=VDD}
 C {lab_pin.sym} -20 260 0 0 {name=l25 lab=VBP}
 C {lab_pin.sym} 20 290 0 1 {name=l26 lab=VBP}
 C {lab_pin.sym} 20 260 0 1 {name=l27 lab=VDD}
-T {MP3: VBP output diode, 308/4 in 28 fingers of 11 um on RP3 (7 units): M1 with its R1, scaled 28/20; fold 1.34 x the tail at T16, tt (1.38 at T1)} -60 310 0 0 0.15 0.15 {}
+T {MP3: VBP output diode, W/L as M1 scaled to 64 uA at tt (M1 takes 1.79x the tail), in M1's 11 um fingers} -60 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 260 0 0 {name=MSU1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 300 260 0 0 {name=l29 lab=VSS}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 940 260 0 0 {name=l37 lab=SU}
 C {lab_pin.sym} 980 290 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 980 260 0 1 {name=l39 lab=VSS}
 T {MSU3: kicks PB low at zero current} 900 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=76.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=73 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 1280 290 0 1 {name=l41 lab=VT}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=VSS}
-T {RD1..RD3: divider, 300 kohm: VT = 0.745 VDD (A target; 0.72 left the cascodes 20 mV with mismatch at ss_hot_low, and M1 and its resistors keep 190 mV or more), VMID = 0.678 VDD (T16 at 1.8 V)} 1220 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=20.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RD1..RD3: divider, 280 kohm, 6.5 uA: VT = 0.757 VDD (A target, fold Vsd = 0.243 VDD), VMID = 0.68 VDD (T16 at 1.8 V); 0.76 VDD put the slices' A 6 mV higher at ff_hot once the common-mode loop tracked the replica closely, and fold_ro1_ro3 fell to 14.9} 1220 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=23.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 230 0 1 {name=l43 lab=VT}
 C {lab_pin.sym} 1600 290 0 1 {name=l44 lab=VMID}
 C {lab_pin.sym} 1580 260 0 0 {name=l45 lab=VSS}
@@ -99,41 +99,41 @@ C {lab_pin.sym} 660 550 0 1 {name=l55 lab=RT}
 C {lab_pin.sym} 660 520 0 1 {name=l56 lab=VSS}
 T {MR3: four M3} 580 570 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=MR1 L=4 W=880 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 490 0 1 {name=l57 lab=FSR}
+C {lab_pin.sym} 980 490 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 940 520 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 980 550 0 1 {name=l59 lab=AR}
 C {lab_pin.sym} 980 520 0 1 {name=l60 lab=VDD}
-T {MR1: four M1 (880/4, 80 fingers of 11 um) on RR1A..RR1T (20 units)} 900 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MR5 L=0.2 W=128 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MR1: four M1} 900 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MR5 L=0.2 W=64 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 1 {name=l61 lab=AR}
 C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=GR}
 C {lab_pin.sym} 1300 550 0 1 {name=l63 lab=OR}
 C {lab_pin.sym} 1300 520 0 1 {name=l64 lab=AR}
 T {MR5: four M5, gate from its own shifter (a = ab at balance)} 1220 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MRF L=1.2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} -20 780 0 0 {name=l69 lab=AR}
 C {lab_pin.sym} 20 810 0 1 {name=l70 lab=SR}
 C {lab_pin.sym} 20 780 0 1 {name=l71 lab=SR}
-T {MRF: four MF5 (32/0.5, 16 fingers), body on SR (isolated p-well, as MF5)} -60 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 320 780 0 0 {name=RR L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 320 750 0 1 {name=l72_0 lab=SR}
-C {lab_pin.sym} 320 810 0 1 {name=l73_0 lab=GR}
-C {lab_pin.sym} 300 780 0 0 {name=l74_0 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 780 0 0 {name=RR2 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 360 750 0 1 {name=l72_1 lab=SR}
-C {lab_pin.sym} 360 810 0 1 {name=l73_1 lab=GR}
-C {lab_pin.sym} 340 780 0 0 {name=l74_1 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 780 0 0 {name=RR3 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 750 0 1 {name=l72_2 lab=SR}
-C {lab_pin.sym} 400 810 0 1 {name=l73_2 lab=GR}
-C {lab_pin.sym} 380 780 0 0 {name=l74_2 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 440 780 0 0 {name=RR4 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 440 750 0 1 {name=l72_3 lab=SR}
-C {lab_pin.sym} 440 810 0 1 {name=l73_3 lab=GR}
-C {lab_pin.sym} 420 780 0 0 {name=l74_3 lab=VSS}
+T {MRF: four MF5, body on SR (isolated p-well, as MF5)} -60 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 780 0 0 {name=RR L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 320 750 0 1 {name=l72 lab=SR}
+C {lab_pin.sym} 320 810 0 1 {name=l73 lab=GR}
+C {lab_pin.sym} 300 780 0 0 {name=l74 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 780 0 0 {name=RR2 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 750 0 1 {name=l72_rr2 lab=SR}
+C {lab_pin.sym} 360 810 0 1 {name=l73_rr2 lab=GR}
+C {lab_pin.sym} 340 780 0 0 {name=l74_rr2 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 780 0 0 {name=RR3 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 750 0 1 {name=l72_rr3 lab=SR}
+C {lab_pin.sym} 400 810 0 1 {name=l73_rr3 lab=GR}
+C {lab_pin.sym} 380 780 0 0 {name=l74_rr3 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 440 780 0 0 {name=RR4 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 440 750 0 1 {name=l72_rr4 lab=SR}
+C {lab_pin.sym} 440 810 0 1 {name=l73_rr4 lab=GR}
+C {lab_pin.sym} 420 780 0 0 {name=l74_rr4 lab=VSS}
 T {RR..RR4: R5 four times in parallel} 260 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=1 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MRS L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 750 0 1 {name=l75 lab=GR}
 C {lab_pin.sym} 620 780 0 0 {name=l76 lab=SKR}
 C {lab_pin.sym} 660 810 0 1 {name=l77 lab=VSS}
@@ -145,53 +145,53 @@ C {lab_pin.sym} 940 780 0 0 {name=l80 lab=VBN}
 C {lab_pin.sym} 980 810 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 980 780 0 1 {name=l82 lab=VSS}
 T {MRSN: four MS5N} 900 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 780 0 0 {name=MRD L=1.7 W=6.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 780 0 0 {name=MRD L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 1 {name=l83 lab=OR}
 C {lab_pin.sym} 1260 780 0 0 {name=l84 lab=OR}
 C {lab_pin.sym} 1300 810 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 1300 780 0 1 {name=l86 lab=VSS}
-T {MRD: four MD1 (1.7/1.7, nf 4)} 1220 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 780 0 0 {name=RRB L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {MRD: four MD1} 1220 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 780 0 0 {name=RRB L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 750 0 1 {name=l87 lab=OR}
 C {lab_pin.sym} 1600 810 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 1580 780 0 0 {name=l89 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1640 780 0 0 {name=RRB2 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1640 780 0 0 {name=RRB2 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1640 750 0 1 {name=l87_rrb2 lab=OR}
 C {lab_pin.sym} 1640 810 0 1 {name=l88_rrb2 lab=VSS}
 C {lab_pin.sym} 1620 780 0 0 {name=l89_rrb2 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 780 0 0 {name=RRB3 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 780 0 0 {name=RRB3 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 750 0 1 {name=l87_rrb3 lab=OR}
 C {lab_pin.sym} 1680 810 0 1 {name=l88_rrb3 lab=VSS}
 C {lab_pin.sym} 1660 780 0 0 {name=l89_rrb3 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1720 780 0 0 {name=RRB4 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1720 780 0 0 {name=RRB4 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1720 750 0 1 {name=l87_rrb4 lab=OR}
 C {lab_pin.sym} 1720 810 0 1 {name=l88_rrb4 lab=VSS}
 C {lab_pin.sym} 1700 780 0 0 {name=l89_rrb4 lab=VSS}
-T {RRB..RRB4: RB1 (200 um) four times in parallel} 1540 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {RRB..RRB4: RB1 four times in parallel} 1540 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=MTF L=1.2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 300 1040 0 0 {name=l96 lab=VT}
 C {lab_pin.sym} 340 1070 0 1 {name=l97 lab=ST}
 C {lab_pin.sym} 340 1040 0 1 {name=l98 lab=ST}
 T {MTF: shifter copy on VT, four MF5 as the replica's, body on ST (isolated p-well)} 260 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 640 1040 0 0 {name=RT1 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 640 1010 0 1 {name=l99_0 lab=ST}
-C {lab_pin.sym} 640 1070 0 1 {name=l100_0 lab=GT}
-C {lab_pin.sym} 620 1040 0 0 {name=l101_0 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 680 1040 0 0 {name=RT2 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 680 1010 0 1 {name=l99_1 lab=ST}
-C {lab_pin.sym} 680 1070 0 1 {name=l100_1 lab=GT}
-C {lab_pin.sym} 660 1040 0 0 {name=l101_1 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 1040 0 0 {name=RT3 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 720 1010 0 1 {name=l99_2 lab=ST}
-C {lab_pin.sym} 720 1070 0 1 {name=l100_2 lab=GT}
-C {lab_pin.sym} 700 1040 0 0 {name=l101_2 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 760 1040 0 0 {name=RT4 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 760 1010 0 1 {name=l99_3 lab=ST}
-C {lab_pin.sym} 760 1070 0 1 {name=l100_3 lab=GT}
-C {lab_pin.sym} 740 1040 0 0 {name=l101_3 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 1040 0 0 {name=RT1 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 640 1010 0 1 {name=l99 lab=ST}
+C {lab_pin.sym} 640 1070 0 1 {name=l100 lab=GT}
+C {lab_pin.sym} 620 1040 0 0 {name=l101 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 680 1040 0 0 {name=RT2 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 680 1010 0 1 {name=l99_rt2 lab=ST}
+C {lab_pin.sym} 680 1070 0 1 {name=l100_rt2 lab=GT}
+C {lab_pin.sym} 660 1040 0 0 {name=l101_rt2 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1040 0 0 {name=RT3 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 1010 0 1 {name=l99_rt3 lab=ST}
+C {lab_pin.sym} 720 1070 0 1 {name=l100_rt3 lab=GT}
+C {lab_pin.sym} 700 1040 0 0 {name=l101_rt3 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 1040 0 0 {name=RT4 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 760 1010 0 1 {name=l99_rt4 lab=ST}
+C {lab_pin.sym} 760 1070 0 1 {name=l100_rt4 lab=GT}
+C {lab_pin.sym} 740 1040 0 0 {name=l101_rt4 lab=VSS}
 T {RT1..RT4: R5 four times in parallel} 580 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=1 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MTS L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1010 0 1 {name=l102 lab=GT}
 C {lab_pin.sym} 940 1040 0 0 {name=l103 lab=SKR}
 C {lab_pin.sym} 980 1070 0 1 {name=l104 lab=VSS}
@@ -281,12 +281,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1820 0 0 {name=CDP model=cap_mim_m3_1 W=32
 C {lab_pin.sym} 960 1790 0 1 {name=l152 lab=VDD}
 C {lab_pin.sym} 960 1850 0 1 {name=l153 lab=VBP}
 T {CDP: 2 pF MIM from VDD to VBP (a pfet gate line, decoupled to the rail its sources sit on), for the same reason. No such cap on VBS: 2 pF there slowed the servo past its 200 ns row (232 ns at ss_cold)} 900 1870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MRCT L=4 W=44.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 1 {name=l901 lab=FSRC}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MRCT L=4 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l901 lab=VDD}
 C {lab_pin.sym} -20 2100 0 0 {name=l902 lab=VBP}
 C {lab_pin.sym} 20 2130 0 1 {name=l903 lab=CSR}
 C {lab_pin.sym} 20 2100 0 1 {name=l904 lab=VDD}
-T {MRCT: two MCT (44/4, 4 fingers) on RRCTA/B} -60 2150 0 0 0.15 0.15 {}
+T {MRCT: two MCT (the replica is four halves, two slices' loops)} -60 2150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 2100 0 0 {name=MRC1 L=0.35 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 2070 0 1 {name=l905 lab=CSR}
 C {lab_pin.sym} 300 2100 0 0 {name=l906 lab=GR}
@@ -305,122 +305,3 @@ C {lab_pin.sym} 940 2100 0 0 {name=l914 lab=SKR}
 C {lab_pin.sym} 980 2130 0 1 {name=l915 lab=VSS}
 C {lab_pin.sym} 980 2100 0 1 {name=l916 lab=VSS}
 T {MRSD: two MSD, SKR diode} 900 2150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1920 260 0 0 {name=RP3A L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 230 0 1 {name=l_RP3A_t lab=VDD}
-C {lab_pin.sym} 1920 290 0 1 {name=l_RP3A_b lab=FSP}
-C {lab_pin.sym} 1900 260 0 0 {name=l_RP3A_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1960 260 0 0 {name=RP3B L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1960 230 0 1 {name=l_RP3B_t lab=VDD}
-C {lab_pin.sym} 1960 290 0 1 {name=l_RP3B_b lab=FSP}
-C {lab_pin.sym} 1940 260 0 0 {name=l_RP3B_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2000 260 0 0 {name=RP3C L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 230 0 1 {name=l_RP3C_t lab=VDD}
-C {lab_pin.sym} 2000 290 0 1 {name=l_RP3C_b lab=FSP}
-C {lab_pin.sym} 1980 260 0 0 {name=l_RP3C_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2040 260 0 0 {name=RP3D L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2040 230 0 1 {name=l_RP3D_t lab=VDD}
-C {lab_pin.sym} 2040 290 0 1 {name=l_RP3D_b lab=FSP}
-C {lab_pin.sym} 2020 260 0 0 {name=l_RP3D_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2080 260 0 0 {name=RP3E L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2080 230 0 1 {name=l_RP3E_t lab=VDD}
-C {lab_pin.sym} 2080 290 0 1 {name=l_RP3E_b lab=FSP}
-C {lab_pin.sym} 2060 260 0 0 {name=l_RP3E_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2120 260 0 0 {name=RP3F L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2120 230 0 1 {name=l_RP3F_t lab=VDD}
-C {lab_pin.sym} 2120 290 0 1 {name=l_RP3F_b lab=FSP}
-C {lab_pin.sym} 2100 260 0 0 {name=l_RP3F_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2160 260 0 0 {name=RP3G L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2160 230 0 1 {name=l_RP3G_t lab=VDD}
-C {lab_pin.sym} 2160 290 0 1 {name=l_RP3G_b lab=FSP}
-C {lab_pin.sym} 2140 260 0 0 {name=l_RP3G_w lab=VSS}
-T {RP3A..RP3G: seven R1 units (0.69 x 20 um) in parallel, one per 4 fingers of MP3} 1860 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1920 520 0 0 {name=RR1A L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 490 0 1 {name=l_RR1A_t lab=VDD}
-C {lab_pin.sym} 1920 550 0 1 {name=l_RR1A_b lab=FSR}
-C {lab_pin.sym} 1900 520 0 0 {name=l_RR1A_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1960 520 0 0 {name=RR1B L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1960 490 0 1 {name=l_RR1B_t lab=VDD}
-C {lab_pin.sym} 1960 550 0 1 {name=l_RR1B_b lab=FSR}
-C {lab_pin.sym} 1940 520 0 0 {name=l_RR1B_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2000 520 0 0 {name=RR1C L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 490 0 1 {name=l_RR1C_t lab=VDD}
-C {lab_pin.sym} 2000 550 0 1 {name=l_RR1C_b lab=FSR}
-C {lab_pin.sym} 1980 520 0 0 {name=l_RR1C_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2040 520 0 0 {name=RR1D L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2040 490 0 1 {name=l_RR1D_t lab=VDD}
-C {lab_pin.sym} 2040 550 0 1 {name=l_RR1D_b lab=FSR}
-C {lab_pin.sym} 2020 520 0 0 {name=l_RR1D_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2080 520 0 0 {name=RR1E L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2080 490 0 1 {name=l_RR1E_t lab=VDD}
-C {lab_pin.sym} 2080 550 0 1 {name=l_RR1E_b lab=FSR}
-C {lab_pin.sym} 2060 520 0 0 {name=l_RR1E_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2120 520 0 0 {name=RR1F L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2120 490 0 1 {name=l_RR1F_t lab=VDD}
-C {lab_pin.sym} 2120 550 0 1 {name=l_RR1F_b lab=FSR}
-C {lab_pin.sym} 2100 520 0 0 {name=l_RR1F_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2160 520 0 0 {name=RR1G L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2160 490 0 1 {name=l_RR1G_t lab=VDD}
-C {lab_pin.sym} 2160 550 0 1 {name=l_RR1G_b lab=FSR}
-C {lab_pin.sym} 2140 520 0 0 {name=l_RR1G_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2200 520 0 0 {name=RR1H L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 490 0 1 {name=l_RR1H_t lab=VDD}
-C {lab_pin.sym} 2200 550 0 1 {name=l_RR1H_b lab=FSR}
-C {lab_pin.sym} 2180 520 0 0 {name=l_RR1H_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2240 520 0 0 {name=RR1I L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2240 490 0 1 {name=l_RR1I_t lab=VDD}
-C {lab_pin.sym} 2240 550 0 1 {name=l_RR1I_b lab=FSR}
-C {lab_pin.sym} 2220 520 0 0 {name=l_RR1I_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2280 520 0 0 {name=RR1J L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2280 490 0 1 {name=l_RR1J_t lab=VDD}
-C {lab_pin.sym} 2280 550 0 1 {name=l_RR1J_b lab=FSR}
-C {lab_pin.sym} 2260 520 0 0 {name=l_RR1J_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2320 520 0 0 {name=RR1K L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2320 490 0 1 {name=l_RR1K_t lab=VDD}
-C {lab_pin.sym} 2320 550 0 1 {name=l_RR1K_b lab=FSR}
-C {lab_pin.sym} 2300 520 0 0 {name=l_RR1K_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2360 520 0 0 {name=RR1L L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2360 490 0 1 {name=l_RR1L_t lab=VDD}
-C {lab_pin.sym} 2360 550 0 1 {name=l_RR1L_b lab=FSR}
-C {lab_pin.sym} 2340 520 0 0 {name=l_RR1L_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2400 520 0 0 {name=RR1M L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 490 0 1 {name=l_RR1M_t lab=VDD}
-C {lab_pin.sym} 2400 550 0 1 {name=l_RR1M_b lab=FSR}
-C {lab_pin.sym} 2380 520 0 0 {name=l_RR1M_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2440 520 0 0 {name=RR1N L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2440 490 0 1 {name=l_RR1N_t lab=VDD}
-C {lab_pin.sym} 2440 550 0 1 {name=l_RR1N_b lab=FSR}
-C {lab_pin.sym} 2420 520 0 0 {name=l_RR1N_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2480 520 0 0 {name=RR1O L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2480 490 0 1 {name=l_RR1O_t lab=VDD}
-C {lab_pin.sym} 2480 550 0 1 {name=l_RR1O_b lab=FSR}
-C {lab_pin.sym} 2460 520 0 0 {name=l_RR1O_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2520 520 0 0 {name=RR1P L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2520 490 0 1 {name=l_RR1P_t lab=VDD}
-C {lab_pin.sym} 2520 550 0 1 {name=l_RR1P_b lab=FSR}
-C {lab_pin.sym} 2500 520 0 0 {name=l_RR1P_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2560 520 0 0 {name=RR1Q L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2560 490 0 1 {name=l_RR1Q_t lab=VDD}
-C {lab_pin.sym} 2560 550 0 1 {name=l_RR1Q_b lab=FSR}
-C {lab_pin.sym} 2540 520 0 0 {name=l_RR1Q_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2600 520 0 0 {name=RR1R L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 490 0 1 {name=l_RR1R_t lab=VDD}
-C {lab_pin.sym} 2600 550 0 1 {name=l_RR1R_b lab=FSR}
-C {lab_pin.sym} 2580 520 0 0 {name=l_RR1R_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2640 520 0 0 {name=RR1S L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2640 490 0 1 {name=l_RR1S_t lab=VDD}
-C {lab_pin.sym} 2640 550 0 1 {name=l_RR1S_b lab=FSR}
-C {lab_pin.sym} 2620 520 0 0 {name=l_RR1S_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2680 520 0 0 {name=RR1T L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2680 490 0 1 {name=l_RR1T_t lab=VDD}
-C {lab_pin.sym} 2680 550 0 1 {name=l_RR1T_b lab=FSR}
-C {lab_pin.sym} 2660 520 0 0 {name=l_RR1T_w lab=VSS}
-T {RR1A..RR1T: twenty R1 units, one per 4 fingers of MR1} 1860 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1920 2100 0 0 {name=RRCTA L=41.1 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 2070 0 1 {name=l_RRCTA_t lab=VDD}
-C {lab_pin.sym} 1920 2130 0 1 {name=l_RRCTA_b lab=FSRC}
-C {lab_pin.sym} 1900 2100 0 0 {name=l_RRCTA_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1960 2100 0 0 {name=RRCTB L=41.1 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1960 2070 0 1 {name=l_RRCTB_t lab=VDD}
-C {lab_pin.sym} 1960 2130 0 1 {name=l_RRCTB_b lab=FSRC}
-C {lab_pin.sym} 1940 2100 0 0 {name=l_RRCTB_w lab=VSS}
-T {RRCTA/B: two RCT (0.69 x 41.1 um)} 1860 2150 0 0 0.15 0.15 {}

@@ -7,7 +7,7 @@ E {}
 T {bf_pre: folded feedforward-regulated cascode (FRC) preamplifier, one per slice} -400 -700 0 0 0.4 0.4 {}
 T {Sign: INP up draws more from A, less flows through M5 into OUTN: OUTP - OUTN follows INP - INN.} -400 -660 0 0 0.2 0.2 {}
 T {Each cascode gate is driven from the other half: G5 = alpha*AB - V0, G6 = alpha*A - V0 (shifter = follower + R drop + sink); a local common-mode loop (MCT, MC1A/B, MC2A/B, MSD) holds (G5 + G6)/2 on VBS, so node A's common mode is VBS + Vsg5, not (Vsg5 - V0)/(1 - alpha).} -400 -630 0 0 0.2 0.2 {}
-T {Sixth round, schematic, T16 (preamp_ac, headroom, noise): fold 1.34 / 1.33 / 1.34 x the tail, gm1/(1 + gm1 R1) / gm3 0.66 at tt, 178 / 209 / 160 uA a slice from VDD; noise 0.515 / 0.467 / 0.515 mV, gain 3.8 / 3.5 / 4.2, ro1/ro3 22.9 / 23.4 / 20.5 (design notes, fifth round, attempt six)} -400 -600 0 0 0.2 0.2 {}
+T {tt / ss_cold / ff_hot at T16 (preamp_ac's operating point, schematic): tail 31 / 23 / 43 uA, fold 56 / 41 / 78 uA, shifter 32 / 48 / 18 uA, common-mode loop 4.1 / 3.0 / 5.8 uA, 181 / 181 / 199 uA a slice from VDD (166 / 173 / 177 before the loop); output pole not re-measured since the loop was added.} -400 -600 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -600 -570 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -600 -540 0 0 {name=p2 lab=INP}
@@ -36,58 +36,58 @@ C {lab_pin.sym} 660 30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=VSS}
 T {M4: as M3 (separate instance)} 580 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M1 L=4 W=220 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=FS1}
+C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=A}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
-T {M1 fold source: 220/4 in 20 fingers of 11 um on R1 (2 k): gm1 500 uS, gm1/(1 + gm1 R1) = 0.66 gm3 at tt; ro1/ro3 22.9 / 23.4 / 20.5 (120/10 undegenerated: 13.7 / 13.7 / 9.6)} 900 50 0 0 0.15 0.15 {}
+T {M1 fold source: 1.79x the tail at every corner, so a fully steered half keeps 0.8x the tail in its cascode; L=4 W/L=55 for ro1 >= 15 ro3 at Vsd = 0.24 VDD (L=3.5, 5, 6 gave less); its noise is most of the preamp noise; nf as drawn (11 um fingers: the model bins by finger width)} 900 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M2 L=4 W=220 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=FS2}
+C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=AB}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDD}
 T {M2: as M1} 1220 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.2 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=A}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=G5}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=OUTN}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=A}
-T {M5 cascode: body at source; 32/0.2 in 16 fingers of 2 um, 27 uA at tt; node ratio 0.55 / 0.55 / 0.59; 24/0.2 gave 0.61 at ss_cold} 1540 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M6 L=0.2 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {M5 cascode: body at source; 40 uA, gm5 484 uS for the node ratio (0.50-0.53); L=0.2 for ro5 (x < 0.2); W=18 gave 19 % overshoot at ff_hot, W=14 left the sinks under 50 mV with mismatch at ss_cold} 1540 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M6 L=0.2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=AB}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=G6}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=OUTP}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=AB}
 T {M6: as M5} -60 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=MF5 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=MF5 L=1.2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 300 260 0 0 {name=l30 lab=AB}
 C {lab_pin.sym} 340 290 0 1 {name=l31 lab=SF5}
 C {lab_pin.sym} 340 260 0 1 {name=l32 lab=SF5}
-T {MF5 follower: body on its source in an isolated p-well (alpha 0.94-0.98); 8/0.5 in 4 fingers of 2 um with R5 of 1 um: about 45 uA at tt; with no R5 the follower current spread 3x over corners (shift = two thresholds' difference) and the loop ran out of range at ss_cold} 260 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MF6 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MF5 follower: body on its source in an isolated p-well (deep n-well): differential alpha 0.90-0.98 (body on VSS gave 0.79-0.84); the common-mode loop takes the common-mode gain to 0.33-0.41 (VBS held), so shifter and cascode errors reach node A times 1.5-1.7, not 5-6; W/L = 4/1.2: with no body effect the shift moves from the resistor into the overdrive, which costs half the output resistance (Vov/2I against R = V/I)} 260 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MF6 L=1.2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 620 260 0 0 {name=l34 lab=A}
 C {lab_pin.sym} 660 290 0 1 {name=l35 lab=SF6}
 C {lab_pin.sym} 660 260 0 1 {name=l36 lab=SF6}
 T {MF6: as MF5, gate on A, body on SF6} 580 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 960 260 0 0 {name=R5 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 260 0 0 {name=R5 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 960 230 0 1 {name=l37 lab=G5}
 C {lab_pin.sym} 960 290 0 1 {name=l38 lab=SF5}
 C {lab_pin.sym} 940 260 0 0 {name=l39 lab=VSS}
-T {R5: 0.35 x 1 um drop; it narrows the follower current's spread over corners} 900 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=R6 L=1.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R5: 0.35 x 1.5 um drop (about 1.4 k); L=5 with W=8 followers gave 26-28 % differential overshoot (G5 lagged node A)} 900 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=R6 L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=G6}
 C {lab_pin.sym} 1280 290 0 1 {name=l41 lab=SF6}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=VSS}
 T {R6: as R5} 1220 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=MS5 L=1 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=MS5 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l43 lab=G5}
 C {lab_pin.sym} 1580 260 0 0 {name=l44 lab=SK}
 C {lab_pin.sym} 1620 290 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 1620 260 0 1 {name=l46 lab=VSS}
-T {MS5 sink: gate SK from the common-mode loop, 24x MSD; 24/1 in 6 fingers of 4 um for the larger follower current; 32/1 slowed the common mode (SK capacitance)} 1540 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MS6 L=1 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MS5 sink: gate SK from the common-mode loop, 16x MSD; 16/1 (4 um fingers) carries 16-47 uA with G5 >= 0.23 V at ss_cold; 32/1 put more capacitance on SK and G5; its gm sets the loop gain} 1540 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MS6 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l47 lab=G6}
 C {lab_pin.sym} -20 520 0 0 {name=l48 lab=SK}
 C {lab_pin.sym} 20 550 0 1 {name=l49 lab=VSS}
@@ -105,24 +105,24 @@ C {lab_pin.sym} 620 520 0 0 {name=l56 lab=VBN}
 C {lab_pin.sym} 660 550 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 660 520 0 1 {name=l58 lab=VSS}
 T {MS6N: as MS5N} 580 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 520 0 0 {name=MD1 L=1.7 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 520 0 0 {name=MD1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 490 0 1 {name=l59 lab=OUTN}
 C {lab_pin.sym} 940 520 0 0 {name=l60 lab=OUTN}
 C {lab_pin.sym} 980 550 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 980 520 0 1 {name=l62 lab=VSS}
-T {MD1 diode load: 1.7/1.7, carries most of the cascode current with RB1 at 200 um: gain 3.8 / 3.5 / 4.2; 2/2 left recovery 2.6 mV at ss_cold (gate C), 1.5/1.5 noise 0.537 mV at tt} 900 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 520 0 0 {name=MD2 L=1.7 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MD1 diode load: sets the output common mode; W*L = 4 um2 (0.5 mV at the input); 14 uA at tt} 900 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 520 0 0 {name=MD2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 1 {name=l63 lab=OUTP}
 C {lab_pin.sym} 1260 520 0 0 {name=l64 lab=OUTP}
 C {lab_pin.sym} 1300 550 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 1300 520 0 1 {name=l66 lab=VSS}
 T {MD2: as MD1} 1220 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 520 0 0 {name=RB1 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 520 0 0 {name=RB1 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 490 0 1 {name=l67 lab=OUTN}
 C {lab_pin.sym} 1600 550 0 1 {name=l68 lab=VSS}
 C {lab_pin.sym} 1580 520 0 0 {name=l69 lab=VSS}
-T {RB1 bleed: 0.35 x 200 um, about 190 k: a small bleed, so the diode keeps its current at 0.36 of the tail (34 um: diode off at ss_cold, gain 7.6); output common mode 1.0 / 0.95 / 1.10 V} 1540 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 780 0 0 {name=RB2 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RB1 bleed: 31 k carries most of the cascode current, so the diode gm sets R_L (gain 3.5-3.8) at an output common mode of 0.84-1.02 V} 1540 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 780 0 0 {name=RB2 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 750 0 1 {name=l70 lab=OUTP}
 C {lab_pin.sym} 0 810 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} -20 780 0 0 {name=l72 lab=VSS}
@@ -141,12 +141,12 @@ C {lab_pin.sym} 0 1010 0 1 {name=l83 lab=OUTN}
 C {lab_pin.sym} 0 1070 0 1 {name=l84 lab=VSS}
 C {lab_pin.sym} 320 1010 0 1 {name=l85 lab=TAIL}
 C {lab_pin.sym} 320 1070 0 1 {name=l86 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MCT L=4 W=22.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l901 lab=FSC}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MCT L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l901 lab=VDD}
 C {lab_pin.sym} -20 1300 0 0 {name=l902 lab=VBP}
 C {lab_pin.sym} 20 1330 0 1 {name=l903 lab=CS}
 C {lab_pin.sym} 20 1300 0 1 {name=l904 lab=VDD}
-T {MCT: loop tail from VBP, 22/4 in 2 fingers of 11 um on RCT (two R1 units): M1 density, 4.4 uA at tt; Vsd margin 140 mV at ff_hot (20 mV as 15/10)} -60 1350 0 0 0.15 0.15 {}
+T {MCT: loop tail from VBP, 16/4 at M1's density: 4.1 / 3.0 / 5.8 uA (tt / ss_cold / ff_hot)} -60 1350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 1300 0 0 {name=MC1A L=0.35 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1270 0 1 {name=l905 lab=CS}
 C {lab_pin.sym} 300 1300 0 0 {name=l906 lab=G5}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 1620 1270 0 1 {name=l921 lab=SK}
 C {lab_pin.sym} 1580 1300 0 0 {name=l922 lab=SK}
 C {lab_pin.sym} 1620 1330 0 1 {name=l923 lab=VSS}
 C {lab_pin.sym} 1620 1300 0 1 {name=l924 lab=VSS}
-T {MSD: SK diode, 1/24 of a sink (L as the sinks)} 1540 1350 0 0 0.15 0.15 {}
+T {MSD: SK diode, 1/16 of a sink (L as the sinks): 1.1-2.2 uA of the pair set 16-47 uA in each sink} 1540 1350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=CA5 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1530 0 1 {name=l925 lab=A}
 C {lab_pin.sym} 0 1590 0 1 {name=l926 lab=SK}
@@ -193,50 +193,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1560 0 0 {name=CF6 model=cap_mim_m3_1 W=3 
 C {lab_pin.sym} 960 1530 0 1 {name=l931 lab=A}
 C {lab_pin.sym} 960 1590 0 1 {name=l932 lab=G6}
 T {CF6: as CF5, A to G6} 900 1610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1920 0 0 0 {name=R1A L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 -30 0 1 {name=l_R1A_t lab=VDD}
-C {lab_pin.sym} 1920 30 0 1 {name=l_R1A_b lab=FS1}
-C {lab_pin.sym} 1900 0 0 0 {name=l_R1A_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1960 0 0 0 {name=R1B L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1960 -30 0 1 {name=l_R1B_t lab=VDD}
-C {lab_pin.sym} 1960 30 0 1 {name=l_R1B_b lab=FS1}
-C {lab_pin.sym} 1940 0 0 0 {name=l_R1B_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2000 0 0 0 {name=R1C L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 -30 0 1 {name=l_R1C_t lab=VDD}
-C {lab_pin.sym} 2000 30 0 1 {name=l_R1C_b lab=FS1}
-C {lab_pin.sym} 1980 0 0 0 {name=l_R1C_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2040 0 0 0 {name=R1D L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2040 -30 0 1 {name=l_R1D_t lab=VDD}
-C {lab_pin.sym} 2040 30 0 1 {name=l_R1D_b lab=FS1}
-C {lab_pin.sym} 2020 0 0 0 {name=l_R1D_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2080 0 0 0 {name=R1E L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2080 -30 0 1 {name=l_R1E_t lab=VDD}
-C {lab_pin.sym} 2080 30 0 1 {name=l_R1E_b lab=FS1}
-C {lab_pin.sym} 2060 0 0 0 {name=l_R1E_w lab=VSS}
-T {R1A..R1E: 0.69 x 20 um units (10 k) in parallel, one per 4 fingers of M1: R1 = 2 k, 84 mV at tt; gm1 R1 = 1, so ro1 doubles and the fold current follows R1, not the threshold} 1860 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1920 260 0 0 {name=R2A L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 230 0 1 {name=l_R2A_t lab=VDD}
-C {lab_pin.sym} 1920 290 0 1 {name=l_R2A_b lab=FS2}
-C {lab_pin.sym} 1900 260 0 0 {name=l_R2A_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1960 260 0 0 {name=R2B L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1960 230 0 1 {name=l_R2B_t lab=VDD}
-C {lab_pin.sym} 1960 290 0 1 {name=l_R2B_b lab=FS2}
-C {lab_pin.sym} 1940 260 0 0 {name=l_R2B_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2000 260 0 0 {name=R2C L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 230 0 1 {name=l_R2C_t lab=VDD}
-C {lab_pin.sym} 2000 290 0 1 {name=l_R2C_b lab=FS2}
-C {lab_pin.sym} 1980 260 0 0 {name=l_R2C_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2040 260 0 0 {name=R2D L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2040 230 0 1 {name=l_R2D_t lab=VDD}
-C {lab_pin.sym} 2040 290 0 1 {name=l_R2D_b lab=FS2}
-C {lab_pin.sym} 2020 260 0 0 {name=l_R2D_w lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2080 260 0 0 {name=R2E L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2080 230 0 1 {name=l_R2E_t lab=VDD}
-C {lab_pin.sym} 2080 290 0 1 {name=l_R2E_b lab=FS2}
-C {lab_pin.sym} 2060 260 0 0 {name=l_R2E_w lab=VSS}
-T {R2A..R2E: as R1} 1860 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1920 1300 0 0 {name=RCT L=41.1 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 1270 0 1 {name=l_RCT_t lab=VDD}
-C {lab_pin.sym} 1920 1330 0 1 {name=l_RCT_b lab=FSC}
-C {lab_pin.sym} 1900 1300 0 0 {name=l_RCT_w lab=VSS}
-T {RCT: 0.69 x 41.1 um (20 k, two R1 units in series), MCT at M1 density} 1860 1350 0 0 0.15 0.15 {}

@@ -6,19 +6,17 @@ array set SZ {
   M7   {16   1    4}
   M3   {120  0.15 24}
   M1   {220  4    20}
-  M5   {32   0.2  16}
-  MF5  {8    0.5  4}
-  MS5  {24   1    6}
+  M5   {16   0.2  8}
+  MF5  {4    1.2  2}
+  MS5  {16   1    4}
   MS5N {1    2    1}
-  MCT  {22   4    2}
+  MCT  {16   4    2}
   MC1A {4    0.35 4}
   MSD  {1    1    1}
-  MD1  {1.7  1.7  1}
+  MD1  {2    2    1}
 }
-# res_high_po_0p35 lengths; RB1/RB2 drawn as a 19-segment snake; R5 0: none (SF5 = G5)
-array set RL {R5 1.0 RB1 200}
-# res_high_po_0p69: R1A..R1E, R2A..R2E units (L); RCT (L, drawn as a 2-segment snake)
-array set RH {R1 20 NR1 5 RCT 41.1}
+# res_high_po_0p35 lengths; RB1/RB2 drawn as a 7-segment snake; R5 0: none (SF5 = G5)
+array set RL {R5 1.5 RB1 34}
 # cap_mim_m3_1 W, L (CA6, CF6 as CA5, CF5); CF5 {}: none
 array set CM {CA5 {4 4} CF5 {3 3}}
 
@@ -206,31 +204,29 @@ proc tapy {t x y1 y2} {
   return [expr {$x+0.145}]
 }
 
-# res_high_po_0p35 (or t 0p69), lower-left at (x, y): l, or a snake of nx segments of length l
+# res_high_po_0p35, lower-left at (x, y): l, or a snake of nx segments of length l
 set RN 0
-proc res {l x y {nx 1} {t 0p35}} {
+proc res {l x y {nx 1}} {
   global RN MIR H
   set cell bf_pre_r[incr RN]
   load $cell
-  set p [sky130::sky130_fd_pr__res_high_po_${t}_defaults]
+  set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
   dict set p l $l
   dict set p guard 0
   if {$nx > 1} {dict set p nx $nx; dict set p snake 1}
-  sky130::sky130_fd_pr__res_high_po_${t}_draw $p
+  sky130::sky130_fd_pr__res_high_po_0p35_draw $p
   load bf_pre
-  # drawn height: the 0p69 snake's bend is 2.68 um over l
-  if {$nx == 1} {set hh [expr {$l-0.16+4.32}]} elseif {$t eq "0p35"} {set hh $l} else {set hh [expr {$l+2.68}]}
+  set hh [expr {$nx > 1 ? $l : $l-0.16+4.32}]
   set yy [expr {$MIR ? $H-$y-$hh : $y}]
   box [g $x]um [g $yy]um [g $x]um [g $yy]um
   flatten -doinplace [getcell $cell [expr {$MIR ? "v" : "0"}]]
   cellname delete $cell
-  set w [expr {$t eq "0p35" ? 0.35 : 0.69}]
-  return [list [expr {$x+$w/2}] [expr {$y+1.08}] [expr {$y+$hh-1.08}] $hh]
+  return [list [expr {$x+0.175}] [expr {$y+1.08}] [expr {$y+$hh-1.08}] $hh]
 }
-# met1 on a snake's end contact (w x 2.16, lower-left at x, y)
-proc xpad {x y {w 0.35}} {
-  R mcon [expr {$x+0.08}] [expr {$y+0.085}] [expr {$x+$w-0.08}] [expr {$y+2.075}]
-  R metal1 [expr {$x+0.05}] [expr {$y+0.025}] [expr {$x+$w-0.05}] [expr {$y+2.135}]
+# met1 on a snake's end contact (0.35 x 2.16, lower-left at x, y)
+proc xpad {x y} {
+  R mcon [expr {$x+0.08}] [expr {$y+0.085}] [expr {$x+0.27}] [expr {$y+2.075}]
+  R metal1 [expr {$x+0.05}] [expr {$y+0.025}] [expr {$x+0.30}] [expr {$y+2.135}]
 }
 
 # finger split: {nf_per_piece Wf L} for a device cut in n pieces
@@ -333,85 +329,29 @@ v1 $xA $T_A; v1 $xA [expr {30-$T_X}]
 m1v $xB [expr {$T_X-0.165}] [expr {30-$T_A+0.165}]
 v1 $xB $T_X; v1 $xB [expr {30-$T_A}]
 
-##### source resistors (res_high_po_0p69, over the substrate, left of the fold's nwell):
-##### R1A..R1E on FS1 and R2A..R2E on FS2, one unit each; RCT (loop tail) in the middle
-set T_FS1 6.0
-set T_FS2 7.0
-set T_FSC 8.0
-set xRA [expr {$xB+0.8}]
-set yR 2.92                                 ;# units 24.16 um tall: heads 2.92-5.08, 24.92-27.08
-# order: FS1 (1), FS2 (2), RCT (C); mirror images about RCT
-set rord {1 2 2 1 2 C 1 2 1 1 2}
-set nu 0
-foreach r $rord {if {$r ne "C"} {incr nu}}
-if {$nu != 2*$RH(NR1)} {error "R1: $RH(NR1) units a side, $nu drawn"}
-set x $xRA
-foreach r $rord {
-  if {$r eq "C"} {
-    # RCT: 2-segment snake, both ends at the bottom; extracted l = 2 lsn + 0.99
-    set lct [expr {round(($RH(RCT)-0.99)/2*100)/100.0}]
-    res $lct $x $yR 2 0p69
-    xpad $x $yR 0.69
-    xpad [expr {$x+1.17}] $yR 0.69
-    set xRV [expr {$x+0.345}]               ;# VDD end
-    set xRC [expr {$x+1.515}]               ;# FSC end
-    v1 $xRV $T_VDD
-    m1v $xRC [expr {$yR+1.08}] [expr {$T_FSC+0.165}]
-    v1 $xRC $T_FSC
-    set x [expr {$x+1.86+0.48}]
-    continue
-  }
-  lassign [res $RH(R1) $x $yR 1 0p69] xc pb pt
-  m1v $xc $pt 28.2
-  set t [expr {$r == 1 ? $T_FS1 : $T_FS2}]
-  m1v $xc $pb [expr {$t+0.165}]
-  v1 $xc $t
-  if {![info exists xU($r)]} {set xU($r) $xc}
-  set x [expr {$x+1.17}]
-}
-set xRE [expr {$x-0.48}]
-# FS1, FS2 jumpers to the upper row's tracks
-set xJ1 [expr {$xRE+0.5}]
-set xJ2 [expr {$xRE+1.0}]
-m1v $xJ1 [expr {$T_FS1-0.165}] [expr {30-$T_FS1+0.165}]
-v1 $xJ1 $T_FS1; v1 $xJ1 [expr {30-$T_FS1}]
-m1v $xJ2 [expr {$T_FS2-0.165}] [expr {30-$T_FS2+0.165}]
-v1 $xJ2 $T_FS2; v1 $xJ2 [expr {30-$T_FS2}]
-
-##### fold sources M1/M2: two rows, ABBA over BAAB in pieces on their own diffusion
-##### (sources FS1, FS2), dummies at the ends
+##### fold sources M1/M2: two rows, ABBA over BAAB in pieces, dummies at the ends
 lassign [cut M1 4 12.05] km wm lm
 # fingers over 11.5 um leave no room for the n-tap under the row: taps at its ends
 set ftap [expr {$wm > 11.5 ? 0.56 : 0}]
-set xNL [expr {$xJ2+0.7}]                   ;# fold nwell, left edge
+set xNL [expr {$xB+0.8}]                    ;# fold nwell, left edge
 set xM [expr {$xNL+0.4+$ftap}]
-# piece: k fingers, strips s d s ..., reversed on the right half (mirror)
-proc fpiece {s d k rev} {
-  set st {}; set gt {}
-  for {set i 0} {$i <= $k} {incr i} {lappend st [expr {$i % 2 ? $d : $s}]}
-  for {set i 0} {$i < $k} {incr i} {lappend gt {VBP hi}}
-  if {$rev} {set st [lreverse $st]}
-  return [list $st $gt]
+set forder [list {AB VBP hi} {A VBP hi} {A VBP hi} {AB VBP hi}]
+lassign [pieces $forder $km VDD] fs fg
+set fsegs [list [dummy VDD hi] [list $fs $fg] [dummy VDD hi]]
+if {$ftap} {
+  # split in the middle for a third n-tap (LU.3: p-diff within 15 um of one)
+  lassign [pieces [lrange $forder 0 1] $km VDD] fs1 fg1
+  lassign [pieces [lrange $forder 2 3] $km VDD] fs2 fg2
+  set fsegs [list [dummy VDD hi] [list $fs1 $fg1] [list $fs2 $fg2 $ftap] [dummy VDD hi]]
+  set kmid [expr {1+[llength $fs1]}]
 }
-# the A/AB jumpers cross the halves: the upper row's A strips are AB (M2, on FS2)
-foreach MIR {0 1} {
-  if {$MIR} {set sa FS2; set sb FS1} else {set sa FS1; set sb FS2}
-  set fsegs($MIR) [list [dummy VDD hi] [fpiece $sb AB $km 0] [fpiece $sa A $km 0] \
-    [concat [fpiece $sa A $km 1] $ftap] [fpiece $sb AB $km 1] [dummy VDD hi]]
-}
-# split in the middle for a third n-tap (LU.3: p-diff within 15 um of one)
-set kmid [expr {1+2*($km+1)}]
 set yM [expr {14.25-$wm}]
 if {$yM > $T_A-0.5} {error "M1: fingers of $wm um, 2.75 um at least"}
 foreach MIR {0 1} {
-  set xe [row F p $xM $yM $lm $wm $fsegs($MIR) [list A $T_A AB $T_X]]
+  set xe [row F p $xM $yM $lm $wm $fsegs [list A $T_A AB $T_X]]
   set xME $xe
   conn F A $T_A; conn F AB $T_X
   conn F VDD $T_VDD
-  set f1 [conn F FS1 $T_FS1]; set f2 [conn F FS2 $T_FS2]
-  if {$MIR} {set a1 $xJ1; set a2 $xJ2} else {set a1 $xU(1); set a2 $xU(2)}
-  m2h $T_FS1 [expr {$a1-0.165}] [lindex $f1 1]
-  m2h $T_FS2 [expr {$a2-0.165}] [lindex $f2 1]
   set nb [llength $BR(F)]
   tie F 0 0; tie F 0 1
   tie F [expr {$nb-1}] [expr {$NS(F)-1}]; tie F [expr {$nb-1}] [expr {$NS(F)-2}]
@@ -438,9 +378,7 @@ foreach MIR {0 1} {
 }
 set MIR 0
 set xFE [expr {$xME-0.27+$ftap}]
-# VDD from RCT to the fold's dummies and the followers
-m2h $T_VDD [expr {$xRV-0.165}] $xM
-# upper dummies to the VDD rail
+# upper sources to the VDD rail
 for {set k 0} {$k < $NS(F)} {incr k} {if {$SN(F,$k) eq "VDD"} {set MIR 1; sext F $k 2.1; set MIR 0}}
 tapx n $xM $xFE 28.75
 for {set x [expr {$xM+0.3}]} {$x < $xFE-0.2} {set x [expr {$x+1.0}]} {mc $x 28.75}
@@ -545,12 +483,10 @@ set pF2 $p2                                 ;# right end of the fold's VBP bar
 # nwell of the fold sources and MCT, reaching into the followers' rings
 R nwell $xNL 2.0 $xNW 29.4
 foreach MIR {0 1} {
-  # MCT: one finger a half, gate bar on the VBP track of the fold;
-  # source (FSC) and drain (CS) strips meet the upper half's on the axis
-  row C p $xC $yC $lC $wC [list [list {FSC CS} {{VBP hi 0.4 0.4}}]]
-  sext C 0 15.0
+  # MCT: one 8/4 finger a half, gate bar on the VBP track of the fold
+  row C p $xC $yC $lC $wC [list [list {VDD CS} {{VBP hi 0.05 0.4}}]]
+  conn C VDD $T_VDD
   sext C 1 15.0
-  if {!$MIR} {v1 $SX(C,0) $T_FSC; m2h $T_FSC [expr {$xRC-0.165}] $SX(C,0)}
   lassign [lindex $BR(C) 0] p1 p2 ym
   set xv [expr {$p1+0.3}]
   v1 $xv $ym
@@ -683,25 +619,22 @@ tie D 1 2; tie D 2 4
 sv D 2 $T_OUT; sv D 4 [expr {30-$T_OUT}]
 tie D 0 0; tie D 0 1; tie D 3 5; tie D 3 6
 set xRB [expr {$xe+0.6}]
-# 19 segments: extracted l = 19 lsn - 1.82; top end 0.85 under the axis, bottom 0.48 over the p-tap
-set nsn 19
-set wsn [expr {$nsn*0.35+($nsn-1)*0.48}]
-set lsn [expr {round(($RL(RB1)+1.82)/$nsn*100)/100.0}]
-set yRB [expr {14.15-$lsn}]
-if {$yRB < $T_VSS+0.15+0.48} {error "RB1: L $RL(RB1) um does not fit $nsn segments"}
+# 7 segments: extracted l = 7 lsn - 3.38; the snake is 5.33 um wide
+set lsn [expr {round(($RL(RB1)+3.38)/7*100)/100.0}]
+set yRB [expr {$T_OUT+0.3-$lsn}]
 foreach MIR {0 1} {
   foreach k {0 1 3 5 6} {sv D $k $T_VSS; mc $SX(D,$k) $T_VSS}
-  res $lsn $xRB $yRB $nsn
+  res $lsn $xRB $yRB 7
   xpad $xRB $yRB
-  xpad [expr {$xRB+$wsn-0.35}] [expr {$yRB+$lsn-2.16}]
-  v1 [expr {$xRB+$wsn-0.175}] $T_OUT
+  xpad [expr {$xRB+5.33-0.35}] [expr {$yRB+$lsn-2.16}]
+  v1 [expr {$xRB+5.33-0.175}] $T_OUT
   m1v [expr {$xRB+0.175}] [expr {$T_VSS-0.165}] [expr {$yRB+1.0}]
   v1 [expr {$xRB+0.175}] $T_VSS
 }
 set MIR 0
 foreach k {0 1 3 5 6} {sext D $k 1.5}
 m1v [expr {$xRB+0.175}] 1.5 $T_VSS
-set W [g [expr {$xRB+$wsn+0.6}]]
+set W [g [expr {$xRB+5.33+0.6}]]
 
 ##### outputs to the right edge (OUTN below the axis, OUTP above)
 R metal2 $xOUT0 [expr {$T_OUT-0.3}] $W [expr {$T_OUT+0.3}]

@@ -638,3 +638,35 @@ attempt six unless a change is named.
     prints gm1 / (1 + (gm1 + gmb1 + gds1) R1) and ro1 (1 + (gm1 + gmb1) R1) + R1, which
     the .ac Ro also uses; the device's own gm1 and ro1 are printed beside. Shown by
     preamp_ac at tt: gm1_gm3 0.582, ro1_ro3 50.4, ro_err_pct 3.3 %.
+69. **Attempt six on the extracted cell: recovery decides wrong at every corner.** After
+    the redraw (item 65), recovery at tt / ss_cold / ff_hot read 1 / 1 / 2 wrong
+    decisions, the output 20.0 / 31.8 / 28.1 mV on the wrong side at the clock edge
+    (+19.7 / +5.5 / +29.2 mV on the schematic), and regulation_settle 3.81-6.48 ns. The
+    drawn wiring of the new cell is larger (A/AB 61 fF against 52, the outputs 12.1 fF
+    against 7.9, 68 fF on each of FS1 and FS2), and removing single groups of the
+    extracted capacitors in scratch copies gave back part of the margin only: without
+    every capacitor on A and AB, +3.2 / -7.7 mV at tt / ss_cold; without those on the
+    outputs, -6.1 / -20.0 mV. A cascode that keeps 0.34 of the tail when the pair is
+    steered leaves no room for the drawn parasitics. More fold current (MB3 at 8.6 and
+    9.6 Iref, fold 1.51 and 1.68 times the tail) mended tt and ss_cold (+12.2 / +4.8 mV at
+    1.68) but made ff_hot worse (-31.9 and -73.9 mV) and took the preamplifier to 196 and
+    215 uA. Not fixed.
+70. **Two probes on the circuit of commit 5467c15 (scratch netlists, schematic, five
+    corners).** The fold sources degenerated alike (2 k a side, the VBP mirrors in bf_bias
+    with the same density) raised noise to 0.671 mV at tt and 0.768 mV at ss_hot_low (the
+    resistors' own noise at 56 uA), against 0.620 / 0.711 mV without. Narrower or longer
+    fold sources at the same current (W/2 at L = 4, 6 or 8; 0.7 W at L = 6) gave noise
+    0.587-0.606 mV at tt and 0.678-0.714 mV at ss_hot_low, with ro1/ro3 3.6-13.8 and, at
+    L = 8, ro_err_pct 37.7 % at ss_hot_low; the smaller M1 did help recovery (+23.4 mV at
+    ss_hot_low with W/2 at L = 4, +15.5 mV before). Flicker noise of the smaller fold
+    sources takes back what the lower gm1 gives.
+
+Outcome of the fifth round: neither attempt lands. Attempt five broke recovery on the
+schematic, and attempt six, which met every row on the schematic, broke it on the drawn
+cell (item 69). bf_pre, bf_bias and layout/bf_pre.tcl are back at the circuit of commit
+5467c15, drawn by the size-driven script, whose extracted netlist is identical to before.
+What the runs show for the next round: the fold ratio of 1.2-1.4 and the recovery row
+pull against each other in this output stage, since the steered cascode returns the
+output on (ratio - 1) times the tail into a node that the layout loads by a third more than
+the schematic; the noise at the hot crossings then needs either more input-pair current
+for the same output capacitance, or a load whose gain does not fall at 105 C.
