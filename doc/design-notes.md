@@ -616,8 +616,8 @@ attempt six unless a change is named.
 66. **headroom_margin_mismatch 19.9 mV at ss_hot_low (bf_hot, 10 samples, slice at T1), and
     27.7 mV at the ff_hot_low crossing without mismatch.** Cause: node A at 0.72 VDD left
     the cascodes 0.15 V of Vsd at 105 C and 1.71 V, with the output common mode near 1.06 V.
-    M1 and its source resistors kept 219 mV of margin there. Fix: the divider's target
-    0.745 VDD (RD1 76.5 um, RD2 20.1 um, RD3 unchanged, so VMID stays). Shown by headroom
+    M1 and its source resistors kept 219 mV of margin there. Fix, within attempt six
+    and reverted with it (item 69): the divider's target 0.745 VDD (RD1 76.5 um, RD2 20.1 um, RD3 unchanged, so VMID stays). Shown by headroom
     with 10 samples: least 62.6 mV at ss_hot_low and 95.8 mV at ss_cold (was 51.4), nominal
     72 mV at ff_hot_low. Noise did not move (0.516 / 0.474 / 0.517 mV). At 0.76 VDD
     recovery at ss_cold fell to 4.4 mV and ro1/ro3 at ss_hot_low to 14.2.
