@@ -8,13 +8,18 @@ run, corner (tt / ss_cold / ff_hot) and view.
 
 Runs named below:
 
-- **full run**: ``signoff run signoff/binflash.toml`` (8 cores) of 2026-12-22 on the
-  circuit of commit 6561b43 (40 of 42 spec items, 3 of 3 planted faults; it ended SIGNOFF
-  FAIL only because the pending row of shifter_alpha, met in this run, was still listed;
-  its time is under R6). The slice's
+- **full run**: ``signoff run signoff/binflash.toml`` (8 cores) of 2026-12-22 on commit
+  a02a960, whose circuit is that of commit 6561b43 (the fifth round's attempts on the
+  preamplifier did not land, R23-R25): 42 of 50 spec items, 3 of 3 planted faults. The
+  rows that the earlier run on commit 6561b43 had (ramp, power, offset, noise, kickback,
+  decision, preamp_ac, reg_step, recovery, startup, headroom, the model's skew) read the
+  same to their printed digits; the eight missed items are the pending rows. Its time
+  is under R6 and R28. The slice's
   leaves (bf_tap, bf_pre, bf_latch) are their extracted netlists, capacitance only, with
   parallel fingers merged by ``make extracted``; bf_bias and bf_clk are schematics.
   Figures are given tt / ss_cold / ff_hot.
+- **hot run**: ``signoff run signoff/bf_hot.toml`` of the same day and commit, at
+  ss_hot_low / ff_rc_high: SIGNOFF OPEN, 6 of 10 items met, the four others pending.
 - **slice run**: ``signoff run signoff/bf_slice.toml`` of the same day and circuit (kind
   analog, the drawn strip): SIGNOFF PASS.
 - **schematic runs**: ``signoff sim`` runs of the named bench on the schematic (before the

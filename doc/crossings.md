@@ -73,14 +73,19 @@ at typical); at the crossings it is printed, not judged: 15.5 mW at ff_cold_high
 | crossing | row | figure | limit | what was done |
 |---|---|---|---|---|
 | every one | regulation_settle | 2.07-4.66 ns | <= 1 ns | as at the locked corners: pending after four recorded attempts |
-| ss_hot_low, ff_rc_high | recovery | 1 wrong decision each; the output 18.4 / 14.5 mV on the wrong side at the clock edge | 0 | pending (crossings_recovery): the output pole and CF5/CF6 (design notes, item 52); 8.2 / 8.0 mV on the wrong side and right decisions before the common-mode loop |
-| ss_hot_low, ff_rc_high | noise | 0.635 / 0.626 mV | <= 0.6 mV | pending (crossings_noise): the sinks' noise on G5/G6 without CGG (design notes, items 49 and 52); 0.600 / 0.568 mV before |
-| ss_hot_low | fold_ro1_ro3 | 9.83 (13.87 at ff_hot_low, 14.59 at ss_rc_low) | >= 15 | pending (crossings_fold_ro): M1's Vsd is 0.24 VDD, and at ss, 105 C its Vdsat leaves too little of it; preamp_ro stays at 11.5 % there (20.3 % before) |
+| ss_hot_low, ff_rc_high | recovery | 1 wrong decision each; the output 18.4 / 14.5 mV on the wrong side at the clock edge | 0 | judged in CI by bf_hot since, and pending there (bf_hot:spec:recovery, recovery_margin): the output pole and CF5/CF6 (design notes, items 52 and 67); 8.2 / 8.0 mV on the wrong side and right decisions before the common-mode loop |
+| ss_hot_low, ff_rc_high | noise | 0.635 / 0.626 mV | <= 0.6 mV | judged in CI by bf_hot since, and pending there (bf_hot:spec:noise): the fold sources at 1.55 gm3 and the sinks' noise on G5/G6 without CGG (design notes, items 49 and 52); 0.600 / 0.568 mV before |
+| ss_hot_low | fold_ro1_ro3 | 9.83 (13.87 at ff_hot_low, 14.59 at ss_rc_low) | >= 15 | judged in CI by bf_hot since, and pending there (bf_hot:spec:fold_ro1_ro3): M1's Vsd is 0.24 VDD, and at ss, 105 C its Vdsat leaves too little of it; preamp_ro stays at 11.5 % there (20.3 % before) |
 | ss_rc_low | shifter_alpha | 0.851 | >= 0.88 | pending (crossings_alpha): not analysed yet; 0.777 before the common-mode loop |
 | ff_hot_low | headroom_margin_mismatch | 51.7 mV least of 10 | >= 50 mV | met, with 1.7 mV to spare (49.9 mV before) |
 | ff_rc_high | regulation_overshoot | 17.4 % | <= 20 % | met (23.8 % before the common-mode loop) |
 
 The earlier runs (on commit c58c4d6, and on the circuit before the common-mode loop) and
 the cases mended after them are in this file's history. Every case stays in
-`make crossings`, which runs them again; they are not CI rows, since CI runs the three
-locked corners only.
+`make crossings`, which runs them again. ss_hot_low and ff_rc_high are CI rows since
+(signoff/bf_hot.toml, the slice's binding rows with recovery, headroom with 10 samples,
+alpha and ro1/ro3); the hot run of 2026-12-22 on commit a02a960 gave the same noise,
+recovery and ro1/ro3 figures as
+this table there. `make crossings` was not run again: the circuit is still that of
+commit 6561b43, which this table records, since the fifth round on the preamplifier did
+not land (design notes, items 54-70).
