@@ -2,7 +2,8 @@ binflash design review
 ======================
 
 The findings of the reviews of the plan (R1-R9, the second review's cases 1-3), of the
-first cut (R10-R16) and of the revised plan (R17-R22), each with its failing case, its
+first cut (R10-R16), of the revised plan (R17-R22), of the drawn slice (R23-R29) and of
+the third revision (R30, R32; R31, R33 and R34 belong to parts not built yet), each with its failing case, its
 severity, the fix (or the reason for none) and the run that covers it. Figures name their
 run, corner (tt / ss_cold / ff_hot) and view.
 
@@ -188,3 +189,80 @@ Review of the revised plan
      - low
      - RD5/RD6 removed; reg_step reads the cascode current on a bench copy of bf_pre whose outputs are held by 1 nF through 0 V meters.
      - full run, headroom_margin 241.1 / 139.5 / 218.8 mV; reg_step prints the cascode current's settling (2.57 / 2.61 / 2.65 ns): fixed
+
+Review of the drawn slice
+-------------------------
+
+Read when the model, the flow and the datasheet had landed (commit 5467c15), with reg_step
+re-run at tt and an operating point of its deck. The fifth round on the preamplifier
+answered R23-R25 with two attempts, on the schematic and then on a redrawn bf_pre; neither
+landed (design notes, items 54-70), and the circuit is still that of commit 5467c15.
+Figures are from the full run and the hot run unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covering run and result
+   * - R23
+     - The regulation's slow part is the level shifter: with the outputs held, G5 - G6 reaches 49 % of its step 0.70 ns after the input edge, and the cascode current settles in 2.57 ns at tt.
+     - high
+     - reg_step prints shifter_tau_ns on the held copy (own row shifter_tau, <= 0.2 ns). A sweep of three followers and five drop resistors at tt and ss_cold (design notes, the shifter sweep) halved the shifter's output resistance (7.0 to 2.3 kohm) but took its time constant only from 0.65 to 0.48 ns: node A's own difference takes 0.30 ns to 63 %, and with an ideal shifter G5 - G6 still takes 0.34 ns. Attempts five and six of regulation_settle: 4.57 / 3.57 / 2.83 ns and 3.87 / 3.03 / 5.04 ns on the schematic. Meeting 1 ns would take about 0.47 mA a slice, 26 mW for 31 slices (design notes).
+     - full run, shifter_tau 0.80 / 0.82 / 0.83 ns, regulation_settle 2.78 / 2.86 / 4.65 ns: missed, both pending; regulation_settle after six recorded attempts
+   * - R24
+     - The preamplifier spends its current away from its input pair: fold sources 2 x 56 uA at gm1 = 1.55 gm3, noise 0.552 mV at tt and over 0.6 mV at the hot crossings, power 12.46 mW.
+     - high
+     - Own rows fold_ratio (>= 1.2, T1/T16/T31, with mismatch), fold_ratio_tt (<= 1.4), gm1_gm3 (<= 0.7, the degenerated value where the fold source has source resistors), noise_margin (<= 0.54 mV), power_budget (<= 12.3 mW); preamp_ac prints idd_ua and gm1_gm3, headroom each slice's fold ratio. Attempt six (fold 1.34 times the tail on 2 k source resistors, loads 1.7/1.7 with a 200 um bleed) met every row on the schematic, noise 0.515 / 0.467 / 0.515 mV and 0.548 / 0.576 mV at the hot crossings, but on the redrawn cell recovery decided wrong at every corner (design notes, item 69), so it was reverted. The noise at ss_hot_low is 39 % the shifter sinks' (item 71).
+     - full run, fold_ratio least 1.73 with mismatch (met), fold_ratio_tt 1.80, gm1_gm3 1.55, noise_margin 0.552 / 0.468 / 0.554 mV, power_budget 12.46 mW: missed, pending
+   * - R25
+     - A slice keeps memory of a full-scale sample at the hot crossings: one wrong decision each, the output 18.4 / 14.5 mV on the wrong side.
+     - high
+     - recovery prints the output's margin at the clock edge for both signs (vod_fall_mv, vod_rise_mv, vod_mv); own row recovery_margin (>= 5 mV) in binflash and bf_hot. At 105 C the full-scale sample drives the outputs furthest apart (464 mV at ss_hot_low against 254 at ss_cold) and the diode load is slowest; wider loads mend recovery there but take noise over 0.6 mV (design notes, item 67).
+     - full run, recovery_margin 16.0 / -10.7 / 27.3 mV (decisions right); hot run, recovery 1 / 1 wrong decisions, margin -18.4 / -14.5 mV: missed, pending
+   * - R26
+     - CI's corners miss the corner where noise is worst.
+     - high
+     - signoff/bf_hot.toml at ss_hot_low and ff_rc_high includes the locked bf_hot limits: offset, noise, kickback and decision on the extracted slice with binflash's cells, and own rows for recovery, headroom and fold ratio with 10 samples, alpha and ro1/ro3. The locked offset row names no corners and samples ss_hot_low alone, so an own row samples ff_rc_high.
+     - hot run: offset 1.92 mV (ss_hot_low, 30 samples), 2.03 mV at ff_rc_high (``signoff sim``, 30 samples), kickback 0.110 / 0.148 mV, decision 0.615 / 0.466 ns, headroom least 89.4 mV with mismatch, alpha 0.972 / 0.980: met; noise 0.635 / 0.626 mV and ro1/ro3 9.83 at ss_hot_low: missed, pending. 5.6 CPU-minutes
+   * - R27
+     - Sampling skew at ss_cold costs SNDR: 68 ps rms in the model without mismatch, 64-115 ps with it.
+     - medium
+     - Own row skew (<= 50 ps rms, model without mismatch); it needs the faster shifter of R23, which this topology does not give.
+     - full run, skew 40.2 / 68.2 / 42.9 ps rms; sndr_stretch 29.78 dB in one ss_cold sample: missed, pending
+   * - R28
+     - CI's CPU time leaves little room on a small machine (171 CPU-minutes).
+     - medium
+     - .ci/run prints its CPU time (user and system, children included). The offset deck's transient step went from 5 to 20 ps: the same offsets to the last digit in 20 samples at three corners, 17 s a run down to 6 s, which pays for bf_hot.
+     - see R6
+   * - R29
+     - Files still open with summaries.
+     - low
+     - rtl/bf_encoder.sv opens with one sentence; the decks keep their title lines and labels; the Python drivers lost their docstrings.
+     - reading
+
+Review of the third revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covering run and result
+   * - R30
+     - A high-gm follower makes the shifter slower: the common-mode loop fixes the shift, so R_sh = (S - V_T - Vov/2)/I_F, lowest with no drop resistor.
+     - high
+     - The sweep came before any redraw (design notes, the shifter sweep): at 52 uA a 4/1.2 follower with no R5 gave 3.66 kohm, an 8/0.5 one with 1 um of R5 at 67 uA 3.44 kohm, so R30 holds for the resistance; with no R5 the follower current follows a pfet and an nfet threshold and spreads six times over the corners, so the loop runs out of range. The time constant is bounded by node A (R23).
+     - sweep at tt and ss_cold, schematic: 3.3 kohm reached, 0.2 ns not
+   * - R32
+     - CI's CPU budget had 9 minutes left for bf_hot and the next issue.
+     - high
+     - bf_hot takes 5.6 CPU-minutes; the offset step saves about 11 s in each of the 150 offset runs (binflash and bf_hot). The model bench (about 3 CPU-minutes a run, 18 runs) was searched for savings: ramps without per-slice breakpoints moved the end slices' delays by up to 175 ps, reusing the circuit between search steps was slower, and fewer noise slices saved 7 s a run; none was taken (design notes, CI time).
+     - see R6
