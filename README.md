@@ -14,10 +14,12 @@ with a common-centroid input pair (bf_pre) and the latch (bf_latch) are Magic la
 that abut pin to pin, and every slice row below runs on their extracted netlists. A
 real-number SystemVerilog model in Icarus takes each slice's offset, noise and aperture
 delay from block simulations on those extracted slices, and the encoder goes through the
-stock OpenROAD flow. Every row of the specification is built. One row is missed, the
-regulation loop's settling (2.8-4.6 ns against 1 ns, four attempts recorded), so binflash
-is not signed off; it stands in `signoff/pending`. doc/datasheet.md has pins, timing, every row
-at every corner and the curves.
+stock OpenROAD flow. binflash is not signed off. The regulation loop's settling misses
+its locked row (2.8-4.6 ns against 1 ns, six attempts recorded), and at the two hot
+crossings of the ranges, which CI judges since (bf_hot), the slice's noise misses its
+locked 0.6 mV (0.635 / 0.626 mV). bf_bias and bf_clk are not drawn yet. Every such row
+stands in `signoff/pending` with its figure and reason. doc/datasheet.md has pins,
+timing, every row at every corner and the curves.
 
 ```
  VREFP -[10R]-+                        slice k (k = 1..31), all alike
@@ -52,13 +54,16 @@ right), drawn by `make plots` from the layout that `make layout` writes.
 
 ## Results
 
-From the full run `signoff run signoff/binflash.toml` of 2026-12-22 on 8 cores, on the
-circuit of commit 6561b43 (40 of 42 spec items met, 3 of 3 planted faults caught, lock
-compared; it ended SIGNOFF FAIL only because signoff/pending still listed shifter_alpha,
-which this run met, and the row has since gone, which leaves SIGNOFF OPEN), and the slice run `signoff run signoff/bf_slice.toml`
-of the same day (SIGNOFF PASS: DRC, LVS, extraction and slice_kickback on the drawn
-strip). Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high), ff_hot
-(ff, 1.89 V, 105 C, passives low). Views: **extracted** means bf_tap, bf_pre and
+From the full run `signoff run signoff/binflash.toml` of 2026-12-22 on 8 cores, on
+commit a02a960, whose circuit is that of commit 6561b43 (42 of 50 spec items met, the
+eight others in `signoff/pending`; 3 of 3 planted faults caught; lock compared), the hot
+run `signoff run signoff/bf_hot.toml` of the same commit (6 of 10 items met, the four
+others pending), and the slice run `signoff run signoff/bf_slice.toml` (SIGNOFF PASS:
+DRC, LVS, extraction and slice_kickback on the drawn strip). `.ci/run` from a clean
+clone printed the same figures (below). Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V,
+-40 C, passives high), ff_hot (ff, 1.89 V, 105 C, passives low); the hot crossings
+ss_hot_low (ss, 1.71 V, 105 C, passives high) and ff_rc_high (ff, 1.89 V, 105 C,
+passives high). Views: **extracted** means bf_tap, bf_pre and
 bf_latch extracted from their layouts (capacitance only) with bf_bias and bf_clk as
 schematics; **model** is the real-number model with its slice parameters simulated on
 the extracted slices at the row's corner and seed; **RTL** and **flow** are the
@@ -87,6 +92,26 @@ the project's own rows too.
 | encoder flow: route violations, setup and hold slack slow, fast (ns) | 0, >= 0 | 0; 3.92, 0.146; 5.96, 0.133 | | | flow | met |
 | encoder flow: derate, period | >= 5 %, <= 10 ns | 5.00 %, 10 ns | | | flow | met |
 | own: level shifter's gain alpha | >= 0.88 | 0.964 | 0.901 | 0.978 | extracted | met |
+| own: preamplifier output at the clock edge after full scale | >= 5 mV | 16.0 | -10.7 | 27.3 | extracted | **missed** (pending) |
+| own: fold source over the whole tail, least of 10 samples | >= 1.2 (<= 1.4 at tt) | 1.73 (1.80 at T16) | 1.69 | 1.75 | extracted | met; the tt ceiling **missed** (pending) |
+| own: fold source gm over the input device's | <= 0.7 at tt | 1.55 | | | extracted | **missed** (pending) |
+| own: level shifter's time constant, outputs held | <= 0.2 ns | 0.80 | 0.82 | 0.83 | extracted | **missed** (pending) |
+| own: noise with the hot crossings' margin | <= 0.54 mV rms | 0.552 | 0.468 | 0.554 | extracted | **missed** (pending) |
+| own: power within the architecture's budget | <= 12.3 mW at tt | 12.46 | | | extracted | **missed** (pending) |
+| own: model's sampling skew, no mismatch | <= 50 ps rms | 40.2 | 68.2 | 42.9 | model | **missed** (pending) |
+
+At the hot crossings (hot run, ss_hot_low / ff_rc_high, extracted):
+
+| row | limit | ss_hot_low | ff_rc_high | status |
+|---|---|---:|---:|---|
+| offset sigma, 30 samples | <= 3 mV | 1.92 | 2.03 | met (ff_rc_high by an own row) |
+| noise (estimate from .noise) | <= 0.6 mV rms | 0.635 | 0.626 | **missed** (pending) |
+| kickback at T16 | <= 3 mV | 0.110 | 0.148 | met |
+| decision at 10 mV overdrive | <= 3 ns | 0.615 | 0.466 | met |
+| own: recovery, wrong decisions / output at the clock edge (mV) | 0 / >= 5 | 1 / -18.4 | 1 / -14.5 | **missed** (pending) |
+| own: headroom, least of 10 samples | >= 50 mV | 89.4 | 289.5 | met |
+| own: fold ratio, least of 10 samples | >= 1.2 | 1.74 | 1.75 | met |
+| own: alpha / ro1 over ro3 | >= 0.88 / >= 15 | 0.972 / 9.83 | 0.980 / 18.96 | alpha met; ro1/ro3 **missed** at ss_hot_low (pending) |
 
 Power at ss_cold and ff_hot is printed by the same ramp runs; the locked row judges tt
 only. The whole-ADC ramp took 696 / 712 / 695 s a corner on one core, against the

@@ -92,13 +92,14 @@ printed by the model bench of the same run.
 ## Performance
 
 Every row of the specification and the project's own rows, from the full run
-`signoff run signoff/binflash.toml` of 2026-12-22 on 8 cores, on the circuit of commit
-6561b43. Its spec check met 40 of 42 items: regulation_settle is missed and stands in
-signoff/pending, and the pending row of shifter_alpha, met in this run, had to go (the
-run therefore ended SIGNOFF FAIL; with the row removed it ends SIGNOFF OPEN). All three
-planted faults were caught. The slice run
-`signoff run signoff/bf_slice.toml` of the same day ended SIGNOFF PASS (DRC, LVS,
-extraction and slice_kickback 0.110 / 0.071 / 0.184 mV on the drawn strip).
+`signoff run signoff/binflash.toml` of 2026-12-22 on 8 cores, on commit a02a960, whose
+circuit is that of commit 6561b43 (the figures of the rows that the earlier run on
+6561b43 had came out the same). Its spec check met 42 of 50 items; regulation_settle and
+seven own rows of the preamplifier's current are missed and stand in signoff/pending.
+All three planted faults were caught. The hot run `signoff run signoff/bf_hot.toml` of
+the same commit judges the slice at ss_hot_low and ff_rc_high (next table), and the slice
+run `signoff run signoff/bf_slice.toml` ended SIGNOFF PASS (DRC, LVS, extraction and
+slice_kickback 0.110 / 0.071 / 0.184 mV on the drawn strip).
 
 Views:
 
@@ -158,11 +159,39 @@ read.
 | own: shifter_alpha | >= 0.88 | 0.964 | 0.901 | 0.978 | extracted | met |
 | own: fold_ro1_ro3 | >= 15 | 16.5 | 16.4 | 15.7 | extracted | met |
 | own: a_cm_sigma, 10 samples | <= 30 mV | 13.7 | 21.4 | 12.7 | extracted | met |
+| own: recovery_margin, output at the clock edge, right side | >= 5 mV | 16.0 | -10.7 | 27.3 | extracted | **missed** |
+| own: fold_ratio, least of T1 / T16 / T31 | >= 1.2 | 1.76 | 1.73 | 1.78 | extracted | met |
+| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.73 | 1.69 | 1.75 | extracted | met |
+| own: fold_ratio_tt, at T16 | <= 1.4 | 1.80 | | | extracted | **missed** |
+| own: gm1_gm3, fold source over input device | <= 0.7 | 1.55 | | | extracted | **missed** |
+| own: shifter_tau, G5 - G6 to 63 %, outputs held | <= 0.2 ns | 0.80 | 0.82 | 0.83 | extracted | **missed** |
+| own: noise_margin | <= 0.54 mV rms | 0.552 | 0.468 | 0.554 | extracted | **missed** |
+| own: power_budget | <= 12.3 mW | 12.46 | | | extracted | **missed** |
+| own: skew, model without mismatch | <= 50 ps rms | 40.2 | 68.2 | 42.9 | model | **missed** |
+
+At the hot crossings, from the hot run (bf_hot's locked rows and its own ones):
+
+| row | limit | ss_hot_low | ff_rc_high | view | status |
+|---|---|---:|---:|---|---|
+| offset_sigma, 30 samples | <= 3 mV | 1.92 | 2.03 (own row) | extracted | met |
+| noise | <= 0.6 mV rms | 0.635 | 0.626 | extracted | **missed** |
+| kickback at T16 | <= 3 mV | 0.110 | 0.148 | extracted | met |
+| decision at 10 mV overdrive | <= 3 ns | 0.615 | 0.466 | extracted | met |
+| own: recovery, wrong decisions | 0 | 1 | 1 | extracted | **missed** |
+| own: recovery_margin | >= 5 mV | -18.4 | -14.5 | extracted | **missed** |
+| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 89.4 | 289.5 | extracted | met |
+| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.74 | 1.75 | extracted | met |
+| own: shifter_alpha | >= 0.88 | 0.972 | 0.980 | extracted | met |
+| own: fold_ro1_ro3 | >= 15 | 9.83 | 18.96 | extracted | **missed** at ss_hot_low |
+
+The preamplifier draws 181 / 181 / 199 uA at tt / ss_cold / ff_hot (preamp_ac idd_ua at
+T16), of which the fold sources take 2 x 56 uA at tt and the followers 2 x 32 uA.
 
 The power printed by the ramp runs at the other corners is 11.66 mW at ss_cold and
-14.37 mW at ff_hot; the locked row judges tt only. The whole-ADC ramp took 696 / 712 /
-695 s at tt / ss_cold / ff_hot on one core each, against the architecture's bound of 20
-minutes.
+14.37 mW at ff_hot; the locked row judges tt only. The whole-ADC ramp took 846 / 866 /
+839 s at tt / ss_cold / ff_hot on one core each in the full run, with more simulations
+than cores (696 / 712 / 695 s in the run on commit 6561b43), against the architecture's
+bound of 20 minutes.
 
 ## Longer records, outside CI
 
