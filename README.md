@@ -177,7 +177,8 @@ benches/    ngspice decks and their Python drivers, one per bench; encoder_tb.sv
 measure/    Python: raw and log reading, DNL, SNDR, code errors, block simulations for the model,
             finger merging, flow reports, tables and plots
 tests/      pytest; cases/ the project's own inputs; faults/ the planted test bugs
-signoff/    binflash.toml, bf_slice.toml, their locked limits (unchanged copies), pending
+signoff/    binflash.toml, bf_slice.toml, bf_hot.toml, bf_bias.toml, bf_clk.toml, their locked
+            limits (unchanged copies), pending
 doc/        datasheet.md, design-notes.md (failures, causes, fixes), design_review.rst (findings
             and their runs), compare.md, crossings.md, model-records.md, the PNGs
 Makefile    netlists, layout, extracted, encoder, ramp, model, test, check, and the targets above   .ci/run
@@ -187,9 +188,11 @@ Everything under build/ is made by make and never committed.
 ## What is open
 
 `signoff/pending` lists every row not met, with its figure and reason; CI prints it.
-In short: the regulation loop settles in 2.8-4.6 ns against 1 ns (four attempts in the
-design notes; the local common-mode loop on the cascode gates removed the slow
-common-mode pole, and the rest follows the output pole). The preamplifier's output pole
-(0.25-0.29 GHz) falls short of the architecture's 0.6 GHz, which leaves the sampling
-skew at ss_cold at 68 ps rms and no margin in the recovery case there. The crossings of
-the ranges (doc/crossings.md) list their own misses.
+In short: the regulation loop settles in 2.8-4.6 ns against 1 ns (six attempts in the
+design notes; node A's own time constant is the floor of this topology). At the hot
+crossings the slice's noise is 0.635 / 0.626 mV against 0.6 mV, and recovery after a
+full-scale sample decides wrong once at each. The own rows that rebalance the
+preamplifier's current (fold ratio, gm1/gm3, the shifter's time constant, noise with
+margin, power budget, sampling skew) are missed: the round that met most of them on the
+schematic lost its recovery once drawn, and its record is in the design notes. bf_bias
+and bf_clk are not drawn yet.

@@ -284,21 +284,30 @@ The ladder tap T16 when the latch fires and resets (kickback bench, extracted sl
 binflash is not signed off. signoff/pending lists what is open, each item with its
 figure, and CI prints it.
 
-- **regulation_settle** (locked): node A settles in 2.8-4.6 ns against 1 ns. Four
-  attempts are recorded in doc/design-notes.md. The local common-mode loop took the
-  common mode from 6.8-7.6 ns to 2.4-4.6 ns; the differential part (2.8-3.0 ns) is set
-  by the shifter's output resistance into G5 and by the output pole.
-- **The preamplifier's own targets** from the architecture: the output pole is
-  0.25-0.29 GHz against 0.6 GHz, the preamplifier's current 181-199 uA against 150 uA,
-  and the sampling skew at ss_cold 68 ps rms (64-115 ps with mismatch) against 50 ps.
-  With that skew the stretch SNDR row reads 29.78 dB in one ss_cold sample against
-  30 dB (the binding 28 dB is met). Recovery keeps every decision, but at ss_cold the
-  preamplifier's output is still 10.7 mV on the wrong side at the clock edge.
-- **Crossings of the ranges** (doc/crossings.md, run on the same circuit): the slice
-  decides wrong once in the recovery case at ss_hot_low and ff_rc_high, noise reads
-  0.635 / 0.626 mV there against 0.6 mV, the fold source's output resistance falls to
-  9.8 ro3 at ss_hot_low (the Ro formula stays within 11.5 %), and the shifter's gain is
-  0.851 at ss_rc_low. None of these has three recorded attempts yet.
+- **regulation_settle** (locked): node A settles in 2.8-4.6 ns against 1 ns. Six
+  attempts are recorded in doc/design-notes.md. Node A's own time constant is the floor
+  in this topology (0.30 ns to 63 % with an ideal shifter), and the runs put a 1 ns
+  settling at about 0.47 mA a slice, 26 mW for 31 slices.
+- **noise at the hot crossings** (locked, bf_hot): 0.635 / 0.626 mV at ss_hot_low /
+  ff_rc_high against 0.6 mV. At ss_hot_low 39 % of the preamplifier's noise power comes
+  from the shifter sinks, 14 % from the fold sources and 14 % from the followers.
+- **The preamplifier's current** (own rows): the fold source carries 1.80 times the tail
+  at tt against 1.2-1.4, at gm1 = 1.55 gm3 against 0.7; the shifter's time constant is
+  0.80-0.83 ns against 0.2 ns; noise 0.552 / 0.554 mV at tt / ff_hot against the own
+  0.54 mV; power 12.46 mW against the own 12.3 mW. A circuit with the fold at 1.34 times
+  the tail on source resistors met these on the schematic, but once drawn it decided
+  wrong in the recovery case at every corner, and it was not kept.
+- **Recovery** (own rows): every decision is right at tt, ss_cold and ff_hot, but at
+  ss_cold the preamplifier's output is 10.7 mV on the wrong side at the clock edge, and at
+  ss_hot_low and ff_rc_high the slice decides wrong once (18.4 / 14.5 mV).
+- **Sampling skew** (own row, model): 68 ps rms at ss_cold against 50 ps (64-115 ps with
+  mismatch). With it the stretch SNDR row reads 29.78 dB in one ss_cold sample against
+  30 dB (the binding 28 dB is met).
+- **fold_ro1_ro3 at ss_hot_low** (own row, bf_hot): 9.83 against 15, with the Ro formula
+  within 11.5 % there. The output pole (0.25-0.29 GHz against 0.6 GHz) and the gain
+  (3.48-3.78 against 3.5-5) stay below the architecture's targets.
+- **Not drawn yet**: bf_bias and bf_clk, whose configurations carry their locked rows in
+  pending. The shifter's gain is 0.851 at the ss_rc_low crossing (doc/crossings.md).
 
 Not run: the model's long records and the sine check with mismatch, and any run of the
 whole ADC with mismatch on transistors (the model carries mismatch instead).
