@@ -20,7 +20,8 @@ Runs named below:
   parallel fingers merged by ``make extracted``; bf_bias and bf_clk are schematics.
   Figures are given tt / ss_cold / ff_hot.
 - **hot run**: ``signoff run signoff/bf_hot.toml`` of the same day and commit, at
-  ss_hot_low / ff_rc_high: SIGNOFF OPEN, 6 of 10 items met, the four others pending.
+  ss_hot_low / ff_rc_high: SIGNOFF OPEN, 6 of 10 items met, the four others pending. In
+  ``.ci/run`` of commit 9210540 it has one more row, offset at ff_rc_high (7 of 11 met).
 - **slice run**: ``signoff run signoff/bf_slice.toml`` of the same day and circuit (kind
   analog, the drawn strip): SIGNOFF PASS.
 - **schematic runs**: ``signoff sim`` runs of the named bench on the schematic (before the
@@ -67,7 +68,7 @@ Review of the plan
      - CI would take 1.5-2 hours.
      - medium
      - Offsets by successive approximation in a .control loop; a small encoder; only needed nodes saved; every bench prints its runtime.
-     - ``.ci/run`` from a clean clone of commit a0edbc6 with an empty HOME: 1411 s in all on 8 cores (binflash spec check 1092 s, its faults 274 s; SIGNOFF PASS for bf_slice, SIGNOFF OPEN for binflash with regulation_settle alone pending); the whole-ADC ramp 696 / 712 / 695 s a corner in the full run (bound 20 minutes). Commit f96f1ff took 1831 s, over the 30 minutes aimed at, before the ladder fault moved to a row of three runs (design notes): met
+     - ``.ci/run`` from a clean clone of commit 9210540 with an empty HOME: 1607 s in all on 8 cores and 162 CPU-minutes as it prints them (binflash spec check 1136 s, its faults 355 s, bf_hot 65 s; SIGNOFF PASS for bf_slice, SIGNOFF OPEN for binflash, bf_hot, bf_bias and bf_clk, 123 tests passed); commit a0edbc6 took 1411 s and, at the review, 171 CPU-minutes. The whole-ADC ramp 846 / 866 / 839 s a corner in the full run, with more simulations than cores (bound 20 minutes). Commit f96f1ff took 1831 s, over the 30 minutes aimed at, before the ladder fault moved to a row of three runs (design notes): met
    * - R7
      - The ramp's DNL resolution (0.26 LSB a sample) equals the model-agreement limit.
      - medium
@@ -226,8 +227,8 @@ Figures are from the full run and the hot run unless named otherwise.
    * - R26
      - CI's corners miss the corner where noise is worst.
      - high
-     - signoff/bf_hot.toml at ss_hot_low and ff_rc_high includes the locked bf_hot limits: offset, noise, kickback and decision on the extracted slice with binflash's cells, and own rows for recovery, headroom and fold ratio with 10 samples, alpha and ro1/ro3. The locked offset row names no corners and samples ss_hot_low alone, so an own row samples ff_rc_high.
-     - hot run: offset 1.92 mV (ss_hot_low, 30 samples), 2.03 mV at ff_rc_high (``signoff sim``, 30 samples), kickback 0.110 / 0.148 mV, decision 0.615 / 0.466 ns, headroom least 89.4 mV with mismatch, alpha 0.972 / 0.980: met; noise 0.635 / 0.626 mV and ro1/ro3 9.83 at ss_hot_low: missed, pending. 5.6 CPU-minutes
+     - signoff/bf_hot.toml at ss_hot_low and ff_rc_high includes the locked bf_hot limits: offset, noise, kickback and decision on the extracted slice with binflash's cells, and own rows for recovery, headroom and fold ratio with 10 samples, alpha and ro1/ro3. The locked offset row names no corners and samples ss_hot_low alone, so an own row samples ff_rc_high, and the own sampled rows name both crossings.
+     - hot run: offset 1.92 mV (ss_hot_low, 30 samples), 2.03 mV at ff_rc_high (the own row, 30 samples, in CI), kickback 0.110 / 0.148 mV, decision 0.615 / 0.466 ns, headroom least 89.4 mV with mismatch, alpha 0.972 / 0.980: met; noise 0.635 / 0.626 mV and ro1/ro3 9.83 at ss_hot_low: missed, pending. 65 s in CI on 8 cores, about 8 CPU-minutes (its benches' printed runtimes add to 443 s)
    * - R27
      - Sampling skew at ss_cold costs SNDR: 68 ps rms in the model without mismatch, 64-115 ps with it.
      - medium
@@ -237,7 +238,7 @@ Figures are from the full run and the hot run unless named otherwise.
      - CI's CPU time leaves little room on a small machine (171 CPU-minutes).
      - medium
      - .ci/run prints its CPU time (user and system, children included). The offset deck's transient step went from 5 to 20 ps: the same offsets to the last digit in 20 samples at three corners, 17 s a run down to 6 s, which pays for bf_hot.
-     - see R6
+     - see R6: 162 CPU-minutes, printed by ``.ci/run``
    * - R29
      - Files still open with summaries.
      - low
@@ -264,5 +265,5 @@ Review of the third revision
    * - R32
      - CI's CPU budget had 9 minutes left for bf_hot and the next issue.
      - high
-     - bf_hot takes 5.6 CPU-minutes; the offset step saves about 11 s in each of the 150 offset runs (binflash and bf_hot). The model bench (about 3 CPU-minutes a run, 18 runs) was searched for savings: ramps without per-slice breakpoints moved the end slices' delays by up to 175 ps, reusing the circuit between search steps was slower, and fewer noise slices saved 7 s a run; none was taken (design notes, CI time).
+     - bf_hot takes about 8 CPU-minutes; the offset step saves about 11 s in each of the 150 offset runs (binflash and bf_hot). The model bench (about 3 CPU-minutes a run, 18 runs) was searched for savings: ramps without per-slice breakpoints moved the end slices' delays by up to 175 ps, reusing the circuit between search steps was slower, and fewer noise slices saved 7 s a run; none was taken (design notes, CI time).
      - see R6

@@ -60,7 +60,7 @@ eight others in `signoff/pending`; 3 of 3 planted faults caught; lock compared),
 run `signoff run signoff/bf_hot.toml` of the same commit (6 of 10 items met, the four
 others pending), and the slice run `signoff run signoff/bf_slice.toml` (SIGNOFF PASS:
 DRC, LVS, extraction and slice_kickback on the drawn strip). `.ci/run` from a clean
-clone printed the same figures (below). Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V,
+clone printed the same figures (below), with one more bf_hot row: offset at ff_rc_high. Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V,
 -40 C, passives high), ff_hot (ff, 1.89 V, 105 C, passives low); the hot crossings
 ss_hot_low (ss, 1.71 V, 105 C, passives high) and ff_rc_high (ff, 1.89 V, 105 C,
 passives high). Views: **extracted** means bf_tap, bf_pre and
@@ -114,10 +114,15 @@ At the hot crossings (hot run, ss_hot_low / ff_rc_high, extracted):
 | own: alpha / ro1 over ro3 | >= 0.88 / >= 15 | 0.972 / 9.83 | 0.980 / 18.96 | alpha met; ro1/ro3 **missed** at ss_hot_low (pending) |
 
 Power at ss_cold and ff_hot is printed by the same ramp runs; the locked row judges tt
-only. The whole-ADC ramp took 696 / 712 / 695 s a corner on one core, against the
-architecture's bound of 20 minutes. The full run took 1384 s on 8 cores (spec 1048 s,
-faults 335 s), with `make compare` running beside it; `.ci/run` from a clean clone of
-commit a0edbc6 with an empty HOME passed in 1411 s on 8 cores, with the same figures. The five crossings of the ranges are in doc/crossings.md, the comparison
+only. The whole-ADC ramp took 846 / 866 / 839 s a corner on one core in the full run,
+with more simulations than cores, against the architecture's bound of 20 minutes. The
+full run took 1517 s on 8 cores (spec 1150 s, faults 367 s) and 155 CPU-minutes.
+`.ci/run` from a clean clone of commit 9210540 with an empty HOME passed in 1607 s on 8
+cores and 162 CPU-minutes (user and system, children included, as it prints them;
+binflash's spec check 1136 s, its faults 355 s, bf_hot 65 s), within the 180
+CPU-minutes that a 2-core machine can finish inside CI's limit. Its binflash values
+table is identical to the full run's, and it ended SIGNOFF PASS for bf_slice, SIGNOFF
+OPEN for binflash, bf_hot, bf_bias and bf_clk, and 123 tests passed. The five crossings of the ranges are in doc/crossings.md, the comparison
 with a resistor-loaded pair in doc/compare.md, the longer model records and the sine
 check in doc/model-records.md, the findings of the reviews with their runs in
 doc/design_review.rst.
