@@ -118,10 +118,11 @@ def main() -> int:
     devs = subckt_devices(Path(netlist), "bf_pre")
     m3 = find(devs, "nfet", "INP", "A")
     m5 = find(devs, "pfet", "G5", "A")
-    m1 = find(devs, "pfet", "VBP", "A")
+    m1_devs = find_devices(devs, "pfet", "VBP", "A")
+    m1 = [probe("xdut", name, model) for name, _, model in m1_devs]
     m7 = find(devs, "nfet", "VBN", "TAIL")
     # the fold source's source: VDD, or a node above its degeneration resistors
-    fs = {d[1][2] if d[1][0] == "A" else d[1][0] for d in find_devices(devs, "pfet", "VBP", "A")}
+    fs = {d[1][2] if d[1][0] == "A" else d[1][0] for d in m1_devs}
     if len(fs) != 1:
         raise MeasureError(f"the fold source's pieces have sources on {sorted(fs)}")
     fs = fs.pop()
