@@ -86,13 +86,13 @@ C {lab_pin.sym} 0 490 0 1 {name=l46 lab=VMID}
 C {lab_pin.sym} 0 550 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} -20 520 0 0 {name=l48 lab=VSS}
 T {RD3} -60 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 520 0 0 {name=MR7 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 520 0 0 {name=MR7 L=1 W=39.2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 490 0 1 {name=l49 lab=RT}
 C {lab_pin.sym} 300 520 0 0 {name=l50 lab=VBN}
 C {lab_pin.sym} 340 550 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 340 520 0 1 {name=l52 lab=VSS}
 T {MR7: the replica half-slice is four halves wide (x4 W, x4 current, same densities, fingers as wide as those drawn in bf_pre: the model bins by finger width): its mismatch moves node A of every slice times 1/(1 - alpha), so its area is four halves' (a_cm sigma at ss_cold 29 -> 23 mV, 30 samples, extracted slices); MR7 = two slice tails M7} 260 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 520 0 0 {name=MR3 L=0.15 W=480 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 520 0 0 {name=MR3 L=0.15 W=320 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 490 0 1 {name=l53 lab=AR}
 C {lab_pin.sym} 620 520 0 0 {name=l54 lab=VMID}
 C {lab_pin.sym} 660 550 0 1 {name=l55 lab=RT}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 940 780 0 0 {name=l80 lab=VBN}
 C {lab_pin.sym} 980 810 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 980 780 0 1 {name=l82 lab=VSS}
 T {MRSN: four MS5N} 900 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 780 0 0 {name=MRD L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 780 0 0 {name=MRD L=1.6 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 1 {name=l83 lab=OR}
 C {lab_pin.sym} 1260 780 0 0 {name=l84 lab=OR}
 C {lab_pin.sym} 1300 810 0 1 {name=l85 lab=VSS}

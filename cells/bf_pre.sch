@@ -7,7 +7,7 @@ E {}
 T {bf_pre: folded feedforward-regulated cascode (FRC) preamplifier, one per slice} -400 -700 0 0 0.4 0.4 {}
 T {Sign: INP up draws more from A, less flows through M5 into OUTN: OUTP - OUTN follows INP - INN.} -400 -660 0 0 0.2 0.2 {}
 T {Each cascode gate is driven from the other half: G5 = alpha*AB - V0, G6 = alpha*A - V0 (shifter = follower + R drop + sink); a local common-mode loop (MCT, MC1A/B, MC2A/B, MSD) holds (G5 + G6)/2 on VBS, so node A's common mode is VBS + Vsg5, not (Vsg5 - V0)/(1 - alpha).} -400 -630 0 0 0.2 0.2 {}
-T {tt / ss_cold / ff_hot at T16 (preamp_ac's operating point, schematic): tail 31 / 23 / 43 uA, fold 56 / 41 / 78 uA, shifter 32 / 48 / 18 uA, common-mode loop 4.1 / 3.0 / 5.8 uA, 181 / 181 / 199 uA a slice from VDD (166 / 173 / 177 before the loop); output pole not re-measured since the loop was added.} -400 -600 0 0 0.2 0.2 {}
+T {tt / ss_cold / ff_hot at T16 (preamp_ac's operating point, extracted slice): tail 37 / 27 / 52 uA, fold 56 / 41 / 78 uA, shifter 31 / 47 / 17 uA, common-mode loop 4 / 3 / 6 uA, 178 / 179 / 196 uA a slice from VDD.} -400 -600 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -600 -570 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -600 -540 0 0 {name=p2 lab=INP}
@@ -17,19 +17,19 @@ C {opin.sym} -600 -450 0 0 {name=p5 lab=OUTN}
 C {ipin.sym} -600 -420 0 0 {name=p6 lab=VBN}
 C {ipin.sym} -600 -390 0 0 {name=p7 lab=VBP}
 C {ipin.sym} -600 -360 0 0 {name=p8 lab=VBS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M7 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M7 L=1 W=19.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {M7 tail: mirror of VBN (2 uA/um at L=1), 31 uA at tt} -60 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M3 L=0.15 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M7 tail: mirror of VBN (2 uA/um at L=1), 37 uA at tt; 31 uA (16/1) left noise 0.63 mV at the hot crossings, and gm3 up 1.16x (with the 80/0.15 pair) takes it to 0.57; 20/1 in 4 um fingers put the node ratio at 0.62 (ff_hot), since gm5 does not grow with the tail; nf=8 (2.45 um fingers) fits the strip} -60 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M3 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=A}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {M3 input: W*L = 18 um2 for the pair offset (100/0.15 left 2.5 mV in all); L=0.15 keeps ro3 low (ro1 >= 15 ro3); weak inversion, gm3 377 uS at tt; nf=24 for the cross-quad} 260 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M4 L=0.15 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M3 input: W*L = 12 um2 (offset 1.8-2.2 mV in all, 30 samples; 100/0.15 left 2.5 mV in the first cut); its sources are most of the tail node's capacitance, which only the tail discharges after a sample above the tap: at 120/0.15 the preamplifier's output was 10 mV on the wrong side at ss_cold 2 ns later, at 80/0.15 it is 6-8 mV right; L=0.15 keeps ro3 low (ro1 >= 15 ro3); weak inversion, gm3 0.44 mS at tt; nf=16 for the cross-quad} 260 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M4 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=AB}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=TAIL}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=A}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
-T {M1 fold source: 1.79x the tail at every corner, so a fully steered half keeps 0.8x the tail in its cascode; L=4 W/L=55 for ro1 >= 15 ro3 at Vsd = 0.24 VDD (L=3.5, 5, 6 gave less); its noise is most of the preamp noise; nf as drawn (11 um fingers: the model bins by finger width)} 900 50 0 0 0.15 0.15 {}
+T {M1 fold source: 1.51-1.53x the tail at every corner, so a fully steered half keeps half the tail in its cascode; L=4 W/L=55 for ro1 >= 15 ro3 at Vsd = 0.24 VDD (L=3.5, 5, 6 gave less); its noise is most of the preamp noise; nf as drawn (11 um fingers: the model bins by finger width)} 900 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M2 L=4 W=220 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=VBP}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=A}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=G5}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=OUTN}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=A}
-T {M5 cascode: body at source; 40 uA, gm5 484 uS for the node ratio (0.50-0.53); L=0.2 for ro5 (x < 0.2); W=18 gave 19 % overshoot at ff_hot, W=14 left the sinks under 50 mV with mismatch at ss_cold} 1540 50 0 0 0.15 0.15 {}
+T {M5 cascode: body at source; 37 uA, gm5 453 uS at tt for the node ratio (0.54-0.58); L=0.2 for ro5 (x < 0.2); W=18 gave 19 % overshoot at ff_hot, W=14 left the sinks under 50 mV with mismatch at ss_cold} 1540 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M6 L=0.2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=AB}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=G6}
@@ -105,13 +105,13 @@ C {lab_pin.sym} 620 520 0 0 {name=l56 lab=VBN}
 C {lab_pin.sym} 660 550 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 660 520 0 1 {name=l58 lab=VSS}
 T {MS6N: as MS5N} 580 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 520 0 0 {name=MD1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 520 0 0 {name=MD1 L=1.6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 490 0 1 {name=l59 lab=OUTN}
 C {lab_pin.sym} 940 520 0 0 {name=l60 lab=OUTN}
 C {lab_pin.sym} 980 550 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 980 520 0 1 {name=l62 lab=VSS}
-T {MD1 diode load: sets the output common mode; W*L = 4 um2 (0.5 mV at the input); 14 uA at tt} 900 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 520 0 0 {name=MD2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MD1 diode load: sets the output common mode; W/L 1.25 for gain 3.3-4.3 with the larger gm3; W*L = 3.2 um2: its gate is most of the output's capacitance, and 2.5/2 decided wrong after full scale at ff_rc_high, 1.25/1 raised flicker noise to 0.64 mV at the hot crossings} 900 570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 520 0 0 {name=MD2 L=1.6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 1 {name=l63 lab=OUTP}
 C {lab_pin.sym} 1260 520 0 0 {name=l64 lab=OUTP}
 C {lab_pin.sym} 1300 550 0 1 {name=l65 lab=VSS}
@@ -121,7 +121,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1600 520 0 0 {name=RB1 L=34 model=res_high
 C {lab_pin.sym} 1600 490 0 1 {name=l67 lab=OUTN}
 C {lab_pin.sym} 1600 550 0 1 {name=l68 lab=VSS}
 C {lab_pin.sym} 1580 520 0 0 {name=l69 lab=VSS}
-T {RB1 bleed: 31 k carries most of the cascode current, so the diode gm sets R_L (gain 3.5-3.8) at an output common mode of 0.84-1.02 V} 1540 570 0 0 0.15 0.15 {}
+T {RB1 bleed: 31 k carries most of the cascode current, so the diode gm sets R_L (gain 3.3-4.3) at an output common mode of 0.81-0.95 V; 100 and 200 um raised the common mode at 105 C until the high side's cascode left saturation (two wrong decisions at ss_hot_low)} 1540 570 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 780 0 0 {name=RB2 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 750 0 1 {name=l70 lab=OUTP}
 C {lab_pin.sym} 0 810 0 1 {name=l71 lab=VSS}
@@ -185,11 +185,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1560 0 0 {name=CA6 model=cap_mim_m3_1 W=4 
 C {lab_pin.sym} 320 1530 0 1 {name=l927 lab=AB}
 C {lab_pin.sym} 320 1590 0 1 {name=l928 lab=SK}
 T {CA6: as CA5, from AB} 260 1610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1560 0 0 {name=CF5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1560 0 0 {name=CF5 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 1530 0 1 {name=l929 lab=AB}
 C {lab_pin.sym} 640 1590 0 1 {name=l930 lab=G5}
-T {CF5: 3x3 MIM, AB to G5 (CF6: A to G6): a noiseless fast path around the shifter, against G5 lagging node A (overshoot); 6x6 with a 3x3 CGG across G5-G6 cost the recovery row at ss_cold on the extracted slice (preamp output 23 mV on the wrong side at the clock edge)} 580 1610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1560 0 0 {name=CF6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {CF5: 4x4 MIM, AB to G5 (CF6: A to G6): a noiseless fast path around the shifter, against G5 lagging node A (overshoot); 6x6 with a 3x3 CGG across G5-G6 cost the recovery row at ss_cold on the extracted slice (preamp output 23 mV on the wrong side at the clock edge); 3x3 left 20.1 % of overshoot at ff_hot with the 80/0.15 input pair} 580 1610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1560 0 0 {name=CF6 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 1530 0 1 {name=l931 lab=A}
 C {lab_pin.sym} 960 1590 0 1 {name=l932 lab=G6}
 T {CF6: as CF5, A to G6} 900 1610 0 0 0.15 0.15 {}

@@ -3,8 +3,8 @@
 # sizes of the schematic: W (total, um), L, nf; drawn with exactly this nf
 # (finger W = W/nf: the models bin by finger width)
 array set SZ {
-  M7   {16   1    4}
-  M3   {120  0.15 24}
+  M7   {19.6 1    8}
+  M3   {80   0.15 16}
   M1   {220  4    20}
   M5   {16   0.2  8}
   MF5  {4    1.2  2}
@@ -13,12 +13,12 @@ array set SZ {
   MCT  {16   4    2}
   MC1A {4    0.35 4}
   MSD  {1    1    1}
-  MD1  {2    2    1}
+  MD1  {2    1.6  1}
 }
 # res_high_po_0p35 lengths; RB1/RB2 drawn as a 7-segment snake; R5 0: none (SF5 = G5)
 array set RL {R5 1.5 RB1 34}
 # cap_mim_m3_1 W, L (CA6, CF6 as CA5, CF5); CF5 {}: none
-array set CM {CA5 {4 4} CF5 {3 3}}
+array set CM {CA5 {4 4} CF5 {4 4}}
 
 # slice contract
 set H 30.0
