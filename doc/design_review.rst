@@ -9,19 +9,18 @@ run, corner (tt / ss_cold / ff_hot) and view.
 
 Runs named below:
 
-- **full run**: ``signoff run signoff/binflash.toml`` (8 cores) of 2026-12-22 on commit
-  a02a960, whose circuit is that of commit 6561b43 (the fifth round's attempts on the
-  preamplifier did not land, R23-R25): 42 of 50 spec items, 3 of 3 planted faults. The
-  rows that the earlier run on commit 6561b43 had (ramp, power, offset, noise, kickback,
-  decision, preamp_ac, reg_step, recovery, startup, headroom, the model's skew) read the
-  same to their printed digits; the eight missed items are the pending rows. Its time
-  is under R6 and R28. The slice's
+- **full run**: ``signoff run signoff/binflash.toml`` (8 cores) of 2026-12-23 on the
+  circuit of commit be02b41 (attempt seven on the preamplifier, R23-R25): 45 of 53 spec
+  items passed; the five missed rows are the pending rows, and the three other failed
+  items were pending rows that this circuit met, removed since. 3 of 3 planted faults
+  caught. Its time is under R6 and R28. The slice's
   leaves (bf_tap, bf_pre, bf_latch) are their extracted netlists, capacitance only, with
   parallel fingers merged by ``make extracted``; bf_bias and bf_clk are schematics.
   Figures are given tt / ss_cold / ff_hot.
-- **hot run**: ``signoff run signoff/bf_hot.toml`` of the same day and commit, at
-  ss_hot_low / ff_rc_high: SIGNOFF OPEN, 6 of 10 items met, the four others pending. In
-  ``.ci/run`` of commit 9210540 it has one more row, offset at ff_rc_high (7 of 11 met).
+- **hot run**: ``signoff run signoff/bf_hot.toml`` of the same day and circuit, at
+  ss_hot_low / ff_rc_high: 10 of 14 items passed; fold_ro1_ro3 at ss_hot_low is missed and
+  pending, and the three other failed items were pending rows that this circuit met,
+  removed since.
 - **slice run**: ``signoff run signoff/bf_slice.toml`` of the same day and circuit (kind
   analog, the drawn strip): SIGNOFF PASS.
 - **schematic runs**: ``signoff sim`` runs of the named bench on the schematic (before the
@@ -43,42 +42,42 @@ Review of the plan
      - pfet thresholds near 1 V (Vsg 1.27 V at ss_cold, 10 uA) break every pfet signal path: a pfet-input preamplifier accepts VIN <= 0.3 V at 1.71 V.
      - high
      - One polarity for all 31 slices: nfet input pair folded into pfet regulated cascodes, nfet loads, nfet StrongARM, ladder at 0.90-1.54 V.
-     - full run, headroom_margin: least stack margin 241.1 / 139.5 / 218.8 mV; headroom_margin_mismatch, 10 samples: least 239.5 / 97.6 / 165.8 mV (limit 50): met. At the ff_hot_low crossing the least of 10 samples reads 51.7 mV (doc/crossings.md)
+     - full run, headroom_margin: least stack margin 220.4 / 144.8 / 283.0 mV; headroom_margin_mismatch, 10 samples: least 217.5 / 111.0 / 265.3 mV (limit 50): met. At the crossings the least of 10 samples reads 94.3 mV (ss_rc_low, doc/crossings.md)
    * - R2
      - The regulated node's common mode is undefined at alpha < 1: a_cm = (Vsg5 - V0)/(1 - alpha) multiplies any shifter-to-cascode difference by 3-10.
      - high
      - Replica half-slice in bf_bias servos V0 so a_cm sits mid-window at every corner; per-slice sigma(a_cm) <= 30 mV by device area.
-     - full run, a_cm_sigma (10 samples, T16): 13.7 / 21.4 / 12.7 mV (limit 30): met. The local common-mode loop on G5/G6 (design notes, item 47) takes the shifter's common-mode gain to 0.33-0.41, so errors reach node A about 1.6 times instead of 1/(1 - alpha) times; a_cm at T16 within 7-11 mV of the replica's target once the replica's fingers match the drawn ones (design notes, item 45). Servo rows under case 3
+     - full run, a_cm_sigma (10 samples, T16): 10.6 / 17.0 / 8.9 mV (limit 30): met. The local common-mode loop on G5/G6 (design notes, item 47) takes the shifter's common-mode gain to 0.33-0.41, so errors reach node A about 1.6 times instead of 1/(1 - alpha) times; a_cm at T16 within 7-11 mV of the replica's target once the replica's fingers match the drawn ones (design notes, item 45). Servo rows under case 3
    * - R3
      - The preamplifier rails after a full-scale sample and recovers too late for the next one.
      - high
      - Fold current above the whole tail (R10), so that a fully steered half keeps its cascode on; diode loads with bleed resistors bound the swing; an own recovery row (R21).
-     - full run, recovery (320 mV for 5 ns, then 10 mV of the other sign 2 ns before the edge, both signs): 0 wrong decisions at every corner; decision 0.62 / 1.39 / 0.36 ns. At ss_cold the preamplifier's output is still 10.7 mV on the wrong side at the clock edge and the latch decides right: met, with no margin there (design notes, item 52). At the ss_hot_low and ff_rc_high crossings the latch now decides wrong once, with the output 18.4 / 14.5 mV on the wrong side (doc/crossings.md; pending, crossings_recovery): open
+     - full run, recovery (320 mV for 5 ns, then 10 mV of the other sign 2 ns before the edge, both signs): 0 wrong decisions at every corner, the preamplifier's output 33.6 / 7.5 / 43.9 mV on the right side at the clock edge (own row recovery_margin, >= 5 mV); decision 0.76 / 1.72 / 0.43 ns; hot run, 0 wrong decisions, 12.9 / 7.0 mV at ss_hot_low / ff_rc_high: met (attempt seven, design notes, item 72)
    * - R4
      - Sampling skew between slices is invisible to a model fed clock-to-Q delays.
      - medium
      - One polarity (R1); per-slice aperture delay in the model; preamplifier pole >= 250 MHz.
-     - One polarity built. The model samples each slice at its own aperture delay, found by a 0.1 V/ns ramp through its tap on the 31 extracted slices (full run, model bench, which prints each slice's delays): skew 40.2 / 68.2 / 42.9 ps rms without mismatch, 38-44 / 64-115 / 40-46 ps over 5 mismatch samples, against the architecture's 50 ps; the model's SNDR with these delays is 29.8-31.2 dB (binding 28 dB met; the 30 dB stretch row missed in one ss_cold sample). Open at ss_cold, where the end slices T1 and T31 lag, and the output pole is 0.285 / 0.252 / 0.286 GHz (make compare, extracted) against 0.6 GHz (pending, bf_pre_targets)
+     - One polarity built. The model samples each slice at its own aperture delay, found by a 0.1 V/ns ramp through its tap on the 31 extracted slices (full run, model bench, which prints each slice's delays): skew 36.4 / 74.2 / 33.2 ps rms without mismatch, 37-45 / 81-117 / 33-40 ps over 5 mismatch samples, against the architecture's 50 ps; the model's SNDR with these delays is 29.6-31.3 dB (binding 28 dB met; the 30 dB stretch row missed in ss_cold samples). Open at ss_cold, where the end slices T1, T2, T30 and T31 carry the spread (design notes, item 73), and the output pole is 0.294 / 0.259 / 0.299 GHz (make compare, extracted) against 0.6 GHz (pending, bf_pre_targets)
    * - R5
      - The regulation bench watched the outputs and the differential mode only.
      - medium
      - reg_step observes node A differentially and in common mode and the cascode current, with the latch as load, and steps both modes.
-     - full run, reg_step: overshoot 14.4 / 16.9 / 17.2 % (met); settling 2.78 / 2.86 / 4.65 ns against 1 ns (differential node A 2.78 / 2.86 / 3.01 ns, common mode 2.67 / 2.36 / 4.65 ns; 7.62 / 6.76 / 7.39 ns before the common-mode loop): missed, pending after four recorded attempts (design notes)
+     - full run, reg_step: overshoot 15.4 / 14.0 / 18.8 % (met); settling 2.94 / 3.00 / 4.47 ns against 1 ns (7.62 / 6.76 / 7.39 ns before the common-mode loop): missed, pending after seven recorded attempts (design notes)
    * - R6
      - CI would take 1.5-2 hours.
      - medium
      - Offsets by successive approximation in a .control loop; a small encoder; only needed nodes saved; every bench prints its runtime.
-     - ``.ci/run`` from a clean clone of commit 9210540 with an empty HOME: 1607 s in all on 8 cores and 162 CPU-minutes as it prints them (binflash spec check 1136 s, its faults 355 s, bf_hot 65 s; SIGNOFF PASS for bf_slice, SIGNOFF OPEN for binflash, bf_hot, bf_bias and bf_clk, 123 tests passed); commit a0edbc6 took 1411 s and, at the review, 171 CPU-minutes. The whole-ADC ramp 846 / 866 / 839 s a corner in the full run, with more simulations than cores (bound 20 minutes). Commit f96f1ff took 1831 s, over the 30 minutes aimed at, before the ladder fault moved to a row of three runs (design notes): met
+     - ``.ci/run`` from a clean clone of commit 9210540 with an empty HOME: 1607 s in all on 8 cores and 162 CPU-minutes as it prints them (binflash spec check 1136 s, its faults 355 s, bf_hot 65 s; SIGNOFF PASS for bf_slice, SIGNOFF OPEN for binflash, bf_hot, bf_bias and bf_clk, 123 tests passed); commit a0edbc6 took 1411 s and, at the review, 171 CPU-minutes. The whole-ADC ramp 741 / 740 / 715 s a corner in the full run, with more simulations than cores (bound 20 minutes). Commit f96f1ff took 1831 s, over the 30 minutes aimed at, before the ladder fault moved to a row of three runs (design notes): met
    * - R7
      - The ramp's DNL resolution (0.26 LSB a sample) equals the model-agreement limit.
      - medium
      - DNL normalised to the run's mean code width; the model runs the transistor ramp's 128 VIN values and ladder-end voltages.
-     - full run, ramp: DNL 0.244 / 0.244 / 0.244 LSB, 0 code errors; model_agreement (the model without mismatch on the ramp's 128 VIN values and ladder ends): gap 0.028 / 0 / 0.028 LSB against 0.25; on its own 2048-point ramp the model reads 0.058 / 0.041 / 0.060 LSB (own row model_dnl_systematic): fixed
+     - full run, ramp: DNL 0.244 / 0.244 / 0.244 LSB, 0 code errors; model_agreement (the model without mismatch on the ramp's 128 VIN values and ladder ends): gap 0.028 / 0 / 0.017 LSB against 0.25; on its own 2048-point ramp the model reads 0.042 / 0.053 / 0.069 LSB (own row model_dnl_systematic): fixed
    * - R8
      - The offset budget has no room for a 30-sample estimate (13 % standard error).
      - high
      - Designed for sigma <= 2.4 mV on the schematic at every corner.
-     - full run, offset (30 samples, extracted): 1.82 / 1.65 / 1.91 mV against 3.0; on the schematic 2.24 / 2.23 / 2.26 mV against the 2.4 mV design target: met
+     - full run, offset (30 samples, extracted): 2.03 / 1.89 / 2.10 mV against 3.0, with the 80/0.15 input pair of attempt seven (2.24 / 2.23 / 2.26 mV on the schematic of the 120/0.15 pair, against the 2.4 mV design target): met
    * - R9
      - Latency stated two ways.
      - low
@@ -88,7 +87,7 @@ Review of the plan
      - The encoder's hold rows would pass whatever is built if the 3 ns latest arrival were also the earliest.
      - medium
      - SDC input delays referred to CLK_E, maximum from the slowest decision plus CLK_E's lead at ss_cold, minimum from the earliest simulated SR change at ff_hot.
-     - full run, clk_timing: CLK_E leads CLK_S by 0.237 / 0.340 / 0.205 ns and the SR outputs change 0.621 / 1.105 / 0.459 ns (full scale) to 0.882 / 1.778 / 0.588 ns (10 mV) after CLK_E, inside the SDC's 0.40-3.34 ns (own rows sr_window_min, sr_window_max); encoder_flow at 10 ns with 5 % derate: setup slack 3.92 / 5.96 ns, hold slack 0.146 / 0.133 ns (slow / fast), 0 route violations: fixed
+     - full run, clk_timing: CLK_E leads CLK_S by 0.237 / 0.340 / 0.205 ns and the SR outputs change 0.668 / 1.193 / 0.482 ns (full scale) to 1.023 / 2.098 / 0.657 ns (10 mV) after CLK_E, inside the SDC's 0.40-3.34 ns (own rows sr_window_min, sr_window_max); encoder_flow at 10 ns with 5 % derate: setup slack 3.92 / 5.96 ns, hold slack 0.146 / 0.133 ns (slow / fast), 0 route violations: fixed
    * - case 2
      - No configuration of kind analog judged the drawn slice, so its extracted rows could pass on the schematic.
      - high
@@ -98,7 +97,7 @@ Review of the plan
      - The replica servo's stability was judged with one slice as its load.
      - medium
      - startup loads bf_bias with all 31 preamplifiers and steps the supply by 20 mV after start-up; own rows servo_overshoot and servo_settle.
-     - full run, servo_overshoot 2.77 / 2.14 / 4.05 % (limit 20), servo_settle 86.0 / 105.5 / 74.9 ns (limit 200), with the extracted preamplifiers as load: met. The servo tail was made four times as wide when the extracted load took ff_hot to 228 ns and the ff_rc_high crossing to 247 ns (design notes, item 43); at the ff_rc_high crossing it now reads 102.0 ns (doc/crossings.md)
+     - full run, servo_overshoot 2.17 / 1.60 / 3.70 % (limit 20), servo_settle 83.4 / 102.0 / 73.0 ns (limit 200), with the extracted preamplifiers as load: met. The servo tail was made four times as wide when the extracted load took ff_hot to 228 ns and the ff_rc_high crossing to 247 ns (design notes, item 43); at the ff_rc_high crossing it now reads 99.0 ns (doc/crossings.md)
 
 Review of the first cut
 -----------------------
@@ -116,17 +115,17 @@ Review of the first cut
      - Fold 29 uA against a 32 uA tail left the cascode 13 uA: a 2 mV differential step moved A - AB by 2.72 mV (node ratio 1.36); fully steered, one cascode cut off (recovery 8.7 ns at ss_cold).
      - high
      - Fold sources 220/4 (1.79 times the whole tail at every corner), M5 16/0.2 (about 40 uA at tt); own rows node_ratio (<= 0.6) and recovery.
-     - full run, node_ratio 0.460 / 0.464 / 0.493; recovery 0 wrong decisions at every corner: fixed
+     - full run, node_ratio 0.548 / 0.541 / 0.575; recovery 0 wrong decisions at every corner: fixed at the locked corners; at the ff_cold_high and ss_rc_low crossings 0.612 / 0.616 (doc/crossings.md; pending, crossings_node_ratio)
    * - R11
      - Regulation settling followed the output pole: 2.6 / 2.9 / 2.7 ns differential against 1 ns.
      - high
      - A low-gain, wide-band FRC (gain about 3.5), diode loads with bleed resistors, no sense resistors. Four attempts recorded in the design notes; the fourth, a local common-mode loop on G5/G6, took the common mode from 6.8-7.6 ns to 2.4-4.6 ns, and the differential part settles in 2.8-3.0 ns.
-     - full run, reg_step settle 2.78 / 2.86 / 4.65 ns against 1 ns (7.62 / 6.76 / 7.39 before the common-mode loop): missed, pending (regulation_settle) with the analysis
+     - full run, reg_step settle 2.94 / 3.00 / 4.47 ns against 1 ns (7.62 / 6.76 / 7.39 before the common-mode loop): missed, pending (regulation_settle) with the analysis
    * - R12
      - Offset sigma 2.68 / 2.80 / 2.63 mV on the schematic left no margin for the drawn slice.
      - high
      - Input pair 120/0.15, latch pair 24/0.2, loads 2/2 with bleed resistors; designed to 2.4 mV on the schematic.
-     - full run, offset on the extracted slice 1.82 / 1.65 / 1.91 mV (30 samples) against 3.0: fixed
+     - full run, offset on the extracted slice 2.03 / 1.89 / 2.10 mV (30 samples) against 3.0: fixed
    * - R13
      - The preamplifier's own kickback isolation was not shown against a resistor-loaded pair.
      - medium
@@ -164,17 +163,17 @@ Review of the revised plan
      - Settling in 1 ns does not fit a gain of 10 with a 250 MHz pole: node A's late part x grows with the gain.
      - high
      - Gain 3.5-3.8 into diode-and-bleed loads, cascode current about 40 uA (x small: node_ratio <= 0.53). The output pole reached 0.32-0.37 GHz, not the 0.6 GHz aimed at.
-     - full run, noise bench gain_pre 3.48 / 3.78 / 3.59; reg_step as R11 (missed, pending); output pole 0.285 / 0.252 / 0.286 GHz (make compare, extracted; pending, bf_pre_targets)
+     - full run, noise bench gain_pre 3.79 / 4.19 / 3.84; reg_step as R11 (missed, pending); output pole 0.294 / 0.259 / 0.299 GHz (make compare, extracted; pending, bf_pre_targets)
    * - R18
      - Gain 10 at a 0.7-0.9 V output common mode breaks the offset budget.
      - high
      - Offset budget at a gain of about 3.5: input pair 120/0.15, latch pair 24/0.2, loads 2/2 with bleed resistors.
-     - full run, offset 1.82 / 1.65 / 1.91 mV: fixed
+     - full run, offset 2.03 / 1.89 / 2.10 mV: fixed
    * - R19
      - The Ro formula alone is 22 % off at alpha = 0.85 and ro1 = 8 ro3.
      - high
      - ro1 >= 15 ro3 by fold sources at L = 4 (own row fold_ro1_ro3). alpha >= 0.88 (own row shifter_alpha): followers' bodies on their sources in isolated p-wells, with a local common-mode loop on G5/G6 so that node A's common mode no longer carries 1/(1 - alpha) (R2). The first two attempts, bodies on sources without the loop (a_cm 85-106 mV) and bodies on VSS (alpha 0.79-0.84), are in the design notes.
-     - full run, fold_ro1_ro3 16.5 / 16.4 / 15.7; shifter_alpha 0.964 / 0.901 / 0.978 with the followers' bodies on their sources and the common-mode loop (design notes, item 47; 0.824 / 0.794 / 0.836 before); preamp_ro 7.7 / 11.3 / 7.3 % against 20: fixed
+     - full run, fold_ro1_ro3 18.6 / 18.3 / 17.5; shifter_alpha 0.966 / 0.908 / 0.979 with the followers' bodies on their sources and the common-mode loop (design notes, item 47; 0.824 / 0.794 / 0.836 before); preamp_ro 7.0 / 10.3 / 6.5 % against 20: fixed
    * - R20
      - Drawn leaves joined by a SPICE level above leave the slice's own wiring unextracted.
      - high
@@ -184,12 +183,12 @@ Review of the revised plan
      - A near-Nyquist input shows the slow large-signal response (first cut, tt: 26.3 dB sine-fit SNDR against 32.1 dB for an ideal quantiser).
      - high
      - R10's currents and an own recovery row. The output pole stayed at 0.32-0.37 GHz.
-     - full run, recovery: 0 wrong decisions at every corner (no margin at ss_cold, see R3). ``make sine-check`` on commit 6561b43 (64 samples at 31/64 fs, no mismatch, doc/model-records.md): sine-fit SNDR on transistors 32.31 / 28.60 / 31.56 dB against 31.24 dB for an ideal quantiser, the model 32.46 / 30.36 / 31.67 dB on the same input, 4 / 16 / 10 codes of 64 differ by 1 LSB: fixed at tt and ff_hot; at ss_cold 2.6 dB remain lost and the model is 1.8 dB optimistic (memory left out). At the ss_hot_low and ff_rc_high crossings recovery now decides wrong once (doc/crossings.md; pending, crossings_recovery)
+     - full run, recovery: 0 wrong decisions at every corner, 7.5 mV of margin at ss_cold (see R3). ``make sine-check`` on commit 6561b43 (64 samples at 31/64 fs, no mismatch, doc/model-records.md): sine-fit SNDR on transistors 32.31 / 28.60 / 31.56 dB against 31.24 dB for an ideal quantiser, the model 32.46 / 30.36 / 31.67 dB on the same input, 4 / 16 / 10 codes of 64 differ by 1 LSB: fixed at tt and ff_hot; at ss_cold 2.6 dB remain lost and the model is 1.8 dB optimistic (memory left out). The sine check was not run again on the circuit of attempt seven; at every crossing recovery decides right (doc/crossings.md)
    * - R22
      - Sense resistors RD5/RD6 in the cascode drains cost 60 mV of headroom at ss_cold and add a pole.
      - low
      - RD5/RD6 removed; reg_step reads the cascode current on a bench copy of bf_pre whose outputs are held by 1 nF through 0 V meters.
-     - full run, headroom_margin 241.1 / 139.5 / 218.8 mV; reg_step prints the cascode current's settling (2.57 / 2.61 / 2.65 ns): fixed
+     - full run, headroom_margin 220.4 / 144.8 / 283.0 mV; reg_step prints the cascode current's settling (2.57 / 2.61 / 2.65 ns): fixed
 
 Review of the drawn slice
 -------------------------
@@ -197,8 +196,10 @@ Review of the drawn slice
 Read when the model, the flow and the datasheet had landed (commit 5467c15), with reg_step
 re-run at tt and an operating point of its deck. The fifth round on the preamplifier
 answered R23-R25 with two attempts, on the schematic and then on a redrawn bf_pre; neither
-landed (design notes, items 54-70), and the circuit is still that of commit 5467c15.
-Figures are from the full run and the hot run unless named otherwise.
+landed (design notes, items 54-70). The sixth round's attempt seven landed (design notes,
+items 72-75): the tail from 31 to 37 uA, the input pair from 120/0.15 to 80/0.15, loads
+2/1.6 and CF5/CF6 4 x 4 um, with the replica alike and bf_pre redrawn. Figures are from
+the full run and the hot run unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -212,28 +213,28 @@ Figures are from the full run and the hot run unless named otherwise.
    * - R23
      - The regulation's slow part is the level shifter: with the outputs held, G5 - G6 reaches 49 % of its step 0.70 ns after the input edge, and the cascode current settles in 2.57 ns at tt.
      - high
-     - reg_step prints shifter_tau_ns on the held copy (own row shifter_tau, <= 0.2 ns). A sweep of three followers and five drop resistors at tt and ss_cold (design notes, the shifter sweep) halved the shifter's output resistance (7.0 to 2.3 kohm) but took its time constant only from 0.65 to 0.48 ns: node A's own difference takes 0.30 ns to 63 %, and with an ideal shifter G5 - G6 still takes 0.34 ns. Attempts five and six of regulation_settle: 4.57 / 3.57 / 2.83 ns and 3.87 / 3.03 / 5.04 ns on the schematic. Meeting 1 ns would take about 0.47 mA a slice, 26 mW for 31 slices (design notes).
-     - full run, shifter_tau 0.80 / 0.82 / 0.83 ns, regulation_settle 2.78 / 2.86 / 4.65 ns: missed, both pending; regulation_settle after six recorded attempts
+     - reg_step prints shifter_tau_ns on the held copy (own row shifter_tau, <= 0.2 ns). A sweep of three followers and five drop resistors at tt and ss_cold (design notes, the shifter sweep) halved the shifter's output resistance (7.0 to 2.3 kohm) but took its time constant only from 0.65 to 0.48 ns: node A's own difference takes 0.30 ns to 63 %, and with an ideal shifter G5 - G6 still takes 0.34 ns. Attempts five and six of regulation_settle: 4.57 / 3.57 / 2.83 ns and 3.87 / 3.03 / 5.04 ns on the schematic; attempt seven, which did not aim at the shifter, 2.94 / 3.00 / 4.47 ns extracted. Meeting 1 ns would take about 0.47 mA a slice, 26 mW for 31 slices (design notes).
+     - full run, shifter_tau 0.74 / 0.75 / 0.77 ns, regulation_settle 2.94 / 3.00 / 4.47 ns: missed, both pending; regulation_settle after seven recorded attempts, shifter_tau after three
    * - R24
      - The preamplifier spends its current away from its input pair: fold sources 2 x 56 uA at gm1 = 1.55 gm3, noise 0.552 mV at tt and over 0.6 mV at the hot crossings, power 12.46 mW.
      - high
-     - Own rows fold_ratio (>= 1.2, T1/T16/T31, with mismatch), fold_ratio_tt (<= 1.4), gm1_gm3 (<= 0.7, the degenerated value where the fold source has source resistors), noise_margin (<= 0.54 mV), power_budget (<= 12.3 mW); preamp_ac prints idd_ua and gm1_gm3, headroom each slice's fold ratio. Attempt six (fold 1.34 times the tail on 2 k source resistors, loads 1.7/1.7 with a 200 um bleed) met every row on the schematic, noise 0.515 / 0.467 / 0.515 mV and 0.548 / 0.576 mV at the hot crossings, but on the redrawn cell recovery decided wrong at every corner (design notes, item 69), so it was reverted. The noise at ss_hot_low is 39 % the shifter sinks' (item 71).
-     - full run, fold_ratio least 1.73 with mismatch (met), fold_ratio_tt 1.80, gm1_gm3 1.55, noise_margin 0.552 / 0.468 / 0.554 mV, power_budget 12.46 mW: missed, pending
+     - Own rows fold_ratio (>= 1.2, T1/T16/T31, with mismatch), fold_ratio_tt (<= 1.4), gm1_gm3 (<= 0.7, the degenerated value where the fold source has source resistors), noise_margin (<= 0.54 mV), power_budget (<= 12.3 mW); preamp_ac prints idd_ua and gm1_gm3, headroom each slice's fold ratio. Attempt six (fold 1.34 times the tail on 2 k source resistors, loads 1.7/1.7 with a 200 um bleed) met every row on the schematic, noise 0.515 / 0.467 / 0.515 mV and 0.548 / 0.576 mV at the hot crossings, but on the redrawn cell recovery decided wrong at every corner (design notes, item 69), so it was reverted. The noise at ss_hot_low is 39 % the shifter sinks' (item 71). Attempt seven spends the current on the input pair instead: the tail from 31 to 37 uA (gm3 0.38 to 0.44 mS at tt) refers every other device's noise through a larger gm3, and the fold ratio falls to 1.51 since the cascode's current stays at node A's target; a larger tail takes the node ratio over 0.6 (sweep in the design notes, sixth round).
+     - full run, fold_ratio least 1.46 with mismatch, noise_margin 0.487 / 0.422 / 0.492 mV, power_budget 12.15 mW: met; hot run, noise 0.570 / 0.549 mV: met; fold_ratio_tt 1.51 and gm1_gm3 1.33: missed after three recorded attempts, pending
    * - R25
      - A slice keeps memory of a full-scale sample at the hot crossings: one wrong decision each, the output 18.4 / 14.5 mV on the wrong side.
      - high
-     - recovery prints the output's margin at the clock edge for both signs (vod_fall_mv, vod_rise_mv, vod_mv); own row recovery_margin (>= 5 mV) in binflash and bf_hot. At 105 C the full-scale sample drives the outputs furthest apart (464 mV at ss_hot_low against 254 at ss_cold) and the diode load is slowest; wider loads mend recovery there but take noise over 0.6 mV (design notes, item 67).
-     - full run, recovery_margin 16.0 / -10.7 / 27.3 mV (decisions right); hot run, recovery 1 / 1 wrong decisions, margin -18.4 / -14.5 mV: missed, pending
+     - recovery prints the output's margin at the clock edge for both signs (vod_fall_mv, vod_rise_mv, vod_mv); own row recovery_margin (>= 5 mV) in binflash and bf_hot. At 105 C the full-scale sample drives the outputs furthest apart (464 mV at ss_hot_low against 254 at ss_cold) and the diode load is slowest; wider loads mend recovery there but take noise over 0.6 mV (design notes, item 67). Attempt seven: at ss_cold the tail node, left 0.25 V high by the sample above the tap, is discharged by the tail alone; the input pair at 80/0.15 takes a third of its capacitance away, and loads of 3.2 um2 (2/1.6) put less gate on the outputs (design notes, item 72).
+     - full run, recovery_margin 33.6 / 7.5 / 43.9 mV; hot run, recovery 0 / 0 wrong decisions, margin 12.9 / 7.0 mV: met
    * - R26
      - CI's corners miss the corner where noise is worst.
      - high
      - signoff/bf_hot.toml at ss_hot_low and ff_rc_high includes the locked bf_hot limits: offset, noise, kickback and decision on the extracted slice with binflash's cells, and own rows for recovery, headroom and fold ratio with 10 samples, alpha and ro1/ro3. The locked offset row names no corners and samples ss_hot_low alone, so an own row samples ff_rc_high, and the own sampled rows name both crossings.
-     - hot run: offset 1.92 mV (ss_hot_low, 30 samples), 2.03 mV at ff_rc_high (the own row, 30 samples, in CI), kickback 0.110 / 0.148 mV, decision 0.615 / 0.466 ns, headroom least 89.4 mV with mismatch, alpha 0.972 / 0.980: met; noise 0.635 / 0.626 mV and ro1/ro3 9.83 at ss_hot_low: missed, pending. 65 s in CI on 8 cores, about 8 CPU-minutes (its benches' printed runtimes add to 443 s)
+     - hot run: offset 2.12 mV (ss_hot_low, 30 samples), 2.21 mV at ff_rc_high (the own row, 30 samples), noise 0.570 / 0.549 mV, kickback 0.077 / 0.100 mV, decision 0.73 / 0.57 ns, recovery right with 12.9 / 7.0 mV, headroom least 174.4 mV with mismatch, alpha 0.973 / 0.980: met; ro1/ro3 10.9 at ss_hot_low: missed, pending (a lower node A target raised it to 12.4-13.7 but took alpha at ss_cold under 0.88, design notes, item 74). In the hot run 68 s on 8 cores, about 8 CPU-minutes (its benches' time: user 497 s); 65 s in CI of commit 9210540
    * - R27
      - Sampling skew at ss_cold costs SNDR: 68 ps rms in the model without mismatch, 64-115 ps with it.
      - medium
-     - Own row skew (<= 50 ps rms, model without mismatch); it needs the faster shifter of R23, which this topology does not give.
-     - full run, skew 40.2 / 68.2 / 42.9 ps rms; sndr_stretch 29.78 dB in one ss_cold sample: missed, pending
+     - Own row skew (<= 50 ps rms, model without mismatch). The spread at ss_cold is the end slices' (T1, T2, T30, T31), whose search ramps start 20-60 mV from their taps at the ladder's ends (design notes, item 73); attempt seven moved it, and no attempt has aimed at it yet.
+     - full run, skew 36.4 / 74.2 / 33.2 ps rms (68.2 ps at ss_cold before attempt seven; 86.3 ps with a 60/0.15 pair, scratch); sndr_stretch 29.59 dB at least in the ss_cold samples: missed, pending
    * - R28
      - CI's CPU time leaves little room on a small machine (171 CPU-minutes).
      - medium

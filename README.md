@@ -15,10 +15,11 @@ that abut pin to pin, and every slice row below runs on their extracted netlists
 real-number SystemVerilog model in Icarus takes each slice's offset, noise and aperture
 delay from block simulations on those extracted slices, and the encoder goes through the
 stock OpenROAD flow. binflash is not signed off. The regulation loop's settling misses
-its locked row (2.8-4.6 ns against 1 ns, six attempts recorded), and at the two hot
-crossings of the ranges, which CI judges since (bf_hot), the slice's noise misses its
-locked 0.6 mV (0.635 / 0.626 mV). bf_bias and bf_clk are not drawn yet. Every such row
-stands in `signoff/pending` with its figure and reason. doc/datasheet.md has pins,
+its locked row (2.9-4.5 ns against 1 ns, seven attempts recorded); every other locked
+row is met at the three locked corners and, since CI judges them (bf_hot), at the two hot
+crossings of the ranges. Four of the project's own rows for the preamplifier and the
+model's sampling skew stay missed, bf_bias and bf_clk are not drawn yet, and every such
+row stands in `signoff/pending` with its figure and reason. doc/datasheet.md has pins,
 timing, every row at every corner and the curves.
 
 ```
@@ -54,78 +55,73 @@ right), drawn by `make plots` from the layout that `make layout` writes.
 
 ## Results
 
-From the full run `signoff run signoff/binflash.toml` of 2026-12-22 on 8 cores, on
-commit a02a960, whose circuit is that of commit 6561b43 (42 of 50 spec items met, the
-eight others in `signoff/pending`; 3 of 3 planted faults caught; lock compared), the hot
-run `signoff run signoff/bf_hot.toml` of the same commit (6 of 10 items met, the four
-others pending), and the slice run `signoff run signoff/bf_slice.toml` (SIGNOFF PASS:
-DRC, LVS, extraction and slice_kickback on the drawn strip). `.ci/run` from a clean
-clone printed the same figures (below), with one more bf_hot row: offset at ff_rc_high. Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V,
--40 C, passives high), ff_hot (ff, 1.89 V, 105 C, passives low); the hot crossings
-ss_hot_low (ss, 1.71 V, 105 C, passives high) and ff_rc_high (ff, 1.89 V, 105 C,
-passives high). Views: **extracted** means bf_tap, bf_pre and
-bf_latch extracted from their layouts (capacitance only) with bf_bias and bf_clk as
-schematics; **model** is the real-number model with its slice parameters simulated on
-the extracted slices at the row's corner and seed; **RTL** and **flow** are the
-encoder in Icarus and after the stock OpenROAD flow. doc/datasheet.md gives every row,
-the project's own rows too.
+From the full run `signoff run signoff/binflash.toml` of 2026-12-23 on 8 cores, on the
+circuit of commit be02b41 (attempt seven on the preamplifier: design notes, sixth round;
+45 of 53 spec items passed, the five missed rows in `signoff/pending`, and three pending
+rows that the new circuit met were then removed; 3 of 3 planted faults caught; lock
+compared), the hot run `signoff run signoff/bf_hot.toml` of the same circuit (met all
+but one own row, ro1/ro3 at ss_hot_low), and the slice run `signoff run
+signoff/bf_slice.toml` (SIGNOFF PASS: DRC, LVS, extraction and slice_kickback on the
+drawn strip). Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high),
+ff_hot (ff, 1.89 V, 105 C, passives low); the hot crossings ss_hot_low (ss, 1.71 V,
+105 C, passives high) and ff_rc_high (ff, 1.89 V, 105 C, passives high). Views:
+**extracted** means bf_tap, bf_pre and bf_latch extracted from their layouts
+(capacitance only) with bf_bias and bf_clk as schematics; **model** is the real-number
+model with its slice parameters simulated on the extracted slices at the row's corner
+and seed; **RTL** and **flow** are the encoder in Icarus and after the stock OpenROAD
+flow. doc/datasheet.md gives every row, the project's own rows too.
 
 | row | limit | tt | ss_cold | ff_hot | view | status |
 |---|---|---:|---:|---:|---|---|
 | ramp: largest \|DNL\|, whole ADC, 128 samples | <= 0.5 LSB | 0.244 | 0.244 | 0.244 | extracted | met |
 | ramp: missing and out-of-order codes | 0 | 0 | 0 | 0 | extracted | met |
-| power at 100 MS/s | <= 13 mW at tt | 12.46 | (11.66) | (14.37) | extracted | met |
-| model_agreement: DNL gap, model against the ramp | <= 0.25 LSB | 0.028 | 0 | 0.028 | model, extracted | met |
-| offset sigma, 30 samples | <= 3 mV | 1.82 | 1.65 | 1.91 | extracted | met |
-| noise (estimate from .noise) | <= 0.6 mV rms | 0.552 | 0.468 | 0.555 | extracted | met |
-| kickback at T16 | <= 3 mV (stretch 1) | 0.115 | 0.074 | 0.181 | extracted | met, stretch met |
-| decision at 10 mV overdrive | <= 3 ns | 0.615 | 1.390 | 0.361 | extracted | met |
-| model \|DNL\|, worst of 5 samples | <= 0.8 LSB | 0.38 | 0.35 | 0.40 | model | met |
+| power at 100 MS/s | <= 13 mW at tt | 12.15 | | | extracted | met |
+| model_agreement: DNL gap, model against the ramp | <= 0.25 LSB | 0.028 | 0 | 0.017 | model, extracted | met |
+| offset sigma, 30 samples | <= 3 mV | 2.03 | 1.89 | 2.10 | extracted | met |
+| noise (estimate from .noise) | <= 0.6 mV rms | 0.487 | 0.422 | 0.492 | extracted | met |
+| kickback at T16 | <= 3 mV (stretch 1) | 0.081 | 0.053 | 0.118 | extracted | met, stretch met |
+| decision at 10 mV overdrive | <= 3 ns | 0.761 | 1.716 | 0.433 | extracted | met |
+| model \|DNL\|, worst of 5 samples | <= 0.8 LSB | 0.41 | 0.38 | 0.42 | model | met |
 | model missing codes, 5 samples | 0 | 0 | 0 | 0 | model | met |
-| model SNDR at 2047/4096 fs, least of 5 samples | >= 28 dB (stretch 30) | 30.76 | 29.78 | 30.81 | model | met; stretch missed in one ss_cold sample |
-| Gm formula against .ac | <= 20 % | 0.20 | 0.21 | 0.27 | extracted | met |
-| Ro formula against .ac | <= 20 % | 7.7 | 11.3 | 7.3 | extracted | met |
-| regulation overshoot | <= 20 % | 14.4 | 16.9 | 17.2 | extracted | met |
-| regulation settling to 1 % | <= 1 ns | 2.78 | 2.86 | 4.65 | extracted | **missed** (pending) |
-| bias start-up after the supply ramp | <= 10 us | 1.49 | 3.62 | 0 | extracted | met |
+| model SNDR at 2047/4096 fs, least of 5 samples | >= 28 dB (stretch 30) | 30.79 | 29.59 | 30.89 | model | met; stretch missed at ss_cold |
+| Gm formula against .ac | <= 20 % | 0.24 | 0.24 | 0.31 | extracted | met |
+| Ro formula against .ac | <= 20 % | 7.0 | 10.3 | 6.5 | extracted | met |
+| regulation overshoot | <= 20 % | 15.4 | 14.0 | 18.8 | extracted | met |
+| regulation settling to 1 % | <= 1 ns | 2.94 | 3.00 | 4.47 | extracted | **missed** (pending) |
+| bias start-up after the supply ramp | <= 10 us | 1.53 | 3.65 | 0 | extracted | met |
 | encoder bench: failures / vectors / unknown after reset | 0 / >= 500 / 0 | 0 / 3521 / 0 | | | RTL | met |
 | encoder flow: route violations, setup and hold slack slow, fast (ns) | 0, >= 0 | 0; 3.92, 0.146; 5.96, 0.133 | | | flow | met |
 | encoder flow: derate, period | >= 5 %, <= 10 ns | 5.00 %, 10 ns | | | flow | met |
-| own: level shifter's gain alpha | >= 0.88 | 0.964 | 0.901 | 0.978 | extracted | met |
-| own: preamplifier output at the clock edge after full scale | >= 5 mV | 16.0 | -10.7 | 27.3 | extracted | **missed** (pending) |
-| own: fold source over the whole tail, least of 10 samples | >= 1.2 (<= 1.4 at tt) | 1.73 (1.80 at T16) | 1.69 | 1.75 | extracted | met; the tt ceiling **missed** (pending) |
-| own: fold source gm over the input device's | <= 0.7 at tt | 1.55 | | | extracted | **missed** (pending) |
-| own: level shifter's time constant, outputs held | <= 0.2 ns | 0.80 | 0.82 | 0.83 | extracted | **missed** (pending) |
-| own: noise with the hot crossings' margin | <= 0.54 mV rms | 0.552 | 0.468 | 0.554 | extracted | **missed** (pending) |
-| own: power within the architecture's budget | <= 12.3 mW at tt | 12.46 | | | extracted | **missed** (pending) |
-| own: model's sampling skew, no mismatch | <= 50 ps rms | 40.2 | 68.2 | 42.9 | model | **missed** (pending) |
+| own: level shifter's gain alpha | >= 0.88 | 0.966 | 0.908 | 0.979 | extracted | met |
+| own: node ratio of the regulation | <= 0.6 | 0.548 | 0.541 | 0.575 | extracted | met |
+| own: preamplifier output at the clock edge after full scale | >= 5 mV | 33.6 | 7.5 | 43.9 | extracted | met |
+| own: fold source over the whole tail, least of 10 samples | >= 1.2 (<= 1.4 at tt) | 1.46 (1.51 at T16) | 1.46 | 1.47 | extracted | met; the tt ceiling **missed** (pending) |
+| own: fold source gm over the input device's | <= 0.7 at tt | 1.33 | | | extracted | **missed** (pending) |
+| own: level shifter's time constant, outputs held | <= 0.2 ns | 0.74 | 0.75 | 0.77 | extracted | **missed** (pending) |
+| own: noise with the hot crossings' margin | <= 0.54 mV rms | 0.487 | 0.422 | 0.492 | extracted | met |
+| own: power within the architecture's budget | <= 12.3 mW at tt | 12.15 | | | extracted | met |
+| own: model's sampling skew, no mismatch | <= 50 ps rms | 36.4 | 74.2 | 33.2 | model | **missed** (pending) |
 
 At the hot crossings (hot run, ss_hot_low / ff_rc_high, extracted):
 
 | row | limit | ss_hot_low | ff_rc_high | status |
 |---|---|---:|---:|---|
-| offset sigma, 30 samples | <= 3 mV | 1.92 | 2.03 | met (ff_rc_high by an own row) |
-| noise (estimate from .noise) | <= 0.6 mV rms | 0.635 | 0.626 | **missed** (pending) |
-| kickback at T16 | <= 3 mV | 0.110 | 0.148 | met |
-| decision at 10 mV overdrive | <= 3 ns | 0.615 | 0.466 | met |
-| own: recovery, wrong decisions / output at the clock edge (mV) | 0 / >= 5 | 1 / -18.4 | 1 / -14.5 | **missed** (pending) |
-| own: headroom, least of 10 samples | >= 50 mV | 89.4 | 289.5 | met |
-| own: fold ratio, least of 10 samples | >= 1.2 | 1.74 | 1.75 | met |
-| own: alpha / ro1 over ro3 | >= 0.88 / >= 15 | 0.972 / 9.83 | 0.980 / 18.96 | alpha met; ro1/ro3 **missed** at ss_hot_low (pending) |
+| offset sigma, 30 samples | <= 3 mV | 2.12 | 2.21 | met (ff_rc_high by an own row) |
+| noise (estimate from .noise) | <= 0.6 mV rms | 0.570 | 0.549 | met |
+| kickback at T16 | <= 3 mV | 0.077 | 0.100 | met |
+| decision at 10 mV overdrive | <= 3 ns | 0.734 | 0.574 | met |
+| own: recovery, wrong decisions / output at the clock edge (mV) | 0 / >= 5 | 0 / 12.9 | 0 / 7.0 | met |
+| own: headroom, least of 10 samples | >= 50 mV | 174.4 | 285.1 | met |
+| own: fold ratio, least of 10 samples | >= 1.2 | 1.48 | 1.47 | met |
+| own: alpha / ro1 over ro3 | >= 0.88 / >= 15 | 0.973 / 10.9 | 0.980 / 21.2 | alpha met; ro1/ro3 **missed** at ss_hot_low (pending) |
 
-Power at ss_cold and ff_hot is printed by the same ramp runs; the locked row judges tt
-only. The whole-ADC ramp took 846 / 866 / 839 s a corner on one core in the full run,
-with more simulations than cores, against the architecture's bound of 20 minutes. The
-full run took 1517 s on 8 cores (spec 1150 s, faults 367 s) and 155 CPU-minutes.
-`.ci/run` from a clean clone of commit 9210540 with an empty HOME passed in 1607 s on 8
-cores and 162 CPU-minutes (user and system, children included, as it prints them;
-binflash's spec check 1136 s, its faults 355 s, bf_hot 65 s), within the 180
-CPU-minutes that a 2-core machine can finish inside CI's limit. Its binflash values
-table is identical to the full run's, and it ended SIGNOFF PASS for bf_slice, SIGNOFF
-OPEN for binflash, bf_hot, bf_bias and bf_clk, and 123 tests passed. The five crossings of the ranges are in doc/crossings.md, the comparison
-with a resistor-loaded pair in doc/compare.md, the longer model records and the sine
-check in doc/model-records.md, the findings of the reviews with their runs in
-doc/design_review.rst.
+The power row judges tt only. The whole-ADC ramp took 715-741 s a corner on one core in
+the full run, with more simulations than cores, against the architecture's bound of 20
+minutes. The full run took 1221 s on 8 cores (spec 946 s, faults 275 s) and 127
+CPU-minutes; the hot run 68 s and 8 CPU-minutes. `.ci/run` from a clean clone of commit 9210540, before attempt seven, with an empty HOME passed in 1607 s on 8 cores and 162 CPU-minutes (user and system, children included, as it prints them), within the 180 CPU-minutes that a 2-core machine can finish inside CI's limit. The five crossings of the
+ranges are in doc/crossings.md, the comparison with a resistor-loaded pair in
+doc/compare.md, the longer model records and the sine check in doc/model-records.md, the
+findings of the reviews with their runs in doc/design_review.rst.
 
 ![transistor ramp at tt](doc/ramp_tt.png)
 
@@ -193,11 +189,10 @@ Everything under build/ is made by make and never committed.
 ## What is open
 
 `signoff/pending` lists every row not met, with its figure and reason; CI prints it.
-In short: the regulation loop settles in 2.8-4.6 ns against 1 ns (six attempts in the
-design notes; node A's own time constant is the floor of this topology). At the hot
-crossings the slice's noise is 0.635 / 0.626 mV against 0.6 mV, and recovery after a
-full-scale sample decides wrong once at each. The own rows that rebalance the
-preamplifier's current (fold ratio, gm1/gm3, the shifter's time constant, noise with
-margin, power budget, sampling skew) are missed: the round that met most of them on the
-schematic lost its recovery once drawn, and its record is in the design notes. bf_bias
-and bf_clk are not drawn yet.
+In short: the regulation loop settles in 2.9-4.5 ns against 1 ns (seven attempts in the
+design notes; node A's own time constant is the floor of this topology). Three own rows
+of the preamplifier's current (the fold ratio's ceiling at tt, gm1/gm3, the shifter's
+time constant) are missed after three recorded attempts; the fold source's ro1/ro3 at
+ss_hot_low and the model's sampling skew at ss_cold are missed and not yet analysed to
+the end. At two crossings outside CI the node ratio reads 0.61-0.62 and at one the
+shifter's alpha 0.87 (doc/crossings.md). bf_bias and bf_clk are not drawn yet.

@@ -64,17 +64,17 @@ changing after CLK_E by the lead plus the latch's decision time.
 | parameter | tt | ss_cold | ff_hot | unit | run, view |
 |---|---:|---:|---:|---|---|
 | latency, sampling edge to D[4:0] | 1 | 1 | 1 | cycle | ramp (sample i read between edges i + 4 and i + 5 of the bench), extracted slice |
-| decision, CLK_S edge to Q at 10 mV overdrive after full scale | 0.615 | 1.390 | 0.361 | ns | decision, extracted slice |
+| decision, CLK_S edge to Q at 10 mV overdrive after full scale | 0.761 | 1.716 | 0.433 | ns | decision, extracted slice |
 | CLK_E lead over CLK_S | 0.237 | 0.340 | 0.205 | ns | clk_timing, extracted slice, bf_clk schematic |
-| SR output change after CLK_E, full-scale overdrive (earliest) | 0.621 | 1.105 | 0.459 | ns | clk_timing |
-| SR output change after CLK_E, 10 mV overdrive after full scale (latest) | 0.882 | 1.778 | 0.588 | ns | clk_timing |
-| sampling skew over the 31 slices, no mismatch | 40.2 | 68.2 | 42.9 | ps rms | model, aperture delays from the slices' ramp search |
-| sampling skew, 5 mismatch samples | 38-44 | 64-115 | 40-46 | ps rms | model |
+| SR output change after CLK_E, full-scale overdrive (earliest) | 0.668 | 1.193 | 0.482 | ns | clk_timing |
+| SR output change after CLK_E, 10 mV overdrive after full scale (latest) | 1.023 | 2.098 | 0.657 | ns | clk_timing |
+| sampling skew over the 31 slices, no mismatch | 36.4 | 74.2 | 33.2 | ps rms | model, aperture delays from the slices' ramp search |
+| sampling skew, 5 mismatch samples | 37-45 | 81-117 | 33-40 | ps rms | model |
 
 The encoder's constraints (flow/bf_encoder.sdc) take the SR outputs as inputs referred to
 CLK_E. The maximum input delay is 3.34 ns (the specification's 3 ns decision limit plus
 the 0.340 ns lead at ss_cold), the minimum 0.40 ns (the earliest change, 0.457 ns at
-ff_hot in the run that set it, less 57 ps; 0.459 ns in the full run). Two own rows (sr_window_min, sr_window_max) hold the simulated
+ff_hot in the run that set it, less 57 ps; 0.482 ns in the full run). Two own rows (sr_window_min, sr_window_max) hold the simulated
 window inside these bounds at every corner. With them the stock OpenROAD flow closes the
 encoder at 10 ns with a 5 % derate:
 
@@ -92,14 +92,14 @@ printed by the model bench of the same run.
 ## Performance
 
 Every row of the specification and the project's own rows, from the full run
-`signoff run signoff/binflash.toml` of 2026-12-22 on 8 cores, on commit a02a960, whose
-circuit is that of commit 6561b43 (the figures of the rows that the earlier run on
-6561b43 had came out the same). Its spec check met 42 of 50 items; regulation_settle and
-seven own rows of the preamplifier's current are missed and stand in signoff/pending.
-All three planted faults were caught. The hot run `signoff run signoff/bf_hot.toml` of
-the same commit judges the slice at ss_hot_low and ff_rc_high (next table), and the slice
-run `signoff run signoff/bf_slice.toml` ended SIGNOFF PASS (DRC, LVS, extraction and
-slice_kickback 0.110 / 0.071 / 0.184 mV on the drawn strip).
+`signoff run signoff/binflash.toml` of 2026-12-23 on 8 cores, on the circuit of commit
+be02b41 (attempt seven on the preamplifier, design notes, sixth round). Its spec check
+passed 45 of 53 items: regulation_settle and four own rows are missed and stand in
+signoff/pending, and three pending rows that this circuit met were then removed. All three
+planted faults were caught. The hot run `signoff run signoff/bf_hot.toml` of the same
+circuit judges the slice at ss_hot_low and ff_rc_high (next table), and the slice run
+`signoff run signoff/bf_slice.toml` ended SIGNOFF PASS (DRC, LVS, extraction and
+slice_kickback 0.077 / 0.051 / 0.114 mV on the drawn strip).
 
 Views:
 
@@ -122,22 +122,22 @@ read.
 | ramp_typical_codes: missing and out-of-order codes | 0 | 0 | | | extracted | met |
 | ramp_corners: largest \|DNL\| | <= 0.5 LSB | 0.244 | 0.244 | 0.244 | extracted | met |
 | ramp_corners_codes | 0 | 0 | 0 | 0 | extracted | met |
-| power: VDD, VDDD and both reference pins, 100 MS/s | <= 13 mW at tt | 12.46 | | | extracted | met |
-| model_agreement: gap in largest \|DNL\|, model without mismatch against the ramp | <= 0.25 LSB | 0.028 | 0 | 0.028 | model against extracted | met |
-| offset_sigma, 30 samples | <= 3 mV | 1.82 | 1.65 | 1.91 | extracted | met |
-| noise, estimate from .noise (preamplifier and latch over its gain) | <= 0.6 mV rms | 0.552 | 0.468 | 0.555 | extracted | met |
-| kickback at T16 | <= 3 mV | 0.115 | 0.074 | 0.181 | extracted | met |
-| kickback_stretch | <= 1 mV | 0.115 | 0.074 | 0.181 | extracted | met (stretch) |
-| decision at 10 mV overdrive | <= 3 ns | 0.615 | 1.390 | 0.361 | extracted | met |
-| model_dnl, 5 samples | <= 0.8 LSB | 0.31-0.38 | 0.24-0.35 | 0.32-0.40 | model | met |
+| power: VDD, VDDD and both reference pins, 100 MS/s | <= 13 mW at tt | 12.15 | | | extracted | met |
+| model_agreement: gap in largest \|DNL\|, model without mismatch against the ramp | <= 0.25 LSB | 0.028 | 0 | 0.017 | model against extracted | met |
+| offset_sigma, 30 samples | <= 3 mV | 2.03 | 1.89 | 2.10 | extracted | met |
+| noise, estimate from .noise (preamplifier and latch over its gain) | <= 0.6 mV rms | 0.487 | 0.422 | 0.492 | extracted | met |
+| kickback at T16 | <= 3 mV | 0.081 | 0.053 | 0.118 | extracted | met |
+| kickback_stretch | <= 1 mV | 0.081 | 0.053 | 0.118 | extracted | met (stretch) |
+| decision at 10 mV overdrive | <= 3 ns | 0.761 | 1.716 | 0.433 | extracted | met |
+| model_dnl, 5 samples | <= 0.8 LSB | 0.31-0.41 | 0.31-0.38 | 0.33-0.42 | model | met |
 | model_missing, 5 samples | 0 | 0 | 0 | 0 | model | met |
-| sndr, 2047/4096 fs, 5 samples | >= 28 dB | 30.8-31.1 | 29.8-30.7 | 30.8-31.2 | model | met |
-| sndr_stretch | >= 30 dB | 30.8-31.1 | 29.8-30.7 | 30.8-31.2 | model | met at tt and ff_hot; 29.78 dB in one ss_cold sample (stretch) |
-| preamp_gm: Gm formula against .ac | <= 20 % | 0.20 | 0.21 | 0.27 | extracted | met |
-| preamp_ro: Ro formula against .ac | <= 20 % | 7.7 | 11.3 | 7.3 | extracted | met |
-| regulation_overshoot | <= 20 % | 14.4 | 16.9 | 17.2 | extracted | met |
-| regulation_settle, to 1 % | <= 1 ns | 2.78 | 2.86 | 4.65 | extracted | **missed** |
-| startup: bias within 5 % after the supply ramp | <= 10 us | 1.49 | 3.62 | 0 | extracted | met |
+| sndr, 2047/4096 fs, 5 samples | >= 28 dB | 30.8-31.3 | 29.6-30.5 | 30.9-31.2 | model | met |
+| sndr_stretch | >= 30 dB | 30.8-31.3 | 29.6-30.5 | 30.9-31.2 | model | met at tt and ff_hot; 29.59 dB at least in the ss_cold samples (stretch) |
+| preamp_gm: Gm formula against .ac | <= 20 % | 0.24 | 0.24 | 0.31 | extracted | met |
+| preamp_ro: Ro formula against .ac | <= 20 % | 7.0 | 10.3 | 6.5 | extracted | met |
+| regulation_overshoot | <= 20 % | 15.4 | 14.0 | 18.8 | extracted | met |
+| regulation_settle, to 1 % | <= 1 ns | 2.94 | 3.00 | 4.47 | extracted | **missed** |
+| startup: bias within 5 % after the supply ramp | <= 10 us | 1.53 | 3.65 | 0 | extracted | met |
 | encoder_bench: failures | 0 | 0 | | | RTL | met |
 | encoder_checks: vectors compared | >= 500 | 3521 | | | RTL | met |
 | encoder_reset: unknown outputs after reset | 0 | 0 | | | RTL | met |
@@ -146,57 +146,59 @@ read.
 | encoder_setup_fast / encoder_hold_fast | >= 0 ns | 5.96 / 0.133 | | | flow | met |
 | encoder_derate | >= 5 % | 5.00 | | | flow | met |
 | encoder_period | <= 10 ns | 10.0 | | | flow | met |
-| own: model_dnl_systematic, no mismatch | <= 0.25 LSB | 0.058 | 0.041 | 0.060 | model | met |
+| own: model_dnl_systematic, no mismatch | <= 0.25 LSB | 0.042 | 0.053 | 0.069 | model | met |
 | own: model_encoder_check, codes against the reference encoding, 5 samples | 0 | 0 | 0 | 0 | model | met |
-| own: sr_window_min | >= 0.40 ns | 0.621 | 1.105 | 0.459 | extracted | met |
-| own: sr_window_max | <= 3.34 ns | 0.882 | 1.778 | 0.588 | extracted | met |
-| own: servo_overshoot, 31 preamplifiers on VBS | <= 20 % | 2.77 | 2.14 | 4.05 | extracted | met |
-| own: servo_settle | <= 200 ns | 86.0 | 105.5 | 74.9 | extracted | met |
-| own: headroom_margin, T1 / T16 / T31 | >= 50 mV | 241.1 | 139.5 | 218.8 | extracted | met |
-| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 239.5 | 97.6 | 165.8 | extracted | met |
-| own: node_ratio | <= 0.6 | 0.460 | 0.464 | 0.493 | extracted | met |
+| own: sr_window_min | >= 0.40 ns | 0.668 | 1.193 | 0.482 | extracted | met |
+| own: sr_window_max | <= 3.34 ns | 1.023 | 2.098 | 0.657 | extracted | met |
+| own: servo_overshoot, 31 preamplifiers on VBS | <= 20 % | 2.17 | 1.60 | 3.70 | extracted | met |
+| own: servo_settle | <= 200 ns | 83.4 | 102.0 | 73.0 | extracted | met |
+| own: headroom_margin, T1 / T16 / T31 | >= 50 mV | 220.4 | 144.8 | 283.0 | extracted | met |
+| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 217.5 | 111.0 | 265.3 | extracted | met |
+| own: node_ratio | <= 0.6 | 0.548 | 0.541 | 0.575 | extracted | met |
 | own: recovery, wrong decisions | 0 | 0 | 0 | 0 | extracted | met |
-| own: shifter_alpha | >= 0.88 | 0.964 | 0.901 | 0.978 | extracted | met |
-| own: fold_ro1_ro3 | >= 15 | 16.5 | 16.4 | 15.7 | extracted | met |
-| own: a_cm_sigma, 10 samples | <= 30 mV | 13.7 | 21.4 | 12.7 | extracted | met |
-| own: recovery_margin, output at the clock edge, right side | >= 5 mV | 16.0 | -10.7 | 27.3 | extracted | **missed** |
-| own: fold_ratio, least of T1 / T16 / T31 | >= 1.2 | 1.76 | 1.73 | 1.78 | extracted | met |
-| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.73 | 1.69 | 1.75 | extracted | met |
-| own: fold_ratio_tt, at T16 | <= 1.4 | 1.80 | | | extracted | **missed** |
-| own: gm1_gm3, fold source over input device | <= 0.7 | 1.55 | | | extracted | **missed** |
-| own: shifter_tau, G5 - G6 to 63 %, outputs held | <= 0.2 ns | 0.80 | 0.82 | 0.83 | extracted | **missed** |
-| own: noise_margin | <= 0.54 mV rms | 0.552 | 0.468 | 0.554 | extracted | **missed** |
-| own: power_budget | <= 12.3 mW | 12.46 | | | extracted | **missed** |
-| own: skew, model without mismatch | <= 50 ps rms | 40.2 | 68.2 | 42.9 | model | **missed** |
+| own: shifter_alpha | >= 0.88 | 0.966 | 0.908 | 0.979 | extracted | met |
+| own: fold_ro1_ro3 | >= 15 | 18.6 | 18.3 | 17.5 | extracted | met |
+| own: a_cm_sigma, 10 samples | <= 30 mV | 10.6 | 17.0 | 8.9 | extracted | met |
+| own: recovery_margin, output at the clock edge, right side | >= 5 mV | 33.6 | 7.5 | 43.9 | extracted | met |
+| own: fold_ratio, least of T1 / T16 / T31 | >= 1.2 | 1.47 | 1.48 | 1.48 | extracted | met |
+| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.46 | 1.46 | 1.47 | extracted | met |
+| own: fold_ratio_tt, at T16 | <= 1.4 | 1.51 | | | extracted | **missed** |
+| own: gm1_gm3, fold source over input device | <= 0.7 | 1.33 | | | extracted | **missed** |
+| own: shifter_tau, G5 - G6 to 63 %, outputs held | <= 0.2 ns | 0.74 | 0.75 | 0.77 | extracted | **missed** |
+| own: noise_margin | <= 0.54 mV rms | 0.487 | 0.422 | 0.492 | extracted | met |
+| own: power_budget | <= 12.3 mW | 12.15 | | | extracted | met |
+| own: skew, model without mismatch | <= 50 ps rms | 36.4 | 74.2 | 33.2 | model | **missed** |
 
 At the hot crossings, from the hot run (bf_hot's locked rows and its own ones):
 
 | row | limit | ss_hot_low | ff_rc_high | view | status |
 |---|---|---:|---:|---|---|
-| offset_sigma, 30 samples | <= 3 mV | 1.92 | 2.03 (own row) | extracted | met |
-| noise | <= 0.6 mV rms | 0.635 | 0.626 | extracted | **missed** |
-| kickback at T16 | <= 3 mV | 0.110 | 0.148 | extracted | met |
-| decision at 10 mV overdrive | <= 3 ns | 0.615 | 0.466 | extracted | met |
-| own: recovery, wrong decisions | 0 | 1 | 1 | extracted | **missed** |
-| own: recovery_margin | >= 5 mV | -18.4 | -14.5 | extracted | **missed** |
-| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 89.4 | 289.5 | extracted | met |
-| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.74 | 1.75 | extracted | met |
-| own: shifter_alpha | >= 0.88 | 0.972 | 0.980 | extracted | met |
-| own: fold_ro1_ro3 | >= 15 | 9.83 | 18.96 | extracted | **missed** at ss_hot_low |
+| offset_sigma, 30 samples | <= 3 mV | 2.12 | 2.21 (own row) | extracted | met |
+| noise | <= 0.6 mV rms | 0.570 | 0.549 | extracted | met |
+| kickback at T16 | <= 3 mV | 0.077 | 0.100 | extracted | met |
+| decision at 10 mV overdrive | <= 3 ns | 0.734 | 0.574 | extracted | met |
+| own: recovery, wrong decisions | 0 | 0 | 0 | extracted | met |
+| own: recovery_margin | >= 5 mV | 12.9 | 7.0 | extracted | met |
+| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 174.4 | 285.1 | extracted | met |
+| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.48 | 1.47 | extracted | met |
+| own: shifter_alpha | >= 0.88 | 0.973 | 0.980 | extracted | met |
+| own: fold_ro1_ro3 | >= 15 | 10.9 | 21.2 | extracted | **missed** at ss_hot_low |
 
-The preamplifier draws 181 / 181 / 199 uA at tt / ss_cold / ff_hot (preamp_ac idd_ua at
-T16), of which the fold sources take 2 x 56 uA at tt and the followers 2 x 32 uA.
+The preamplifier draws 178 / 179 / 196 uA at tt / ss_cold / ff_hot (preamp_ac idd_ua at
+T16), of which the fold sources take 2 x 56 uA at tt (1.51 times the 37 uA tail) and the
+followers 2 x 31 uA.
 
-The power printed by the ramp runs at the other corners is 11.66 mW at ss_cold and
-14.37 mW at ff_hot; the locked row judges tt only. The whole-ADC ramp took 846 / 866 /
-839 s at tt / ss_cold / ff_hot on one core each in the full run, with more simulations
-than cores (696 / 712 / 695 s in the run on commit 6561b43), against the architecture's
-bound of 20 minutes.
+The power printed by the ramp runs at the other corners is 11.43 mW at ss_cold and
+14.10 mW at ff_hot; the locked row judges tt only. The whole-ADC ramp took 741 / 740 /
+715 s at tt / ss_cold / ff_hot on one core each in the full run, with more simulations
+than cores, against the architecture's bound of 20 minutes.
 
 ## Longer records, outside CI
 
 Two records too long for CI ran on 2026-12-22 on the circuit of commit 6561b43, at
-every corner, without mismatch (doc/model-records.md has the tables and the runs):
+every corner, without mismatch (doc/model-records.md has the tables and the runs). They
+were not run again on the circuit of attempt seven, so they are of the earlier
+preamplifier:
 
 | record | tt | ss_cold | ff_hot | view |
 |---|---:|---:|---:|---|
@@ -213,28 +215,29 @@ a near-Nyquist input, because it leaves out the memory of the previous sample.
 
 We keep a resistor-loaded pair with the same input pair and tail current as a
 reference circuit with the benches (bf_rpair), sized so that its lowest gain over the
-corners equals bf_pre's. `make compare` runs both preamplifiers with the same latch on
-the same ladder tap. The table is its run of 2026-12-22 on the circuit of commit 6561b43,
+corners is about bf_pre's. `make compare` runs both preamplifiers with the same latch on
+the same ladder tap. The table is its run of 2026-12-23 on the circuit of commit be02b41,
 with the drawn leaves extracted as in CI. doc/compare.md has the fixture, the schematic
 run and the notes.
 
 | figure | unit | tt bf_pre | tt pair | ss_cold bf_pre | ss_cold pair | ff_hot bf_pre | ff_hot pair |
 |---|---|---:|---:|---:|---:|---:|---:|
-| kickback at T16, tap capacitor as drawn | mV | 0.115 | 1.53 | 0.074 | 1.18 | 0.181 | 1.85 |
-| kickback at T16, no tap capacitor | mV | 0.331 | 4.37 | 0.230 | 3.54 | 0.460 | 4.96 |
-| kickback at VIN, 50 ohm source | mV | 0.303 | 4.03 | 0.191 | 2.98 | 0.442 | 4.82 |
-| differential gain, latch as load | V/V | 3.48 | 4.96 | 3.78 | 5.82 | 3.59 | 3.54 |
-| -3 dB bandwidth | GHz | 0.285 | 0.121 | 0.252 | 0.090 | 0.286 | 0.198 |
-| supply current | uA | 181 | 56.4 | 181 | 46.3 | 199 | 70.3 |
+| kickback at T16, tap capacitor as drawn | mV | 0.081 | 1.33 | 0.053 | 1.07 | 0.118 | 1.56 |
+| kickback at T16, no tap capacitor | mV | 0.243 | 3.92 | 0.170 | 3.31 | 0.331 | 4.30 |
+| kickback at VIN, 50 ohm source | mV | 0.222 | 3.55 | 0.140 | 2.75 | 0.322 | 4.17 |
+| differential gain, latch as load | V/V | 3.79 | 5.45 | 4.19 | 6.35 | 3.84 | 3.82 |
+| -3 dB bandwidth | GHz | 0.294 | 0.160 | 0.259 | 0.118 | 0.299 | 0.265 |
+| supply current | uA | 178 | 59.7 | 179 | 48.0 | 196 | 75.4 |
 
-- The FRC's kick at the tap is 10-16 times lower than the pair's. Without the tap
-  capacitor the pair kicks the tap by 3.5-5.0 mV, over the specification's 3 mV, while
-  bf_pre stays at 0.23-0.46 mV. The kick at VIN, which no capacitor guards, is 11-16
+- The FRC's kick at the tap is 13-20 times lower than the pair's. Without the tap
+  capacitor the pair kicks the tap by 3.3-4.3 mV, over the specification's 3 mV, while
+  bf_pre stays at 0.17-0.33 mV. The kick at VIN, which no capacitor guards, is 13-20
   times lower.
-- At equal lowest gain the FRC's bandwidth is 1.4-2.8 times the pair's, and its gain
-  holds within 3.48-3.78 where the pair's spreads over 3.5-5.8.
-- The FRC gives no more gain than the pair at this current. It costs three to four times
-  the supply current, for the fold sources, the level shifters and their common-mode loop.
+- At about equal lowest gain (3.79 against 3.82) the FRC's bandwidth is 1.1-2.2 times the
+  pair's, and its gain holds within 3.79-4.19 where the pair's spreads over 3.8-6.4.
+- The FRC gives no more gain than the pair at this current. It costs two and a half to
+  four times the supply current, for the fold sources, the level shifters and their
+  common-mode loop.
 
 ![kickback at T16, both preamplifiers](kick_compare_tt.png)
 
@@ -252,12 +255,12 @@ ramp of the full run).
 
 The model's DNL and INL from its 2048-point ramp, no mismatch (`signoff sim
 signoff/binflash.toml model --corner tt --samples 0`, made by `make plots`): largest
-\|DNL\| 0.058 LSB.
+\|DNL\| 0.042 LSB.
 
 ![model spectrum](model_spectrum_tt.png)
 
 The model's output spectrum for a full-scale sine at 2047/4096 fs, 4096 points, no
-mismatch (the same run): SNDR 31.5 dB, against about 31.8 dB for an ideal 5-bit quantiser at the
+mismatch (the same run): SNDR 31.6 dB, against about 31.8 dB for an ideal 5-bit quantiser at the
 bench's amplitude (0.99 of full scale).
 
 ![preamplifier gain and phase](preamp_ac_tt.png)
@@ -268,7 +271,7 @@ bf_pre's differential gain and phase with the latch as load, at the T16 decision
 ![regulation step](reg_step_tt.png)
 
 Node A after small differential and common-mode steps (reg_step bench, extracted). The
-differential part settles in 2.8 ns, the common mode in 2.7 ns.
+differential part settles in 2.9 ns, the common mode in 2.3 ns.
 
 ![bias start-up](startup_tt.png)
 
@@ -284,30 +287,27 @@ The ladder tap T16 when the latch fires and resets (kickback bench, extracted sl
 binflash is not signed off. signoff/pending lists what is open, each item with its
 figure, and CI prints it.
 
-- **regulation_settle** (locked): node A settles in 2.8-4.6 ns against 1 ns. Six
+- **regulation_settle** (locked): node A settles in 2.9-4.5 ns against 1 ns. Seven
   attempts are recorded in doc/design-notes.md. Node A's own time constant is the floor
   in this topology (0.30 ns to 63 % with an ideal shifter), and the runs put a 1 ns
   settling at about 0.47 mA a slice, 26 mW for 31 slices.
-- **noise at the hot crossings** (locked, bf_hot): 0.635 / 0.626 mV at ss_hot_low /
-  ff_rc_high against 0.6 mV. At ss_hot_low 39 % of the preamplifier's noise power comes
-  from the shifter sinks, 14 % from the fold sources and 14 % from the followers.
-- **The preamplifier's current** (own rows): the fold source carries 1.80 times the tail
-  at tt against 1.2-1.4, at gm1 = 1.55 gm3 against 0.7; the shifter's time constant is
-  0.80-0.83 ns against 0.2 ns; noise 0.552 / 0.554 mV at tt / ff_hot against the own
-  0.54 mV; power 12.46 mW against the own 12.3 mW. A circuit with the fold at 1.34 times
-  the tail on source resistors met these on the schematic, but once drawn it decided
-  wrong in the recovery case at every corner, and it was not kept.
-- **Recovery** (own rows): every decision is right at tt, ss_cold and ff_hot, but at
-  ss_cold the preamplifier's output is 10.7 mV on the wrong side at the clock edge, and at
-  ss_hot_low and ff_rc_high the slice decides wrong once (18.4 / 14.5 mV).
-- **Sampling skew** (own row, model): 68 ps rms at ss_cold against 50 ps (64-115 ps with
-  mismatch). With it the stretch SNDR row reads 29.78 dB in one ss_cold sample against
-  30 dB (the binding 28 dB is met).
-- **fold_ro1_ro3 at ss_hot_low** (own row, bf_hot): 9.83 against 15, with the Ro formula
-  within 11.5 % there. The output pole (0.25-0.29 GHz against 0.6 GHz) and the gain
-  (3.48-3.78 against 3.5-5) stay below the architecture's targets.
+- **The preamplifier's current** (own rows, three recorded attempts each): the fold
+  source carries 1.51 times the tail at tt against 1.2-1.4, at gm1 = 1.33 gm3 against
+  0.7, and the shifter's time constant is 0.74-0.77 ns against 0.2 ns. Attempt seven
+  met the noise, power and recovery rows by spending the current on the input pair (tail
+  31 to 37 uA) and lowering the tail node's capacitance (input pair 120/0.15 to
+  80/0.15); a larger tail takes the node ratio over 0.6.
+- **Sampling skew** (own row, model): 74 ps rms at ss_cold against 50 ps (81-117 ps with
+  mismatch), carried by the end slices T1, T2, T30 and T31. With it the stretch SNDR row
+  reads 29.59 dB in an ss_cold sample against 30 dB (the binding 28 dB is met).
+- **fold_ro1_ro3 at ss_hot_low** (own row, bf_hot): 10.9 against 15, with the Ro formula
+  within 10.4 % there. The output pole (0.26-0.30 GHz against 0.6 GHz) stays below the
+  architecture's target; the gain (3.79-4.19) is within its 3.5-5.
+- **At the crossings outside CI** (doc/crossings.md): the node ratio is 0.612 / 0.616 at
+  ff_cold_high / ss_rc_low against 0.6, and the shifter's gain 0.866 at ss_rc_low
+  against 0.88.
 - **Not drawn yet**: bf_bias and bf_clk, whose configurations carry their locked rows in
-  pending. The shifter's gain is 0.851 at the ss_rc_low crossing (doc/crossings.md).
+  pending.
 
 Not run: the model's long records and the sine check with mismatch, and any run of the
 whole ADC with mismatch on transistors (the model carries mismatch instead).

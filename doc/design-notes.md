@@ -788,7 +788,9 @@ crossings. Two rows moved the wrong way:
     31 rises at 0.05 ns. The model bench's ramps start min(tap - 0.90 V, 0.3 V) below and
     min(1.54 V - tap, 0.3 V) above each tap, so the two end slices cross 20 mV from where
     their ramp starts, on one side, and the others 0.3 V. At tt and ff_hot the spread
-    fell (36.4 / 33.2 ps, 40.2 / 42.9 before). Not analysed further this round; open.
+    fell (36.4 / 33.2 ps, 40.2 / 42.9 before). A smaller input pair does not mend it: 60/0.15
+    (scratch, as in item 72, CF5/CF6 4 x 4 um) gave 86.3 ps at ss_cold, with the recovery
+    output 15.0 mV on the right side there. Not analysed further this round; open.
 74. **fold_ro1_ro3 10.9 at ss_hot_low (attempt seven).** M1's Vsd at 105 C, ss, 1.71 V
     (item 64). Node A's target lowered (scratch, bf_bias's divider only, extracted slice):
     at 0.745 VDD (RD1 76.5, RD2 20.1 um) ro1/ro3 12.4 at ss_hot_low, at 0.735 VDD (79.5,
