@@ -67,7 +67,7 @@ Review of the plan
      - CI would take 1.5-2 hours.
      - medium
      - Offsets by successive approximation in a .control loop; a small encoder; only needed nodes saved; every bench prints its runtime.
-     - ``.ci/run`` from a clean clone of commit 9210540 with an empty HOME: 1607 s in all on 8 cores and 162 CPU-minutes as it prints them (binflash spec check 1136 s, its faults 355 s, bf_hot 65 s; SIGNOFF PASS for bf_slice, SIGNOFF OPEN for binflash, bf_hot, bf_bias and bf_clk, 123 tests passed); commit a0edbc6 took 1411 s and, at the review, 171 CPU-minutes. The whole-ADC ramp 741 / 740 / 715 s a corner in the full run, with more simulations than cores (bound 20 minutes). Commit f96f1ff took 1831 s, over the 30 minutes aimed at, before the ladder fault moved to a row of three runs (design notes): met
+     - ``.ci/run`` from a clean clone of commit 7bb39f1 with an empty HOME: 1434 s in all on 8 cores and 145 CPU-minutes as it prints them (binflash spec check 1003 s, its faults 320 s, bf_hot 64 s; SIGNOFF PASS for bf_slice, SIGNOFF OPEN for binflash, bf_hot, bf_bias and bf_clk, 123 tests passed; its values tables identical to the full and hot runs'); commit 9210540 took 1607 s and 162 CPU-minutes; commit a0edbc6 took 1411 s and, at the review, 171 CPU-minutes. The whole-ADC ramp 741 / 740 / 715 s a corner in the full run, with more simulations than cores (bound 20 minutes). Commit f96f1ff took 1831 s, over the 30 minutes aimed at, before the ladder fault moved to a row of three runs (design notes): met
    * - R7
      - The ramp's DNL resolution (0.26 LSB a sample) equals the model-agreement limit.
      - medium
@@ -229,7 +229,7 @@ the full run and the hot run unless named otherwise.
      - CI's corners miss the corner where noise is worst.
      - high
      - signoff/bf_hot.toml at ss_hot_low and ff_rc_high includes the locked bf_hot limits: offset, noise, kickback and decision on the extracted slice with binflash's cells, and own rows for recovery, headroom and fold ratio with 10 samples, alpha and ro1/ro3. The locked offset row names no corners and samples ss_hot_low alone, so an own row samples ff_rc_high, and the own sampled rows name both crossings.
-     - hot run: offset 2.12 mV (ss_hot_low, 30 samples), 2.21 mV at ff_rc_high (the own row, 30 samples), noise 0.570 / 0.549 mV, kickback 0.077 / 0.100 mV, decision 0.73 / 0.57 ns, recovery right with 12.9 / 7.0 mV, headroom least 174.4 mV with mismatch, alpha 0.973 / 0.980: met; ro1/ro3 10.9 at ss_hot_low: missed, pending (a lower node A target raised it to 12.4-13.7 but took alpha at ss_cold under 0.88, design notes, item 74). In the hot run 68 s on 8 cores, about 8 CPU-minutes (its benches' time: user 497 s); 65 s in CI of commit 9210540
+     - hot run: offset 2.12 mV (ss_hot_low, 30 samples), 2.21 mV at ff_rc_high (the own row, 30 samples), noise 0.570 / 0.549 mV, kickback 0.077 / 0.100 mV, decision 0.73 / 0.57 ns, recovery right with 12.9 / 7.0 mV, headroom least 174.4 mV with mismatch, alpha 0.973 / 0.980: met; ro1/ro3 10.9 at ss_hot_low: missed, pending (a lower node A target raised it to 12.4-13.7 but took alpha at ss_cold under 0.88, design notes, item 74). In the hot run 68 s on 8 cores, about 8 CPU-minutes (its benches' time: user 497 s) and 64 s in CI of commit 7bb39f1
    * - R27
      - Sampling skew at ss_cold costs SNDR: 68 ps rms in the model without mismatch, 64-115 ps with it.
      - medium
@@ -239,7 +239,7 @@ the full run and the hot run unless named otherwise.
      - CI's CPU time leaves little room on a small machine (171 CPU-minutes).
      - medium
      - .ci/run prints its CPU time (user and system, children included). The offset deck's transient step went from 5 to 20 ps: the same offsets to the last digit in 20 samples at three corners, 17 s a run down to 6 s, which pays for bf_hot.
-     - see R6: 162 CPU-minutes, printed by ``.ci/run``
+     - see R6: 145 CPU-minutes, printed by ``.ci/run``
    * - R29
      - Files still open with summaries.
      - low

@@ -118,7 +118,7 @@ At the hot crossings (hot run, ss_hot_low / ff_rc_high, extracted):
 The power row judges tt only. The whole-ADC ramp took 715-741 s a corner on one core in
 the full run, with more simulations than cores, against the architecture's bound of 20
 minutes. The full run took 1221 s on 8 cores (spec 946 s, faults 275 s) and 127
-CPU-minutes; the hot run 68 s and 8 CPU-minutes. `.ci/run` from a clean clone of commit 9210540, before attempt seven, with an empty HOME passed in 1607 s on 8 cores and 162 CPU-minutes (user and system, children included, as it prints them), within the 180 CPU-minutes that a 2-core machine can finish inside CI's limit. The five crossings of the
+CPU-minutes; the hot run 68 s and 8 CPU-minutes. `.ci/run` from a clean clone of commit 7bb39f1 with an empty HOME passed in 1434 s on 8 cores and 145 CPU-minutes (user and system, children included, as it prints them; binflash's spec check 1003 s, its faults 320 s, bf_hot 64 s), within the 180 CPU-minutes that a 2-core machine can finish inside CI's limit. Its binflash and bf_hot values tables are identical to the full and hot runs', and it ended SIGNOFF PASS for bf_slice, SIGNOFF OPEN for binflash, bf_hot, bf_bias and bf_clk, and 123 tests passed. The five crossings of the
 ranges are in doc/crossings.md, the comparison with a resistor-loaded pair in
 doc/compare.md, the longer model records and the sine check in doc/model-records.md, the
 findings of the reviews with their runs in doc/design_review.rst.
