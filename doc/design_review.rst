@@ -229,12 +229,12 @@ the full run and the hot run unless named otherwise.
      - CI's corners miss the corner where noise is worst.
      - high
      - signoff/bf_hot.toml at ss_hot_low and ff_rc_high includes the locked bf_hot limits: offset, noise, kickback and decision on the extracted slice with binflash's cells, and own rows for recovery, headroom and fold ratio with 10 samples, alpha and ro1/ro3. The locked offset row names no corners and samples ss_hot_low alone, so an own row samples ff_rc_high, and the own sampled rows name both crossings.
-     - hot run: offset 2.12 mV (ss_hot_low, 30 samples), 2.21 mV at ff_rc_high (the own row, 30 samples), noise 0.570 / 0.549 mV, kickback 0.077 / 0.100 mV, decision 0.73 / 0.57 ns, recovery right with 12.9 / 7.0 mV, headroom least 174.4 mV with mismatch, alpha 0.973 / 0.980: met; ro1/ro3 10.9 at ss_hot_low: missed, pending (a lower node A target raised it to 12.4-13.7 but took alpha at ss_cold under 0.88, design notes, item 74). In the hot run 68 s on 8 cores, about 8 CPU-minutes (its benches' time: user 497 s) and 64 s in CI of commit 7bb39f1
+     - hot run: offset 2.12 mV (ss_hot_low, 30 samples), 2.21 mV at ff_rc_high (the own row, 30 samples), noise 0.570 / 0.549 mV, kickback 0.077 / 0.100 mV, decision 0.73 / 0.57 ns, recovery right with 12.9 / 7.0 mV, headroom least 174.4 mV with mismatch, alpha 0.973 / 0.980: met; ro1/ro3 10.9 at ss_hot_low: missed after three recorded attempts, pending (a lower node A target raised it to 12.4-13.7 but took alpha at ss_cold under 0.88; M1 300/4 12.28, M1 275/5 10.73, scratch; design notes, items 74 and 77). In the hot run 68 s on 8 cores, about 8 CPU-minutes (its benches' time: user 497 s) and 64 s in CI of commit 7bb39f1
    * - R27
      - Sampling skew at ss_cold costs SNDR: 68 ps rms in the model without mismatch, 64-115 ps with it.
      - medium
-     - Own row skew (<= 50 ps rms, model without mismatch). The spread at ss_cold is the end slices' (T1, T2, T30, T31), whose search ramps start 20-60 mV from their taps at the ladder's ends (design notes, item 73); attempt seven moved it, and no attempt has aimed at it yet.
-     - full run, skew 36.4 / 74.2 / 33.2 ps rms (68.2 ps at ss_cold before attempt seven; 86.3 ps with a 60/0.15 pair, scratch); sndr_stretch 29.59 dB at least in the ss_cold samples: missed, pending
+     - Own row skew (<= 50 ps rms, model without mismatch). The spread at ss_cold is the end slices' (T1, T2, T30, T31), whose search ramps start or end 20-60 mV from their taps at the ladder's ends (design notes, item 73). Three attempts aimed at it (eight to ten: the latch's input pair, the preamplifier's loads, the latch's clock and tail; design notes, item 76) left it missed: the end slices see the preamplifier's output time constant (0.61 ns at ss_cold), which only more current or less output capacitance shortens.
+     - full run, skew 36.4 / 74.2 / 33.2 ps rms (68.2 ps at ss_cold before attempt seven; 86.3 ps with a 60/0.15 pair, scratch; attempts eight to ten 56.8-89.8 ps at ss_cold, scratch, the best with 0.624 mV of noise at ss_hot_low against the locked 0.6 mV); sndr_stretch 29.59 dB at least in the ss_cold samples: missed, pending
    * - R28
      - CI's CPU time leaves little room on a small machine (171 CPU-minutes).
      - medium

@@ -192,7 +192,7 @@ Everything under build/ is made by make and never committed.
 In short: the regulation loop settles in 2.9-4.5 ns against 1 ns (seven attempts in the
 design notes; node A's own time constant is the floor of this topology). Three own rows
 of the preamplifier's current (the fold ratio's ceiling at tt, gm1/gm3, the shifter's
-time constant) are missed after three recorded attempts; the fold source's ro1/ro3 at
-ss_hot_low and the model's sampling skew at ss_cold are missed and not yet analysed to
-the end. At two crossings outside CI the node ratio reads 0.61-0.62 and at one the
+time constant) and the model's sampling skew at ss_cold (the end slices see the
+preamplifier's output time constant) and the fold source's ro1/ro3 at ss_hot_low (M1's
+Vsd there) are missed after three recorded attempts. At two crossings outside CI the node ratio reads 0.61-0.62 and at one the
 shifter's alpha 0.87 (doc/crossings.md). bf_bias and bf_clk are not drawn yet.

@@ -299,7 +299,10 @@ figure, and CI prints it.
   80/0.15); a larger tail takes the node ratio over 0.6.
 - **Sampling skew** (own row, model): 74 ps rms at ss_cold against 50 ps (81-117 ps with
   mismatch), carried by the end slices T1, T2, T30 and T31. With it the stretch SNDR row
-  reads 29.59 dB in an ss_cold sample against 30 dB (the binding 28 dB is met).
+  reads 29.59 dB in an ss_cold sample against 30 dB (the binding 28 dB is met). Three
+  attempts (design notes, item 76) found the cause in the preamplifier's output time
+  constant, which the end slices' short ramps expose; none met the row within the noise
+  and power rows.
 - **fold_ro1_ro3 at ss_hot_low** (own row, bf_hot): 10.9 against 15, with the Ro formula
   within 10.4 % there. The output pole (0.26-0.30 GHz against 0.6 GHz) stays below the
   architecture's target; the gain (3.79-4.19) is within its 3.5-5.

@@ -831,6 +831,77 @@ regulation_settle, attempt seven: 2.94 / 3.00 / 4.47 ns on the extracted slice (
 took the fold ratio and gm1/gm3 down by raising gm3, not by changing the fold sources,
 and did not aim at the shifter.
 
+## Sampling skew at the ladder's ends: three attempts (eight to ten)
+
+The own row skew (<= 50 ps rms, model without mismatch) reads 74.2 ps at ss_cold (item 73).
+Every figure below is from `signoff sim signoff/binflash.toml model --corner ss_cold
+--samples 0` on a scratch tree of the present circuit with the named sizes changed in the
+schematic and in the layout scripts, redrawn and extracted by `make netlists layout
+extracted encoder` (the drawn slice extracted, bf_bias and bf_clk as schematics), run
+of 2026-12-23; the present circuit gives 74.15 ps and noise_mv 0.424 in the same run.
+
+Analysis. At ss_cold slice 1 rises 535 ps and slice 31 falls 555 ps after the bench
+edge, against 335-383 and 242-292 ps for slices 3-29; slice 2 rises 433 ps, slice 3 383
+ps. Their search ramps start 20, 40 and 60 mV below the tap, 0.2, 0.4 and 0.6 ns before
+the crossing, from a settled preamplifier; the others start 0.3 V away, 3 ns before it.
+For a single pole of time constant tau, an input ramp that starts T0 before the crossing
+gives an output crossing t* after it with t* = tau (1 - exp(-(t* + T0) / tau)), against
+tau for a long ramp: the end slice samples tau - t* later. With the output pole of make
+compare at ss_cold (0.259 GHz, tau = 0.61 ns) that is 0.24 ns for T0 = 0.2 ns, as
+measured (0.19 ns at slice 1); with a 0.6 GHz pole (the architecture's target, tau =
+0.27 ns) it would be 0.06 ns. The mirror case (the ramp ends 20 mV beyond the tap)
+moves the other direction by about as much. So the row needs the preamplifier's output
+pole, not the latch: the three attempts below tried the output capacitance and the
+latch's aperture, the two levers that do not cost preamplifier current.
+
+| attempt | change (scratch) | skew at ss_cold | noise_mv at ss_cold | sndr_db |
+|---|---|---|---|---|
+| present | latch input pair 24/0.2, MT 6/0.15, loads 2/1.6, CLK_S on two clkbuf_16 | 74.2 ps | 0.424 | 30.82 |
+| eight | latch input pair M1/M2 16/0.2 (less output capacitance) | 73.9 ps | 0.457 | 31.08 |
+| eight | latch input pair 12/0.2 | 66.2 ps | 0.479 | 31.28 |
+| nine | loads MD1/MD2 1.5/1.2 (same W/L, 44 % less gate area) | 75.9 ps | 0.443 | 30.86 |
+| ten | CLK_S on four clkbuf_16 (sharper latch clock) | 89.8 ps | 0.424 | 30.71 |
+| ten | latch tail MT 12/0.15 | 71.0 ps | 0.422 | 30.90 |
+| ten | latch tail MT 24/0.15 | 84.2 ps | 0.421 | 30.91 |
+| ten | input pair 16/0.2 with MT 24/0.15 | 66.3 ps | 0.454 | 30.93 |
+| ten | input pair 12/0.2 with MT 12/0.15 | 56.8 ps | 0.478 | 31.26 |
+
+76. **skew still 56.8 ps at best (attempts eight to ten, scratch).** Cause: the
+    preamplifier's output time constant (item 73's analysis); the latch's input
+    capacitance is only part of the output node's, and a sharper or shorter latch
+    aperture weighs the preamplifier's lag more, not less (four clkbuf_16: 89.8 ps; MT
+    24/0.15: 84.2 ps). The best case, a 12/0.2 latch input pair with MT 12/0.15, raises
+    the latch's input-referred noise: 0.478 mV at ss_cold and 0.624 mV at ss_hot_low
+    (`signoff sim signoff/bf_hot.toml noise --corner ss_hot_low` on the same scratch
+    tree) against the locked 0.6 mV. The smaller loads (nine) add flicker noise and do
+    not move the skew. None was taken; the row stays missed at 74.2 ps (full run) after
+    three recorded attempts. What would meet it: the output pole near 0.6 GHz, by halving
+    the output capacitance or doubling gm3 at the same gain; doubling the input pair's
+    and the fold sources' current costs about 8.3 mW for 31 slices (37 uA of tail and
+    2 x 56 uA of fold source a slice at 1.8 V), where the own power row leaves 0.15 mW.
+
+## fold_ro1_ro3 at ss_hot_low: three attempts
+
+The own row in bf_hot (ro1/ro3 >= 15 at T16) reads 10.92 at ss_hot_low (`signoff sim
+signoff/bf_hot.toml preamp_ac --corner ss_hot_low`, extracted slice, run of 2026-12-23:
+ro1 622 kohm at 57.1 uA, ro3 56.9 kohm). Attempt one was node A's lower target (item
+74: 12.4 and 13.7, with alpha at ss_cold under 0.88). Two more, on scratch trees of the
+present circuit (fold sources M1/M2 redrawn by layout/bf_pre.tcl and extracted; the
+replica's MR1 and the VBP diode MP3 scaled alike in bf_bias's schematic, so that the
+currents stay; same bench and corner):
+
+77. **fold_ro1_ro3 12.28 with M1 300/4 and 10.73 with M1 275/5 (attempts two and three,
+    scratch).** A wider fold source (300/4 in 28 fingers, MR1 1200/4, MP3 330/4) lowers
+    its overdrive and gives ro1 699 kohm, ro1/ro3 12.28, but gm1_gm3 1.61 (1.45 before) and
+    36 % more gate capacitance on VBP; a longer one at the same W/L (275/5 in 24 fingers,
+    MR1 1100/5, MP3 302.5/5) gives ro1 611 kohm, 10.73: at 105 C and 1.71 V M1 keeps
+    little more than its saturation voltage (item 64), so its output resistance is set by
+    the Vsd that node A's target leaves it, not by L. Not taken; the row stays missed at
+    10.92 after three recorded attempts. What would meet it is more Vsd for M1 at
+    ss_hot_low (node A's target lower than 0.735 VDD), which the shifter's alpha at
+    ss_cold does not allow in this topology (item 74), or the degenerated fold sources of
+    attempt six (ro1/ro3 22.9 at tt), which took the recovery margin (item 69).
+
 ## CI time (design review, R28 and R32)
 
 - **The offset deck spent most of its time on a 5 ps transient step.** Each of its eight
