@@ -14,7 +14,20 @@ from pathlib import Path
 from measure.errors import MeasureError
 
 _PARAM = re.compile(r"^(\w+)=(\S+)$")
+# SPICE scale suffixes; Magic writes a junction over 1000 um (or um2) as, say, ps=2.14206k
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+_SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
 _SUMMED = ("w", "ad", "as", "pd", "ps")
+
+
+def _number(text, fields):
+    """A SPICE number with an optional scale suffix."""
+    m = _NUMBER.match(text)
+    if not m:
+        raise MeasureError(f"unreadable number {text!r} in: {' '.join(fields)}")
+    unit = m.group(2).lower() if m.group(2) else None
+    return float(m.group(1)) * _SCALE[unit]
 
 
 def _device(fields):
@@ -27,7 +40,7 @@ def _device(fields):
         m = _PARAM.match(t)
         if not m:
             raise MeasureError(f"unreadable parameter {t!r} in: {' '.join(fields)}")
-        params[m.group(1).lower()] = float(m.group(2))
+        params[m.group(1).lower()] = _number(m.group(2), fields)
     for key in ("w", "l"):
         if key not in params:
             raise MeasureError(f"no {key}= in: {' '.join(fields)}")

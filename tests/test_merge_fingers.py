@@ -44,3 +44,20 @@ def test_missing_width_fails():
 def test_garbled_parameter_fails():
     with pytest.raises(MeasureError, match="unreadable parameter"):
         merge(".subckt c D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1 l\n.ends\n")
+
+
+def test_scale_suffixes_are_read():
+    # Magic writes a junction over 1000 um as ps=2.14206k
+    text = (".subckt c D G S B\nX0 D G S B sky130_fd_pr__pfet_01v8 w=11 l=4 ad=3.19 as=3.19 "
+            "pd=22.58 ps=2.14206k\nX1 S G D B sky130_fd_pr__pfet_01v8 w=11 l=4 ad=3.19 "
+            "as=3.19 pd=22.58 ps=1.5u\n.ends\n")
+    out, before, after = merge(text)
+    assert (before, after) == (2, 1)
+    dev = fets(out)[0]
+    assert "w=22" in dev and "nf=2" in dev
+
+
+def test_unknown_suffix_fails():
+    text = ".subckt c D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1x l=0.15\n.ends\n"
+    with pytest.raises(MeasureError, match="unreadable number"):
+        merge(text)
