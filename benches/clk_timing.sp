@@ -64,7 +64,7 @@ xg30 vss t30 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2
 xg31 vss t31 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 
 * ---- bias
-xbias vdd vss vbn vbp vbs bf_bias
+xbias vdd vss vbn vbp vbs vss bf_bias
 
 * ---- CLK_S load: the other 30 latches, inputs 20 mV apart at the preamp's output common mode
 vlp lp 0 0.81

@@ -50,7 +50,7 @@ vrefn rn 0 0.90
 rrp rp vrefp 10
 rrn rn vrefn 10
 xlad vrefp vrefn {taps} vss bf_ladder
-xb vdd vss vbn vbp vbs bf_bias
+xb vdd vss vbn vbp vbs vss bf_bias
 rin1 t1 in1 50
 rin16 t16 in16 50
 rin31 t31 in31 50

@@ -56,7 +56,7 @@ xg30 vss t30 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2
 xg31 vss t31 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 
 * ---- bias: the real bf_bias
-xbias vdd vss vbn vbp vbs bf_bias
+xbias vdd vss vbn vbp vbs vss bf_bias
 
 * ---- input: bench source through 50 ohm, 100 ps edges
 vvin vs 0 pulse({vtap+0.02} {vtap-0.02} 8n 100p 100p 9.9n 20n)

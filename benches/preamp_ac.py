@@ -74,7 +74,7 @@ rinp inx inp 50
 vacn tap inny dc 0 ac {iac[1]}
 rinn inny inn 50
 * bias and DUT, the DUT's supply through its own meter
-xb vdd 0 vbn vbp vbs bf_bias
+xb vdd 0 vbn vbp vbs 0 bf_bias
 vmdd vdd vddp 0
 xdut vddp 0 inp inn outp outn vbn vbp vbs bf_pre
 * load: the latch, clock low through 50 ohm (in reset)

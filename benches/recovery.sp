@@ -60,7 +60,7 @@ xg30 vss t30 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)
 xg31 vss t31 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 
 * ---- bias
-xbias vdd vss vbn vbp vbs bf_bias
+xbias vdd vss vbn vbp vbs vss bf_bias
 
 * ---- input: bench source through 50 ohm, 100 ps edges
 vvin vs 0 pwl(0 {vtap+0.32} 12.95n {vtap+0.32} 13.05n {vtap-0.01} 15.45n {vtap-0.01} 15.55n {vtap-0.32} 22.95n {vtap-0.32} 23.05n {vtap+0.01})

@@ -30,7 +30,7 @@ rin2 vins vin2 50
 rinn2 innx inn2 50
 
 * ---- bias, DUT at T16, latch as load
-xb vdd vss vbn vbp vbs bf_bias
+xb vdd vss vbn vbp vbs vss bf_bias
 xdut vdd vss vin inn outp outn vbn vbp vbs bf_pre
 vclk clks 0 0
 rclk clks clk 50

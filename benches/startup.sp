@@ -21,7 +21,7 @@ vin vins 0 1.22
 rin vins vin 50
 
 * ---- bias and the 31 preamplifiers
-xb vdd vss vbn vbp vbs bf_bias
+xb vdd vss vbn vbp vbs vss bf_bias
 xp1 vdd vss vin t1 op1 on1 vbn vbp vbs bf_pre
 xp2 vdd vss vin t2 op2 on2 vbn vbp vbs bf_pre
 xp3 vdd vss vin t3 op3 on3 vbn vbp vbs bf_pre

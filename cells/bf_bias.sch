@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {bf_bias: beta multiplier with start-up, VBN/VBP mirrors, replica half-slice and VBS servo} -400 -700 0 0 0.4 0.4 {}
+T {bf_bias: beta multiplier with start-up, VBN/VBP mirrors, replica half-slice and VBS servo; PD_BIAS high turns it off} -400 -700 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -600 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -600 -570 0 0 {name=p1 lab=VSS}
 C {opin.sym} -600 -540 0 0 {name=p2 lab=VBN}
 C {opin.sym} -600 -510 0 0 {name=p3 lab=VBP}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=VBS}
+C {ipin.sym} -600 -450 0 0 {name=p5 lab=PD_BIAS}
 T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1 as the tails); VBP is an output pfet diode (MP3, 8 Iref from MB3, L = 4 as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
 T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance), and its own copy of the slices' common-mode loop (MRCT, MRC1, MRC2, MRSD) holds GR on VBS as each slice holds (G5 + G6)/2 on VBS. Target VT = 0.76 VDD from a kit-resistor divider (choice: the fold sources keep Vsd = 0.24 VDD at every supply for ro1; 1.30 V at 1.71 V, inside 1.23-1.51). A = VBS + Vsg5: the servo compares GR with GT (VT through a copy of the shifter carrying the replica's current, so GT - GR = VT - AR) and sets VBS.} -400 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -54,7 +55,7 @@ C {lab_pin.sym} 20 290 0 1 {name=l26 lab=VBP}
 C {lab_pin.sym} 20 260 0 1 {name=l27 lab=VDD}
 T {MP3: VBP output diode, W/L as M1 scaled to 64 uA at tt (M1 takes 1.79x the tail), in M1's 11 um fingers} -60 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 260 0 0 {name=MSU1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 230 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 340 230 0 1 {name=l28 lab=SUS}
 C {lab_pin.sym} 300 260 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 340 290 0 1 {name=l30 lab=SU}
 C {lab_pin.sym} 340 260 0 1 {name=l31 lab=VDD}
@@ -71,11 +72,11 @@ C {lab_pin.sym} 940 260 0 0 {name=l37 lab=SU}
 C {lab_pin.sym} 980 290 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 980 260 0 1 {name=l39 lab=VSS}
 T {MSU3: kicks PB low at zero current} 900 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=73 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=72.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=VTOP}
 C {lab_pin.sym} 1280 290 0 1 {name=l41 lab=VT}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=VSS}
-T {RD1..RD3: divider, 280 kohm, 6.5 uA: VT = 0.757 VDD (A target, fold Vsd = 0.243 VDD), VMID = 0.68 VDD (T16 at 1.8 V); 0.76 VDD put the slices' A 6 mV higher at ff_hot once the common-mode loop tracked the replica closely, and fold_ro1_ro3 fell to 14.9} 1220 310 0 0 0.15 0.15 {}
+T {RD1..RD3: divider, 280 kohm, 6.5 uA, fed through MSD (about 0.88 kohm, 5.7 mV): RD1 is 0.95 um shorter than the 73 um it had without MSD, which keeps VT within 0.31 mV of that divider at every corner (scratch operating point); VT = 0.757 VDD (A target, fold Vsd = 0.243 VDD), VMID = 0.68 VDD (T16 at 1.8 V); 0.76 VDD put the slices' A 6 mV higher at ff_hot once the common-mode loop tracked the replica closely, and fold_ro1_ro3 fell to 14.9} 1220 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 260 0 0 {name=RD2 L=23.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 230 0 1 {name=l43 lab=VT}
 C {lab_pin.sym} 1600 290 0 1 {name=l44 lab=VMID}
@@ -305,3 +306,57 @@ C {lab_pin.sym} 940 2100 0 0 {name=l914 lab=SKR}
 C {lab_pin.sym} 980 2130 0 1 {name=l915 lab=VSS}
 C {lab_pin.sym} 980 2100 0 1 {name=l916 lab=VSS}
 T {MRSD: two MSD, SKR diode} 900 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2360 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2330 0 1 {name=lpd1a lab=VDD}
+C {lab_pin.sym} -20 2360 0 0 {name=lpd1b lab=PD_BIAS}
+C {lab_pin.sym} 20 2390 0 1 {name=lpd1c lab=PDB}
+C {lab_pin.sym} 20 2360 0 1 {name=lpd1d lab=VDD}
+T {MPI: PD_BIAS inverter, logic-size; PDB drives the three pfet switches} -60 2410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2360 0 0 {name=MNI L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 2330 0 1 {name=lpd2a lab=PDB}
+C {lab_pin.sym} 300 2360 0 0 {name=lpd2b lab=PD_BIAS}
+C {lab_pin.sym} 340 2390 0 1 {name=lpd2c lab=VSS}
+C {lab_pin.sym} 340 2360 0 1 {name=lpd2d lab=VSS}
+T {MNI: inverter pull-down} 260 2410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2360 0 0 {name=MSN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 2330 0 1 {name=lpd3a lab=VBN}
+C {lab_pin.sym} 620 2360 0 0 {name=lpd3b lab=PD_BIAS}
+C {lab_pin.sym} 660 2390 0 1 {name=lpd3c lab=VSS}
+C {lab_pin.sym} 660 2360 0 1 {name=lpd3d lab=VSS}
+T {MSN: VBN to VSS in power-down (every tail, MB1-MB3, MR7, loop sinks off)} 580 2410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2360 0 0 {name=MSP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2330 0 1 {name=lpd4a lab=VDD}
+C {lab_pin.sym} 940 2360 0 0 {name=lpd4b lab=PDB}
+C {lab_pin.sym} 980 2390 0 1 {name=lpd4c lab=VBP}
+C {lab_pin.sym} 980 2360 0 1 {name=lpd4d lab=VDD}
+T {MSP: VBP to VDD in power-down (every VBP gate off: fold sources, loop tails, MR1, MRCT, MA7, MP3); 4/0.15 against 500 pF of fold gates, which it charges once on entry} 900 2410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2360 0 0 {name=MSB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 2330 0 1 {name=lpd5a lab=VDD}
+C {lab_pin.sym} 1260 2360 0 0 {name=lpd5b lab=PDB}
+C {lab_pin.sym} 1300 2390 0 1 {name=lpd5c lab=PB}
+C {lab_pin.sym} 1300 2360 0 1 {name=lpd5d lab=VDD}
+T {MSB: PB to VDD in power-down (the core's pfet mirror MP1/MP2 cut)} 1220 2410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2360 0 0 {name=MSS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2330 0 1 {name=lpd6a lab=VDD}
+C {lab_pin.sym} 1580 2360 0 0 {name=lpd6b lab=PD_BIAS}
+C {lab_pin.sym} 1620 2390 0 1 {name=lpd6c lab=SUS}
+C {lab_pin.sym} 1620 2360 0 1 {name=lpd6d lab=VDD}
+T {MSS: supply of MSU1, the start-up's always-on branch (1.4 uA), opened in power-down} 1540 2410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2620 0 0 {name=MSU L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2590 0 1 {name=lpd7a lab=SU}
+C {lab_pin.sym} -20 2620 0 0 {name=lpd7b lab=PD_BIAS}
+C {lab_pin.sym} 20 2650 0 1 {name=lpd7c lab=VSS}
+C {lab_pin.sym} 20 2620 0 1 {name=lpd7d lab=VSS}
+T {MSU: SU to VSS in power-down, so MSU3's gate does not float and cannot kick PB; when PD_BIAS falls, SU rises through MSU1 and MSU3 restarts the core from zero current, as on the supply ramp} -60 2670 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 2620 0 0 {name=MSD L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 2590 0 1 {name=lpd8a lab=VDD}
+C {lab_pin.sym} 300 2620 0 0 {name=lpd8b lab=PD_BIAS}
+C {lab_pin.sym} 340 2650 0 1 {name=lpd8c lab=VTOP}
+C {lab_pin.sym} 340 2620 0 1 {name=lpd8d lab=VDD}
+T {MSD: opens the target divider RD1-RD3 in power-down (6.4 uA); its on-resistance (about 0.88 kohm) is taken from RD1} 260 2670 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2620 0 0 {name=MSV L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 2590 0 1 {name=lpd9a lab=VBS}
+C {lab_pin.sym} 620 2620 0 0 {name=lpd9b lab=PD_BIAS}
+C {lab_pin.sym} 660 2650 0 1 {name=lpd9c lab=VSS}
+C {lab_pin.sym} 660 2620 0 1 {name=lpd9d lab=VSS}
+T {MSV: VBS held at VSS in power-down through a switch, so no gate floats (the servo's tail MA7 is off)} 580 2670 0 0 0.15 0.15 {}

@@ -64,7 +64,7 @@ def _circuit(header, netlist, cells, clock, source, r_in) -> str:
               f"vrefp rp 0 {HIGH}", f"rrp rp vrefp {R_REF}",
               f"vrefn rn 0 {LOW}", f"rrn rn vrefn {R_REF}",
               f"xlad vrefp vrefn {taps} vss bf_ladder",
-              "xbias vdd vss vbn vbp vbs bf_bias",
+              "xbias vdd vss vbn vbp vbs vss bf_bias",
               "", "* CLOCK through 50 ohm and the clock tree",
               clock, "rclk ck clk 50", "xclk vddd vss clk clk_s clk_e bf_clk",
               "* the encoder's output register on CLK_E"]

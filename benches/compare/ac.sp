@@ -23,7 +23,7 @@ vck ck 0 dc 0
 
 * ---- FRC preamplifier
 xl_frc rp rn t16_frc vss compare_ladder
-xb_frc vdd vss vbn_frc vbp_frc vbs_frc bf_bias
+xb_frc vdd vss vbn_frc vbp_frc vbs_frc vss bf_bias
 vvin_frc vs_frc 0 dc {vtap} ac 1
 rvin_frc vs_frc vin_frc 50
 vm_frc vdd vdd_frc 0
@@ -37,7 +37,7 @@ xq3_frc q_frc vss vss vddd vddd qb3_frc sky130_fd_sc_hd__inv_1
 
 * ---- resistor-loaded reference pair
 xl_rpair rp rn t16_rpair vss compare_ladder
-xb_rpair vdd vss vbn_rpair vbp_rpair vbs_rpair bf_bias
+xb_rpair vdd vss vbn_rpair vbp_rpair vbs_rpair vss bf_bias
 vvin_rpair vs_rpair 0 dc {vtap} ac 1
 rvin_rpair vs_rpair vin_rpair 50
 vm_rpair vdd vdd_rpair 0

@@ -27,7 +27,7 @@ vck ck 0 pulse(0 {vddd} {tclk} 100p 100p 4.9n 10n)
 * ---- FRC preamplifier, tap capacitor as drawn
 xs_frc vdd vddd vss vin_frc t16_frc clk_frc vbn_frc vbp_frc vbs_frc q_frc bf_slice
 xl_frc rp rn t16_frc vss compare_ladder
-xb_frc vdd vss vbn_frc vbp_frc vbs_frc bf_bias
+xb_frc vdd vss vbn_frc vbp_frc vbs_frc vss bf_bias
 vvin_frc vs_frc 0 pulse({vtap+0.02} {vtap-0.02} 8n 100p 100p 9.9n 20n)
 rvin_frc vs_frc vin_frc 50
 rck_frc ck cka_frc 50
@@ -39,7 +39,7 @@ xq3_frc q_frc vss vss vddd vddd qb3_frc sky130_fd_sc_hd__inv_1
 * ---- FRC preamplifier, no tap capacitor
 xs_frc_nocap vdd vddd vss vin_frc_nocap t16_frc_nocap clk_frc_nocap vbn_frc_nocap vbp_frc_nocap vbs_frc_nocap q_frc_nocap bf_slice
 xl_frc_nocap rp rn t16_frc_nocap vss compare_ladder_nocap
-xb_frc_nocap vdd vss vbn_frc_nocap vbp_frc_nocap vbs_frc_nocap bf_bias
+xb_frc_nocap vdd vss vbn_frc_nocap vbp_frc_nocap vbs_frc_nocap vss bf_bias
 vvin_frc_nocap vs_frc_nocap 0 pulse({vtap+0.02} {vtap-0.02} 8n 100p 100p 9.9n 20n)
 rvin_frc_nocap vs_frc_nocap vin_frc_nocap 50
 rck_frc_nocap ck cka_frc_nocap 50
@@ -51,7 +51,7 @@ xq3_frc_nocap q_frc_nocap vss vss vddd vddd qb3_frc_nocap sky130_fd_sc_hd__inv_1
 * ---- reference pair, tap capacitor as drawn
 xs_rpair vdd vddd vss vin_rpair t16_rpair clk_rpair vbn_rpair vbp_rpair vbs_rpair q_rpair bf_rslice
 xl_rpair rp rn t16_rpair vss compare_ladder
-xb_rpair vdd vss vbn_rpair vbp_rpair vbs_rpair bf_bias
+xb_rpair vdd vss vbn_rpair vbp_rpair vbs_rpair vss bf_bias
 vvin_rpair vs_rpair 0 pulse({vtap+0.02} {vtap-0.02} 8n 100p 100p 9.9n 20n)
 rvin_rpair vs_rpair vin_rpair 50
 rck_rpair ck cka_rpair 50
@@ -63,7 +63,7 @@ xq3_rpair q_rpair vss vss vddd vddd qb3_rpair sky130_fd_sc_hd__inv_1
 * ---- reference pair, no tap capacitor
 xs_rpair_nocap vdd vddd vss vin_rpair_nocap t16_rpair_nocap clk_rpair_nocap vbn_rpair_nocap vbp_rpair_nocap vbs_rpair_nocap q_rpair_nocap bf_rslice
 xl_rpair_nocap rp rn t16_rpair_nocap vss compare_ladder_nocap
-xb_rpair_nocap vdd vss vbn_rpair_nocap vbp_rpair_nocap vbs_rpair_nocap bf_bias
+xb_rpair_nocap vdd vss vbn_rpair_nocap vbp_rpair_nocap vbs_rpair_nocap vss bf_bias
 vvin_rpair_nocap vs_rpair_nocap 0 pulse({vtap+0.02} {vtap-0.02} 8n 100p 100p 9.9n 20n)
 rvin_rpair_nocap vs_rpair_nocap vin_rpair_nocap 50
 rck_rpair_nocap ck cka_rpair_nocap 50

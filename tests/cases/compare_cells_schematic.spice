@@ -1,6 +1,6 @@
 * The cells of bench compare_kick
 * bf_bias
-.subckt bf_bias VDD VSS VBN VBP VBS
+.subckt bf_bias VDD VSS VBN VBP VBS PD_BIAS
 .ends bf_bias
 * bf_pre
 .subckt bf_pre VDD VSS INP INN OUTP OUTN VBN VBP VBS

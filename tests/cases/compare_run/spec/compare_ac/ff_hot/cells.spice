@@ -12,5 +12,5 @@
 .subckt bf_tap LO HI VSS
 .ends bf_tap
 * bf_bias
-.subckt bf_bias VDD VSS VBN VBP VBS
+.subckt bf_bias VDD VSS VBN VBP VBS PD_BIAS
 .ends bf_bias
