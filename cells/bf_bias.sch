@@ -360,3 +360,45 @@ C {lab_pin.sym} 620 2620 0 0 {name=lpd9b lab=PD_BIAS}
 C {lab_pin.sym} 660 2650 0 1 {name=lpd9c lab=VSS}
 C {lab_pin.sym} 660 2620 0 1 {name=lpd9d lab=VSS}
 T {MSV: VBS held at VSS in power-down through a switch, so no gate floats (the servo's tail MA7 is off)} 580 2670 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2880 0 0 {name=MBK L=0.5 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2850 0 1 {name=lbk1a lab=BKS}
+C {lab_pin.sym} -20 2880 0 0 {name=lbk1b lab=VBN}
+C {lab_pin.sym} 20 2910 0 1 {name=lbk1c lab=VSS}
+C {lab_pin.sym} 20 2880 0 1 {name=lbk1d lab=VSS}
+T {MBK: wake-up boost sink on VBP, 32 Iref from VBN (about 0.5 mA at tt) while BST is high: VBP slews the fold sources' gates (about 400 pF from VDD) in about 1 us, not 4.5 us at ss_cold; L = 0.5 as its current needs no precision} -60 2930 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2880 0 0 {name=MBE L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 2850 0 1 {name=lbk2a lab=VBP}
+C {lab_pin.sym} 300 2880 0 0 {name=lbk2b lab=BST}
+C {lab_pin.sym} 340 2910 0 1 {name=lbk2c lab=BKS}
+C {lab_pin.sym} 340 2880 0 1 {name=lbk2d lab=VSS}
+T {MBE: the boost's switch} 260 2930 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2880 0 0 {name=MPK L=4 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 2850 0 1 {name=lbk3a lab=VDD}
+C {lab_pin.sym} 620 2880 0 0 {name=lbk3b lab=VBP}
+C {lab_pin.sym} 660 2910 0 1 {name=lbk3c lab=BK}
+C {lab_pin.sym} 660 2880 0 1 {name=lbk3d lab=VDD}
+T {MPK: four fingers of MP3 on VBP: 4/22 of MP3's current, 1.45 Iref when settled} 580 2930 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2880 0 0 {name=MNK L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2850 0 1 {name=lbk4a lab=BK}
+C {lab_pin.sym} 940 2880 0 0 {name=lbk4b lab=VBN}
+C {lab_pin.sym} 980 2910 0 1 {name=lbk4c lab=VSS}
+C {lab_pin.sym} 980 2880 0 1 {name=lbk4d lab=VSS}
+T {MNK: MB1's size, 1 Iref: BK rises, and the boost stops, once MP3 carries 0.69 of its final current; the 31 % margin holds the boost off in normal operation against the pair's mismatch} 900 2930 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2880 0 0 {name=MKP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 2850 0 1 {name=lbk5a lab=VDD}
+C {lab_pin.sym} 1260 2880 0 0 {name=lbk5b lab=PDB}
+C {lab_pin.sym} 1300 2910 0 1 {name=lbk5c lab=BK}
+C {lab_pin.sym} 1300 2880 0 1 {name=lbk5d lab=VDD}
+T {MKP: BK held high in power-down, so the boost is off there (no leakage through MBK) and starts when VBN rises} 1220 2930 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2880 0 0 {name=MPB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2850 0 1 {name=lbk6a lab=VDD}
+C {lab_pin.sym} 1580 2880 0 0 {name=lbk6b lab=BK}
+C {lab_pin.sym} 1620 2910 0 1 {name=lbk6c lab=BST}
+C {lab_pin.sym} 1620 2880 0 1 {name=lbk6d lab=VDD}
+T {MPB, MNB: BK inverted to BST, logic size} 1540 2930 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3140 0 0 {name=MNB L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3110 0 1 {name=lbk7a lab=BST}
+C {lab_pin.sym} -20 3140 0 0 {name=lbk7b lab=BK}
+C {lab_pin.sym} 20 3170 0 1 {name=lbk7c lab=VSS}
+C {lab_pin.sym} 20 3140 0 1 {name=lbk7d lab=VSS}
+T {MNB} -60 3190 0 0 0.15 0.15 {}
