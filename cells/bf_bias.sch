@@ -383,7 +383,7 @@ C {lab_pin.sym} 980 2850 0 1 {name=lbk4a lab=BK}
 C {lab_pin.sym} 940 2880 0 0 {name=lbk4b lab=VBN}
 C {lab_pin.sym} 980 2910 0 1 {name=lbk4c lab=VSS}
 C {lab_pin.sym} 980 2880 0 1 {name=lbk4d lab=VSS}
-T {MNK: MB1's size, 1 Iref: BK rises, and the boost stops, once MP3 carries 0.69 of its final current; the 31 % margin holds the boost off in normal operation against the pair's mismatch} 900 2930 0 0 0.15 0.15 {}
+T {MNK: MB1's size, 1 Iref: BK rises, and the boost stops, once MP3 carries 0.69 of its final current; the 31 % margin holds the boost off in normal operation: it is 8 sigma of the MPK-MNK mismatch (3.6 %, 30 seeds at ss_cold, scratch)} 900 2930 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 2880 0 0 {name=MKP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 2850 0 1 {name=lbk5a lab=VDD}
 C {lab_pin.sym} 1260 2880 0 0 {name=lbk5b lab=PDB}
