@@ -1,0 +1,165 @@
+"""Power-down benches: their fixture, and the figures read from their runs."""
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasureError
+from .spice import check_log
+
+ROOT = Path(__file__).resolve().parent.parent
+SLICES = 31
+LOW, HIGH = 0.90, 1.54          # ladder ends at the bench sources
+R_REF, R_SRC = 10.0, 50.0
+TCLK = 10e-9
+T_EDGE = 100e-12
+BAND = 0.01                     # wake-up: within 1 % of the final value
+DECISIONS = 20
+T_DECIDE = 3e-9                 # the decision limit, from CLK_S's rising edge
+
+# Until the drawn clock block lands with its PD port, the benches run this stand-in.
+CLOCK_CELL = "bf_clk_standin"
+STANDIN = """
+* STAND-IN for bf_clk with its power-down ports, kit cells on VDDD, until the clock
+* block with PD lands: receiver, two flops on the falling edge, clock gate, tree.
+* The clocks stop at the first rising edge after PD is taken, PD_BIAS rises a cycle
+* later, PD_BIAS falls at once with PD, and the clocks return two falling edges later.
+.subckt bf_clk_standin VDDD VSS CLK CLK_S CLK_E PD PD_BIAS
+x1 CLK VSS VSS VDDD VDDD clk_r sky130_fd_sc_hd__clkbuf_2
+xs1 clk_r PD VDDD VSS VSS VDDD VDDD s1 sky130_fd_sc_hd__dfrtn_1
+xs2 clk_r s1 VDDD VSS VSS VDDD VDDD s2 sky130_fd_sc_hd__dfrtn_1
+xen s1 s2 VSS VSS VDDD VDDD en sky130_fd_sc_hd__nor2_1
+xg clk_r en VSS VSS VDDD VDDD gclk sky130_fd_sc_hd__dlclkp_1
+x2 gclk VSS VSS VDDD VDDD CLK_E sky130_fd_sc_hd__clkbuf_4
+x3 CLK_E VSS VSS VDDD VDDD CLK_S sky130_fd_sc_hd__clkbuf_16
+x4 CLK_E VSS VSS VDDD VDDD CLK_S sky130_fd_sc_hd__clkbuf_16
+xpd PD s2 VSS VSS VDDD VDDD PD_BIAS sky130_fd_sc_hd__and2_1
+Cw_r clk_r VSS 2f
+Cw_e CLK_E VSS 10f
+Cw_in CLK VSS 3f
+.ends bf_clk_standin
+"""
+
+# The operating point in power-down: PD has been taken by the synchroniser, so
+# PD_BIAS is high (the flops' state is otherwise a guess of the solver's).
+NODESET_PD = ".nodeset v(pd_bias)={vddd} v(xclk.s1)={vddd} v(xclk.s2)={vddd}"
+
+_FET = ("ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' "
+        "pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'")
+
+
+def circuit(header, netlist, cells, whole, vin, clock, pd, probes=False, pd_state=True) -> str:
+    """The power-down fixture: ladder, bf_bias, 31 preamplifiers on the bias lines of
+    which the slices in 'whole' carry their latch, the clock block with the encoder's
+    output register on CLK_E. vin, clock and pd are the bench sources' waveforms."""
+    taps = " ".join(f"t{k}" for k in range(1, SLICES + 1))
+    lines = [f".include {header}", f".include {netlist}", f".include {cells}",
+             f".include {ROOT}/top/bf_ladder.spice", f".include {ROOT}/top/bf_slice.spice",
+             STANDIN if CLOCK_CELL == "bf_clk_standin" else "",
+             "* SLICES AND PREAMPLIFIERS (first, so that their mismatch draws do not move with the fixture)"]
+    for k in range(1, SLICES + 1):
+        if k in whole:
+            lines.append(f"xs{k} vdd vddd vss vin t{k} clk_s vbn vbp vbs q{k} bf_slice")
+        else:
+            lines.append(f"xp{k} vdd vss vin t{k} op{k} on{k} vbn vbp vbs bf_pre")
+    lines += ["", "* SUPPLIES, REFERENCES, LADDER, BIAS",
+              "vdd vdd 0 {vdd}", "vddd vddd 0 {vddd}", "vss vss 0 0",
+              f"vrefp rp 0 {HIGH}", f"rrp rp vrefp {R_REF:g}",
+              f"vrefn rn 0 {LOW}", f"rrn rn vrefn {R_REF:g}",
+              f"xlad vrefp vrefn {taps} vss bf_ladder",
+              "xbias vdd vss vbn vbp vbs pd_bias bf_bias",
+              "", f"* CLOCK AND PD, each through {R_SRC:g} ohm",
+              f"vclk ck 0 {clock}", f"rclk ck clk {R_SRC:g}",
+              f"vpd pds 0 {pd}", f"rpd pds pd {R_SRC:g}",
+              f"xclk vddd vss clk clk_s clk_e pd pd_bias {CLOCK_CELL}",
+              NODESET_PD if pd_state else "",
+              "* the encoder's output register on CLK_E"]
+    for b in range(5):
+        lines.append(f"xr{b} clk_e vss vddd vss vss vddd vddd r{b} sky130_fd_sc_hd__dfrtp_1")
+    lines += ["", "* WIRE LOADS (the top level's)",
+              "cw_vin vin vss 80f", "cw_clks clk_s vss 80f", "cw_vbn vbn vss 60f",
+              "cw_vbp vbp vss 60f", "cw_vbs vbs vss 60f",
+              "", f"* INPUT through {R_SRC:g} ohm", f"vvin vins 0 {vin}", f"rvin vins vin {R_SRC:g}",
+              "", "* LOADS OF Q: wire and an encoder gate input"]
+    for k in sorted(whole):
+        lines += [f"cw_q{k} q{k} vss 5f", f"xq{k} q{k} vss vss vddd vddd qb{k} sky130_fd_sc_hd__inv_1"]
+    if probes:
+        # One finger of a tail (M7) on VBN and of a fold source (M1) on VBP, drains held
+        # near the tail node's and node A's levels: their currents are a preamplifier's
+        # tail and fold currents as the bias lines set them.
+        lines += ["", "* PROBES: one finger of M7 and of M1",
+                  f"xpt ptd vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.45 nf=1 {_FET}",
+                  "vpt ptd 0 0.6",
+                  f"xpf pfd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=11 nf=1 {_FET}",
+                  "vpf pfd 0 {0.757*vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+class Unsettled(MeasureError):
+    """A waveform still outside its band at the run's end."""
+
+
+def run(work: Path, name: str, text: str, timeout: float) -> str:
+    """ngspice -b on work/name.sp; the log, or MeasureError on any failure."""
+    (work / f"{name}.sp").write_text(text)
+    with open(work / f"{name}.log", "w") as f:
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=f,
+                           stderr=subprocess.STDOUT, timeout=timeout)
+    log = (work / f"{name}.log").read_text(errors="replace")
+    if p.returncode != 0:
+        raise MeasureError(f"ngspice exited {p.returncode} on {name}.sp (see {work / name}.log)")
+    check_log(log)
+    return log
+
+
+def window_mean(t, y, t0, t1) -> float:
+    """Time average of y over [t0, t1] on the simulator's own steps."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t.size < 2 or t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s lies outside the run")
+    grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
+    yy = np.interp(grid, t, y)
+    return float(np.sum((yy[1:] + yy[:-1]) / 2 * np.diff(grid)) / (t1 - t0))
+
+
+def settle_time(t, y, final, t0, band=BAND) -> float:
+    """Time after t0 from which y stays within band * |final| of final, up to the end
+    of the run. Raises if y has not entered the band by the run's last point."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t.size < 2 or not np.all(np.isfinite(y)):
+        raise MeasureError("settling: the waveform is empty or not finite")
+    if final == 0 or not np.isfinite(final):
+        raise MeasureError(f"settling: final value {final} gives no band")
+    out = np.abs(y - final) > band * abs(final)
+    out &= t >= t0
+    if out[-1]:
+        raise Unsettled(f"settling: {y[-1]:.6g} at the run's end is still outside "
+                           f"{band:.0%} of {final:.6g}")
+    if not out.any():
+        return 0.0
+    j = np.nonzero(out)[0][-1]
+    # the band's edge between the last point outside and the next one
+    edge = final + np.sign(y[j] - final) * band * abs(final)
+    f = (edge - y[j]) / (y[j + 1] - y[j])
+    return float(t[j] + f * (t[j + 1] - t[j]) - t0)
+
+
+def rising_edges(t, y, level) -> np.ndarray:
+    """Times at which y crosses level upwards (linear between points)."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    j = np.nonzero((y[:-1] < level) & (y[1:] >= level))[0]
+    return t[j] + (level - y[j]) / (y[j + 1] - y[j]) * (t[j + 1] - t[j])
+
+
+def decisions(t, clk, dp, dn, level, start, count=DECISIONS, after=T_DECIDE):
+    """Each of the first count CLK_S rising edges at or after start: the latch's
+    decision (dp - dn) read after seconds. Returns (edge times, decisions)."""
+    edges = rising_edges(t, clk, level)
+    edges = edges[edges >= start]
+    if edges.size < count:
+        raise MeasureError(f"{edges.size} clock edges after {start * 1e6:.3f} us, need {count}")
+    edges = edges[:count]
+    if edges[-1] + after > t[-1]:
+        raise MeasureError("the run ends before the last decision")
+    d = np.interp(edges + after, t, dp) - np.interp(edges + after, t, dn)
+    return edges, d
