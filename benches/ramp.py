@@ -100,16 +100,18 @@ Rrefp refp_s vrefp {R_REF}
 Vrefn refn_s 0 {VREFN}
 Rrefn refn_s vrefn {R_REF}
 
-* ---- stimulus: clock, input staircase, reset, each through 50 ohm
+* ---- stimulus: clock, input staircase, reset, PD held low, each through 50 ohm
 Vclk  clk_s 0 {clk}
 Rclk  clk_s clk {R_SRC}
 Vvin  vin_s 0 {vin}
 Rvin  vin_s vin {R_SRC}
 Vrst  rst_s 0 {rst}
 Rrst  rst_s rst_n {R_SRC}
+Vpd   pd_s 0 0
+Rpd   pd_s pd {R_SRC}
 
 * ---- the ADC
-xdut vdd vddd 0 vin vrefp vrefn clk rst_n d4 d3 d2 d1 d0 binflash
+xdut vdd vddd 0 vin vrefp vrefn clk rst_n pd d4 d3 d2 d1 d0 binflash
 
 * ---- loads: 10 fF on each D
 Cd4 d4 0 {C_LOAD_D}

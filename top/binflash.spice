@@ -7,16 +7,16 @@
 *   each SR output q_k from its slice to the encoder: 5 fF.
 * (SPICE is case-blind: the SR outputs are q1..q31, never t1..t31, which are the taps T1..T31.)
 
-.subckt binflash VDD VDDD VSS VIN VREFP VREFN CLK RST_N D4 D3 D2 D1 D0
+.subckt binflash VDD VDDD VSS VIN VREFP VREFN CLK RST_N PD D4 D3 D2 D1 D0
 
 * reference ladder
 xlad VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS bf_ladder
 
-* bias lines for the 31 preamplifiers
-xbias VDD VSS VBN VBP VBS bf_bias
+* bias lines for the 31 preamplifiers, off while PD_BIAS is high
+xbias VDD VSS VBN VBP VBS PD_BIAS bf_bias
 
-* clock receiver and tree
-xclk VDDD VSS CLK CLK_S CLK_E bf_clk
+* clock receiver, PD synchroniser, clock gate and tree
+xclk VDDD VSS CLK CLK_S CLK_E PD PD_BIAS bf_clk
 
 * 31 slices: slice k compares VIN with tap T_k and holds q_k in its SR latch
 *        VDD VDDD VSS VIN TAP CLK   VBN VBP VBS Q
