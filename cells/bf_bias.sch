@@ -365,7 +365,7 @@ C {lab_pin.sym} 20 2850 0 1 {name=lbk1a lab=BKS}
 C {lab_pin.sym} -20 2880 0 0 {name=lbk1b lab=VBN}
 C {lab_pin.sym} 20 2910 0 1 {name=lbk1c lab=VSS}
 C {lab_pin.sym} 20 2880 0 1 {name=lbk1d lab=VSS}
-T {MBK: wake-up boost sink on VBP, 32 Iref from VBN (about 0.5 mA at tt) while BST is high: VBP slews the fold sources' gates (about 400 pF from VDD) in about 1 us, not 4.5 us at ss_cold; L = 0.5 as its current needs no precision} -60 2930 0 0 0.15 0.15 {}
+T {MBK: wake-up boost sink on VBP while BST is high, about 40 Iref from VBN (0.35 mA at tt, 0.24 mA at ss_cold): VBP slews the fold sources' gates (about 400 pF from VDD) in about 1 us, not 4.5 us, at ss_cold; L = 0.5 as its current needs no precision} -60 2930 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 2880 0 0 {name=MBE L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 2850 0 1 {name=lbk2a lab=VBP}
 C {lab_pin.sym} 300 2880 0 0 {name=lbk2b lab=BST}
