@@ -831,6 +831,86 @@ regulation_settle, attempt seven: 2.94 / 3.00 / 4.47 ns on the extracted slice (
 took the fold ratio and gm1/gm3 down by raising gm3, not by changing the fold sources,
 and did not aim at the shifter.
 
+## Power-down of the bias (bf_bias, pd, wake)
+
+PD_BIAS high pulls VBN to VSS (MSN) and VBP to VDD (MSP), cuts the core's pfet mirror
+(MSB on PB), removes the supply of the start-up's always-on branch (MSS in series with
+MSU1), holds SU low (MSU), opens the target divider (MSD in series with RD1) and holds VBS
+at VSS (MSV). The benches pd and wake run the bias, the 31 preamplifiers on the bias
+lines, the slice at T16, the ladder and a stand-in of the clock block with its PD ports
+(kit cells: receiver, two flops on the falling edge, clock gate, tree), with the slice
+extracted and bf_bias as a schematic. The wake-up time is the last instant at which the
+tail and fold currents that VBN and VBP set (one finger of M7 and of M1 in the bench, drains
+held at fixed levels) or VBS lie outside 1 % of their values in normal operation.
+
+76. **Node A's target fell 4.3 mV with MSD in series with the divider (preamp_ac, tt,
+    schematic: VT 1.3561 against 1.3604 V, ro1 842 against 824 kohm, VBS 445.5 against
+    450.1 mV).** Cause: MSD (4/0.15) drops 5.7 mV at the divider's 6.5 uA, about 0.88 kohm.
+    Fix: RD1 0.95 um shorter (72.05 um). Shown by a scratch operating point of the divider
+    at the three corners (VT within 0.06 / 0.31 / 0.06 mV of the divider without MSD) and
+    by startup and preamp_ac at tt against commit f473349, schematic / extracted slice:
+    start-up 1.520 / 1.526 us (1.522 / 1.528 before), servo overshoot 0.856 / 2.170 %
+    (0.853 / 2.171), servo settling 79.56 / 83.39 ns (79.54 / 83.37), preamp_ac Ro error
+    6.977 / 6.964 % (6.979 / 6.966), ro1/ro3 18.54 / 18.65 (18.53 / 18.65), fold ratio
+    1.513 / 1.511 (unchanged), the preamplifier's current 178.09 / 178.17 uA (178.10 /
+    178.17).
+77. **wake_us 4.98 / 6.64 / 3.85 us (tt / ss_cold / ff_hot) with the switches alone (tt and
+    ss_cold with RD1 still at 73 um).**
+    Cause: VBP starts at VDD and slews the fold sources' gates (about 400 pF) with MB3's
+    8 Iref (45 uA at ss_cold) down to 0.43 V, which took 4.5 us at ss_cold, and then
+    settles with the node's own time constant, C / gm of MP3, about 0.7 us at ss_cold:
+    from 10 % to 1 % of the fold current took 1.6 us. Fix: a boost that switches itself
+    off (item 80). Three attempts (scratch runs of the wake bench's first run, the
+    extracted slice):
+78. **Attempt one: the boost never switched off (ss_cold).** MBK 64/0.5 through MBE from
+    VBP (about 19 Iref), enabled while BK is low; BK compared one finger of MP3 (MPK 11/4) with MNK at
+    4.65/4, meant as 0.8 of that finger's final current. The operating point in normal
+    operation moved: VBP 0.402 against 0.434 V, fold current 3.05 against 2.03 uA a
+    finger. Cause: MNK at L = 4 carries far more than its W/L share of MB1's current (L =
+    1), so the threshold lay above the final current and the boost held VBP there. Fix:
+    MNK at MB1's length.
+79. **Attempt two: met, but not robust.** MNK 1.16/1 (0.8 of the finger's current): wake
+    2.89 / 3.69 us (tt / ss_cold). A 1.16 um2 nfet has 9.2 % current mismatch (30 seeds at
+    ss_cold, scratch), so the 20 % margin below the final current is 2.2 sigma, and a chip
+    whose threshold lies above it keeps its boost on. Not taken.
+80. **Attempt three, taken.** MPK four fingers of MP3 (44/4, 1.45 Iref when settled)
+    against MNK at MB1's size (4/1, 1 Iref): the boost stops at 0.69 of MP3's final
+    current, and the pair's mismatch is 3.6 % (30 seeds at ss_cold, scratch), so the
+    margin is 8 sigma. With MBK 64/0.5: 2.92 / 3.83 / 2.19 us; with MBK 128/0.5 and MBE
+    8/0.15 (about 43 Iref, 0.35 mA at tt, 0.24 mA at ss_cold): 2.61 / 3.27 / 2.18 us (wake bench,
+    both runs, 0 wrong decisions of 20 at every corner). MKP holds BK high in
+    power-down, so the boost is off there and starts when VBN rises. The comparator
+    draws 1 Iref in normal operation: bf_bias alone 580.6 against 572.1 uA at tt
+    (scratch operating point), about 15 uW, 12.17 mW estimated against the 12.3 mW row
+    (the ramp was not run: it needs the clock block with PD). The boost also acts on the
+    supply ramp: startup settle_us 0 / 0.52 / 0 us (1.53 / 3.65 / 0 before), servo
+    overshoot 2.07 / 1.49 / 3.58 %, servo settling 83.6 / 102.4 / 73.3 ns (extracted
+    slice).
+81. **VBN is kicked when the preamplifiers wake (wake, the taken circuit).** As the fold
+    sources turn on, the 31 tail nodes rise from VSS and their devices leave triode,
+    whose gate charge lifts VBN by 34 / 29 / 41 mV (tail current up to +55 / +61 / +51 %)
+    for a few hundred ns. The comparator then sees a higher MNK current and stops the
+    boost late, so the fold current overshoots by 27 / 31 / 23 % before it settles. The fold's own time constant
+    sets the wake-up either way (from a 31 % shortfall it would take as long), so this was
+    not mended; the tail current is within 1 % by 1.8 us.
+
+Figures of the committed circuit (signoff sim, bf_bias schematic, slice extracted):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---:|---:|---:|
+| pd: current from VDD, uA | 0.003 | 0.001 | 0.43 |
+| pd: current from VDDD, uA | 4.92 | 4.37 | 5.55 |
+| pd: together (row <= 10 at tt), uA | 4.92 | 4.38 | 5.99 |
+| pd: reference current from VREFP, uA | 304.8 | 275.7 | 341.5 |
+| wake: tail / fold / VBS within 1 %, us | 1.35 / 2.61 / 1.79 | 1.82 / 3.27 / 1.24 | 1.08 / 2.18 / 1.51 |
+| wake_us (row <= 5) | 2.61 | 3.27 | 2.18 |
+| wrong decisions of 20 from wake_us | 0 | 0 | 0 |
+| CPU time, pd + wake, s | 15 + 66 | 15 + 99 | 15 + 73 |
+
+The pd fixture has one whole slice, as startup has; all 31 latches added 0.03 uA at
+ff_hot (5.93 against 5.90 uA, before the boost). The planted fault boost_held_off (MKP's
+gate on PD_BIAS) gives wake_us 6 (the first run's length, not settled) at ss_cold.
+
 ## CI time (design review, R28 and R32)
 
 - **The offset deck spent most of its time on a 5 ps transient step.** Each of its eight
