@@ -907,7 +907,10 @@ Figures of the committed circuit (signoff sim, bf_bias schematic, slice extracte
 | wrong decisions of 20 from wake_us | 0 | 0 | 0 |
 | CPU time, pd + wake, s | 15 + 66 | 15 + 99 | 15 + 73 |
 
-The pd fixture has one whole slice, as startup has; all 31 latches added 0.03 uA at
+On entry (scratch, the wake fixture from its normal operating point, PD_BIAS rising), the
+current from VDD fell under 10 uA 0.74 / 2.5 / 0.36 us after PD_BIAS rose (tt / ss_cold /
+ff_hot), and was 1.2 / 2.7 / 0.9 uA 3 us after it, still falling towards the pd figures
+as the preamplifiers' floating nodes discharge. The pd fixture has one whole slice, as startup has; all 31 latches added 0.03 uA at
 ff_hot (5.93 against 5.90 uA, before the boost). The planted fault boost_held_off (MKP's
 gate on PD_BIAS) gives wake_us 6 (the first run's length, not settled) at ss_cold.
 
