@@ -10,6 +10,7 @@ C {iopin.sym} -600 -570 0 0 {name=p1 lab=VSS}
 C {opin.sym} -600 -540 0 0 {name=p2 lab=VBN}
 C {opin.sym} -600 -510 0 0 {name=p3 lab=VBP}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=VBS}
+C {ipin.sym} -600 -450 0 0 {name=p5 lab=PD_BIAS}
 T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1 as the tails); VBP is an output pfet diode (MP3, 8 Iref from MB3, L = 4 as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
 T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance), and its own copy of the slices' common-mode loop (MRCT, MRC1, MRC2, MRSD) holds GR on VBS as each slice holds (G5 + G6)/2 on VBS. Target VT = 0.76 VDD from a kit-resistor divider (choice: the fold sources keep Vsd = 0.24 VDD at every supply for ro1; 1.30 V at 1.71 V, inside 1.23-1.51). A = VBS + Vsg5: the servo compares GR with GT (VT through a copy of the shifter carrying the replica's current, so GT - GR = VT - AR) and sets VBS.} -400 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -54,7 +55,7 @@ C {lab_pin.sym} 20 290 0 1 {name=l26 lab=VBP}
 C {lab_pin.sym} 20 260 0 1 {name=l27 lab=VDD}
 T {MP3: VBP output diode, W/L as M1 scaled to 64 uA at tt (M1 takes 1.79x the tail), in M1's 11 um fingers} -60 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 260 0 0 {name=MSU1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 230 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 340 230 0 1 {name=l28 lab=SUS}
 C {lab_pin.sym} 300 260 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 340 290 0 1 {name=l30 lab=SU}
 C {lab_pin.sym} 340 260 0 1 {name=l31 lab=VDD}
@@ -72,7 +73,7 @@ C {lab_pin.sym} 980 290 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 980 260 0 1 {name=l39 lab=VSS}
 T {MSU3: kicks PB low at zero current} 900 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1280 260 0 0 {name=RD1 L=73 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 1280 230 0 1 {name=l40 lab=VTOP}
 C {lab_pin.sym} 1280 290 0 1 {name=l41 lab=VT}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=VSS}
 T {RD1..RD3: divider, 280 kohm, 6.5 uA: VT = 0.757 VDD (A target, fold Vsd = 0.243 VDD), VMID = 0.68 VDD (T16 at 1.8 V); 0.76 VDD put the slices' A 6 mV higher at ff_hot once the common-mode loop tracked the replica closely, and fold_ro1_ro3 fell to 14.9} 1220 310 0 0 0.15 0.15 {}
@@ -305,3 +306,58 @@ C {lab_pin.sym} 940 2100 0 0 {name=l914 lab=SKR}
 C {lab_pin.sym} 980 2130 0 1 {name=l915 lab=VSS}
 C {lab_pin.sym} 980 2100 0 1 {name=l916 lab=VSS}
 T {MRSD: two MSD, SKR diode} 900 2150 0 0 0.15 0.15 {}
+T {Power-down: PD_BIAS high pulls VBN to VSS and VBP to VDD, cuts the beta multiplier (PB to VDD), the start-up's supply and the target divider, and holds VBS low. Switches at L = 0.15.} -400 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l1000 lab=VDD}
+C {lab_pin.sym} -20 2400 0 0 {name=l1001 lab=PD_BIAS}
+C {lab_pin.sym} 20 2430 0 1 {name=l1002 lab=PDB}
+C {lab_pin.sym} 20 2400 0 1 {name=l1003 lab=VDD}
+T {MPI/MNI: PD_BIAS inverted for the pfet switches} -60 2450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2400 0 0 {name=MNI L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 2370 0 1 {name=l1004 lab=PDB}
+C {lab_pin.sym} 300 2400 0 0 {name=l1005 lab=PD_BIAS}
+C {lab_pin.sym} 340 2430 0 1 {name=l1006 lab=VSS}
+C {lab_pin.sym} 340 2400 0 1 {name=l1007 lab=VSS}
+T {MNI} 260 2450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2400 0 0 {name=MSN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 2370 0 1 {name=l1008 lab=VBN}
+C {lab_pin.sym} 620 2400 0 0 {name=l1009 lab=PD_BIAS}
+C {lab_pin.sym} 660 2430 0 1 {name=l1010 lab=VSS}
+C {lab_pin.sym} 660 2400 0 1 {name=l1011 lab=VSS}
+T {MSN: VBN to VSS in power-down: tails, MB3 off} 580 2450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2400 0 0 {name=MSP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2370 0 1 {name=l1012 lab=VDD}
+C {lab_pin.sym} 940 2400 0 0 {name=l1013 lab=PDB}
+C {lab_pin.sym} 980 2430 0 1 {name=l1014 lab=VBP}
+C {lab_pin.sym} 980 2400 0 1 {name=l1015 lab=VDD}
+T {MSP: VBP to VDD in power-down: fold sources, MR1, MA7, MRCT off} 900 2450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2400 0 0 {name=MSB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 2370 0 1 {name=l1016 lab=VDD}
+C {lab_pin.sym} 1260 2400 0 0 {name=l1017 lab=PDB}
+C {lab_pin.sym} 1300 2430 0 1 {name=l1018 lab=PB}
+C {lab_pin.sym} 1300 2400 0 1 {name=l1019 lab=VDD}
+T {MSB: PB to VDD: beta multiplier's pfets off} 1220 2450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2400 0 0 {name=MSS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=l1020 lab=VDD}
+C {lab_pin.sym} 1580 2400 0 0 {name=l1021 lab=PD_BIAS}
+C {lab_pin.sym} 1620 2430 0 1 {name=l1022 lab=SUS}
+C {lab_pin.sym} 1620 2400 0 1 {name=l1023 lab=VDD}
+T {MSS: cuts the start-up's always-on branch (MSU1)} 1540 2450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2660 0 0 {name=MSU L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2630 0 1 {name=l1024 lab=SU}
+C {lab_pin.sym} -20 2660 0 0 {name=l1025 lab=PD_BIAS}
+C {lab_pin.sym} 20 2690 0 1 {name=l1026 lab=VSS}
+C {lab_pin.sym} 20 2660 0 1 {name=l1027 lab=VSS}
+T {MSU: holds SU low so that MSU3 stays off} -60 2710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 2660 0 0 {name=MSD L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 2630 0 1 {name=l1028 lab=VDD}
+C {lab_pin.sym} 300 2660 0 0 {name=l1029 lab=PD_BIAS}
+C {lab_pin.sym} 340 2690 0 1 {name=l1030 lab=VTOP}
+C {lab_pin.sym} 340 2660 0 1 {name=l1031 lab=VDD}
+T {MSD: opens the target divider RD1-RD3} 260 2710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2660 0 0 {name=MSV L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 2630 0 1 {name=l1032 lab=VBS}
+C {lab_pin.sym} 620 2660 0 0 {name=l1033 lab=PD_BIAS}
+C {lab_pin.sym} 660 2690 0 1 {name=l1034 lab=VSS}
+C {lab_pin.sym} 660 2660 0 1 {name=l1035 lab=VSS}
+T {MSV: holds VBS at VSS, so no gate floats} 580 2710 0 0 0.15 0.15 {}

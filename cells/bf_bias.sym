@@ -26,5 +26,8 @@ T {VBP} -55 64 0 0 0.2 0.2 {}
 B 5 -82.5 87.5 -77.5 92.5 {name=VBS dir=out}
 L 4 -80 90 -60 90 {}
 T {VBS} -55 84 0 0 0.2 0.2 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=PD_BIAS dir=in}
+L 4 -80 110 -60 110 {}
+T {PD_BIAS} -55 104 0 0 0.2 0.2 {}
 T {@symname} -40 125 0 0 0.3 0.3 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}
