@@ -48,19 +48,25 @@ build/layout/bf_strip.mag: build/layout/bf_tap.mag build/layout/bf_pre.mag build
 # --- extracted: signoff's own extraction of the drawn leaves (build/extracted/CELL.spice),
 # then their parallel fingers merged into one device each (CELL.merged.spice), which the
 # benches of signoff/binflash.toml simulate.
-DRAWN      := bf_tap bf_pre bf_latch
+DRAWN      := bf_tap bf_pre bf_latch bf_bias
 
 extracted: $(DRAWN:%=build/extracted/%.merged.spice)
 
 .PRECIOUS: build/extracted/%.spice
 
+# each drawn leaf is extracted through the configuration that signs it off
+EXTRACT_CONFIG = $(if $(filter bf_bias,$*),signoff/bf_bias.toml,signoff/bf_slice.toml)
+
 build/extracted/%.spice: build/layout/%.mag build/xschem/%.spice
-	$(SIGNOFF) extract signoff/bf_slice.toml $* --out build/extract/$* >build/extract-$*.log 2>&1 \
+	$(SIGNOFF) extract $(EXTRACT_CONFIG) $* --out build/extract/$* >build/extract-$*.log 2>&1 \
 	    || { tail -20 build/extract-$*.log; exit 1; }
 	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
 
+# Magic writes a junction over 1000 um (or um2) with an SI suffix (ps=2.14206k on bf_bias's
+# VDD), which merge_fingers does not read: such values are written out first.
 build/extracted/%.merged.spice: build/extracted/%.spice measure/merge_fingers.py
-	$(PYTHON) -m measure.merge_fingers $< $@
+	sed -E 's/=([0-9]+(\.[0-9]+)?)k( |$$)/=\1e3\3/g' $< >$@.in
+	$(PYTHON) -m measure.merge_fingers $@.in $@
 
 # --- encoder: Yosys onto sky130_fd_sc_hd, a gate-level run of the encoder's own
 # bench on the kit's Verilog models, then SPICE of the kit's cells for the
@@ -146,20 +152,24 @@ crossings: netlists layout extracted encoder
 # plots come first and the model's last (plots-benches, plots-model below).
 PLOT_RUN ?= build/signoff/binflash/spec/ramp/tt
 
-plots: doc/bf_slice.png plots-benches
+plots: doc/bf_slice.png doc/bf_bias.png plots-benches
 	@test -f $(PLOT_RUN)/codes.csv || { echo "error: no $(PLOT_RUN)/codes.csv: run make check first"; exit 1; }
 	$(PYTHON) -m measure.plot_codes $(PLOT_RUN)/codes.csv doc/ramp_tt.png \
 	    "binflash transistor ramp, tt, extracted slices (signoff run)"
 	@$(MAKE) --no-print-directory plots-model
 
-build/layout/bf_strip.gds: build/layout/bf_strip.mag
-	cd build/layout && printf 'load bf_strip\ngds write bf_strip.gds\nquit -noprompt\n' >strip_gds.tcl \
-	    && magic -dnull -noconsole -rcfile $(MAGICRC) strip_gds.tcl >strip_gds.log 2>&1 </dev/null \
-	    || { tail -20 strip_gds.log; exit 1; }
+build/layout/%.gds: build/layout/%.mag
+	cd build/layout && printf 'load $*\ngds write $*.gds\nquit -noprompt\n' >$*_gds.tcl \
+	    && magic -dnull -noconsole -rcfile $(MAGICRC) $*_gds.tcl >$*_gds.log 2>&1 </dev/null \
+	    || { tail -20 $*_gds.log; exit 1; }
 	@test -s $@ || { echo "error: no $@"; exit 1; }
 
 doc/bf_slice.png: build/layout/bf_strip.gds measure/plot_layout.py
 	$(PYTHON) -m measure.plot_layout $< $@
+
+# bf_bias stands upright: 600 pixels across keep its picture small
+doc/bf_bias.png: build/layout/bf_bias.gds measure/plot_layout.py
+	$(PYTHON) -m measure.plot_layout $< $@ 600
 
 # --- flow: the encoder through the kit's stock OpenROAD flow (flow/run.sh, from scratch
 # into build/flow), then its figures; signoff runs the same bench, encoder_flow, in check.

@@ -238,47 +238,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1300 0 0 {name=CC model=cap_mim_m3_1 W=22
 C {lab_pin.sym} 1280 1270 0 1 {name=l130 lab=VBS}
 C {lab_pin.sym} 1280 1330 0 1 {name=l131 lab=VSS}
 T {CC: 1 pF MIM (22 x 22 um) on VBS with the 31 slices' reference gates (~1.3 pF): the servo's dominant pole (loop gain ~ gm_a / s C, VBS to GR ~ 1 through the replica's loop)} 1220 1350 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1300 0 0 {name=Cw_vbn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1270 0 1 {name=l132 lab=VBN}
-C {lab_pin.sym} 1600 1330 0 1 {name=l133 lab=VSS}
-T {estimated wire load} 1540 1350 0 0 0.15 0.15 {}
-C {capa.sym} 0 1560 0 0 {name=Cw_vbp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1530 0 1 {name=l134 lab=VBP}
-C {lab_pin.sym} 0 1590 0 1 {name=l135 lab=VSS}
-T {estimated wire load} -60 1610 0 0 0.15 0.15 {}
-C {capa.sym} 320 1560 0 0 {name=Cw_vbs m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 1530 0 1 {name=l136 lab=VBS}
-C {lab_pin.sym} 320 1590 0 1 {name=l137 lab=VSS}
-T {estimated wire load} 260 1610 0 0 0.15 0.15 {}
-C {capa.sym} 640 1560 0 0 {name=Cw_ar m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 640 1530 0 1 {name=l138 lab=AR}
-C {lab_pin.sym} 640 1590 0 1 {name=l139 lab=VSS}
-T {estimated wire load} 580 1610 0 0 0.15 0.15 {}
-C {capa.sym} 960 1560 0 0 {name=Cw_gr m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 960 1530 0 1 {name=l140 lab=GR}
-C {lab_pin.sym} 960 1590 0 1 {name=l141 lab=VSS}
-T {estimated wire load} 900 1610 0 0 0.15 0.15 {}
-C {capa.sym} 1280 1560 0 0 {name=Cw_gt m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1280 1530 0 1 {name=l142 lab=GT}
-C {lab_pin.sym} 1280 1590 0 1 {name=l143 lab=VSS}
-T {estimated wire load} 1220 1610 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1560 0 0 {name=Cw_xa m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1530 0 1 {name=l144 lab=XA}
-C {lab_pin.sym} 1600 1590 0 1 {name=l145 lab=VSS}
-T {estimated wire load} 1540 1610 0 0 0.15 0.15 {}
-C {capa.sym} 0 1820 0 0 {name=Cw_sa m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1790 0 1 {name=l146 lab=SA}
-C {lab_pin.sym} 0 1850 0 1 {name=l147 lab=VSS}
-T {estimated wire load} -60 1870 0 0 0.15 0.15 {}
-C {capa.sym} 320 1820 0 0 {name=Cw_pb m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 1790 0 1 {name=l148 lab=PB}
-C {lab_pin.sym} 320 1850 0 1 {name=l149 lab=VSS}
-T {estimated wire load} 260 1870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1820 0 0 {name=CDN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1820 0 0 {name=CDN model=cap_mim_m3_1 W=16 L=16 MF=4 spiceprefix=X}
 C {lab_pin.sym} 640 1790 0 1 {name=l150 lab=VBN}
 C {lab_pin.sym} 640 1850 0 1 {name=l151 lab=VSS}
-T {CDN: 2 pF MIM on VBN: a common-mode input step moves the tails, whose Cgd kick VBN; from the bias diode (1/gm ~ 10 kohm) VBN recovered over ~5 ns and A's common mode, which turns any current error into 1/(gm5 (1 - alpha)) of voltage, drifted with it (reg_step common mode 7.3-7.9 ns). CDN cuts the kick ~10x; it slows the beta multiplier's start (startup bench) but stays off the VBS servo loop} 580 1870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1820 0 0 {name=CDP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {CDN: 2 pF MIM on VBN (2 x 2 units of 16 x 16 um: the kit's unit is 30 um at most): a common-mode input step moves the tails, whose Cgd kick VBN; from the bias diode (1/gm ~ 10 kohm) VBN recovered over ~5 ns and A's common mode, which turns any current error into 1/(gm5 (1 - alpha)) of voltage, drifted with it (reg_step common mode 7.3-7.9 ns). CDN cuts the kick ~10x; it slows the beta multiplier's start (startup bench) but stays off the VBS servo loop} 580 1870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1820 0 0 {name=CDP model=cap_mim_m3_1 W=16 L=16 MF=4 spiceprefix=X}
 C {lab_pin.sym} 960 1790 0 1 {name=l152 lab=VDD}
 C {lab_pin.sym} 960 1850 0 1 {name=l153 lab=VBP}
 T {CDP: 2 pF MIM from VDD to VBP (a pfet gate line, decoupled to the rail its sources sit on), for the same reason. No such cap on VBS: 2 pF there slowed the servo past its 200 ns row (232 ns at ss_cold)} 900 1870 0 0 0.15 0.15 {}

@@ -37,11 +37,11 @@ def plot(gds, png, width=1600):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m measure.plot_layout CELL.gds OUT.png", file=sys.stderr)
+    if len(argv) not in (3, 4) or (len(argv) == 4 and not argv[3].isdigit()):
+        print("usage: python3 -m measure.plot_layout CELL.gds OUT.png [WIDTH_PIXELS]", file=sys.stderr)
         return 2
     try:
-        plot(argv[1], argv[2])
+        plot(argv[1], argv[2], *(int(a) for a in argv[3:]))
     except MeasureError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

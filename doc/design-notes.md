@@ -285,6 +285,53 @@ unless named otherwise.
     saturated). Shown by headroom at the eight corners: a_cm 1.29-1.43 V, no sample in
     the collapsed state.
 
+## The drawn bias generator (bf_bias)
+
+layout/bf_bias.tcl draws bf_bias in bands of one device kind: gate bars below each row,
+strips and taps up to met2 tracks above it, and every net that leaves its band on a met3
+bus at the left edge (VDD, VSS, VBN, VBP, VBS and PD_BIAS run to the top edge as the
+ports). The pfet mirror MP1/MP2 is drawn A B | B A, MB2 around MB1, the replica's and the
+target's sinks (MRS/MTS, MRSN/MTSN) A B B A with dummies, the followers MRF/MTF in three
+isolated p-wells (SR | ST | SR), RR/RT interleaved, the divider RD1-RD3 as snakes of
+equal segments and the MIMs as kit arrays. Figures are from `signoff run
+signoff/bf_bias.toml` (extracted, merged fingers) unless named otherwise.
+
+76. **CDN and CDP could not be drawn as one kit MIM.** Cause: 32 x 32 um is past the
+    kit cell's 30 um. Fix: 2 x 2 units of 16 x 16 um (schematic W = L = 16, MF = 4,
+    2.10 pF against 2.07 pF), the columns' bottom plates joined on met3 and the top
+    plates by a met4 bar over the kit's stubs. Shown by LVS (match).
+77. **The isolated p-wells of MRF/MTF gave 66 nwell.2a, 488 tap.11 and LU errors.**
+    Cause: the rows were drawn before the deep nwell and its ring, and nwell painted
+    over the drawn n-diffusion changed it; erasing the nwell afterwards did not bring it
+    back. Fix: the script computes the islands' widths first, paints dnwell, ring and
+    islands, then draws the rows. A first fix still left LU.2.1 on MTF's island (one tap
+    for 16.8 um of fingers): each island has a tap at both ends. Shown by `--only drc`:
+    clean in Magic and KLayout.
+78. **capm.11 and capm.2b at each MIM's top-plate contact.** Cause: the via stack from the
+    top plate down to met2 sat 1.1 um from the capm and 0.9 um from the bottom plate
+    (1.34 and 1.2 um needed). Fix: the stack 1.8 um above the plates. Shown by `--only drc`.
+79. **`make extracted` failed on bf_bias: merge_fingers could not read `ps=2.14206k`.**
+    Cause: Magic gives one device the junction of a whole net, and VDD's perimeter
+    (80 MR1 fingers, MP3, ...) is over 1000 um, which ext2spice writes with an SI suffix.
+    Fix: the Makefile writes such values out (2.14206e3) before merging. Shown by
+    `make extracted`: 383 extracted fets, 38 after merging.
+80. **The divider's snakes extracted 0.15 % long (RD1 73.11 um, RRB 34.11 um).** Cause:
+    the segment length came from bf_pre's 7-segment RB1 (l = 7 s - 3.38), spread as
+    -4.32 + 0.157 per bend; snakes of 3 and 9 segments show -4.16 + 0.13 per bend.
+    Fix: s = (l + 4.16 - 0.13 (n - 1)) / n. Shown by the merged netlist: RD1 72.99,
+    RD3 203.43, RRB 33.99 um (schematic 73, 203.4, 34).
+81. **bias_startup took 3.6 CPU-minutes at tt alone (the bench's 2 ns step), against 6
+    CPU-minutes for the whole configuration.** Cause: ngspice holds its step under the
+    print step, 14,500 steps for 29 us. Fix: the fixture (benches/bias_startup.sp) has no
+    latch and no supply step after start-up (only the servo's rows read it) and runs
+    with 10 ns steps: settle_us 1.307 us at tt against 1.305 us with 2 ns steps, 45 s a
+    corner. A comparison of step sizes run by hand without `ngbehavior=hsa` read 1.075 us
+    for every step size; it was void (the kit's scale option is not applied) and is not
+    used. Shown by `signoff run signoff/bf_bias.toml`: settle_us 1.31 / 3.43 / 0 us at
+    tt / ss_cold / ff_hot (the bias is up before the ramp ends at ff_hot), 52 s wall and
+    2.3 CPU-minutes in all; the same fixture with the schematic bias reads 3.65 us at
+    ss_cold.
+
 ## The encoder's flow (flow/, clk_timing, encoder_flow)
 
 - **clk_timing at ss_cold: the first decision wrong (Q = 1 after a sample 320 mV
