@@ -54,8 +54,9 @@ extracted: $(DRAWN:%=build/extracted/%.merged.spice)
 
 .PRECIOUS: build/extracted/%.spice
 
-# each drawn leaf is extracted through the configuration that signs it off
-EXTRACT_CONFIG = $(if $(filter bf_bias,$*),signoff/bf_bias.toml,signoff/bf_slice.toml)
+# each drawn leaf is extracted through the configuration that signs it off; bf_bias's
+# names its merged netlist, which is taken away here so that the layout is extracted
+EXTRACT_CONFIG = $(if $(filter bf_bias,$*),signoff/bf_bias.toml -D merged=,signoff/bf_slice.toml)
 
 build/extracted/%.spice: build/layout/%.mag build/xschem/%.spice
 	$(SIGNOFF) extract $(EXTRACT_CONFIG) $* --out build/extract/$* >build/extract-$*.log 2>&1 \

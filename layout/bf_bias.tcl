@@ -52,7 +52,6 @@ proc v3 {x y} {
 }
 proc m2h {y x1 x2 {w 0.3}} {R metal2 $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}]}
 proc m1v {x y1 y2} {R metal1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2}
-proc mc {x y} {R mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]}
 # vertical tap strip (0.29 wide) with met1; returns its centre
 proc tapy {t x y1 y2} {
   if {$t eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
@@ -128,7 +127,7 @@ proc row {t x0 y0 L W b segs} {
   global PW
   if {$t eq "n"} {set dif ndiff; set dc ndc} else {set dif pdiff; set dc pdc}
   set y1 [expr {$y0+$W}]
-  set x $x0; set gl {}; set sx {}
+  set x $x0; set gl {}
   foreach seg $segs {
     if {$seg eq "TAP"} {
       hook $b [tapy [expr {$t eq "n" ? "p" : "n"}] $x $y0 $y1] [expr {$y1-0.06}] up
@@ -233,7 +232,7 @@ proc alt {n s d} {set r [list $s]; for {set i 0} {$i < $n} {incr i} {lappend r [
 proc fingers {n s d g} {list [alt $n $s $d] [rep $n $g]}
 proc dummy {net} {list [list $net $net] {TIE}}
 # nf fingers of one device in segments of at most `most` fingers, with a body tap between
-proc split {nf most s d g} {
+proc segments {nf most s d g} {
   set k [expr {($nf+$most-1)/$most}]
   set out {}
   for {set i 0} {$i < $k} {incr i} {
@@ -299,8 +298,11 @@ proc res {name x y a b {kind 0p35}} {
 # top plate net t, bottom plate net b. The kit's units sit at a pitch of u + 3.06 um across
 # (met3 plates u + 1.86 wide) and u + 1.6 um up (u + 0.4 high); in an array the kit joins
 # each column, and the columns are joined here: bottom plates on met3, top plates by a met4
-# bar over the array from the kit's stubs.
-proc mim {name x y t b} {
+# bar over the array from the kit's stubs. With bus = 1 the plates reach their met3
+# buses on met4 (top plate from the bar above, bottom plate from a bar below the array
+# on the kit's bottom-plate stubs), so that the array can lie over other devices; the
+# bars of array k lie 1.2 k um further out, clear of the arrays to their left.
+proc mim {name x y t b {bus 0} {k 0}} {
   lassign $::CM($name) u n
   set cell bf_bias_$name
   load $cell
@@ -326,6 +328,22 @@ proc mim {name x y t b} {
       set xt [expr {$x3+$i*$px+0.2+$u/2}]
       lappend xs $xt
       R metal4 [expr {$xt-0.26}] [expr {$ys-0.1}] [expr {$xt+0.26}] [expr {$ys+0.9}]
+    }
+    if {$bus} {
+      set d [expr {1.2*$k}]
+      foreach xt $xs {R metal4 [expr {$xt-0.26}] [expr {$ys-0.1}] [expr {$xt+0.26}] [expr {$ys+0.9+$d}]}
+      R metal4 [expr {$::BX($t)-0.3}] [expr {$ys+0.3+$d}] [expr {[lindex $xs end]+0.26}] [expr {$ys+0.9+$d}]
+      set yb [expr {$yc-$n*$py/2}]
+      set xb {}
+      for {set i 0} {$i < $n} {incr i} {
+        set xt [expr {$x3+($i+1)*$px-1.46}]
+        lappend xb $xt
+        R metal4 [expr {$xt-0.26}] [expr {$yb-0.9-$d}] [expr {$xt+0.26}] [expr {$yb+0.1}]
+      }
+      R metal4 [expr {$::BX($b)-0.3}] [expr {$yb-0.9-$d}] [expr {[lindex $xb end]+0.26}] [expr {$yb-0.3-$d}]
+      v3 $::BX($b) [expr {$yb-0.6-$d}]; lappend ::BY($b) [expr {$yb-0.6-$d}]
+      v3 $::BX($t) [expr {$ys+0.6+$d}]; lappend ::BY($t) [expr {$ys+0.6+$d}]
+      return [expr {$xc+$hw}]
     }
     R metal4 [expr {[lindex $xs 0]-0.26}] [expr {$ys+0.3}] [expr {[lindex $xs end]+0.26}] [expr {$ys+0.9}]
     # unrelated met3 1.34 um from the capm and 1.2 um from the plates (capm.11, capm.2b)
@@ -362,8 +380,9 @@ foreach n $BUSES {
 set XD [expr {$x+1.0}]                    ;# devices start here
 set Y 0.0
 
-##### servo pair MA1/MA2 (one finger each, mirrored about SA) and its tail MA7; CDN, CDP
-set y0 [band 3]
+##### servo pair MA1/MA2 (one finger each, mirrored about SA) and its tail MA7; resistors:
+##### divider RD1-RD3 (VTOP, VT, VMID), RB, RRB, RR/RT interleaved; CC
+set y0 [band 8]
 nfis 1 MA1 MA2 MA7 MA3 MA4 MSU1 MSU2 MSU3 MPI MNI MSN MSP MSB MSS MSU MSD MSV MB1
 nfis 2 MP1 MP2
 lassign [fg MA1 MA2] wf l
@@ -371,8 +390,16 @@ set x [row p $XD $y0 $l $wf SA [list TAP [dummy SA] [list {XA SA VBS} {GT GR}] [
 lassign [fg MA7] wf l
 set x [row p [expr {$x+2.2}] $y0 $l $wf VDD [list TAP [list {SA VDD} {VBP}] TAP]]
 wells
-set x [mim CDN [expr {$x+2.0}] $y0 VBN VSS]
-set x [mim CDP [expr {$x+2.0}] $y0 VDD VBP]
+set x [expr {$x+2.0}]
+set x [expr {[res RD1 $x $y0 VT VTOP]+1.0}]
+set x [expr {[res RD2 $x $y0 VMID VT]+1.0}]
+set x [expr {[res RD3 $x $y0 VSS VMID]+1.0}]
+set x [expr {[res RB $x $y0 VSS RS 0p69]+1.0}]
+foreach i {1 2 3 4} {set x [expr {[res RRB $x $y0 VSS OR]+1.0}]}
+foreach nm {RR RT RT RR RR RT RT RR} {
+  if {$nm eq "RR"} {set x [expr {[res RR $x $y0 SR GR]+1.0}]} else {set x [expr {[res RT $x $y0 ST GT]+1.0}]}
+}
+set x [mim CC [expr {$x+1.0}] $y0 VBS VSS]
 band_end
 
 ##### replica cascode MR5 (own nwell on AR); the replica's loop pair MRC1/MRC2 interdigitated
@@ -380,27 +407,31 @@ set y0 [band 2]
 lassign [fg MR5] wf l nf
 set x [row p $XD $y0 $l $wf AR [list TAP [dummy AR] [fingers $nf AR OR GR] [dummy AR] TAP]]
 lassign [fg MRC1 MRC2] wf l nf
-set k [expr {$nf/4}]
-set cc [pieces [list {VSS GR} {SKR VBS} {SKR VBS} {VSS GR} {VSS GR} {SKR VBS} {SKR VBS} {VSS GR}] [expr {$nf/4}] CSR]
-set x [row p [expr {$x+2.2}] $y0 $l $wf CSR [list TAP [dummy CSR] $cc [dummy CSR] TAP]]
+set lp [pieces [list {VSS GR} {SKR VBS} {SKR VBS} {VSS GR} {VSS GR} {SKR VBS} {SKR VBS} {VSS GR}] [expr {$nf/4}] CSR]
+set x [row p [expr {$x+2.2}] $y0 $l $wf CSR [list TAP [dummy CSR] $lp [dummy CSR] TAP]]
 wells
 band_end
 
-##### replica fold source MR1: four rows of 20 fingers, dummies at the ends
+##### replica fold source MR1: four rows of 20 fingers, dummies at the ends; CDN and CDP
+##### over them
 lassign [fg MR1] wf l nf
 set per [expr {$nf/4}]
+set ym0 $Y
 for {set r 0} {$r < 4} {incr r} {
   set y0 [band 1]
-  set segs [concat TAP [list [dummy VDD]] [split $per 5 VDD AR VBP] [list [dummy VDD]] TAP]
+  set segs [concat TAP [list [dummy VDD]] [segments $per 5 VDD AR VBP] [list [dummy VDD]] TAP]
   row p $XD $y0 $l $wf VDD $segs
   wells
   band_end
 }
+set yc [expr {($ym0+$Y)/2-18.0}]
+set x [mim CDN [expr {$XD+1.0}] $yc VBN VSS 1]
+mim CDP [expr {$x+2.0}] $yc VDD VBP 1 1
 
 ##### VBP output diode MP3
 set y0 [band 1]
 lassign [fg MP3] wf l nf
-row p $XD $y0 $l $wf VDD [concat TAP [list [dummy VDD]] [split $nf 6 VDD VBP VBP] [list [dummy VDD]] TAP]
+row p $XD $y0 $l $wf VDD [concat TAP [list [dummy VDD]] [segments $nf 6 VDD VBP VBP] [list [dummy VDD]] TAP]
 wells
 band_end
 
@@ -421,22 +452,9 @@ set x [row p [expr {$x+1.0}] $y0 $l $wf VDD [list TAP [list {PB VDD} {PDB}] [lis
 wells
 band_end
 
-##### resistors: divider RD1-RD3 (VTOP, VT, VMID), RB, RRB, RR/RT interleaved; CC
-set y0 [band 5 3.0]
-set x $XD
-set x [expr {[res RD1 $x $y0 VT VTOP]+1.0}]
-set x [expr {[res RD2 $x $y0 VMID VT]+1.0}]
-set x [expr {[res RD3 $x $y0 VSS VMID]+1.0}]
-set x [expr {[res RB $x $y0 VSS RS 0p69]+1.0}]
-foreach i {1 2 3 4} {set x [expr {[res RRB $x $y0 VSS OR]+1.0}]}
-foreach nm {RR RT RT RR RR RT RT RR} {
-  if {$nm eq "RR"} {set x [expr {[res RR $x $y0 SR GR]+1.0}]} else {set x [expr {[res RT $x $y0 ST GT]+1.0}]}
-}
-set x [mim CC [expr {$x+1.0}] $y0 VBS VSS]
-band_end
-
 ##### replica follower MRF and target follower MTF in isolated p-wells: SR | ST | SR
-set y0 [band 2 3.0]
+##### (the deep nwell 4.5 um from the pfets' nwell below)
+set y0 [band 2 1.5]
 lassign [fg MRF MTF] wf l nf
 set h [expr {$nf/2}]
 set isl [list SR [list TAP [dummy SR] [fingers $h SR VDD AR] [dummy SR] TAP] \
@@ -474,9 +492,9 @@ band_end
 ##### replica tail MR7 and input MR3, bleed MRD, MRSD, servo mirror MA3/MA4
 set y0 [band 5]
 lassign [fg MR7] wf l nf
-set x [row n $XD $y0 $l $wf VSS [concat TAP [list [dummy VSS]] [split $nf 8 VSS RT VBN] [list [dummy VSS]] TAP]]
+set x [row n $XD $y0 $l $wf VSS [concat TAP [list [dummy VSS]] [segments $nf 8 VSS RT VBN] [list [dummy VSS]] TAP]]
 lassign [fg MR3] wf l nf
-set x [row n [expr {$x+1.0}] $y0 $l $wf VSS [concat TAP [list [dummy VSS]] [split $nf 32 RT AR VMID] [list [dummy VSS]] TAP]]
+set x [row n [expr {$x+1.0}] $y0 $l $wf VSS [concat TAP [list [dummy VSS]] [segments $nf 32 RT AR VMID] [list [dummy VSS]] TAP]]
 lassign [fg MRD] wf l nf
 set x [row n [expr {$x+1.0}] $y0 $l $wf VSS [list TAP [fingers $nf VSS OR OR] TAP]]
 lassign [fg MRSD] wf l nf

@@ -287,14 +287,15 @@ unless named otherwise.
 
 ## The drawn bias generator (bf_bias)
 
-layout/bf_bias.tcl draws bf_bias in bands of one device kind: gate bars below each row,
-strips and taps up to met2 tracks above it, and every net that leaves its band on a met3
-bus at the left edge (VDD, VSS, VBN, VBP, VBS and PD_BIAS run to the top edge as the
-ports). The pfet mirror MP1/MP2 is drawn A B | B A, MB2 around MB1, the replica's and the
-target's sinks (MRS/MTS, MRSN/MTSN) A B B A with dummies, the followers MRF/MTF in three
-isolated p-wells (SR | ST | SR), RR/RT interleaved, the divider RD1-RD3 as snakes of
-equal segments and the MIMs as kit arrays. Figures are from `signoff run
-signoff/bf_bias.toml` (extracted, merged fingers) unless named otherwise.
+layout/bf_bias.tcl draws bf_bias in bands: gate bars below each row, strips and taps up
+to met2 tracks above it, and every net that leaves its band on a met3 bus at the left
+edge (VDD, VSS, VBN, VBP, VBS and PD_BIAS run to the top edge as the ports). The pfet
+mirror MP1/MP2 is drawn A B | B A, MB2 around MB1, the replica's and the target's sinks
+(MRS/MTS, MRSN/MTSN) and the loop pair MRC1/MRC2 A B B A with dummies, the followers
+MRF/MTF in three isolated p-wells (SR | ST | SR), RR/RT interleaved, the divider RD1-RD3
+as snakes of equal segments, and the MIMs as kit arrays, CDN and CDP over MR1. The block
+is 138.0 x 214.2 um. Figures are from `signoff run signoff/bf_bias.toml` (extracted,
+merged fingers) unless named otherwise.
 
 76. **CDN and CDP could not be drawn as one kit MIM.** Cause: 32 x 32 um is past the
     kit cell's 30 um. Fix: 2 x 2 units of 16 x 16 um (schematic W = L = 16, MF = 4,
@@ -324,12 +325,24 @@ signoff/bf_bias.toml` (extracted, merged fingers) unless named otherwise.
     CPU-minutes for the whole configuration.** Cause: ngspice holds its step under the
     print step, 14,500 steps for 29 us. Fix: the fixture (benches/bias_startup.sp) has no
     latch and no supply step after start-up (only the servo's rows read it) and runs
-    with 10 ns steps: settle_us 1.307 us at tt against 1.305 us with 2 ns steps, 45 s a
-    corner. A comparison of step sizes run by hand without `ngbehavior=hsa` read 1.075 us
-    for every step size; it was void (the kit's scale option is not applied) and is not
-    used. Shown by `signoff run signoff/bf_bias.toml`: settle_us 1.31 / 3.43 / 0 us at
-    tt / ss_cold / ff_hot (the bias is up before the ramp ends at ff_hot), 52 s wall and
-    2.3 CPU-minutes in all; the same fixture with the schematic bias reads 3.65 us at
+    with 10 ns steps: settle_us 1.307 us at tt against 1.305 us with 2 ns steps (first
+    drawing), 40 s a corner. A comparison of step sizes run by hand without
+    `ngbehavior=hsa` read 1.075 us for every step size; it was void (the kit's scale
+    option is not applied) and is not used.
+82. **The first drawing was 138 x 250 um, a third of it empty.** Cause: the MIMs stood
+    beside the servo pair, whose single 64 um fingers set that band's height, and the
+    resistors had a band of their own. Fix: CDN and CDP over MR1, their plates on met4
+    to the buses, and the resistors and CC beside the servo pair: 138.0 x 214.2 um.
+    Shown by `--only drc,lvs` (clean, match).
+83. **After that change, `signoff run` passed on the old drawing's netlist.** Cause:
+    `signoff extract` returns the netlist that a configuration names in `extracted`, so
+    `make extracted` copied the stale merged netlist instead of extracting the new
+    layout (its log read 38 extracted fets, not 383). Fix: bf_bias.toml names it through
+    [vars] (`merged`), which the Makefile sets to "" when it extracts. Shown by
+    `make extracted` (383 fets, "extracted by Magic") and `signoff run
+    signoff/bf_bias.toml`: SIGNOFF PASS, settle_us 1.32 / 3.44 / 0 us at tt / ss_cold /
+    ff_hot (the bias is up before the ramp ends at ff_hot), 45 s wall and 2.3
+    CPU-minutes in all. The same fixture with the schematic bias reads 3.65 us at
     ss_cold.
 
 ## The encoder's flow (flow/, clk_timing, encoder_flow)
