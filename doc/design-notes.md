@@ -342,7 +342,7 @@ merged fingers) unless named otherwise.
     `make extracted` (383 fets, "extracted by Magic") and `signoff run
     signoff/bf_bias.toml`: SIGNOFF PASS, settle_us 1.32 / 3.44 / 0 us at tt / ss_cold /
     ff_hot (the bias is up before the ramp ends at ff_hot), 45 s wall and 2.3
-    CPU-minutes in all. The same fixture with the schematic bias reads 3.65 us at
+    CPU-minutes in all (59 s and 2.8 CPU-minutes in a second run on a loaded machine). The same fixture with the schematic bias reads 3.65 us at
     ss_cold.
 
 ## The encoder's flow (flow/, clk_timing, encoder_flow)
