@@ -15,8 +15,8 @@ binflash clk_timing: CLK_E's lead over CLK_S and the SR outputs' change after CL
 * ---- device under test: the slice at T16 (first, so its mismatch draws stay put)
 xs vdd vddd vss vin t16 clk_s vbn vbp vbs q bf_slice
 
-* ---- clock receiver and tree
-xclk vddd vss clk clk_s clk_e bf_clk
+* ---- clock receiver, gate and tree; PD low
+xclk vddd vss clk clk_s clk_e vss pd_bias bf_clk
 
 * ---- supplies
 vdd vdd 0 {vdd}
@@ -116,7 +116,10 @@ vvin vs 0 pwl(0 {vtap-0.32} 7.45n {vtap-0.32} 7.55n {vtap+0.32} 17.45n {vtap+0.3
 rvin vs vin 50
 
 * ---- clock: bench source through 50 ohm, 100 ps edges
-vck ck 0 pulse(0 {vddd} {tclk} 100p 100p 4.9n 10n)
+* Two short pulses before the first edge clear bf_clk's PD synchroniser, whose state the
+* operating point leaves open (with it set, the first two edges would be gated).
+vck ck ckf pulse(0 {vddd} {tclk} 100p 100p 4.9n 10n)
+vckf ckf 0 pwl(0 0 0.45n 0 0.55n {vddd} 0.95n {vddd} 1.05n 0 1.45n 0 1.55n {vddd} 1.95n {vddd} 2.05n 0)
 rck ck clk 50
 
 * ---- Q load: the encoder's bubble-fix gates (three gate inputs)

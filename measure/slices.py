@@ -18,6 +18,11 @@ R_REF, R_SRC = 10.0, 50.0
 TCLK = 10e-9
 T_EDGE = 100e-12
 EDGES = [1e-9 + j * TCLK for j in range(4)]    # bench CLK 50 % points E1..E4
+# bf_clk's PD synchroniser leaves the operating point in either state, and set it gates
+# the first two rising edges. Two 0.5 ns pulses clear it first, so E1 rises at 3.5 ns
+# instead (its fall, and E2..E4, stay where they are).
+FLUSH = (0.5e-9, 1.5e-9)
+E1_RISE = 3.5e-9
 # VIN moves this long after an edge: CLK_S lags the bench edge by about 0.5 ns and
 # the slowest latch decides 1.4 ns after it, and an input that moves sooner can
 # reverse a latch that is still deciding.
@@ -66,7 +71,7 @@ def _circuit(header, netlist, cells, clock, source, r_in) -> str:
               f"xlad vrefp vrefn {taps} vss bf_ladder",
               "xbias vdd vss vbn vbp vbs bf_bias",
               "", "* CLOCK through 50 ohm and the clock tree",
-              clock, "rclk ck clk 50", "xclk vddd vss clk clk_s clk_e bf_clk",
+              clock, "rclk ck clk 50", "xclk vddd vss clk clk_s clk_e vss pd_bias bf_clk",
               "* the encoder's output register on CLK_E"]
     for b in range(5):
         lines.append(f"xr{b} clk_e vss vddd vss vss vddd vddd r{b} sky130_fd_sc_hd__dfrtp_1")
@@ -107,8 +112,13 @@ def search_deck(header, netlist, cells) -> str:
     rising (E3) and a falling (E4) ramp of SLEW cross it, each against the bench CLK
     edge. The first decision after the operating point is erratic by about 2 mV
     (the SR latches start balanced), so E1 only precedes E2."""
-    clock = (f"vclk ck 0 pulse(0 {{vddd}} {_ns(EDGES[0] - T_EDGE / 2)} {T_EDGE * 1e12:.0f}p "
-             f"{T_EDGE * 1e12:.0f}p {_ns(TCLK / 2 - T_EDGE)} {_ns(TCLK)})")
+    highs = [(t, t + 0.5e-9) for t in FLUSH] + [(E1_RISE, EDGES[0] + TCLK / 2)]
+    highs += [(t, t + TCLK / 2) for t in EDGES[1:]]
+    points = ["0 0"]
+    for rise, fall in highs:
+        points += [f"{_ns(rise - T_EDGE / 2)} 0", f"{_ns(rise + T_EDGE / 2)} {{vddd}}",
+                   f"{_ns(fall - T_EDGE / 2)} {{vddd}}", f"{_ns(fall + T_EDGE / 2)} 0"]
+    clock = f"vclk ck 0 pwl({' '.join(points)})"
     params = [f".param tp{k}={LOW + 0.02 * k:.4f} ov{k}=0 dr{k}={DELAY_CENTRE:.6g} "
               f"df{k}={DELAY_CENTRE:.6g}" for k in range(1, SLICES + 1)]
     # In the ADC one 50 ohm source drives 31 inputs, and VIN at the pins lags it (by

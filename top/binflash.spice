@@ -15,8 +15,8 @@ xlad VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 
 * bias lines for the 31 preamplifiers
 xbias VDD VSS VBN VBP VBS bf_bias
 
-* clock receiver and tree
-xclk VDDD VSS CLK CLK_S CLK_E bf_clk
+* clock receiver, gate and tree (PD low: no power-down here)
+xclk VDDD VSS CLK CLK_S CLK_E VSS pd_bias bf_clk
 
 * 31 slices: slice k compares VIN with tap T_k and holds q_k in its SR latch
 *        VDD VDDD VSS VIN TAP CLK   VBN VBP VBS Q
