@@ -47,15 +47,17 @@ build/layout/bf_strip.mag: build/layout/bf_tap.mag build/layout/bf_pre.mag build
 
 # --- extracted: signoff's own extraction of the drawn leaves (build/extracted/CELL.spice),
 # then their parallel fingers merged into one device each (CELL.merged.spice), which the
-# benches of signoff/binflash.toml simulate.
-DRAWN      := bf_tap bf_pre bf_latch
+# benches of signoff/binflash.toml simulate. A leaf with a configuration of its own
+# (signoff/CELL.toml) is extracted by it, the slice's leaves by signoff/bf_slice.toml.
+DRAWN      := bf_tap bf_pre bf_latch bf_clk
 
 extracted: $(DRAWN:%=build/extracted/%.merged.spice)
 
 .PRECIOUS: build/extracted/%.spice
 
 build/extracted/%.spice: build/layout/%.mag build/xschem/%.spice
-	$(SIGNOFF) extract signoff/bf_slice.toml $* --out build/extract/$* >build/extract-$*.log 2>&1 \
+	$(SIGNOFF) extract $(or $(wildcard signoff/$*.toml),signoff/bf_slice.toml) $* --out build/extract/$* \
+	    >build/extract-$*.log 2>&1 \
 	    || { tail -20 build/extract-$*.log; exit 1; }
 	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
 

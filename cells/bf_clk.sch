@@ -64,18 +64,9 @@ C {lab_pin.sym} 40 380 0 1 {name=l33 lab=en}
 T {PD_BIAS = PD and (clocks stopped for a cycle): it falls with PD at once, and a PD that returns} 120 320 0 0 0.15 0.15 {}
 T {while the clocks restart waits for them to stop again (pd_s2). Drive 1: the bias switches' gates, not timed} 120 335 0 0 0.15 0.15 {}
 C {sky130_stdcells/and3_1.sym} 220 420 0 0 {name=xa VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 160 380 0 0 {name=l34 lab=PD}
+C {lab_pin.sym} 160 380 0 0 {name=l34 lab=pd_s3}
 C {lab_pin.sym} 160 420 0 0 {name=l35 lab=pd_s2}
-C {lab_pin.sym} 160 460 0 0 {name=l36 lab=pd_s3}
+C {lab_pin.sym} 160 460 0 0 {name=l36 lab=PD}
 C {lab_pin.sym} 280 420 0 1 {name=l37 lab=PD_BIAS}
-T {Cw_*: estimated wire load. Cw_in: pad to receiver. Cw_r: receiver to the gate and flops. Cw_e: the spine to the encoder.} -400 520 0 0 0.2 0.2 {}
+T {Drawn (layout/bf_clk.tcl): benches simulate the extracted netlist, with its wiring, in place of wire-load estimates.} -400 520 0 0 0.2 0.2 {}
 T {The CLK_S spine along 31 slices is on the top level (Cw_clks in binflash), with the latch loads.} -400 545 0 0 0.2 0.2 {}
-C {capa.sym} -140 580 0 0 {name=Cw_r m=1 value=2f}
-C {lab_pin.sym} -140 550 0 1 {name=l7 lab=clk_r}
-C {lab_pin.sym} -140 610 0 1 {name=l8 lab=VSS}
-C {capa.sym} 60 580 0 0 {name=Cw_e m=1 value=10f}
-C {lab_pin.sym} 60 550 0 1 {name=l9 lab=CLK_E}
-C {lab_pin.sym} 60 610 0 1 {name=l10 lab=VSS}
-C {capa.sym} -260 580 0 0 {name=Cw_in m=1 value=3f}
-C {lab_pin.sym} -260 550 0 1 {name=l11 lab=CLK}
-C {lab_pin.sym} -260 610 0 1 {name=l12 lab=VSS}
