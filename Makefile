@@ -143,24 +143,28 @@ crossings: netlists layout extracted encoder
 	    cat build/crossings/$$d/spec/table.md; done
 
 # --- plots: the datasheet's ramp curve, from the tt ramp of the last `make check`
-# (or `signoff run`), and the drawn slice from its layout. doc/ramp_tt.png is drawn
-# by measure/plot_codes.py, doc/bf_slice.png by measure/plot_layout.py; the bench
-# plots come first and the model's last (plots-benches, plots-model below).
+# (or `signoff run`), and the drawn slice and clock block from their layouts. doc/ramp_tt.png
+# is drawn by measure/plot_codes.py, doc/bf_slice.png and doc/bf_clk.png by
+# measure/plot_layout.py; the bench plots come first and the model's last
+# (plots-benches, plots-model below).
 PLOT_RUN ?= build/signoff/binflash/spec/ramp/tt
 
-plots: doc/bf_slice.png plots-benches
+plots: doc/bf_slice.png doc/bf_clk.png plots-benches
 	@test -f $(PLOT_RUN)/codes.csv || { echo "error: no $(PLOT_RUN)/codes.csv: run make check first"; exit 1; }
 	$(PYTHON) -m measure.plot_codes $(PLOT_RUN)/codes.csv doc/ramp_tt.png \
 	    "binflash transistor ramp, tt, extracted slices (signoff run)"
 	@$(MAKE) --no-print-directory plots-model
 
-build/layout/bf_strip.gds: build/layout/bf_strip.mag
-	cd build/layout && printf 'load bf_strip\ngds write bf_strip.gds\nquit -noprompt\n' >strip_gds.tcl \
-	    && magic -dnull -noconsole -rcfile $(MAGICRC) strip_gds.tcl >strip_gds.log 2>&1 </dev/null \
-	    || { tail -20 strip_gds.log; exit 1; }
+build/layout/%.gds: build/layout/%.mag
+	cd build/layout && printf 'load $*\ngds write $*.gds\nquit -noprompt\n' >$*_gds.tcl \
+	    && magic -dnull -noconsole -rcfile $(MAGICRC) $*_gds.tcl >$*_gds.log 2>&1 </dev/null \
+	    || { tail -20 $*_gds.log; exit 1; }
 	@test -s $@ || { echo "error: no $@"; exit 1; }
 
 doc/bf_slice.png: build/layout/bf_strip.gds measure/plot_layout.py
+	$(PYTHON) -m measure.plot_layout $< $@
+
+doc/bf_clk.png: build/layout/bf_clk.gds measure/plot_layout.py
 	$(PYTHON) -m measure.plot_layout $< $@
 
 # --- flow: the encoder through the kit's stock OpenROAD flow (flow/run.sh, from scratch

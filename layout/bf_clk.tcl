@@ -3,12 +3,12 @@
 
 # ---- rows (um): row 0 from y = 0 (VSS below, VDDD above), row 1 flipped onto the same VDDD rail
 set H  2.72   ;# kit row height
-set W  32.66  ;# both rows, taps within 15 um of every device (LU.2)
-set row0 {tapvpwrvgnd_1 0 clkbuf_2 0.46 dlclkp_1 2.30 clkbuf_4 8.74 tapvpwrvgnd_1 11.50
-          clkbuf_16 11.96 tapvpwrvgnd_1 21.16 clkbuf_16 21.62 fill_1 30.82 fill_1 31.28
-          fill_1 31.74 tapvpwrvgnd_1 32.20}
-set row1 {tapvpwrvgnd_1 0 dfrtn_1 0.46 dfrtn_1 9.66 tapvpwrvgnd_1 18.86 dfrtn_1 19.32
-          and3_1 28.52 inv_1 30.82 tapvpwrvgnd_1 32.20}
+set W  34.04  ;# both rows, taps within 15 um of every device (LU.2)
+set row0 {tapvpwrvgnd_1 0 clkbuf_2 0.46 and2_1 2.30 dlclkp_1 4.60 clkbuf_4 11.04
+          tapvpwrvgnd_1 13.80 clkbuf_16 14.26 tapvpwrvgnd_1 23.46 clkbuf_16 23.92 fill_1 33.12
+          tapvpwrvgnd_1 33.58}
+set row1 {tapvpwrvgnd_1 0 dfrtn_1 0.46 nand2_1 9.66 dfrtn_1 11.04 tapvpwrvgnd_1 20.24
+          dfrtn_1 20.70 and3_1 29.90 inv_1 32.20 tapvpwrvgnd_1 33.58}
 
 proc c {v d} { return [expr {$v + $d}] }
 proc rect {layer x1 y1 x2 y2} {
@@ -47,8 +47,8 @@ load bf_clk
 snap internal
 
 # ---- kit cells, named as the schematic's instances
-set names0 {t00 x1 xg x2 t01 x3 t02 x4 f00 f01 f02 t03}
-set names1 {t10 xs1 xs2 t11 xs3 xa xi t12}
+set names0 {t00 x1 xc xg x2 t01 x3 t02 x4 f00 t03}
+set names1 {t10 xs1 xn xs2 t11 xs3 xa xi t12}
 foreach row {0 1} {
     set names [set names$row]
     foreach {cell x} [set row$row] name $names {
@@ -68,10 +68,23 @@ foreach row {0 1} {
 set p [at $X(x1) 0 0.605 1.035]
 stack $p 2
 rect metal2 0 [c [lindex $p 1] -0.15] [lindex $p 0] [c [lindex $p 1] 0.15]
-# clk_r: x1.X to the gate's CLK (its metal1 pin), and up on metal3 to the flops
+# clk_r: x1.X to xc.A on metal1, over xc on metal2 to the gate's CLK (its metal1 pin)
 set pr [at $X(x1) 0 1.555 1.19]
-stack $pr 3
-rect metal1 [lindex $pr 0] 1.12 [c $X(xg) 0.15] 1.26
+set pa [at $X(xc) 0 0.55 1.2]
+set pk [at $X(xg) 0 0.2325 1.19]
+stack $pr 2
+stack $pa 1
+rect metal1 [lindex $pr 0] 1.12 [lindex $pa 0] 1.26
+rect metal2 [lindex $pr 0] 1.12 [lindex $pk 0] 1.26
+via1 [lindex $pk 0] [lindex $pk 1]
+# sclk: xc.X up on metal3 to the flops (below); sync_en into xc.B from above on metal1
+set psc [at $X(xc) 0 2.09 1.8]
+stack $psc 3
+set pb [at $X(xc) 0 1.165 1.2]
+stack $pb 1
+set yB 2.1
+rect metal1 [c [lindex $pb 0] -0.13] [lindex $pb 1] [c [lindex $pb 0] 0.13] $yB
+via1 [lindex $pb 0] $yB
 # clk_g: gate's GCLK to x2.A
 set p1 [at $X(xg) 0 6.2625 1.0]
 set p2 [at $X(x2) 0 0.6 1.04]
@@ -113,6 +126,14 @@ foreach s {xs1 xs2 xs3} {
     set r [at $X($s) 1 7.045 1.2]
     rect metal1 [lindex $r 0] [expr {$H + 0.1}] [c [lindex $r 0] 0.29] [lindex $r 1]
 }
+# xn: B from xs1.Q on metal1, A (PD_BIAS) and Y (sync_en) on metal2
+set nB [at $X(xn) 1 0.2625 1.19]
+set nA [at $X(xn) 1 1.1075 1.2]
+set nY [at $X(xn) 1 0.65 1.9]
+stack $nB 1
+stack $nA 2
+stack $nY 2
+rect metal1 [lindex $Q(xs1) 0] 4.2 [lindex $nB 0] 4.38
 set aA [at $X(xa) 1 0.36 0.83]
 set aC [at $X(xa) 1 1.31 1.0]
 set aX [at $X(xa) 1 2.13 1.25]
@@ -143,7 +164,7 @@ vline $aC $yPD
 # pd_s1, pd_s2: each Q up and over to the next D
 foreach {s n} {xs1 xs2 xs2 xs3} {
     vline $Q($s) [lindex $D($n) 1]
-    hline [lindex $Q($s) 0] [lindex $D($n) 0] [lindex $D($n) 1] 0.15
+    hline [lindex $Q($s) 0] [lindex $D($n) 0] [lindex $D($n) 1] 0.13
 }
 # pd_s2 down to its track, to xa.B and xi.A
 vline $Q(xs2) $yS2
@@ -152,13 +173,24 @@ vline $aB $yS2
 vline $iA $yS2
 # pd_s3: xs3.Q to xa.A
 hline [lindex $Q(xs3) 0] [lindex $aA 0] [lindex $aA 1] 0.16
-# PD_BIAS: xa.X up to the right edge
+# PD_BIAS: xa.X up to the right edge, and down on metal3 and along the rail to xn.A
 vline $aX $yPD
 rect metal2 [c [lindex $aX 0] -0.13] [c $yPD -0.07] $W [c $yPD 0.07]
+via2 [lindex $aX 0] [lindex $aX 1]
+set yP $H
+rect metal3 [c [lindex $aX 0] -0.15] $yP [c [lindex $aX 0] 0.15] [lindex $aX 1]
+rect metal3 [c [lindex $nA 0] -0.2] [c $yP -0.15] [c [lindex $aX 0] 0.15] [c $yP 0.15]
+via2 [lindex $nA 0] $yP
+vline $nA $yP
+# sync_en: xn.Y down to a track over row 0, along it to xc.B
+set yN 2.2
+vline $nY $yN
+hline [lindex $nY 0] [lindex $pb 0] $yN
+vline [list [lindex $pb 0] $yB] $yN
 
-# metal3: clk_r up from x1.X and along row 1 to the three flops' CLK_N
+# metal3: sclk up from xc.X and along row 1 to the three flops' CLK_N
 set yR [lindex $CK(xs1) 1]
-rect metal3 [c [lindex $pr 0] -0.15] [lindex $pr 1] [c [lindex $pr 0] 0.15] $yR
+rect metal3 [c [lindex $psc 0] -0.15] [lindex $psc 1] [c [lindex $psc 0] 0.15] $yR
 rect metal3 [c [lindex $CK(xs1) 0] -0.2] [c $yR -0.15] [c [lindex $CK(xs3) 0] 0.2] [c $yR 0.15]
 # metal3: en from xi.Y down into row 0 and along it to the gate's GATE
 set pg [at $X(xg) 0 2.085 0.7]
