@@ -40,8 +40,8 @@ C {lab_pin.sym} 440 0 0 1 {name=l6 lab=CLK_S}
 C {sky130_stdcells/clkbuf_16.sym} 400 100 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 360 100 0 0 {name=l13 lab=CLK_E}
 C {lab_pin.sym} 440 100 0 1 {name=l14 lab=CLK_S}
-T {synchroniser and bias delay: the kit's only falling-edge flop with a reset (tied off); its ~1.8 fF clock pin} -400 160 0 0 0.15 0.15 {}
-T {keeps the receiver's load in power-down small (clk_r still toggles there)} -400 175 0 0 0.15 0.15 {}
+T {synchroniser and bias delay: the kit's only falling-edge flop with a reset (tied off), on sclk (below). Their state} -400 160 0 0 0.15 0.15 {}
+T {after power-up is open, so the first two rising edges may be gated: a bench clears them with two short pulses.} -400 175 0 0 0.15 0.15 {}
 C {sky130_stdcells/dfrtn_1.sym} -200 260 0 0 {name=xs1 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -290 240 0 0 {name=l20 lab=sclk}
 C {lab_pin.sym} -290 260 0 0 {name=l21 lab=PD}
@@ -57,9 +57,10 @@ C {lab_pin.sym} 110 240 0 0 {name=l28 lab=sclk}
 C {lab_pin.sym} 110 260 0 0 {name=l29 lab=pd_s2}
 C {lab_pin.sym} 110 280 0 0 {name=l30 lab=VDDD}
 C {lab_pin.sym} 290 240 0 1 {name=l31 lab=pd_s3}
-T {synchroniser clock: stops once PD_BIAS and pd_s1 are high (PD and all three flops high), when every flop has D = Q,} -400 650 0 0 0.15 0.15 {}
-T {so neither its stop nor its restart by PD (an AND, not a latch) can move a flop but xs1, which xs2 resamples a cycle} -400 665 0 0 0.15 0.15 {}
-T {later. Running, the three flops would draw about 8 uA at 100 MHz in power-down (Liberty, tt), three times the rest.} -400 680 0 0 0.15 0.15 {}
+T {synchroniser clock: stops once PD_BIAS and pd_s1 are high (PD and all three flops high), when every flop has D = Q,} -400 620 0 0 0.15 0.15 {}
+T {so neither its stop nor its restart by PD (an AND, not a latch) can move a flop but xs1, which xs2 resamples a cycle} -400 635 0 0 0.15 0.15 {}
+T {later. Running, the three flops would draw about 8 uA at 100 MHz in power-down (Liberty, tt), three times the rest.} -400 650 0 0 0.15 0.15 {}
+T {and2_1: an AND, with the smallest pin load on clk_r while it is held off; drive 1 for three 1.8 fF clock pins} -400 665 0 0 0.15 0.15 {}
 C {sky130_stdcells/nand2_1.sym} -180 760 0 0 {name=xn VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -240 740 0 0 {name=l40 lab=PD_BIAS}
 C {lab_pin.sym} -240 780 0 0 {name=l41 lab=pd_s1}
