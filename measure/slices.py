@@ -33,7 +33,9 @@ DECISIONS = 8
 OFFSET_STEP = 16e-3             # range +-32 mV, resolution 0.125 mV
 DELAY_CENTRE = 0.3e-9
 DELAY_STEP = 0.8e-9             # range -1.3..1.9 ns, resolution 6.25 ps
-T_STOP = EDGES[3] + 4.5e-9
+# E4's decision is read 4.5 ns after its bench edge: bf_clk's gate put about 0.3 ns more
+# into the tree (0.95 ns at ss_cold), and a read at 4 ns caught a slow decision unmade.
+T_STOP = EDGES[3] + 5.0e-9
 READ_EARLY = 0.5e-9
 # Each .noise of the 31-slice circuit takes about 4 s, so five slices are simulated
 # and the others interpolated along the ladder (the gain, and with it the input-referred

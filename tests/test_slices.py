@@ -95,3 +95,21 @@ def test_search_deck_ramps_keep_their_order():
             assert all(b > a for a, b in zip(t, t[1:]))
     deck = slices.search_deck("h.spice", "n.spice", "c.spice")
     assert deck.count(" bf_slice\n") == 31 and "repeat 8" in deck
+
+
+def test_search_clock_clears_the_synchroniser_before_e1():
+    # two short pulses, then E1 and E2..E4 rising at their 50 % points, each high
+    # until its falling edge half a period after the edge's own slot
+    deck = slices.search_deck("h.spice", "n.spice", "c.spice")
+    line = next(l for l in deck.splitlines() if l.startswith("vclk "))
+    pts = line[line.index("pwl(") + 4:-1].split()
+    t = np.array([float(x.rstrip("n")) * 1e-9 for x in pts[0::2]])
+    v = [x != "0" for x in pts[1::2]]
+    rises = [(t[i] + t[i + 1]) / 2 for i in range(len(v) - 1) if not v[i] and v[i + 1]]
+    falls = [(t[i] + t[i + 1]) / 2 for i in range(len(v) - 1) if v[i] and not v[i + 1]]
+    want = list(slices.FLUSH) + [slices.E1_RISE] + slices.EDGES[1:]
+    assert rises == pytest.approx(want, abs=1e-15)
+    assert falls[2:] == pytest.approx([e + slices.TCLK / 2 for e in slices.EDGES], abs=1e-15)
+    assert len(rises) == 6 and all(b > a for a, b in zip(t, t[1:]))
+    # the second clearing pulse ends well before E1 (the flops' clock-to-Q at ss_cold)
+    assert falls[1] + 1e-9 < slices.E1_RISE

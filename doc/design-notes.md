@@ -849,3 +849,87 @@ and did not aim at the shifter.
   noise slices in place of five (7 s a run, noise_mv moved up to 1.3 %), seven search
   decisions over half the range (17 s a run, but an ss_cold sample needs +0.48 ns and
   ff_hot -0.76 ns of the 0.79 ns reach). None was taken.
+
+## Power-down in the clock block, and bf_clk drawn (bf_clk, clk_gate, clk_decision)
+
+bf_clk synchronises PD with two dfrtn_1 on the falling edge of the received clock
+(xs1, xs2), and a dlclkp_1 in front of the tree takes its enable from xs2, so CLK_E and
+CLK_S stop low together and CLK_E still leads CLK_S. A third flop (xs3) delays PD_BIAS by
+a cycle after the clocks stop, and an and3 releases it with PD at once. The block is two
+rows of kit cells with their taps (layout/bf_clk.tcl): the clock path below, the PD
+logic flipped onto the same VDDD rail above, 34.04 x 5.44 um (signoff's area figure
+206.5 um2). Figures below are from `signoff sim` or `signoff run` on the extracted bf_clk.
+
+- **clk_timing at ff_hot: decisions 1-3 wrong (Q low after cycles 1-3) with PD tied
+  low (bf_clk schematic).** Cause: the flops' resets are tied off, so their state after
+  the operating point is open; at ff_hot it left pd_s2 high, and the gate held the first
+  two edges. An asynchronous clear from PD cannot be used, since on exit it would open the
+  gate at any instant. Fix: the benches that use the first edges (clk_timing,
+  clk_decision, clk_gate, the model's search deck) clear the synchroniser with two 0.5 ns
+  clock pulses before their first edge; the search deck's E1 moves from 1 to 3.5 ns (its
+  fall and E2-E4 stay). The ramp needs none, since its first sample comes at the fourth
+  edge. Shown by clk_timing at ss_cold and ff_hot (bf_clk schematic): CLK_E lead 0.340 /
+  0.205 ns, earliest SR change 1.193 / 0.482 ns and latest 2.098 / 0.657 ns, the
+  figures recorded before the gate, to the printed digit; and by the ramp at tt on the
+  first layout (three flops on clk_r): largest |DNL| 0.244 LSB, no code error, 12.19 mW
+  (12.15 mW before).
+- **KLayout DRC, psdm.1 (0.38 um), one error at (31.175, 2.369).** Cause: row 0 ended
+  tap | fill | fill | fill under the flipped row's inv_1, and the implants that Magic
+  grows around the tap's and the inverter's diffusion came 0.21 um apart. Fix: the fills
+  sit before the row's last tap, so that both rows end in taps one above the other.
+  Shown by `signoff run signoff/bf_clk.toml --only drc`: no error in Magic or KLayout.
+- **LVS: and3 wired differently in layout and schematic.** Cause: the layout took PD on
+  input C and pd_s3 on A for its routing, the schematic the other way round. Fix: the
+  schematic follows the layout (the inputs of an AND are interchangeable). Shown by lvs:
+  match.
+- **Power-down: 13.0 uA from VDDD at tt with CLK running (12.1 / 14.2 uA at ss_cold /
+  ff_hot), against about 4 uA for the clock path.** Scratch deck: bf_clk extracted with
+  its loads, PD high from 9 ns, I(VDDD) averaged from 50 to 150 ns. Cause: the three
+  dfrtn_1 on the running clock take 2.3 uA each inside (the Liberty's internal power at
+  tt, 0.041 pJ a cycle) plus their pins and the clk_r wiring; the dlclkp takes 1.45 uA.
+  Fix: the flops run on sclk, clk_r through an and2_1 enabled by nand2(PD_BIAS, pd_s1),
+  which stops only when PD and all three flops are high. Then every flop holds its own
+  input, so neither the stop nor the asynchronous restart by PD can move one, except xs1,
+  whose metastability xs2 resamples a cycle later. Shown by the same deck: 4.20 / 3.89 /
+  4.57 uA (tt / ss_cold / ff_hot), and by clk_gate below.
+- **clk_gate, first version: 4 minutes a corner, and every run counted as failed.**
+  Causes: each `tran` opens a plot of its own, and vectors made by `let` in one run are
+  gone in the next; `vddd` is a parameter, not a vector. Fix: what outlives a run is kept
+  in `set` variables, the 10 % level comes from `.csparam`; 84 ns at a 50 ps step, the
+  five encoder flops replaced by their clock inverters and wiring, and 10 bisection steps
+  a direction (10 ps). Shown by clk_gate at ss_cold and ff_hot: 54 / 47 s a corner.
+
+Runs on the drawn block (the last layout):
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---:|---:|---:|---|
+| clk_decision: CLK pin to Q at 10 mV overdrive (ns) | 1.465 | 2.731 | 1.021 | `signoff run signoff/bf_clk.toml` |
+| CLK pin to CLK_S, 31 latch loads (ns) | 0.673 | 0.947 | 0.565 | the same |
+| narrowest CLK_S / CLK_E pulse, PD bisected (ns) | | 4.997 / 5.022 | 4.997 / 4.999 | clk_gate |
+| ordinary CLK_S pulse (ns) | | 5.010 | 5.002 | clk_gate |
+| PD_BIAS rise after the last CLK_S pulse falls (ns) | | 10.43 | 10.14 | clk_gate |
+| PD falling to PD_BIAS falling (ns) | | 0.30 | 0.16 | clk_gate |
+| I(VDDD) in power-down, CLK running (uA) | 4.20 | 3.89 | 4.57 | scratch deck above |
+
+The clk_decision bench loads CLK_S with the other 30 latches' clock inputs as two lumped
+kit devices of their gate area and their extracted CLK wiring. Against 30 bf_latch
+instances at ss_cold its delay reads 2.4 ps longer (2.7910 against 2.7886 ns, the first
+layout), in a fifth of the time. The whole bf_clk configuration took 34 s and 0.94
+CPU-minutes with two jobs (budget 3), and clk_gate about 1.7 CPU-minutes at its two
+corners (the power-down budget is 8).
+
+- **Model skew at ss_cold 88.2 ps rms against 74.2 (model bench, no mismatch, extracted
+  bf_clk).** The gate adds about 0.3 ns to the tree, and every aperture delay moved by
+  about that much, but the falling-ramp delays of slices 16-31 by up to 0.15 ns more.
+  The circuit before the gate, with only its bench clock moved 0.3 ns later, reads
+  93.0 ps with the same pattern, so the figure depends on where the clock edge sits
+  against the search deck's fixed input steps, not on the gate. The search now reads
+  E4's decision 4.5 ns after its edge instead of 4 ns, which the longer tree had made
+  short for one slice (86.0 ps). The row was missed before and stays pending with the
+  new figure; at ff_hot it reads 34.2 ps (33.2 before, bf_clk schematic).
+
+Two things stay open. With the drawn tree the CLK_E lead over CLK_S at ss_cold is
+0.353 ns (0.340 before), so the SDC's maximum input delay of 3.34 ns (the 3 ns decision
+limit plus the lead) would read 3.35 ns; the latest SR change, 2.108 ns, keeps the row
+that holds the window met. And after power-up the first two rising edges may be gated
+until the synchroniser has seen two falling edges, which the datasheet should state.
