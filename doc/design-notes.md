@@ -928,8 +928,9 @@ corners (the power-down budget is 8).
   short for one slice (86.0 ps). The row was missed before and stays pending with the
   new figure; at ff_hot it reads 34.2 ps (33.2 before, bf_clk schematic).
 
-Two things stay open. With the drawn tree the CLK_E lead over CLK_S at ss_cold is
-0.353 ns (0.340 before), so the SDC's maximum input delay of 3.34 ns (the 3 ns decision
-limit plus the lead) would read 3.35 ns; the latest SR change, 2.108 ns, keeps the row
-that holds the window met. And after power-up the first two rising edges may be gated
+Two things stay open. With the drawn tree the CLK_E lead over CLK_S is 0.353 / 0.229 ns
+at ss_cold / ff_hot (clk_timing, 0.340 / 0.205 before), so the SDC's maximum input delay
+of 3.34 ns (the 3 ns decision limit plus the lead) would read 3.35 ns; the SR outputs
+change 1.206-2.109 ns after CLK_E at ss_cold and 0.506-0.681 ns at ff_hot, inside the
+window that the rows hold. And after power-up the first two rising edges may be gated
 until the synchroniser has seen two falling edges, which the datasheet should state.
