@@ -47,16 +47,17 @@ build/layout/bf_strip.mag: build/layout/bf_tap.mag build/layout/bf_pre.mag build
 
 # --- extracted: signoff's own extraction of the drawn leaves (build/extracted/CELL.spice),
 # then their parallel fingers merged into one device each (CELL.merged.spice), which the
-# benches of signoff/binflash.toml simulate.
-DRAWN      := bf_tap bf_pre bf_latch bf_bias
+# benches of signoff/binflash.toml simulate. A leaf with a configuration of its own
+# (signoff/CELL.toml) is extracted by it, the slice's leaves by signoff/bf_slice.toml.
+DRAWN      := bf_tap bf_pre bf_latch bf_bias bf_clk
 
 extracted: $(DRAWN:%=build/extracted/%.merged.spice)
 
 .PRECIOUS: build/extracted/%.spice
 
-# each drawn leaf is extracted through the configuration that signs it off; bf_bias's
-# names its merged netlist, which is taken away here so that the layout is extracted
-EXTRACT_CONFIG = $(if $(filter bf_bias,$*),signoff/bf_bias.toml -D merged=,signoff/bf_slice.toml)
+# bf_bias's configuration names its merged netlist, which is taken away here so that
+# the layout is extracted
+EXTRACT_CONFIG = $(or $(wildcard signoff/$*.toml),signoff/bf_slice.toml) $(if $(filter bf_bias,$*),-D merged=)
 
 build/extracted/%.spice: build/layout/%.mag build/xschem/%.spice
 	$(SIGNOFF) extract $(EXTRACT_CONFIG) $* --out build/extract/$* >build/extract-$*.log 2>&1 \
@@ -145,12 +146,13 @@ crossings: netlists layout extracted encoder
 	    cat build/crossings/$$d/spec/table.md; done
 
 # --- plots: the datasheet's ramp curve, from the tt ramp of the last `make check`
-# (or `signoff run`), and the drawn slice from its layout. doc/ramp_tt.png is drawn
-# by measure/plot_codes.py, doc/bf_slice.png by measure/plot_layout.py; the bench
-# plots come first and the model's last (plots-benches, plots-model below).
+# (or `signoff run`), and the drawn slice and clock block from their layouts. doc/ramp_tt.png
+# is drawn by measure/plot_codes.py, doc/bf_slice.png and doc/bf_clk.png by
+# measure/plot_layout.py; the bench plots come first and the model's last
+# (plots-benches, plots-model below).
 PLOT_RUN ?= build/signoff/binflash/spec/ramp/tt
 
-plots: doc/bf_slice.png doc/bf_bias.png plots-benches
+plots: doc/bf_slice.png doc/bf_bias.png doc/bf_clk.png plots-benches
 	@test -f $(PLOT_RUN)/codes.csv || { echo "error: no $(PLOT_RUN)/codes.csv: run make check first"; exit 1; }
 	$(PYTHON) -m measure.plot_codes $(PLOT_RUN)/codes.csv doc/ramp_tt.png \
 	    "binflash transistor ramp, tt, extracted slices (signoff run)"
@@ -168,6 +170,9 @@ doc/bf_slice.png: build/layout/bf_strip.gds measure/plot_layout.py
 # bf_bias stands upright: 600 pixels across keep its picture small
 doc/bf_bias.png: build/layout/bf_bias.gds measure/plot_layout.py
 	$(PYTHON) -m measure.plot_layout $< $@ 600
+
+doc/bf_clk.png: build/layout/bf_clk.gds measure/plot_layout.py
+	$(PYTHON) -m measure.plot_layout $< $@
 
 # --- flow: the encoder through the kit's stock OpenROAD flow (flow/run.sh, from scratch
 # into build/flow), then its figures; signoff runs the same bench, encoder_flow, in check.

@@ -38,13 +38,13 @@ timing, every row at every corner and the curves.
 |---|---|---|
 | bf_tap | cells/bf_tap.sch, layout/bf_tap.tcl | ladder unit R_u (six res_high_po_5p73 in parallel, about 65 ohm) and its 0.8 pF MIM on the tap |
 | bf_ladder | top/bf_ladder.spice | 32 bf_tap units in series, taps T1..T31 |
-| bf_bias | cells/bf_bias.sch | beta multiplier with start-up; replica half-slice (four halves wide, with its own copy of the common-mode loop) whose servo sets VBS so node A sits at 0.757 VDD |
+| bf_bias | cells/bf_bias.sch, layout/bf_bias.tcl | beta multiplier with start-up; replica half-slice (four halves wide, with its own copy of the common-mode loop) whose servo sets VBS so node A sits at 0.757 VDD; power-down switches on PD_BIAS and a wake-up boost on VBP that switches itself off |
 | bf_pre | cells/bf_pre.sch, layout/bf_pre.tcl | folded FRC preamplifier: nfet pair (cross-quad, dummies), pfet fold sources, pfet regulated cascodes, nfet loads; level shifters with their followers in isolated p-wells and a local common-mode loop on the cascode gates |
 | bf_latch | cells/bf_latch.sch, layout/bf_latch.tcl | nfet-input StrongARM on VDD, SR latch of kit NAND gates on VDDD, mirror-symmetric |
 | bf_strip | top/bf_strip.spice, layout/bf_strip.tcl | the drawn slice: bf_tap, bf_pre and bf_latch abutted at a 30 um pitch |
-| bf_clk | cells/bf_clk.sch | receiver and tree of kit clock buffers: CLK_S to the latches, CLK_E to the encoder |
+| bf_clk | cells/bf_clk.sch, layout/bf_clk.tcl | receiver, power-down synchroniser (falling-edge kit flops) and kit clock gate, tree of kit clock buffers: CLK_S to the latches, CLK_E to the encoder, PD_BIAS to bf_bias |
 | bf_slice | top/bf_slice.spice | bf_pre + bf_latch, the level the benches instantiate |
-| binflash | top/binflash.spice | the whole ADC: ports VDD VDDD VSS VIN VREFP VREFN CLK RST_N D4..D0 |
+| binflash | top/binflash.spice | the whole ADC: ports VDD VDDD VSS VIN VREFP VREFN CLK RST_N PD D4..D0 |
 | bf_encoder | rtl/bf_encoder.sv, flow/ | 3-input majority bubble fix, one-hot to binary, 5-bit output register; Yosys for the transistor runs, the stock OpenROAD flow (sky130hd) for timing |
 | bf_model | model/bf_model.sv | real-number model: 31 slices with tap, offset, noise and aperture delay, and the encoder RTL |
 
