@@ -17,32 +17,11 @@ BAND = 0.01                     # wake-up: within 1 % of the final value
 DECISIONS = 20
 T_DECIDE = 3e-9                 # the decision limit, from CLK_S's rising edge
 
-# Until the drawn clock block lands with its PD port, the benches run this stand-in.
-CLOCK_CELL = "bf_clk_standin"
-STANDIN = """
-* STAND-IN for bf_clk with its power-down ports, kit cells on VDDD, until the clock
-* block with PD lands: receiver, two flops on the falling edge, clock gate, tree.
-* The clocks stop at the first rising edge after PD is taken, PD_BIAS rises a cycle
-* later, PD_BIAS falls at once with PD, and the clocks return two falling edges later.
-.subckt bf_clk_standin VDDD VSS CLK CLK_S CLK_E PD PD_BIAS
-x1 CLK VSS VSS VDDD VDDD clk_r sky130_fd_sc_hd__clkbuf_2
-xs1 clk_r PD VDDD VSS VSS VDDD VDDD s1 sky130_fd_sc_hd__dfrtn_1
-xs2 clk_r s1 VDDD VSS VSS VDDD VDDD s2 sky130_fd_sc_hd__dfrtn_1
-xen s1 s2 VSS VSS VDDD VDDD en sky130_fd_sc_hd__nor2_1
-xg clk_r en VSS VSS VDDD VDDD gclk sky130_fd_sc_hd__dlclkp_1
-x2 gclk VSS VSS VDDD VDDD CLK_E sky130_fd_sc_hd__clkbuf_4
-x3 CLK_E VSS VSS VDDD VDDD CLK_S sky130_fd_sc_hd__clkbuf_16
-x4 CLK_E VSS VSS VDDD VDDD CLK_S sky130_fd_sc_hd__clkbuf_16
-xpd PD s2 VSS VSS VDDD VDDD PD_BIAS sky130_fd_sc_hd__and2_1
-Cw_r clk_r VSS 2f
-Cw_e CLK_E VSS 10f
-Cw_in CLK VSS 3f
-.ends bf_clk_standin
-"""
+CLOCK_CELL = "bf_clk"
 
 # The operating point in power-down: PD has been taken by the synchroniser, so
 # PD_BIAS is high (the flops' state is otherwise a guess of the solver's).
-NODESET_PD = ".nodeset v(pd_bias)={vddd} v(xclk.s1)={vddd} v(xclk.s2)={vddd}"
+NODESET_PD = ".nodeset v(pd_bias)={vddd} v(xclk.pd_s1)={vddd} v(xclk.pd_s2)={vddd} v(xclk.pd_s3)={vddd}"
 
 _FET = ("ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' "
         "pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'")
@@ -55,7 +34,6 @@ def circuit(header, netlist, cells, whole, vin, clock, pd, probes=False, pd_stat
     taps = " ".join(f"t{k}" for k in range(1, SLICES + 1))
     lines = [f".include {header}", f".include {netlist}", f".include {cells}",
              f".include {ROOT}/top/bf_ladder.spice", f".include {ROOT}/top/bf_slice.spice",
-             STANDIN if CLOCK_CELL == "bf_clk_standin" else "",
              "* SLICES AND PREAMPLIFIERS (first, so that their mismatch draws do not move with the fixture)"]
     for k in range(1, SLICES + 1):
         if k in whole:
