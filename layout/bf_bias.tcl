@@ -1,5 +1,5 @@
 # bf_bias: beta multiplier with start-up, VBN/VBP mirrors, target divider, replica half-slice,
-# VBS servo, decoupling MIMs and power-down switches
+# VBS servo, decoupling MIMs, power-down switches and the wake-up boost on VBP
 # run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/bf_bias.tcl
 
 # sizes of the schematic: W (total, um), L, nf; drawn with exactly this nf
@@ -18,15 +18,18 @@ array set SZ {
   MPI  {1    0.15 1}   MNI  {0.5  0.15 1}   MSN  {2    0.15 1}
   MSP  {4    0.15 1}   MSB  {1    0.15 1}   MSS  {1    0.15 1}
   MSU  {0.5  0.15 1}   MSD  {4    0.15 1}   MSV  {1    0.15 1}
+  MBK  {128  0.5  16}  MBE  {8    0.15 1}   MPK  {44   4    4}
+  MNK  {4    1    1}   MKP  {1    0.15 1}   MPB  {1    0.15 1}
+  MNB  {0.5  0.15 1}
 }
 # res_high_po: L (um) and the segments it is drawn in (an odd count, a snake of equal
 # segments); RB on 0p69, the rest on 0p35
-array set RL {RB {17 1} RD1 {73 3} RD2 {23.6 1} RD3 {203.4 9} RRB {34 3} RR {1.5 1} RT {1.5 1}}
+array set RL {RB {17 1} RD1 {72.05 3} RD2 {23.6 1} RD3 {203.4 9} RRB {34 3} RR {1.5 1} RT {1.5 1}}
 # cap_mim_m3_1 arrays: unit W = L (um), units a side
 array set CM {CDN {16 2} CDP {16 2} CC {22 1}}
 
 # nets with a met3 bus on the left edge; every other net lies on one met2 track
-set BUSES {VDD VSS VBN VBP VBS PD_BIAS PDB PB RS SU VTOP VT VMID AR OR SKR XA GR GT SR ST CSR}
+set BUSES {VDD VSS VBN VBP VBS PD_BIAS PDB PB RS SU VTOP VT VMID AR OR SKR XA GR GT SR ST CSR BK BST}
 set PORTS {VDD VSS VBN VBP VBS PD_BIAS}
 
 proc g {v} {format %.3f [expr {round($v*200.0)/200.0}]}
@@ -71,13 +74,17 @@ proc xpad {x y} {
 # ---- hooks and tracks
 # A hook is a point on met1 that a vertical met1 line joins to its net's met2 track,
 # above the band (up) or below it (dn). Each band gives every net one track a side; a
-# bus net's tracks run to its met3 bus, whose extent is kept in BY.
+# bus net's tracks run to its met3 bus, whose extent is kept in BY. WIDE(net) makes the
+# band's up track of net that wide (um, from 0.9), with two via1 cuts at each hook and two
+# rows of via2 cuts into its bus: for a current past one cut's (kit: via1 0.29 mA, via2
+# 0.48 mA; met1 and met2 2.8 mA/um).
 set HK {}
 proc hook {net x y dir} {lappend ::HK [list $net $x $y $dir]}
 proc top {y} {if {$y > $::YT} {set ::YT $y}}
 # a new band above the last: nd tracks below its devices, which start at y = Y0
 proc band {nd {gap 0.0}} {
   global Y Y0 YT HK ND
+  array unset ::WIDE
   set ND $nd
   set Y0 [expr {$Y+$gap+0.3+0.5*($nd-1)+0.98}]
   set YT $Y0
@@ -85,36 +92,56 @@ proc band {nd {gap 0.0}} {
   return $Y0
 }
 proc band_end {} {
-  global Y Y0 YT HK ND BX BY BUSES
+  global Y Y0 YT HK ND BX BY BW BUSES
   foreach dir {up dn} {
     set nets {}
     foreach h $HK {lassign $h n x y d; if {$d eq $dir && [lsearch $nets $n] < 0} {lappend nets $n}}
     if {$dir eq "dn" && [llength $nets] > $ND} {error "band at $Y0: [llength $nets] nets below ($nets), $ND tracks"}
     set i 0
+    set ye [expr {$YT+0.4}]
     foreach n $nets {
-      set yt [expr {$dir eq "up" ? $YT+0.55+0.5*$i : $Y0-0.98-0.5*$i}]
+      set w [expr {$dir eq "up" && [info exists ::WIDE($n)] ? $::WIDE($n) : 0.3}]
+      if {$dir eq "up"} {
+        set yt [expr {$ye+($i ? 0.2 : 0.0)+$w/2}]
+        set ye [expr {$yt+$w/2}]
+      } else {
+        set yt [expr {$Y0-0.98-0.5*$i}]
+      }
       set xs {}
       foreach h $HK {
         lassign $h hn x y d
         if {$hn ne $n || $d ne $dir} continue
-        m1v $x [expr {min($y,$yt)-0.165}] [expr {max($y,$yt)+0.165}]
-        v1 $x $yt
+        if {$w > 0.3} {
+          set e [expr {$w/2-0.025}]
+          m1v $x [expr {min($y-0.165,$yt-$e)}] [expr {max($y+0.165,$yt+$e)}]
+          R via1 [expr {$x-0.13}] [expr {$yt-$w/2+0.06}] [expr {$x+0.13}] [expr {$yt+$w/2-0.06}]
+        } else {
+          m1v $x [expr {min($y,$yt)-0.165}] [expr {max($y,$yt)+0.165}]
+          v1 $x $yt
+        }
         lappend xs $x
       }
       set x1 [expr {[tcl::mathfunc::min {*}$xs]-0.165}]
       set x2 [expr {[tcl::mathfunc::max {*}$xs]+0.165}]
       if {[lsearch $BUSES $n] >= 0} {
-        set x1 [expr {$BX($n)-0.185}]
-        v2 $BX($n) $yt
-        lappend BY($n) $yt
+        if {$w > 0.3} {
+          set hb [expr {$BW($n)/2-0.05}]
+          R via2 [expr {$BX($n)-$hb}] [expr {$yt-$w/2+0.09}] [expr {$BX($n)+$hb}] [expr {$yt+$w/2-0.09}]
+          set x1 [expr {$BX($n)-$hb-0.1}]
+          lappend BY($n) [expr {$yt-$w/2+0.15}] [expr {$yt+$w/2-0.15}]
+        } else {
+          set x1 [expr {$BX($n)-0.185}]
+          v2 $BX($n) $yt
+          lappend BY($n) $yt
+        }
       } else {
         if {[info exists ::LOCAL($n)]} {error "net $n: tracks in two places, and no bus"}
         set ::LOCAL($n) $yt
       }
-      m2h $yt $x1 $x2
+      m2h $yt $x1 $x2 $w
       incr i
     }
-    if {$dir eq "up"} {set Y [expr {$YT+0.55+0.5*($i-1)+0.3}]}
+    if {$dir eq "up"} {set Y [expr {$ye+0.15}]}
   }
 }
 
@@ -206,11 +233,13 @@ proc wells {} {
     } else {lappend runs $w}
   }
   set last ""
+  set ::NWTOP 0
   foreach r $runs {
     lassign $r b x0 x1 y0 y1
     if {$last ne "" && $x0-0.2-$last < 1.27} {error "nwell of $b within 1.27 um of the last one"}
     R nwell [expr {$x0-0.2}] [expr {$y0-0.4}] [expr {$x1+0.2}] [expr {$y1+0.4}]
     set last [expr {$x1+0.2}]
+    set ::NWTOP [expr {max($::NWTOP,$y1+0.4)}]
   }
   set PW {}
 }
@@ -231,6 +260,15 @@ proc rep {n g} {set s {}; for {set i 0} {$i < $n} {incr i} {lappend s $g}; retur
 proc alt {n s d} {set r [list $s]; for {set i 0} {$i < $n} {incr i} {lappend r [expr {$i % 2 ? $s : $d}]}; return $r}
 proc fingers {n s d g} {list [alt $n $s $d] [rep $n $g]}
 proc dummy {net} {list [list $net $net] {TIE}}
+# a row's segments mirrored, right to left
+proc mirror {segs} {
+  set out {}
+  foreach seg [lreverse $segs] {
+    if {$seg eq "TAP"} {lappend out TAP; continue}
+    lappend out [list [lreverse [lindex $seg 0]] [lreverse [lindex $seg 1]]]
+  }
+  return $out
+}
 # nf fingers of one device in segments of at most `most` fingers, with a body tap between
 proc segments {nf most s d g} {
   set k [expr {($nf+$most-1)/$most}]
@@ -381,9 +419,10 @@ set XD [expr {$x+1.0}]                    ;# devices start here
 set Y 0.0
 
 ##### servo pair MA1/MA2 (one finger each, mirrored about SA) and its tail MA7; resistors:
-##### divider RD1-RD3 (VTOP, VT, VMID), RB, RRB, RR/RT interleaved; CC
-set y0 [band 8]
-nfis 1 MA1 MA2 MA7 MA3 MA4 MSU1 MSU2 MSU3 MPI MNI MSN MSP MSB MSS MSU MSD MSV MB1
+##### divider RD1-RD3 (VTOP, VT, VMID), RB, RRB, RR/RT interleaved; CC; the wake-up boost
+##### MBK/MBE at the band's top right
+set y0 [band 10]
+nfis 1 MA1 MA2 MA7 MA3 MA4 MSU1 MSU2 MSU3 MPI MNI MSN MSP MSB MSS MSU MSD MSV MB1 MBE MNK MKP MPB MNB
 nfis 2 MP1 MP2
 lassign [fg MA1 MA2] wf l
 set x [row p $XD $y0 $l $wf SA [list TAP [dummy SA] [list {XA SA VBS} {GT GR}] [dummy SA] TAP]]
@@ -400,6 +439,17 @@ foreach nm {RR RT RT RR RR RT RT RR} {
   if {$nm eq "RR"} {set x [expr {[res RR $x $y0 SR GR]+1.0}]} else {set x [expr {[res RT $x $y0 ST GT]+1.0}]}
 }
 set x [mim CC [expr {$x+1.0}] $y0 VBS VSS]
+# MBK sinks the boost's 0.35 mA (tt) from VBP through MBE while BST is high; its 16 fingers
+# share VSS and BKS strips, and the rows sit at the band's top (beside CC, under the band's
+# tracks), so the straps that carry the current are short: only the gate lines run down.
+# BKS, VBP and VSS take wide tracks with two via1 cuts a strip: MBE's two strips carry the
+# whole current, over one cut's 0.29 mA.
+lassign [fg MBK] wf l nf
+set yb [expr {$YT-$wf}]
+set x [row n [expr {$x+1.0}] $yb $l $wf VSS [list TAP [dummy VSS] [fingers $nf VSS BKS VBN] [dummy VSS] TAP]]
+lassign [fg MBE] wf l
+set x [row n [expr {$x+0.5}] $yb $l $wf VSS [list [list {BKS VBP} {BST}] TAP]]
+foreach n {BKS VBP VSS} {set WIDE($n) 0.9}
 band_end
 
 ##### replica cascode MR5 (own nwell on AR); the replica's loop pair MRC1/MRC2 interdigitated
@@ -428,33 +478,32 @@ set yc [expr {($ym0+$Y)/2-18.0}]
 set x [mim CDN [expr {$XD+1.0}] $yc VBN VSS 1]
 mim CDP [expr {$x+2.0}] $yc VDD VBP 1 1
 
-##### VBP output diode MP3
+##### VBP output diode MP3 and the boost's sense MPK (four of MP3's fingers, compared with
+##### MP3): two rows, each P5 | P K K P | P4 with the second mirrored, so that MPK and MP3
+##### share a centroid in x and y; beside them the core's pfet mirror MP1/MP2 (A B | B A)
+##### and MRCT
+nfis 22 MP3
+nfis 4 MPK
+lassign [fg MP3 MPK] wf l
+set pk [list [list VBP VDD BK VDD VBP] [rep 4 VBP]]
+set ra [list TAP [dummy VDD] [fingers 5 VDD VBP VBP] TAP $pk TAP [fingers 4 VDD VBP VBP] [dummy VDD] TAP]
 set y0 [band 1]
-lassign [fg MP3] wf l nf
-row p $XD $y0 $l $wf VDD [concat TAP [list [dummy VDD]] [segments $nf 6 VDD VBP VBP] [list [dummy VDD]] TAP]
+set x [row p $XD $y0 $l $wf VDD [mirror $ra]]
+lassign [fg MRCT] wf2 l2 nf
+row p [expr {$x+1.0}] $y0 $l2 $wf2 VDD [list TAP [fingers $nf VDD CSR VBP] TAP]
 wells
 band_end
-
-##### beta multiplier's pfet mirror MP1/MP2 (A B | B A), MRCT, start-up pull-up MSU1, switches
-set y0 [band 5]
-lassign [fg MP1 MP2] wf l
-set x [row p $XD $y0 $l $wf VDD [list TAP [dummy VDD] [list {VBN VDD PB} {PB PB}] TAP \
-  [list {PB VDD VBN} {PB PB}] [dummy VDD] TAP]]
-lassign [fg MRCT] wf l nf
-set x [row p [expr {$x+1.0}] $y0 $l $wf VDD [list TAP [fingers $nf VDD CSR VBP] TAP]]
-lassign [fg MSU1] wf l
-set x [row p [expr {$x+1.0}] $y0 $l $wf VDD [list TAP [list {SUS SU} {VSS}] TAP]]
-lassign [fg MSP MSD] wf l
-set x [row p [expr {$x+1.0}] $y0 $l $wf VDD [list TAP [list {VBP VDD} {PDB}] [list {VDD VTOP} {PD_BIAS}] TAP]]
-lassign [fg MSB MSS MPI] wf l
-set x [row p [expr {$x+1.0}] $y0 $l $wf VDD [list TAP [list {PB VDD} {PDB}] [list {VDD SUS} {PD_BIAS}] \
-  [list {PDB VDD} {PD_BIAS}] TAP]]
+set y0 [band 2]
+set x [row p $XD $y0 $l $wf VDD $ra]
+lassign [fg MP1 MP2] wf2 l2
+row p [expr {$x+1.0}] $y0 $l2 $wf2 VDD [list TAP [dummy VDD] [list {VBN VDD PB} {PB PB}] TAP \
+  [list {PB VDD VBN} {PB PB}] [dummy VDD] TAP]
 wells
 band_end
 
 ##### replica follower MRF and target follower MTF in isolated p-wells: SR | ST | SR
-##### (the deep nwell 4.5 um from the pfets' nwell below)
-set y0 [band 2 1.5]
+##### (the deep nwell, at Y + gap - 0.15, 4.5 um from the pfets' nwell below)
+set y0 [band 2 [expr {max(1.5, $NWTOP+4.5+0.15+0.01-$Y)}]]
 lassign [fg MRF MTF] wf l nf
 set h [expr {$nf/2}]
 set isl [list SR [list TAP [dummy SR] [fingers $h SR VDD AR] [dummy SR] TAP] \
@@ -503,12 +552,16 @@ lassign [fg MA3 MA4] wf l
 set x [row n [expr {$x+1.0}] $y0 $l $wf VSS [list [dummy VSS] [list {XA VSS VBS} {XA XA}] [dummy VSS] TAP]]
 band_end
 
-##### beta multiplier's nfets (MB2 | MB1 | MB2), MB3, start-up MSU2/MSU3, switches
-set y0 [band 3]
-lassign [fg MB1 MB2 MB3] wf l
+##### beta multiplier's nfets (MB2 | MB1 | MB2), the boost's comparator MNK (MB1's size,
+##### compared with it) beside them, MB3, start-up MSU2/MSU3, nfet switches, BK's inverter
+##### MPB/MNB; then the pfets: start-up pull-up MSU1 and its supply switch MSS, the
+##### power-down switches, the PD_BIAS inverter MPI/MNI and MKP
+set y0 [band 6]
+lassign [fg MB1 MB2 MB3 MNK] wf l
 set h [expr {[lindex $SZ(MB2) 2]/2}]
 set x [row n $XD $y0 $l $wf VSS [list TAP [dummy VSS] [fingers $h RS PB VBN] [list {VBN VSS} {VBN}] \
-  [fingers $h RS PB VBN] [dummy VSS] TAP [fingers [lindex $SZ(MB3) 2] VSS VBP VBN] [dummy VSS] TAP]]
+  [fingers $h RS PB VBN] [list {VSS BK} {VBN}] [dummy VSS] TAP [fingers [lindex $SZ(MB3) 2] VSS VBP VBN] \
+  [dummy VSS] TAP]]
 lassign [fg MSU2] wf l
 set x [row n [expr {$x+1.0}] $y0 $l $wf VSS [list [list {SU VSS} {VBN}] TAP]]
 lassign [fg MSU3] wf l
@@ -517,8 +570,17 @@ lassign [fg MSN] wf l
 set x [row n [expr {$x+1.0}] $y0 $l $wf VSS [list [list {VBN VSS} {PD_BIAS}] TAP]]
 lassign [fg MSV] wf l
 set x [row n [expr {$x+1.0}] $y0 $l $wf VSS [list [list {VBS VSS} {PD_BIAS}] TAP]]
-lassign [fg MSU MNI] wf l
-set x [row n [expr {$x+1.0}] $y0 $l $wf VSS [list [list {SU VSS} {PD_BIAS}] [list {VSS PDB} {PD_BIAS}] TAP]]
+lassign [fg MSU MNI MNB] wf l
+set x [row n [expr {$x+1.0}] $y0 $l $wf VSS [list [list {SU VSS} {PD_BIAS}] [list {VSS PDB} {PD_BIAS}] \
+  [list {VSS BST} {BK}] TAP]]
+lassign [fg MSU1] wf l
+set x [row p [expr {$x+1.5}] $y0 $l $wf VDD [list TAP [list {SUS SU} {VSS}] TAP]]
+lassign [fg MSP MSD] wf l
+set x [row p [expr {$x+1.0}] $y0 $l $wf VDD [list TAP [list {VBP VDD} {PDB}] [list {VDD VTOP} {PD_BIAS}] TAP]]
+lassign [fg MSB MSS MPI MKP MPB] wf l
+set x [row p [expr {$x+1.0}] $y0 $l $wf VDD [list TAP [list {PB VDD} {PDB}] [list {VDD SUS} {PD_BIAS}] \
+  [list {PDB VDD} {PD_BIAS}] [list {BK VDD} {PDB}] [list {VDD BST} {BK}] TAP]]
+wells
 band_end
 
 ##### buses, ports
