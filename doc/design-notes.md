@@ -293,8 +293,10 @@ edge (VDD, VSS, VBN, VBP, VBS and PD_BIAS run to the top edge as the ports). The
 mirror MP1/MP2 is drawn A B | B A, MB2 around MB1, the replica's and the target's sinks
 (MRS/MTS, MRSN/MTSN) and the loop pair MRC1/MRC2 A B B A with dummies, the followers
 MRF/MTF in three isolated p-wells (SR | ST | SR), RR/RT interleaved, the divider RD1-RD3
-as snakes of equal segments, and the MIMs as kit arrays, CDN and CDP over MR1. The block
-is 138.0 x 214.2 um. Figures are from `signoff run signoff/bf_bias.toml` (extracted,
+as snakes of equal segments, and the MIMs as kit arrays, CDN and CDP over MR1. MP3 and
+the wake-up boost's MPK share two mirrored rows (P5 | P K K P | P4), and the boost's sink
+MBK/MBE lies at the top right of the servo's band, beside CC. The block is 131.65 x
+220.20 um (138.0 x 214.2 um before the boost was drawn, item 92). Figures are from `signoff run signoff/bf_bias.toml` (extracted,
 merged fingers) unless named otherwise.
 
 84. **CDN and CDP could not be drawn as one kit MIM.** Cause: 32 x 32 um is past the
@@ -345,6 +347,32 @@ merged fingers) unless named otherwise.
     ff_hot (the bias is up before the ramp ends at ff_hot), 45 s wall and 2.3
     CPU-minutes in all (59 s and 2.8 CPU-minutes in a second run on a loaded machine). The same fixture with the schematic bias reads 3.65 us at
     ss_cold.
+92. **LVS failed once the schematic had the wake-up boost: 4 nfets and 3 pfets missing
+    from the layout.** Cause: MBK, MBE, MPK, MNK, MKP, MPB and MNB came into the
+    schematic, and RD1 went from 73 to 72.05 um (1.3 %, past LVS's 1 %), after the
+    layout was drawn. Fix: the seven devices drawn and RD1's snake set from its new
+    length (merged netlist: 72.06 um). MBK/MBE in the empty top right of the servo's
+    band; MBE's two single strips carry the boost's whole 0.35 mA (tt), over one via1
+    cut's 0.29 mA (kit), so BKS, VBP and VSS take 0.9 um tracks there with two via1 cuts
+    a strip and two rows of via2 cuts into the buses. MPK inside MP3's rows: in MP3's
+    one row it would have widened the block by about 18 um, so MP3 and MPK take two
+    mirrored rows of the same width, with MP1/MP2 and MRCT beside them and the small
+    switches moved to the top band; MNK beside MB1/MB2. Shown by `--only drc,lvs` (clean
+    in Magic and KLayout, match) and `signoff run signoff/bf_bias.toml -j 2`: SIGNOFF
+    PASS, settle_us 0 / 0.575 / 0 us at tt / ss_cold / ff_hot (the boost now also
+    speeds up the supply ramp's start), 90 s wall and 2.4 CPU-minutes.
+93. **poly.2 and li.3 between MKP and MPB (Magic and KLayout).** Cause: drawn in one
+    diffusion (BK VDD BST), their 0.15 um gates of two nets got contact bars 0.27 um
+    wide 0.43 um apart, 0.16 um of space against 0.21 um. Fix: each in a diffusion of
+    its own. Shown by `--only drc`.
+94. **The planted fault boost_held_off moved MKP's gate in the schematic only.** Cause:
+    it was written before bf_bias was drawn, but binflash simulates the extracted
+    netlist, so the wake bench would not see it. Fix: the patch moves the gate to
+    PD_BIAS in cells/bf_bias.sch and layout/bf_bias.tcl alike, and its fault entry builds
+    `make netlists layout extracted`. Shown on a patched copy: DRC clean, LVS match,
+    and `signoff sim signoff/binflash.toml wake --corner ss_cold --samples 0` not settled
+    within its 6 us run (printed 6 us against the 5 us row); unpatched, 3.23 us with no
+    wrong decision.
 
 ## The encoder's flow (flow/, clk_timing, encoder_flow)
 
