@@ -168,7 +168,10 @@ def noise_deck(header, netlist, cells) -> str:
     params = [f".param tn{k}={LOW + 0.02 * k:.4f}" for k in range(1, SLICES + 1)]
     body = _circuit(header, netlist, cells, "vclk ck 0 dc 0",
                     lambda k: f"vin{k} vs{k} 0 dc {{tn{k}}} ac 1", R_SRC)
+    # CLK is held low, so nothing clocks bf_clk's PD synchroniser here: its flops are set
+    # to the state that PD low clocks into them, not left to the solver.
     fixture = """
+.nodeset v(xclk.pd_s1)=0 v(xclk.pd_s2)=0 v(xclk.pd_s3)=0
 * LATCH ALONE: CLK high, inputs at the preamplifier's output common mode, the
 * integration phase held with DN and DP at VDD - 0.3 V through 0 V current senses
 vlp lps 0 dc {vcm} ac 1
@@ -206,9 +209,12 @@ hsp idd idn vsdp -1k
             "let ratio = onoise_spectrum[10]/sqrt(4*1.380649e-23*300*(16*$ru + 10)/2)",
             'echo "LADDER $&ratio"',
             "noise v(idd) vlp dec 10 1k 10g", f"setplot noise{n + 4}", 'echo "LATCH $&inoise_total"']
+    # Newton gets 400 iterations before gmin stepping (100 by default): the operating
+    # points of the mismatch samples then converge directly, about 33 s a run against
+    # 60-230 s, with every printed figure the same (ss_cold sample 1, run by hand).
     return ("binflash model blocks: input-referred noise of the slices, an estimate from .noise\n"
             + "\n".join(params) + "\n.param vcm=0.8\n" + body + "\n" + fixture
-            + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+            + "\n.options itl1=400\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
 
 
 _NUM = r"([-+0-9.eE]+)"
