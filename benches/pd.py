@@ -82,7 +82,7 @@ def main() -> int:
         cells = work / "hd_cells.spice"
         text = deck(env, cells)
         hd_cells(env["SIGNOFF_NETLIST"], [text], Path(env.get("PDK_ROOT", "/opt/pdk")) / KIT_HD, cells)
-        pdn.run(work, "pd", text, timeout=20 * 60)
+        spice.run_deck(work, "pd", text, timeout=20 * 60)
         f = analyse(work, float(env["SIGNOFF_VDD"]), float(env.get("SIGNOFF_VDDD", env["SIGNOFF_VDD"])))
     except (MeasureError, OSError, ValueError) as exc:
         print(f"error: {exc}", file=sys.stderr)

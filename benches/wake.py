@@ -126,7 +126,7 @@ def main() -> int:
         hd_cells(env["SIGNOFF_NETLIST"], [text], Path(env.get("PDK_ROOT", "/opt/pdk")) / KIT_HD, cells)
 
         # RUN 1: clocks held while the bias settles
-        final = parse_final(pdn.run(work, "wake_settle", text, timeout=20 * 60))
+        final = parse_final(spice.run_deck(work, "wake_settle", text, timeout=20 * 60))
         try:
             times = wake_times(final, spice.read_raw(work / "wake_settle.raw"), vddd)
         except pdn.Unsettled as exc:
@@ -143,7 +143,7 @@ def main() -> int:
         # RUN 2: the same wake-up, the clocks let in so that CLK_S's first edge comes
         # at the wake-up time (the synchroniser takes two falling edges)
         t_clock = T_PD + t_wake - 2 * pdn.TCLK
-        pdn.run(work, "wake_decide", decide_deck(env, cells, final["v(t16)"], t_clock), timeout=20 * 60)
+        spice.run_deck(work, "wake_decide", decide_deck(env, cells, final["v(t16)"], t_clock), timeout=20 * 60)
         d = spice.read_raw(work / "wake_decide.raw")
         t = spice.vector(d, "time")
         edges, dec = pdn.decisions(t, spice.vector(d, "v(clk_s)"), spice.vector(d, "v(xs16.xlat.op)"),

@@ -3,7 +3,7 @@ binflash design review
 
 The findings of the reviews of the plan (R1-R9, the second review's cases 1-3), of the
 first cut (R10-R16), of the revised plan (R17-R22), of the drawn slice (R23-R29) and of
-the third revision (R30, R32; R31, R33 and R34 belong to parts not built yet), each with its failing case, its
+the third revision (R30-R34; R31 belongs to the drawn core, not built yet), each with its failing case, its
 severity, the fix (or the reason for none) and the run that covers it. Figures name their
 run, corner (tt / ss_cold / ff_hot) and view.
 
@@ -23,6 +23,15 @@ Runs named below:
   removed since.
 - **slice run**: ``signoff run signoff/bf_slice.toml`` of the same day and circuit (kind
   analog, the drawn strip): SIGNOFF PASS.
+- **check run**: ``make check`` of 2026-12-23 on commit 1ab4744's circuit with the model's
+  noise deck of 799bc91 (power-down built; bf_bias and bf_clk drawn, extracted and
+  listed by every bench that uses them): bf_bias and bf_clk SIGNOFF PASS, bf_slice
+  SIGNOFF PASS, 4 of 4 planted faults caught in binflash. Its model bench gave no value
+  in one ss_cold sample, which 799bc91 fixed (design notes, item 95), so its model rows
+  are quoted from the CI run. Figures tt / ss_cold / ff_hot.
+- **CI run**: ``.ci/run`` on a clean clone of commit 799bc91 with an empty HOME: green,
+  2272 s wall, 236 CPU-minutes; binflash 50 of 55 spec items (the five missed pending),
+  4 of 4 faults caught; bf_slice, bf_bias and bf_clk SIGNOFF PASS; 136 tests.
 - **schematic runs**: ``signoff sim`` runs of the named bench on the schematic (before the
   drawn cells had their layout keys), as recorded in the design notes.
 
@@ -263,8 +272,23 @@ Review of the third revision
      - high
      - The sweep came before any redraw (design notes, the shifter sweep): at 52 uA a 4/1.2 follower with no R5 gave 3.66 kohm, an 8/0.5 one with 1 um of R5 at 67 uA 3.44 kohm, so R30 holds for the resistance; with no R5 the follower current follows a pfet and an nfet threshold and spreads six times over the corners, so the loop runs out of range. The time constant is bounded by node A (R23).
      - sweep at tt and ss_cold, schematic: 3.3 kohm reached, 0.2 ns not
+   * - R31
+     - Capacitance-only extraction hides what the core's buses do: no rail drop, no VIN lag, no spine skew.
+     - high
+     - Not built: it belongs to the drawn core (bf_core), a later part. bf_bias and bf_clk are now drawn leaves, so only the buses between them and the 31 strips remain estimated wire loads on the top level.
+     - none yet
    * - R32
      - CI's CPU budget had 9 minutes left for bf_hot and the next issue.
      - high
      - bf_hot takes about 8 CPU-minutes; the offset step saves about 11 s in each of the 150 offset runs (binflash and bf_hot). The model bench (about 3 CPU-minutes a run, 18 runs) was searched for savings: ramps without per-slice breakpoints moved the end slices' delays by up to 175 ps, reusing the circuit between search steps was slower, and fewer noise slices saved 7 s a run; none was taken (design notes, CI time).
-     - see R6
+     - see R6 until commit 7bb39f1 (145 CPU-minutes). CI run of 799bc91, with power-down and the drawn bias and clock: 236 CPU-minutes, over the budget; the model's noise deck converges its operating points in fewer steps (design notes, item 95), and no saving pays for the rest yet: open (pending, ci_cpu_budget)
+   * - R33
+     - An asynchronous PD can make the runt pulse the clock gate is there to stop.
+     - high
+     - Two falling-edge kit flops synchronise PD in bf_clk, and the kit clock gate (dlclkp) takes its enable from them, so the enable moves half a period before a rising edge; the clocks stop first and PD_BIAS rises a cycle later; on exit PD_BIAS falls with PD at once. The synchroniser's own clock stops once its flops hold PD (13.0 uA from VDDD otherwise, design notes, bf_clk section).
+     - clk_gate (PD bisected across a rising edge, entry and exit, at ss_cold and ff_hot): narrowest CLK_S / CLK_E pulse 4.997 / 5.022 ns and 4.997 / 4.999 ns, every pulse whole or absent; check run: met. The planted fault boost_held_off aims at the wake-up (R34's part) instead.
+   * - R34
+     - The power-down current misses 10 uA with the bias as it is (divider 6.4 uA, the start-up's always-on branch 1.4 uA, the running clock receiver 4.2 uA).
+     - high
+     - PD_BIAS opens the divider (series pfet MSD, RD1 0.95 um shorter for its on-resistance), removes the start-up branch's supply (MSS) and holds its node low (MSU), pulls VBN to VSS and VBP to VDD and cuts the beta multiplier's mirror; VBS is held at VSS through a switch (MSV). Waking from VBP at VDD missed 5 us at ss_cold (6.64 us), so a boost on VBP, compared against four fingers of the VBP diode, switches itself off at 0.69 of its final current (design notes, items 79-83).
+     - check run: pd_current 4.14 / 3.88 / 5.05 uA (VDD 0.003 / 0.001 / 0.43 uA), wake_time 2.91 / 3.19 / 2.31 us, 0 wrong decisions in 20 cycles, ramp codes unchanged with PD low (item 96): met. Planted fault boost_held_off (MKP on PD_BIAS, schematic and layout): caught by wake_time at ss_cold.

@@ -1,11 +1,10 @@
 """Power-down benches: their fixture, and the figures read from their runs."""
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from .errors import MeasureError
-from .spice import check_log
+from .spice import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SLICES = 31
@@ -75,19 +74,6 @@ def circuit(header, netlist, cells, whole, vin, clock, pd, probes=False, pd_stat
 
 class Unsettled(MeasureError):
     """A waveform still outside its band at the run's end."""
-
-
-def run(work: Path, name: str, text: str, timeout: float) -> str:
-    """ngspice -b on work/name.sp; the log, or MeasureError on any failure."""
-    (work / f"{name}.sp").write_text(text)
-    with open(work / f"{name}.log", "w") as f:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=f,
-                           stderr=subprocess.STDOUT, timeout=timeout)
-    log = (work / f"{name}.log").read_text(errors="replace")
-    if p.returncode != 0:
-        raise MeasureError(f"ngspice exited {p.returncode} on {name}.sp (see {work / name}.log)")
-    check_log(log)
-    return log
 
 
 def window_mean(t, y, t0, t1) -> float:

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 
 from .errors import MeasureError
 from .kit import KIT_HD, hd_cells
-from .spice import check_log
+from .spice import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SLICES = 31
@@ -266,18 +265,6 @@ def parse_noise(log: str, taps) -> np.ndarray:
     return np.interp(taps, taps[np.array(ks) - 1], vn)
 
 
-def _run(work: Path, name: str, text: str, timeout: float) -> str:
-    (work / f"{name}.sp").write_text(text)
-    with open(work / f"{name}.log", "w") as f:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=f,
-                           stderr=subprocess.STDOUT, timeout=timeout)
-    log = (work / f"{name}.log").read_text(errors="replace")
-    if p.returncode != 0:
-        raise MeasureError(f"ngspice exited {p.returncode} on {name}.sp (see {work / name}.log)")
-    check_log(log)
-    return log
-
-
 def simulate(env, work, timeout=1200.0):
     """Both block simulations in work/, one after the other. Returns (SliceParams,
     {deck: seconds})."""
@@ -290,10 +277,10 @@ def simulate(env, work, timeout=1200.0):
     hd_cells(netlist, [search, noise], kit, work / "hd_cells.spice")
     seconds = {}
     t0 = time.time()
-    found = parse_search(_run(work, "model_search", search, timeout))
+    found = parse_search(run_deck(work, "model_search", search, timeout))
     seconds["search"] = time.time() - t0
     t0 = time.time()
-    vn = parse_noise(_run(work, "model_noise", noise, timeout), found["tap"])
+    vn = parse_noise(run_deck(work, "model_noise", noise, timeout), found["tap"])
     seconds["noise"] = time.time() - t0
     return SliceParams(noise=vn, **found), seconds
 

@@ -4,6 +4,7 @@ Every reader raises MeasureError with the reason when a file is missing, cut
 short or lacks a vector; nothing here returns a default in place of a value.
 """
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +30,19 @@ def check_log(text: str) -> None:
         if m:
             line = text[text.rfind("\n", 0, m.start()) + 1: text.find("\n", m.end())]
             raise MeasureError(f"ngspice failed: {line.strip()[:300]}")
+
+
+def run_deck(work: Path, name: str, text: str, timeout: float) -> str:
+    """ngspice -b on work/name.sp; the log, or MeasureError on any failure."""
+    (work / f"{name}.sp").write_text(text)
+    with open(work / f"{name}.log", "w") as f:
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=f,
+                           stderr=subprocess.STDOUT, timeout=timeout)
+    log = (work / f"{name}.log").read_text(errors="replace")
+    if p.returncode != 0:
+        raise MeasureError(f"ngspice exited {p.returncode} on {name}.sp (see {work / name}.log)")
+    check_log(log)
+    return log
 
 
 def read_raw(path) -> dict:

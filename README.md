@@ -9,17 +9,20 @@ moves. That keeps the latch's kickback off the ladder and the input, and raises
 the output resistance beyond what a resistor-loaded pair gives. Full scale is
 0.64 V (ladder 0.90-1.54 V), one LSB is 20 mV, latency is one clock cycle.
 
-The slice is drawn: the ladder unit with its tap capacitor (bf_tap), the preamplifier
-with a common-centroid input pair (bf_pre) and the latch (bf_latch) are Magic layouts
-that abut pin to pin, and every slice row below runs on their extracted netlists. A
+Every analog leaf is drawn: the ladder unit with its tap capacitor (bf_tap), the
+preamplifier with a common-centroid input pair (bf_pre) and the latch (bf_latch) are
+Magic layouts that abut pin to pin into the slice, and the bias generator (bf_bias) and
+the clock block (bf_clk) are drawn leaves too; every row below runs on their extracted
+netlists. A power-down input (PD) stops the clocks and turns the bias off between bursts
+of samples: about 4 uA with the clock running, awake again within 3.2 us. A
 real-number SystemVerilog model in Icarus takes each slice's offset, noise and aperture
 delay from block simulations on those extracted slices, and the encoder goes through the
 stock OpenROAD flow. binflash is not signed off. The regulation loop's settling misses
 its locked row (2.9-4.5 ns against 1 ns, seven attempts recorded); every other locked
 row is met at the three locked corners and, since CI judges them (bf_hot), at the two hot
 crossings of the ranges. Four of the project's own rows for the preamplifier and the
-model's sampling skew stay missed, bf_bias and bf_clk are not drawn yet, and every such
-row stands in `signoff/pending` with its figure and reason. doc/datasheet.md has pins,
+model's sampling skew stay missed, and every such row stands in `signoff/pending` with
+its figure and reason. doc/datasheet.md has pins,
 timing, every row at every corner and the curves.
 
 ```
@@ -30,7 +33,9 @@ timing, every row at every corner and the curves.
  VREFN -[10R]-+   +--------------------------------------------------+
  VIN  -[50R]--------> all 31 INP          ^ VBN VBP VBS     ^ CLK_S
  CLK  -[50R]-> bf_clk -> CLK_S (31 latches), CLK_E (encoder, leads CLK_S)
+ PD   -------> bf_clk: synchroniser + clock gate -> PD_BIAS
                bf_bias: beta multiplier + start-up + replica servo -> VBN VBP VBS
+                        (PD_BIAS: off; on exit a self-ending boost on VBP)
  q[31:1] -> bf_encoder (SystemVerilog on sky130_fd_sc_hd) -> D[4:0]
 ```
 
@@ -55,18 +60,16 @@ right), drawn by `make plots` from the layout that `make layout` writes.
 
 ## Results
 
-From the full run `signoff run signoff/binflash.toml` of 2026-12-23 on 8 cores, on the
-circuit of commit be02b41 (attempt seven on the preamplifier: design notes, sixth round;
-45 of 53 spec items passed, the five missed rows in `signoff/pending`, and three pending
-rows that the new circuit met were then removed; 3 of 3 planted faults caught; lock
-compared), the hot run `signoff run signoff/bf_hot.toml` of the same circuit (met all
-but one own row, ro1/ro3 at ss_hot_low), and the slice run `signoff run
-signoff/bf_slice.toml` (SIGNOFF PASS: DRC, LVS, extraction and slice_kickback on the
-drawn strip). Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high),
+From `.ci/run` on a clean clone of commit 799bc91 with an empty HOME (2026-12-23, 8
+cores): `signoff run signoff/binflash.toml` passed 50 of 55 spec items, the five missed
+rows in `signoff/pending`, and caught 4 of 4 planted faults; `signoff run
+signoff/bf_hot.toml` met all but one own row (ro1/ro3 at ss_hot_low); bf_slice,
+bf_bias and bf_clk ended SIGNOFF PASS (DRC, LVS, extraction and each one's locked row on
+the drawn block). Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high),
 ff_hot (ff, 1.89 V, 105 C, passives low); the hot crossings ss_hot_low (ss, 1.71 V,
 105 C, passives high) and ff_rc_high (ff, 1.89 V, 105 C, passives high). Views:
-**extracted** means bf_tap, bf_pre and bf_latch extracted from their layouts
-(capacitance only) with bf_bias and bf_clk as schematics; **model** is the real-number
+**extracted** means bf_tap, bf_pre, bf_latch, bf_bias and bf_clk extracted from their
+layouts (capacitance only, fingers merged), the top level's buses as estimated loads; **model** is the real-number
 model with its slice parameters simulated on the extracted slices at the row's corner
 and seed; **RTL** and **flow** are the encoder in Icarus and after the stock OpenROAD
 flow. doc/datasheet.md gives every row, the project's own rows too.
@@ -75,58 +78,66 @@ flow. doc/datasheet.md gives every row, the project's own rows too.
 |---|---|---:|---:|---:|---|---|
 | ramp: largest \|DNL\|, whole ADC, 128 samples | <= 0.5 LSB | 0.244 | 0.244 | 0.244 | extracted | met |
 | ramp: missing and out-of-order codes | 0 | 0 | 0 | 0 | extracted | met |
-| power at 100 MS/s | <= 13 mW at tt | 12.15 | | | extracted | met |
-| model_agreement: DNL gap, model against the ramp | <= 0.25 LSB | 0.028 | 0 | 0.017 | model, extracted | met |
-| offset sigma, 30 samples | <= 3 mV | 2.03 | 1.89 | 2.10 | extracted | met |
-| noise (estimate from .noise) | <= 0.6 mV rms | 0.487 | 0.422 | 0.492 | extracted | met |
-| kickback at T16 | <= 3 mV (stretch 1) | 0.081 | 0.053 | 0.118 | extracted | met, stretch met |
-| decision at 10 mV overdrive | <= 3 ns | 0.761 | 1.716 | 0.433 | extracted | met |
-| model \|DNL\|, worst of 5 samples | <= 0.8 LSB | 0.41 | 0.38 | 0.42 | model | met |
+| power at 100 MS/s | <= 13 mW at tt | 12.18 | | | extracted | met |
+| model_agreement: DNL gap, model against the ramp | <= 0.25 LSB | 0.017 | 0.000 | 0.006 | model, extracted | met |
+| offset sigma, 30 samples | <= 3 mV | 1.99 | 1.86 | 2.04 | extracted | met |
+| noise (estimate from .noise) | <= 0.6 mV rms | 0.489 | 0.423 | 0.495 | extracted | met |
+| kickback at T16 | <= 3 mV (stretch 1) | 0.081 | 0.053 | 0.117 | extracted | met, stretch met |
+| decision at 10 mV overdrive | <= 3 ns | 0.765 | 1.728 | 0.437 | extracted | met |
+| model \|DNL\|, worst of 5 samples | <= 0.8 LSB | 0.39 | 0.37 | 0.43 | model | met |
 | model missing codes, 5 samples | 0 | 0 | 0 | 0 | model | met |
-| model SNDR at 2047/4096 fs, least of 5 samples | >= 28 dB (stretch 30) | 30.79 | 29.59 | 30.89 | model | met; stretch missed at ss_cold |
-| Gm formula against .ac | <= 20 % | 0.24 | 0.24 | 0.31 | extracted | met |
-| Ro formula against .ac | <= 20 % | 7.0 | 10.3 | 6.5 | extracted | met |
-| regulation overshoot | <= 20 % | 15.4 | 14.0 | 18.8 | extracted | met |
-| regulation settling to 1 % | <= 1 ns | 2.94 | 3.00 | 4.47 | extracted | **missed** (pending) |
-| bias start-up after the supply ramp | <= 10 us | 1.53 | 3.65 | 0 | extracted | met |
+| model SNDR at 2047/4096 fs, least of 5 samples | >= 28 dB (stretch 30) | 30.82 | 29.68 | 30.91 | model | met; stretch missed at ss_cold |
+| Gm formula against .ac | <= 20 % | 0.24 | 0.23 | 0.31 | extracted | met |
+| Ro formula against .ac | <= 20 % | 7.0 | 10.3 | 6.6 | extracted | met |
+| regulation overshoot | <= 20 % | 15.4 | 14.1 | 18.8 | extracted | met |
+| regulation settling to 1 % | <= 1 ns | 2.94 | 3.00 | 3.77 | extracted | **missed** (pending) |
+| bias start-up after the supply ramp | <= 10 us | 0.00 | 0.58 | 0.00 | extracted | met |
 | encoder bench: failures / vectors / unknown after reset | 0 / >= 500 / 0 | 0 / 3521 / 0 | | | RTL | met |
 | encoder flow: route violations, setup and hold slack slow, fast (ns) | 0, >= 0 | 0; 3.92, 0.146; 5.96, 0.133 | | | flow | met |
 | encoder flow: derate, period | >= 5 %, <= 10 ns | 5.00 %, 10 ns | | | flow | met |
 | own: level shifter's gain alpha | >= 0.88 | 0.966 | 0.908 | 0.979 | extracted | met |
-| own: node ratio of the regulation | <= 0.6 | 0.548 | 0.541 | 0.575 | extracted | met |
-| own: preamplifier output at the clock edge after full scale | >= 5 mV | 33.6 | 7.5 | 43.9 | extracted | met |
+| own: node ratio of the regulation | <= 0.6 | 0.546 | 0.540 | 0.573 | extracted | met |
+| own: preamplifier output at the clock edge after full scale | >= 5 mV | 33.4 | 7.2 | 43.4 | extracted | met |
 | own: fold source over the whole tail, least of 10 samples | >= 1.2 (<= 1.4 at tt) | 1.46 (1.51 at T16) | 1.46 | 1.47 | extracted | met; the tt ceiling **missed** (pending) |
 | own: fold source gm over the input device's | <= 0.7 at tt | 1.33 | | | extracted | **missed** (pending) |
 | own: level shifter's time constant, outputs held | <= 0.2 ns | 0.74 | 0.75 | 0.77 | extracted | **missed** (pending) |
-| own: noise with the hot crossings' margin | <= 0.54 mV rms | 0.487 | 0.422 | 0.492 | extracted | met |
-| own: power within the architecture's budget | <= 12.3 mW at tt | 12.15 | | | extracted | met |
-| own: model's sampling skew, no mismatch | <= 50 ps rms | 36.4 | 74.2 | 33.2 | model | **missed** (pending) |
+| own: noise with the hot crossings' margin | <= 0.54 mV rms | 0.489 | 0.423 | 0.495 | extracted | met |
+| own: power within the architecture's budget | <= 12.3 mW at tt | 12.18 | | | extracted | met |
+| own: model's sampling skew, no mismatch | <= 50 ps rms | 38.2 | 85.2 | 34.9 | model | **missed** (pending) |
+| own: power-down current, CLK running | <= 10 uA at tt | 4.14 | 3.88 | 5.05 | extracted | met |
+| own: wake-up time, PD falling to the bias within 1 % | <= 5 us | 2.91 | 3.19 | 2.31 | extracted | met |
+| own: decisions after wake-up, wrong in 20 cycles at T16 | 0 | 0 | 0 | 0 | extracted | met |
+| own: narrowest clock pulse, PD bisected across the edge (CLK_S / CLK_E, ns) | >= 4.5 ns, or none | | 4.997 / 5.022 | 4.997 / 4.999 | extracted | met |
 
 At the hot crossings (hot run, ss_hot_low / ff_rc_high, extracted):
 
 | row | limit | ss_hot_low | ff_rc_high | status |
 |---|---|---:|---:|---|
-| offset sigma, 30 samples | <= 3 mV | 2.12 | 2.21 | met (ff_rc_high by an own row) |
-| noise (estimate from .noise) | <= 0.6 mV rms | 0.570 | 0.549 | met |
-| kickback at T16 | <= 3 mV | 0.077 | 0.100 | met |
-| decision at 10 mV overdrive | <= 3 ns | 0.734 | 0.574 | met |
-| own: recovery, wrong decisions / output at the clock edge (mV) | 0 / >= 5 | 0 / 12.9 | 0 / 7.0 | met |
-| own: headroom, least of 10 samples | >= 50 mV | 174.4 | 285.1 | met |
-| own: fold ratio, least of 10 samples | >= 1.2 | 1.48 | 1.47 | met |
-| own: alpha / ro1 over ro3 | >= 0.88 / >= 15 | 0.973 / 10.9 | 0.980 / 21.2 | alpha met; ro1/ro3 **missed** at ss_hot_low (pending) |
+| offset sigma, 30 samples | <= 3 mV | 2.08 | 2.27 | met (ff_rc_high by an own row) |
+| noise (estimate from .noise) | <= 0.6 mV rms | 0.571 | 0.551 | met |
+| kickback at T16 | <= 3 mV | 0.077 | 0.101 | met |
+| decision at 10 mV overdrive | <= 3 ns | 0.736 | 0.580 | met |
+| own: recovery, wrong decisions / output at the clock edge (mV) | 0 / >= 5 | 0 / 12.6 | 0 / 6.0 | met |
+| own: headroom, least of 10 samples | >= 50 mV | 165.1 | 296.6 | met |
+| own: fold ratio, least of 10 samples | >= 1.2 | 1.44 | 1.44 | met |
+| own: alpha / ro1 over ro3 | >= 0.88 / >= 15 | 0.973 / 10.8 | 0.981 / 21.0 | alpha met; ro1/ro3 **missed** at ss_hot_low (pending) |
 
-The power row judges tt only. The whole-ADC ramp took 715-741 s a corner on one core in
-the full run, with more simulations than cores, against the architecture's bound of 20
-minutes. The full run took 1221 s on 8 cores (spec 946 s, faults 275 s) and 127
-CPU-minutes; the hot run 68 s and 8 CPU-minutes. `.ci/run` from a clean clone of commit 7bb39f1 with an empty HOME passed in 1434 s on 8 cores and 145 CPU-minutes (user and system, children included, as it prints them; binflash's spec check 1003 s, its faults 320 s, bf_hot 64 s), within the 180 CPU-minutes that a 2-core machine can finish inside CI's limit. Its binflash and bf_hot values tables are identical to the full and hot runs', and it ended SIGNOFF PASS for bf_slice, SIGNOFF OPEN for binflash, bf_hot, bf_bias and bf_clk, and 123 tests passed. The five crossings of the
-ranges are in doc/crossings.md, the comparison with a resistor-loaded pair in
+The power row judges tt only. The drawn blocks' own rows, from the same CI run:
+bias_startup 0 / 0.58 / 0 us (bf_bias, <= 10 us) and clk_decision from the CLK pin
+1.47 / 2.73 / 1.02 ns (bf_clk, <= 3 ns) at tt / ss_cold / ff_hot. That run took 2272 s
+wall and **236 CPU-minutes**, over the 180 CPU-minutes that a 2-core machine can finish
+inside CI's limit (145 at commit 7bb39f1): the whole-ADC ramp took 1002-1024 s a corner
+and each of the 18 model runs 222-481 s, with more simulations than cores. This overrun
+is open (`signoff/pending`, ci_cpu_budget). The five crossings of the
+ranges are in doc/crossings.md (run before power-down), the comparison with a resistor-loaded pair in
 doc/compare.md, the longer model records and the sine check in doc/model-records.md, the
 findings of the reviews with their runs in doc/design_review.rst.
 
 ![transistor ramp at tt](doc/ramp_tt.png)
 
 The ramp at tt: output code against VIN and the DNL of codes 1..30 (31 extracted slices,
-the tt ramp of the full run; drawn by `make plots`).
+the tt ramp of the full run on commit be02b41's circuit, drawn by `make plots`; the
+circuit with power-down gives the same 128 codes, design notes item 96).
 
 ## Set-up and the two commands
 

@@ -28,6 +28,7 @@ comes from its extracted netlist unless the table says otherwise.
 | VREFP, VREFN | input | ladder ends, 1.54 V and 0.90 V, each through 10 ohm (a reference buffer) |
 | CLK | input | 100 MHz clock through 50 ohm, 100 ps edges; the rising edge samples |
 | RST_N | input | encoder reset, active low, asynchronous; clears D[4:0] to 0 |
+| PD | input | power-down, VDDD level, active high, asynchronous (see Power-down); tie low for conversion |
 | D4..D0 | output | binary code, the number of taps below VIN (0..31), valid from the rising edge after the sampling edge; 10 fF load each in the benches |
 
 ## Operating conditions
@@ -89,23 +90,83 @@ Slow is the hd library at ss, 1.60 V, -40 C and fast the library at ff, 1.95 V, 
 the flow's own corners. The timing figures come from the full run (below); the skew is
 printed by the model bench of the same run.
 
+## Power-down
+
+A motor-control MCU samples its shunt currents in bursts; PD powers the converter down
+between them. Figures are from `make check` of 2026-12-23 (every analog leaf drawn and
+extracted), tt / ss_cold / ff_hot.
+
+- **Entry.** bf_clk synchronises PD with two kit flops on the falling edge of the
+  received clock. The kit clock gate then stops CLK_S and CLK_E low at the next rising
+  edge, so the latches stay in reset and D[4:0] holds the last code. PD_BIAS rises one
+  cycle after the clocks stop (10.4 / 10.1 ns after the last CLK_S pulse falls at
+  ss_cold / ff_hot, clk_gate bench) and pulls VBN to VSS and VBP to VDD, which turns off
+  every tail, fold source and loop tail of the 31 preamplifiers and the replica; it also
+  cuts the beta multiplier's mirror, the start-up's always-on branch and the target
+  divider, and holds VBS at VSS through a switch. The synchroniser's own clock stops once
+  its three flops hold PD.
+- **Clock pulses.** With PD moved across a rising CLK edge by bisection (entry and exit),
+  the narrowest CLK_S / CLK_E high pulse is 4.997 / 5.022 ns at ss_cold and 4.997 /
+  4.999 ns at ff_hot: every pulse is a full half period or absent (clk_gate bench).
+- **Current in power-down**, CLK running at 100 MHz, each averaged over 10 cycles after
+  the bias has decayed (pd bench):
+
+| supply | tt | ss_cold | ff_hot | unit |
+|---|---:|---:|---:|---|
+| I(VDD) | 0.003 | 0.001 | 0.43 | uA |
+| I(VDDD) (the received clock and the synchroniser's gate) | 4.14 | 3.88 | 4.62 | uA |
+| total (own row <= 10 uA at tt) | 4.14 | 3.88 | 5.05 | uA |
+
+- **The reference.** The ladder stays on VREFP and VREFN: the reference belongs to the
+  system, and its current is the system's to switch. In power-down VREFP still supplies
+  305 / 276 / 342 uA (pd bench).
+- **Exit.** PD_BIAS falls at once with PD (0.30 / 0.16 ns at ss_cold / ff_hot), the
+  start-up restarts the beta multiplier from zero current, and a boost in bf_bias sinks
+  about 0.35 mA from VBP until the VBP diode carries 0.69 of its final current, then
+  switches itself off. The clocks return two cycles after PD falls; codes are valid from
+  the wake-up time.
+- **Wake-up time**, PD falling to the preamplifiers' tail and fold currents and VBS within
+  1 % of their final values: 2.91 / 3.19 / 2.31 us (own row <= 5 us); the slice at T16
+  then decides right in each of 20 cycles (wake bench).
+- **After power-up** the synchroniser's flops may start set, and the first two rising
+  edges may then be gated until it has seen two falling edges with PD low.
+
+## Drawn blocks
+
+Every analog leaf is a Magic layout written by a Tcl script in layout/, with zero DRC
+errors in Magic and KLayout and an LVS match (`signoff run` of bf_slice, bf_bias and
+bf_clk: SIGNOFF PASS). Sizes are the cells' bounding boxes in the GDS that `make plots`
+writes (signoff's area figures in parentheses).
+
+| block | width x height (um) | area (um2) | what |
+|---|---:|---:|---|
+| bf_tap | 42.50 x 30.00 | 1275 | ladder unit and its tap MIM |
+| bf_pre | 165.22 x 30.00 | 4956 | preamplifier |
+| bf_latch | 31.00 x 30.00 | 930 | StrongARM and SR latch |
+| bf_strip | 238.72 x 30.00 | 7161 | one slice, the three abutted (31 of them: about 0.222 mm2) |
+| bf_bias | 131.65 x 220.20 | 28989 | bias generator, replica, servo, power-down switches and boost |
+| bf_clk | 34.42 x 6.00 | 207 (206.5) | receiver, synchroniser, clock gate and tree, two rows of kit cells |
+
+![bf_bias, drawn](bf_bias.png)
+
+![bf_clk, drawn](bf_clk.png)
+
 ## Performance
 
-Every row of the specification and the project's own rows, from the full run
-`signoff run signoff/binflash.toml` of 2026-12-23 on 8 cores, on the circuit of commit
-be02b41 (attempt seven on the preamplifier, design notes, sixth round). Its spec check
-passed 45 of 53 items: regulation_settle and four own rows are missed and stand in
-signoff/pending, and three pending rows that this circuit met were then removed. All three
-planted faults were caught. The hot run `signoff run signoff/bf_hot.toml` of the same
-circuit judges the slice at ss_hot_low and ff_rc_high (next table), and the slice run
-`signoff run signoff/bf_slice.toml` ended SIGNOFF PASS (DRC, LVS, extraction and
-slice_kickback 0.077 / 0.051 / 0.114 mV on the drawn strip).
+Every row of the specification and the project's own rows, from `.ci/run` on a clean
+clone of commit 799bc91 with an empty HOME (2026-12-23, 8 cores; power-down built, every
+analog leaf drawn). Its `signoff run signoff/binflash.toml` passed 50 of 55 spec items:
+regulation_settle and four own rows are missed and stand in signoff/pending. All four
+planted faults were caught. The same CI run's `signoff run signoff/bf_hot.toml` judges
+the slice at ss_hot_low and ff_rc_high (next table), and bf_slice (slice_kickback on the
+drawn strip), bf_bias (bias_startup 0 / 0.57 / 0 us) and bf_clk (clk_decision from the
+CLK pin 1.47 / 2.73 / 1.02 ns) ended SIGNOFF PASS.
 
 Views:
 
-- **extracted**: bf_tap, bf_pre and bf_latch as signoff extracts them from the Magic
-  layouts (capacitance only, parallel fingers merged by `make extracted`); bf_bias,
-  bf_clk and the buses as schematics with estimated wire loads. In the whole-ADC ramp
+- **extracted**: bf_tap, bf_pre, bf_latch, bf_bias and bf_clk as signoff extracts them
+  from the Magic layouts (capacitance only, parallel fingers merged by `make extracted`);
+  the top level's buses as estimated wire loads. In the whole-ADC ramp
   the encoder is its Yosys netlist written as SPICE of sky130_fd_sc_hd cells.
 - **model**: the real-number model in Icarus, its slice parameters simulated on the
   31 extracted slices at the row's corner and mismatch seed.
@@ -122,22 +183,22 @@ read.
 | ramp_typical_codes: missing and out-of-order codes | 0 | 0 | | | extracted | met |
 | ramp_corners: largest \|DNL\| | <= 0.5 LSB | 0.244 | 0.244 | 0.244 | extracted | met |
 | ramp_corners_codes | 0 | 0 | 0 | 0 | extracted | met |
-| power: VDD, VDDD and both reference pins, 100 MS/s | <= 13 mW at tt | 12.15 | | | extracted | met |
-| model_agreement: gap in largest \|DNL\|, model without mismatch against the ramp | <= 0.25 LSB | 0.028 | 0 | 0.017 | model against extracted | met |
-| offset_sigma, 30 samples | <= 3 mV | 2.03 | 1.89 | 2.10 | extracted | met |
-| noise, estimate from .noise (preamplifier and latch over its gain) | <= 0.6 mV rms | 0.487 | 0.422 | 0.492 | extracted | met |
-| kickback at T16 | <= 3 mV | 0.081 | 0.053 | 0.118 | extracted | met |
-| kickback_stretch | <= 1 mV | 0.081 | 0.053 | 0.118 | extracted | met (stretch) |
-| decision at 10 mV overdrive | <= 3 ns | 0.761 | 1.716 | 0.433 | extracted | met |
-| model_dnl, 5 samples | <= 0.8 LSB | 0.31-0.41 | 0.31-0.38 | 0.33-0.42 | model | met |
+| power: VDD, VDDD and both reference pins, 100 MS/s | <= 13 mW at tt | 12.18 | | | extracted | met |
+| model_agreement: gap in largest \|DNL\|, model without mismatch against the ramp | <= 0.25 LSB | 0.017 | 0.000 | 0.006 | model against extracted | met |
+| offset_sigma, 30 samples | <= 3 mV | 1.99 | 1.86 | 2.04 | extracted | met |
+| noise, estimate from .noise (preamplifier and latch over its gain) | <= 0.6 mV rms | 0.489 | 0.423 | 0.495 | extracted | met |
+| kickback at T16 | <= 3 mV | 0.081 | 0.053 | 0.117 | extracted | met |
+| kickback_stretch | <= 1 mV | 0.081 | 0.053 | 0.117 | extracted | met (stretch) |
+| decision at 10 mV overdrive | <= 3 ns | 0.765 | 1.728 | 0.437 | extracted | met |
+| model_dnl, 5 samples | <= 0.8 LSB | 0.31-0.39 | 0.32-0.37 | 0.34-0.43 | model | met |
 | model_missing, 5 samples | 0 | 0 | 0 | 0 | model | met |
-| sndr, 2047/4096 fs, 5 samples | >= 28 dB | 30.8-31.3 | 29.6-30.5 | 30.9-31.2 | model | met |
-| sndr_stretch | >= 30 dB | 30.8-31.3 | 29.6-30.5 | 30.9-31.2 | model | met at tt and ff_hot; 29.59 dB at least in the ss_cold samples (stretch) |
-| preamp_gm: Gm formula against .ac | <= 20 % | 0.24 | 0.24 | 0.31 | extracted | met |
-| preamp_ro: Ro formula against .ac | <= 20 % | 7.0 | 10.3 | 6.5 | extracted | met |
-| regulation_overshoot | <= 20 % | 15.4 | 14.0 | 18.8 | extracted | met |
-| regulation_settle, to 1 % | <= 1 ns | 2.94 | 3.00 | 4.47 | extracted | **missed** |
-| startup: bias within 5 % after the supply ramp | <= 10 us | 1.53 | 3.65 | 0 | extracted | met |
+| sndr, 2047/4096 fs, 5 samples | >= 28 dB | 30.8-31.2 | 29.7-31.0 | 30.9-31.2 | model | met |
+| sndr_stretch | >= 30 dB | 30.8-31.2 | 29.7-31.0 | 30.9-31.2 | model | met at tt and ff_hot; 29.59 dB at least in the ss_cold samples (stretch) |
+| preamp_gm: Gm formula against .ac | <= 20 % | 0.24 | 0.23 | 0.31 | extracted | met |
+| preamp_ro: Ro formula against .ac | <= 20 % | 7.0 | 10.3 | 6.6 | extracted | met |
+| regulation_overshoot | <= 20 % | 15.4 | 14.1 | 18.8 | extracted | met |
+| regulation_settle, to 1 % | <= 1 ns | 2.94 | 3.00 | 3.77 | extracted | **missed** |
+| startup: bias within 5 % after the supply ramp | <= 10 us | 0.00 | 0.58 | 0.00 | extracted | met |
 | encoder_bench: failures | 0 | 0 | | | RTL | met |
 | encoder_checks: vectors compared | >= 500 | 3521 | | | RTL | met |
 | encoder_reset: unknown outputs after reset | 0 | 0 | | | RTL | met |
@@ -146,51 +207,55 @@ read.
 | encoder_setup_fast / encoder_hold_fast | >= 0 ns | 5.96 / 0.133 | | | flow | met |
 | encoder_derate | >= 5 % | 5.00 | | | flow | met |
 | encoder_period | <= 10 ns | 10.0 | | | flow | met |
-| own: model_dnl_systematic, no mismatch | <= 0.25 LSB | 0.042 | 0.053 | 0.069 | model | met |
+| own: model_dnl_systematic, no mismatch | <= 0.25 LSB | 0.069 | 0.073 | 0.083 | model | met |
 | own: model_encoder_check, codes against the reference encoding, 5 samples | 0 | 0 | 0 | 0 | model | met |
-| own: sr_window_min | >= 0.40 ns | 0.668 | 1.193 | 0.482 | extracted | met |
-| own: sr_window_max | <= 3.34 ns | 1.023 | 2.098 | 0.657 | extracted | met |
-| own: servo_overshoot, 31 preamplifiers on VBS | <= 20 % | 2.17 | 1.60 | 3.70 | extracted | met |
-| own: servo_settle | <= 200 ns | 83.4 | 102.0 | 73.0 | extracted | met |
-| own: headroom_margin, T1 / T16 / T31 | >= 50 mV | 220.4 | 144.8 | 283.0 | extracted | met |
-| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 217.5 | 111.0 | 265.3 | extracted | met |
-| own: node_ratio | <= 0.6 | 0.548 | 0.541 | 0.575 | extracted | met |
+| own: sr_window_min | >= 0.40 ns | 0.692 | 1.210 | 0.507 | extracted | met |
+| own: sr_window_max | <= 3.34 ns | 1.050 | 2.120 | 0.685 | extracted | met |
+| own: servo_overshoot, 31 preamplifiers on VBS | <= 20 % | 2.84 | 2.15 | 4.75 | extracted | met |
+| own: servo_settle | <= 200 ns | 89.3 | 110.7 | 76.1 | extracted | met |
+| own: headroom_margin, T1 / T16 / T31 | >= 50 mV | 220.6 | 145.5 | 283.5 | extracted | met |
+| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 217.6 | 113.5 | 258.0 | extracted | met |
+| own: node_ratio | <= 0.6 | 0.546 | 0.540 | 0.573 | extracted | met |
 | own: recovery, wrong decisions | 0 | 0 | 0 | 0 | extracted | met |
 | own: shifter_alpha | >= 0.88 | 0.966 | 0.908 | 0.979 | extracted | met |
-| own: fold_ro1_ro3 | >= 15 | 18.6 | 18.3 | 17.5 | extracted | met |
-| own: a_cm_sigma, 10 samples | <= 30 mV | 10.6 | 17.0 | 8.9 | extracted | met |
-| own: recovery_margin, output at the clock edge, right side | >= 5 mV | 33.6 | 7.5 | 43.9 | extracted | met |
+| own: fold_ro1_ro3 | >= 15 | 18.5 | 18.3 | 17.3 | extracted | met |
+| own: a_cm_sigma, 10 samples | <= 30 mV | 10.5 | 16.0 | 9.5 | extracted | met |
+| own: recovery_margin, output at the clock edge, right side | >= 5 mV | 33.4 | 7.2 | 43.4 | extracted | met |
 | own: fold_ratio, least of T1 / T16 / T31 | >= 1.2 | 1.47 | 1.48 | 1.48 | extracted | met |
-| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.46 | 1.46 | 1.47 | extracted | met |
+| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.42 | 1.41 | 1.44 | extracted | met |
 | own: fold_ratio_tt, at T16 | <= 1.4 | 1.51 | | | extracted | **missed** |
 | own: gm1_gm3, fold source over input device | <= 0.7 | 1.33 | | | extracted | **missed** |
 | own: shifter_tau, G5 - G6 to 63 %, outputs held | <= 0.2 ns | 0.74 | 0.75 | 0.77 | extracted | **missed** |
-| own: noise_margin | <= 0.54 mV rms | 0.487 | 0.422 | 0.492 | extracted | met |
-| own: power_budget | <= 12.3 mW | 12.15 | | | extracted | met |
-| own: skew, model without mismatch | <= 50 ps rms | 36.4 | 74.2 | 33.2 | model | **missed** |
+| own: noise_margin | <= 0.54 mV rms | 0.489 | 0.423 | 0.495 | extracted | met |
+| own: power_budget | <= 12.3 mW | 12.18 | | | extracted | met |
+| own: skew, model without mismatch | <= 50 ps rms | 38.2 | 85.2 | 34.9 | model | **missed** |
+| own: pd_current, power-down current, CLK running (pd_current_corners prints every corner) | <= 10 uA at tt | 4.14 | 3.88 | 5.05 | extracted | met |
+| own: wake_time, PD falling to the bias within 1 % | <= 5 us | 2.91 | 3.19 | 2.31 | extracted | met |
+| own: wake_decisions, wrong decisions at T16 in 20 cycles | 0 | 0 | 0 | 0 | extracted | met |
+| own: clk_gate_s / clk_gate_e, narrowest pulse with PD bisected across the edge | >= 4.5 ns, or none | | 4.997 / 5.022 | 4.997 / 4.999 | extracted | met |
 
 At the hot crossings, from the hot run (bf_hot's locked rows and its own ones):
 
 | row | limit | ss_hot_low | ff_rc_high | view | status |
 |---|---|---:|---:|---|---|
-| offset_sigma, 30 samples | <= 3 mV | 2.12 | 2.21 (own row) | extracted | met |
-| noise | <= 0.6 mV rms | 0.570 | 0.549 | extracted | met |
-| kickback at T16 | <= 3 mV | 0.077 | 0.100 | extracted | met |
-| decision at 10 mV overdrive | <= 3 ns | 0.734 | 0.574 | extracted | met |
+| offset_sigma, 30 samples | <= 3 mV | 2.08 | 2.27 (own row) | extracted | met |
+| noise | <= 0.6 mV rms | 0.571 | 0.551 | extracted | met |
+| kickback at T16 | <= 3 mV | 0.077 | 0.101 | extracted | met |
+| decision at 10 mV overdrive | <= 3 ns | 0.736 | 0.580 | extracted | met |
 | own: recovery, wrong decisions | 0 | 0 | 0 | extracted | met |
-| own: recovery_margin | >= 5 mV | 12.9 | 7.0 | extracted | met |
-| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 174.4 | 285.1 | extracted | met |
-| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.48 | 1.47 | extracted | met |
-| own: shifter_alpha | >= 0.88 | 0.973 | 0.980 | extracted | met |
-| own: fold_ro1_ro3 | >= 15 | 10.9 | 21.2 | extracted | **missed** at ss_hot_low |
+| own: recovery_margin | >= 5 mV | 12.6 | 6.0 | extracted | met |
+| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 165.1 | 296.6 | extracted | met |
+| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.44 | 1.44 | extracted | met |
+| own: shifter_alpha | >= 0.88 | 0.973 | 0.981 | extracted | met |
+| own: fold_ro1_ro3 | >= 15 | 10.8 | 21.0 | extracted | **missed** at ss_hot_low |
 
-The preamplifier draws 178 / 179 / 196 uA at tt / ss_cold / ff_hot (preamp_ac idd_ua at
+The preamplifier draws 178 / 179 / 195 uA at tt / ss_cold / ff_hot (preamp_ac idd_ua at
 T16), of which the fold sources take 2 x 56 uA at tt (1.51 times the 37 uA tail) and the
 followers 2 x 31 uA.
 
-The power printed by the ramp runs at the other corners is 11.43 mW at ss_cold and
-14.10 mW at ff_hot; the locked row judges tt only. The whole-ADC ramp took 741 / 740 /
-715 s at tt / ss_cold / ff_hot on one core each in the full run, with more simulations
+The power printed by the ramp runs at the other corners is 11.46 mW at ss_cold and
+14.06 mW at ff_hot; the locked row judges tt only. The whole-ADC ramp took 1002 / 1018 /
+1024 s at tt / ss_cold / ff_hot on one core each in the CI run, with more simulations
 than cores, against the architecture's bound of 20 minutes.
 
 ## Longer records, outside CI

@@ -1176,3 +1176,51 @@ of 3.34 ns (the 3 ns decision limit plus the lead) would read 3.35 ns; the SR ou
 change 1.206-2.109 ns after CLK_E at ss_cold and 0.506-0.681 ns at ff_hot, inside the
 window that the rows hold. And after power-up the first two rising edges may be gated
 until the synchroniser has seen two falling edges, which the datasheet should state.
+
+## Power-down in the converter (integration of bf_bias, bf_clk and the benches)
+
+The pd and wake benches were first written against a stand-in of the clock block with
+PD ports; they now run the drawn bf_clk, whose three flops' nets are set in the
+power-down operating point. Figures are from `make check` of 2026-12-23 on commit
+799bc91's circuit (every analog leaf drawn and extracted), tt / ss_cold / ff_hot.
+
+95. **The model bench at ss_cold sample 1 ran past its time-out (make check: model_dnl,
+    sndr and two more rows gave no value in 2 of 15 runs).** Cause: the noise deck's
+    operating point of that mismatch sample failed Newton's default 100 iterations,
+    then dynamic gmin stepping, and spent minutes in true gmin stepping; every model run
+    had spent 55-231 s in that deck's operating points (18-32 gmin-stepping notes in its
+    log). Setting the synchroniser's flops (.nodeset) and the 31 SR latches did not
+    help (162 s, by hand). Fix: `.options itl1=400` in the noise deck: the same sample's
+    deck converges directly in 33 s, and every NOISE and LATCH figure it prints is the
+    same to the last digit (ss_cold sample 1, run by hand with `ngbehavior=hsa`).
+96. **The ramp's codes with PD tied low.** The ramp at tt, ss_cold and ff_hot gives the
+    same 128 codes as the run of commit 755380d before power-down, with bf_bias and
+    bf_clk then schematics (compared sample by sample; only the pin voltage's last digit
+    moved, at 113 / 0 / 10 samples). Largest |DNL| 0.2437 LSB at every corner, power
+    12.18 mW at tt (12.15 before).
+97. **regulation_settle at ff_hot 3.77 ns (4.47 before bf_bias and bf_clk were drawn).**
+    The bias lines now carry the drawn generator's decoupling and wiring; the row stays
+    missed (2.94 / 3.00 / 3.77 ns against 1 ns).
+
+| figure (own rows unless named) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pd_current: I(VDD) + I(VDDD) in power-down, CLK running (uA) | 4.14 | 3.88 | 5.05 |
+| wake_time: PD falling to the bias within 1 % (us) | 2.91 | 3.19 | 2.31 |
+| wake_decisions: wrong decisions at T16 in 20 cycles | 0 | 0 | 0 |
+| clk_gate_s / clk_gate_e: narrowest pulse, PD bisected (ns) | | 4.997 / 5.022 | 4.997 / 4.999 |
+| startup (locked): bias within 5 % after the supply ramp (us) | 0 | 0.577 | 0 |
+| servo settle (ns) | 89.3 | 110.7 | 76.1 |
+
+The hot run (`signoff run signoff/bf_hot.toml`, the drawn bias now listed there too):
+noise 0.571 / 0.551 mV, offset 2.08 / 2.27 mV, kickback 0.077 / 0.101 mV, decision 0.736
+/ 0.580 ns, recovery right with 12.6 / 6.0 mV, ro1/ro3 10.8 / 21.0 at ss_hot_low /
+ff_rc_high.
+
+98. **CI at 236 CPU-minutes (`.ci/run` on a clean clone of commit 799bc91, 2272 s
+    wall), against 180 and 145 at commit 7bb39f1.** The new parts' own runs account for
+    about 13 (bf_bias 2.4, bf_clk 0.9, pd and wake about 5, clk_gate about 1.7, the
+    wake fault about 3). The rest is in the old benches' longer runs: the whole-ADC
+    ramp took 1002-1024 s a corner and each model run 222-481 s (about 200 s before),
+    with more simulations than cores. Whether that is the drawn clock block's flops in
+    every transient or the machine's load is not analysed yet, and no saving pays for it
+    yet: open (pending, ci_cpu_budget).
