@@ -18,12 +18,12 @@ of samples: about 4 uA with the clock running, awake again within 3.2 us. A
 real-number SystemVerilog model in Icarus takes each slice's offset, noise and aperture
 delay from block simulations on those extracted slices, and the encoder goes through the
 stock OpenROAD flow. binflash is not signed off. The regulation loop's settling misses
-its locked row (2.9-4.5 ns against 1 ns, seven attempts recorded); every other locked
+its locked row (2.9-3.8 ns against 1 ns, seven attempts recorded); every other locked
 row is met at the three locked corners and, since CI judges them (bf_hot), at the two hot
 crossings of the ranges. Four of the project's own rows for the preamplifier and the
-model's sampling skew stay missed, and every such row stands in `signoff/pending` with
-its figure and reason. doc/datasheet.md has pins,
-timing, every row at every corner and the curves.
+model's sampling skew stay missed after three recorded attempts each, CI runs over its
+CPU budget, and every such item stands in `signoff/pending` with its figure and reason.
+doc/datasheet.md has pins, timing, power-down, every row at every corner and the curves.
 
 ```
  VREFP -[10R]-+                        slice k (k = 1..31), all alike
@@ -125,10 +125,13 @@ At the hot crossings (hot run, ss_hot_low / ff_rc_high, extracted):
 The power row judges tt only. The drawn blocks' own rows, from the same CI run:
 bias_startup 0 / 0.58 / 0 us (bf_bias, <= 10 us) and clk_decision from the CLK pin
 1.47 / 2.73 / 1.02 ns (bf_clk, <= 3 ns) at tt / ss_cold / ff_hot. That run took 2272 s
-wall and **236 CPU-minutes**, over the 180 CPU-minutes that a 2-core machine can finish
-inside CI's limit (145 at commit 7bb39f1): the whole-ADC ramp took 1002-1024 s a corner
-and each of the 18 model runs 222-481 s, with more simulations than cores. This overrun
-is open (`signoff/pending`, ci_cpu_budget). The five crossings of the
+wall and 236 CPU-minutes while other simulations shared the machine; `.ci/run` on a
+clean clone of commit 2401e5d (the same circuit and benches; every values table
+identical) took 1794 s wall and **183 CPU-minutes** on an otherwise idle machine, over
+the 180 CPU-minutes that a 2-core machine can finish inside CI's limit (145 at commit
+7bb39f1): the whole-ADC ramp took 747-802 s a corner and the 18 model runs 196-367 s
+each, with more simulations than cores. This overrun is open (`signoff/pending`,
+ci_cpu_budget). The five crossings of the
 ranges are in doc/crossings.md (run before power-down), the comparison with a resistor-loaded pair in
 doc/compare.md, the longer model records and the sine check in doc/model-records.md, the
 findings of the reviews with their runs in doc/design_review.rst.

@@ -65,17 +65,19 @@ changing after CLK_E by the lead plus the latch's decision time.
 | parameter | tt | ss_cold | ff_hot | unit | run, view |
 |---|---:|---:|---:|---|---|
 | latency, sampling edge to D[4:0] | 1 | 1 | 1 | cycle | ramp (sample i read between edges i + 4 and i + 5 of the bench), extracted slice |
-| decision, CLK_S edge to Q at 10 mV overdrive after full scale | 0.761 | 1.716 | 0.433 | ns | decision, extracted slice |
-| CLK_E lead over CLK_S | 0.237 | 0.340 | 0.205 | ns | clk_timing, extracted slice, bf_clk schematic |
-| SR output change after CLK_E, full-scale overdrive (earliest) | 0.668 | 1.193 | 0.482 | ns | clk_timing |
-| SR output change after CLK_E, 10 mV overdrive after full scale (latest) | 1.023 | 2.098 | 0.657 | ns | clk_timing |
-| sampling skew over the 31 slices, no mismatch | 36.4 | 74.2 | 33.2 | ps rms | model, aperture delays from the slices' ramp search |
-| sampling skew, 5 mismatch samples | 37-45 | 81-117 | 33-40 | ps rms | model |
+| decision, CLK_S edge to Q at 10 mV overdrive after full scale | 0.765 | 1.728 | 0.437 | ns | decision, extracted slice |
+| decision from the CLK pin through the drawn bf_clk (clk_decision) | 1.47 | 2.73 | 1.02 | ns | bf_clk's own configuration, extracted |
+| CLK_E lead over CLK_S | 0.259 | 0.353 | 0.229 | ns | clk_timing, extracted slice and bf_clk |
+| SR output change after CLK_E, full-scale overdrive (earliest) | 0.692 | 1.210 | 0.507 | ns | clk_timing |
+| SR output change after CLK_E, 10 mV overdrive after full scale (latest) | 1.050 | 2.120 | 0.685 | ns | clk_timing |
+| sampling skew over the 31 slices, no mismatch | 38.2 | 85.2 | 34.9 | ps rms | model, aperture delays from the slices' ramp search |
+| sampling skew, 5 mismatch samples | 34-43 | 58-98 | 31-38 | ps rms | model |
 
 The encoder's constraints (flow/bf_encoder.sdc) take the SR outputs as inputs referred to
 CLK_E. The maximum input delay is 3.34 ns (the specification's 3 ns decision limit plus
-the 0.340 ns lead at ss_cold), the minimum 0.40 ns (the earliest change, 0.457 ns at
-ff_hot in the run that set it, less 57 ps; 0.482 ns in the full run). Two own rows (sr_window_min, sr_window_max) hold the simulated
+the 0.340 ns lead at ss_cold before the clock gate; with it the lead is 0.353 ns, and the
+constraint is not changed yet, pending), the minimum 0.40 ns (the earliest change, 0.457
+ns at ff_hot in the run that set it, less 57 ps; 0.507 ns in the CI run). Two own rows (sr_window_min, sr_window_max) hold the simulated
 window inside these bounds at every corner. With them the stock OpenROAD flow closes the
 encoder at 10 ns with a 5 % derate:
 
@@ -87,8 +89,8 @@ encoder at 10 ns with a 5 % derate:
 | cells after synthesis | 106 (822 um2) | | |
 
 Slow is the hd library at ss, 1.60 V, -40 C and fast the library at ff, 1.95 V, -40 C,
-the flow's own corners. The timing figures come from the full run (below); the skew is
-printed by the model bench of the same run.
+the flow's own corners. The timing figures come from the CI run of commit 799bc91
+(below); the skew is printed by the model bench of the same run.
 
 ## Power-down
 
@@ -254,9 +256,9 @@ T16), of which the fold sources take 2 x 56 uA at tt (1.51 times the 37 uA tail)
 followers 2 x 31 uA.
 
 The power printed by the ramp runs at the other corners is 11.46 mW at ss_cold and
-14.06 mW at ff_hot; the locked row judges tt only. The whole-ADC ramp took 1002 / 1018 /
-1024 s at tt / ss_cold / ff_hot on one core each in the CI run, with more simulations
-than cores, against the architecture's bound of 20 minutes.
+14.06 mW at ff_hot; the locked row judges tt only. The whole-ADC ramp took 802 / 747 /
+771 s at tt / ss_cold / ff_hot on one core each in the CI run of commit 2401e5d, with
+more simulations than cores, against the architecture's bound of 20 minutes.
 
 ## Longer records, outside CI
 
@@ -352,7 +354,7 @@ The ladder tap T16 when the latch fires and resets (kickback bench, extracted sl
 binflash is not signed off. signoff/pending lists what is open, each item with its
 figure, and CI prints it.
 
-- **regulation_settle** (locked): node A settles in 2.9-4.5 ns against 1 ns. Seven
+- **regulation_settle** (locked): node A settles in 2.9-3.8 ns against 1 ns. Seven
   attempts are recorded in doc/design-notes.md. Node A's own time constant is the floor
   in this topology (0.30 ns to 63 % with an ideal shifter), and the runs put a 1 ns
   settling at about 0.47 mA a slice, 26 mW for 31 slices.
@@ -362,20 +364,25 @@ figure, and CI prints it.
   met the noise, power and recovery rows by spending the current on the input pair (tail
   31 to 37 uA) and lowering the tail node's capacitance (input pair 120/0.15 to
   80/0.15); a larger tail takes the node ratio over 0.6.
-- **Sampling skew** (own row, model): 74 ps rms at ss_cold against 50 ps (81-117 ps with
-  mismatch), carried by the end slices T1, T2, T30 and T31. With it the stretch SNDR row
-  reads 29.59 dB in an ss_cold sample against 30 dB (the binding 28 dB is met). Three
+- **Sampling skew** (own row, model): 85 ps rms at ss_cold against 50 ps with the drawn
+  clock block (74 ps before it), carried by the end slices T1, T2, T30 and T31; the
+  figure also moves with where the bench clock's edge sits against the search's input
+  steps. With it the stretch SNDR row reads 29.68 dB in an ss_cold sample against 30 dB
+  (the binding 28 dB is met). Three
   attempts (design notes, item 76) found the cause in the preamplifier's output time
   constant, which the end slices' short ramps expose; none met the row within the noise
   and power rows.
-- **fold_ro1_ro3 at ss_hot_low** (own row, bf_hot): 10.9 against 15, with the Ro formula
+- **fold_ro1_ro3 at ss_hot_low** (own row, bf_hot): 10.8 against 15 (three recorded attempts), with the Ro formula
   within 10.4 % there. The output pole (0.26-0.30 GHz against 0.6 GHz) stays below the
   architecture's target; the gain (3.79-4.19) is within its 3.5-5.
-- **At the crossings outside CI** (doc/crossings.md): the node ratio is 0.612 / 0.616 at
+- **At the crossings outside CI** (doc/crossings.md, run before power-down): the node ratio is 0.612 / 0.616 at
   ff_cold_high / ss_rc_low against 0.6, and the shifter's gain 0.866 at ss_rc_low
   against 0.88.
-- **Not drawn yet**: bf_bias and bf_clk, whose configurations carry their locked rows in
-  pending.
+- **CI's CPU time**: 183 CPU-minutes (commit 2401e5d, alone on the machine) against the
+  180 that a 2-core machine can finish inside CI's limit; no saving pays for the power-down benches and the drawn
+  blocks yet.
+- **The encoder's input delay**: the SDC's 3.34 ns would read 3.35 ns with the drawn
+  tree's CLK_E lead; the SR-window rows hold.
 
 Not run: the model's long records and the sine check with mismatch, and any run of the
 whole ADC with mismatch on transistors (the model carries mismatch instead).

@@ -1216,11 +1216,15 @@ noise 0.571 / 0.551 mV, offset 2.08 / 2.27 mV, kickback 0.077 / 0.101 mV, decisi
 / 0.580 ns, recovery right with 12.6 / 6.0 mV, ro1/ro3 10.8 / 21.0 at ss_hot_low /
 ff_rc_high.
 
-98. **CI at 236 CPU-minutes (`.ci/run` on a clean clone of commit 799bc91, 2272 s
-    wall), against 180 and 145 at commit 7bb39f1.** The new parts' own runs account for
+98. **CI at 183 CPU-minutes (`.ci/run` on a clean clone of commit 2401e5d, 1794 s
+    wall, alone on the machine; 236 for commit 799bc91 with other simulations beside
+    it), against 180 and 145 at commit 7bb39f1.** The new parts' own runs account for
     about 13 (bf_bias 2.4, bf_clk 0.9, pd and wake about 5, clk_gate about 1.7, the
     wake fault about 3). The rest is in the old benches' longer runs: the whole-ADC
-    ramp took 1002-1024 s a corner and each model run 222-481 s (about 200 s before),
-    with more simulations than cores. Whether that is the drawn clock block's flops in
-    every transient or the machine's load is not analysed yet, and no saving pays for it
-    yet: open (pending, ci_cpu_budget).
+    ramp took 747-802 s a corner (715-741 s before) and the 18 model runs 73 CPU-minutes,
+    196-367 s each (about 3 minutes each before),
+    with more simulations than cores. The 53 CPU-minutes between the two CI runs are
+    the machine's load (the same benches, identical values tables); the other 25 or so
+    over 145 + 13 are not analysed yet (the drawn clock block's three flops toggle in
+    every transient now, and its extracted netlist replaces four kit buffers), and no
+    saving pays for them yet: open (pending, ci_cpu_budget).
