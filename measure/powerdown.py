@@ -1,17 +1,11 @@
 """Power-down benches: their fixture, and the figures read from their runs."""
-from pathlib import Path
 
 import numpy as np
 
 from .errors import MeasureError
-from .spice import run_deck
+# the same ladder ends, sources and clock as the model's block simulations
+from .slices import HIGH, LOW, R_REF, R_SRC, ROOT, SLICES, T_EDGE, TCLK  # noqa: F401
 
-ROOT = Path(__file__).resolve().parent.parent
-SLICES = 31
-LOW, HIGH = 0.90, 1.54          # ladder ends at the bench sources
-R_REF, R_SRC = 10.0, 50.0
-TCLK = 10e-9
-T_EDGE = 100e-12
 BAND = 0.01                     # wake-up: within 1 % of the final value
 DECISIONS = 20
 T_DECIDE = 3e-9                 # the decision limit, from CLK_S's rising edge

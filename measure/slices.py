@@ -208,9 +208,10 @@ hsp idd idn vsdp -1k
             "let ratio = onoise_spectrum[10]/sqrt(4*1.380649e-23*300*(16*$ru + 10)/2)",
             'echo "LADDER $&ratio"',
             "noise v(idd) vlp dec 10 1k 10g", f"setplot noise{n + 4}", 'echo "LATCH $&inoise_total"']
-    # Newton gets 400 iterations before gmin stepping (100 by default): the operating
-    # points of the mismatch samples then converge directly, about 33 s a run against
-    # 60-230 s, with every printed figure the same (ss_cold sample 1, run by hand).
+    # Newton gets 400 iterations before gmin stepping (100 by default). The ss_cold
+    # mismatch sample whose operating point had run past the time-out then converged
+    # directly, 33 s against 162 s, every printed figure the same (run by hand); most
+    # runs still need gmin stepping.
     return ("binflash model blocks: input-referred noise of the slices, an estimate from .noise\n"
             + "\n".join(params) + "\n.param vcm=0.8\n" + body + "\n" + fixture
             + "\n.options itl1=400\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
