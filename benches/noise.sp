@@ -1,16 +1,20 @@
-binflash noise: slice input-referred noise, an estimate from .noise
+binflash noise: slice input-referred noise at T1, T16 and T31, an estimate from .noise
 * Two .noise runs, since ngspice has no periodic noise analysis; KLU breaks .noise, so the
 * default solver stays.
-*   1) bf_pre at T16, latch in reset as load: v(OUTP,OUTN) over 1 kHz..10 GHz / gain at 1 MHz
+*   1) bf_pre at T1, T16 and T31, latch in reset as load: v(OUTP,OUTN) over 1 kHz..10 GHz
+*      / gain at 1 MHz, each slice driven from its own input source at its tap
 *   2) bf_latch alone, integration phase held, referred to its input
-* vn_mv = sqrt(pre^2 + latch^2); no figure if the ladder's resistors make no noise
+* vn_mv (T16) and vn_taps_mv (worst of the three) = sqrt(pre^2 + latch^2); no figure if the
+* ladder's resistors make no noise
 
-.param vtap=1.22 vcm=0.8
+.param vt1=0.92 vt16=1.22 vt31=1.52 vcm=0.8
 * ---- include: the slice (bf_pre + bf_latch), a level above the leaf cells
 .include $ROOT/top/bf_slice.spice
 
-* ---- device under test first: its mismatch draws stay put
-xs vdd vddd vss vin t16 clk vbn vbp vbs q bf_slice
+* ---- devices under test first, T16 leading: their mismatch draws stay put
+xs16 vdd vddd vss vin16 t16 clk vbn vbp vbs q16 bf_slice
+xs1 vdd vddd vss vin1 t1 clk vbn vbp vbs q1 bf_slice
+xs31 vdd vddd vss vin31 t31 clk vbn vbp vbs q31 bf_slice
 
 * ---- supplies
 vdd vdd 0 {vdd}
@@ -25,9 +29,8 @@ rrn rn vrefn 10
 .include $ROOT/top/bf_ladder.spice
 xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss bf_ladder
 
-* ---- the other 30 taps: one input-device gate each (kit nfet 100/0.15)
+* ---- the other 28 taps: one input-device gate each (kit nfet 100/0.15)
 * Their full Cox*W*L, more than the real Cgs, makes the ladder's high-frequency impedance read low.
-xg1 vss t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg2 vss t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg3 vss t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg4 vss t4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
@@ -56,14 +59,17 @@ xg27 vss t27 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2
 xg28 vss t28 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg29 vss t29 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xg30 vss t30 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-xg31 vss t31 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 
 * ---- bias: the real bf_bias
 xbias vdd vss vbn vbp vbs vss bf_bias
 
-* ---- input: bench source through 50 ohm, 100 ps edges
-vvin vs 0 dc {vtap} ac 1
-rvin vs vin 50
+* ---- inputs: a bench source through 50 ohm for each slice, at its tap
+vvin1 vs1 0 dc {vt1} ac 1
+rvin1 vs1 vin1 50
+vvin16 vs16 0 dc {vt16} ac 1
+rvin16 vs16 vin16 50
+vvin31 vs31 0 dc {vt31} ac 1
+rvin31 vs31 vin31 50
 
 * ---- clock: bench source through 50 ohm, 100 ps edges, into a kit clock buffer on VDDD
 vck ck 0 dc 0
@@ -71,10 +77,16 @@ rck ck cka 50
 xckb cka vss vss vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 
 
-* ---- load of Q: the encoder's bubble-fix gates (three gate inputs)
-xq1 q vss vss vddd vddd qb1 sky130_fd_sc_hd__inv_1
-xq2 q vss vss vddd vddd qb2 sky130_fd_sc_hd__inv_1
-xq3 q vss vss vddd vddd qb3 sky130_fd_sc_hd__inv_1
+* ---- load of each Q: the encoder's bubble-fix gates (three gate inputs)
+xq1a q1 vss vss vddd vddd qb1a sky130_fd_sc_hd__inv_1
+xq1b q1 vss vss vddd vddd qb1b sky130_fd_sc_hd__inv_1
+xq1c q1 vss vss vddd vddd qb1c sky130_fd_sc_hd__inv_1
+xq16a q16 vss vss vddd vddd qb16a sky130_fd_sc_hd__inv_1
+xq16b q16 vss vss vddd vddd qb16b sky130_fd_sc_hd__inv_1
+xq16c q16 vss vss vddd vddd qb16c sky130_fd_sc_hd__inv_1
+xq31a q31 vss vss vddd vddd qb31a sky130_fd_sc_hd__inv_1
+xq31b q31 vss vss vddd vddd qb31b sky130_fd_sc_hd__inv_1
+xq31c q31 vss vss vddd vddd qb31c sky130_fd_sc_hd__inv_1
 
 * ---- 2) a second latch, alone, for its own noise: CLK held high through a kit buffer,
 * ---- inputs from bench sources through 50 ohm at the preamp's output common mode
@@ -103,59 +115,93 @@ set num_threads=1
 shell date +%s.%N | dd of=runtime_t0.txt status=none
 * control variables (set) carry values across plots; each analysis makes new plots
 op
-let vt = v(t16)
-let vc = (v(xs.outp) + v(xs.outn))/2
+let vt1 = v(t1)
+let vt16 = v(t16)
+let vt31 = v(t31)
+let vc = (v(xs16.outp) + v(xs16.outn))/2
 let ru = (v(vrefp) - v(vrefn))/32/(-i(vrefp))
-set vtv = "$&vt"
+set vt1v = "$&vt1"
+set vt16v = "$&vt16"
+set vt31v = "$&vt31"
 set vcv = "$&vc"
 set ruv = "$&ru"
-alterparam vtap = $vtv
+alterparam vt1 = $vt1v
+alterparam vt16 = $vt16v
+alterparam vt31 = $vt31v
 alterparam vcm = $vcv
 reset
-* -- 1) the preamplifier with the latch as load: 20 points a decade from 1 kHz,
-* --    so index 60 is 1 MHz
-noise v(xs.outp,xs.outn) vvin dec 20 1k 10g
-setplot noise1
-let gsp = onoise_spectrum/inoise_spectrum
-let g1m = gsp[60]
-let f1m = frequency[60]
-set gv = "$&g1m"
-setplot noise2
-let vnp = onoise_total/$gv
-set vnpv = "$&vnp"
 * -- the ladder's resistors: density at T16 at 1 MHz (index 10), against 4kT R_th,
 * --    R_th = (16 R_u + 10 ohm) || (16 R_u + 10 ohm), T = 300 K (the corners' -40..105 C
 * --    move the ratio by -12..+12 %)
-noise v(t16) vvin dec 10 1e5 1e7
-setplot noise3
+noise v(t16) vvin16 dec 10 1e5 1e7
+setplot noise1
 let ntap = onoise_spectrum[10]
 let rth = (16*$ruv + 10)/2
 let nratio = ntap/sqrt(4*1.380649e-23*300*rth)
 set nrv = "$&nratio"
-* -- 2) the latch alone at its balanced decision point, referred to its input
-noise v(idd) vlp dec 20 1k 10g
-setplot noise6
-let vnl = inoise_total/$gv
-let vn = sqrt($vnpv^2 + vnl^2)*1e3
-let vnpm = $vnpv*1e3
-let vnlm = vnl*1e3
-let nr = $nrv
-echo "note: vn_mv is an estimate from .noise (ngspice has no periodic noise)"
-echo "gain_pre = $gv"
-echo "vn_pre_mv = $&vnpm"
-echo "vn_latch_mv = $&vnlm"
-echo "tap_noise_ratio = $&nr"
-if nr gt 0.7
-  if nr lt 1.4
-    echo "vn_mv = $&vn"
-  end
-end
+let nr = nratio
 if nr lt 0.7
   echo "error: the ladder's resistors make no noise in .noise (T16 density ratio $&nr)"
 end
-* -- gain and phase of bf_pre with the latch as load, for the datasheet
+* -- 2) the latch alone at its balanced decision point, referred to its input (its input
+* --    common mode is T16's preamplifier's)
+noise v(idd) vlp dec 20 1k 10g
+setplot noise4
+let vnl = inoise_total
+set vnlv = "$&vnl"
+* -- 1) each preamplifier with its latch as load: 20 points a decade from 1 kHz, so
+* --    index 60 is 1 MHz; the n-th analysis writes plots noise(2n-1), spectra, and
+* --    noise(2n), totals
+set p = 4
+set worst = 0
+foreach k 16 1 31
+  noise v(xs{$k}.outp,xs{$k}.outn) vvin$k dec 20 1k 10g
+  let ps = $p + 1
+  let pt = $p + 2
+  set psv = "$&ps"
+  set p = "$&pt"
+  setplot noise$psv
+  let gsp = onoise_spectrum/inoise_spectrum
+  let g1m = gsp[60]
+  set gv = "$&g1m"
+  setplot noise$p
+  let vnp = onoise_total/$gv*1e3
+  let vnlm = $vnlv/$gv*1e3
+  let vn = sqrt(vnp^2 + vnlm^2)
+  let nr = $nrv
+  let w = $worst
+  if vn gt w
+    set worst = "$&vn"
+  end
+  if $k eq 16
+    echo "gain_pre = $gv"
+    echo "vn_pre_mv = $&vnp"
+    echo "vn_latch_mv = $&vnlm"
+    echo "tap_noise_ratio = $nrv"
+    if nr gt 0.7
+      if nr lt 1.4
+        echo "vn_mv = $&vn"
+      end
+    end
+  else
+    echo "gain_pre_t{$k} = $gv"
+    echo "vn_pre_t{$k}_mv = $&vnp"
+    if nr gt 0.7
+      if nr lt 1.4
+        echo "vn_t{$k}_mv = $&vn"
+      end
+    end
+  end
+end
+echo "note: vn_mv and vn_taps_mv are estimates from .noise (ngspice has no periodic noise)"
+if nr gt 0.7
+  if nr lt 1.4
+    echo "vn_taps_mv = $worst"
+  end
+end
+* -- gain and phase of bf_pre at T16 with the latch as load, for the datasheet
 ac dec 20 1e4 2e10
-let hd = (v(xs.outp) - v(xs.outn))/(v(vin) - v(t16))
+let hd = (v(xs16.outp) - v(xs16.outn))/(v(vin16) - v(t16))
 let gain_db = db(hd)
 let phase_deg = 180/pi*cph(hd)
 set wr_singlescale
