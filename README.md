@@ -91,7 +91,7 @@ flow. doc/datasheet.md gives every row, the project's own rows too.
 | Ro formula against .ac | <= 20 % | 7.0 | 10.3 | 6.6 | extracted | met |
 | regulation overshoot | <= 20 % | 15.4 | 14.1 | 18.8 | extracted | met |
 | regulation settling to 1 % | <= 1 ns | 2.94 | 3.00 | 3.77 | extracted | **missed** (pending) |
-| bias start-up after the supply ramp | <= 10 us | 0.00 | 0.58 | 0.00 | extracted | met |
+| bias within 5 % after a 10 us supply ramp | <= 10 us | 0.00 | 0.58 | 0.00 | extracted | met |
 | encoder bench: failures / vectors / unknown after reset | 0 / >= 500 / 0 | 0 / 3521 / 0 | | | RTL | met |
 | encoder flow: route violations, setup and hold slack slow, fast (ns) | 0, >= 0 | 0; 3.92, 0.146; 5.96, 0.133 | | | flow | met |
 | encoder flow: derate, period | >= 5 %, <= 10 ns | 5.00 %, 10 ns | | | flow | met |
@@ -123,7 +123,7 @@ At the hot crossings (hot run, ss_hot_low / ff_rc_high, extracted):
 | own: alpha / ro1 over ro3 | >= 0.88 / >= 15 | 0.973 / 10.8 | 0.981 / 21.0 | alpha met; ro1/ro3 **missed** at ss_hot_low (pending) |
 
 The power row judges tt only. The drawn blocks' own rows, from the same CI run:
-bias_startup 0 / 0.58 / 0 us (bf_bias, <= 10 us) and clk_decision from the CLK pin
+bias_startup 0 / 0.58 / 0 us after a 10 us supply ramp (bf_bias, <= 10 us) and clk_decision from the CLK pin
 1.47 / 2.73 / 1.02 ns (bf_clk, <= 3 ns) at tt / ss_cold / ff_hot. That run took 2272 s
 wall and 236 CPU-minutes while other simulations shared the machine; `.ci/run` on a
 clean clone of commit 2401e5d (the same circuit and benches; every values table
@@ -209,4 +209,4 @@ of the preamplifier's current (the fold ratio's ceiling at tt, gm1/gm3, the shif
 time constant) and the model's sampling skew at ss_cold (the end slices see the
 preamplifier's output time constant) and the fold source's ro1/ro3 at ss_hot_low (M1's
 Vsd there) are missed after three recorded attempts. At two crossings outside CI the node ratio reads 0.61-0.62 and at one the
-shifter's alpha 0.87 (doc/crossings.md). bf_bias and bf_clk are not drawn yet.
+shifter's alpha 0.87 (doc/crossings.md).

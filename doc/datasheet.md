@@ -161,7 +161,7 @@ analog leaf drawn). Its `signoff run signoff/binflash.toml` passed 50 of 55 spec
 regulation_settle and four own rows are missed and stand in signoff/pending. All four
 planted faults were caught. The same CI run's `signoff run signoff/bf_hot.toml` judges
 the slice at ss_hot_low and ff_rc_high (next table), and bf_slice (slice_kickback on the
-drawn strip), bf_bias (bias_startup 0 / 0.57 / 0 us) and bf_clk (clk_decision from the
+drawn strip), bf_bias (bias_startup after a 10 us supply ramp 0 / 0.57 / 0 us) and bf_clk (clk_decision from the
 CLK pin 1.47 / 2.73 / 1.02 ns) ended SIGNOFF PASS.
 
 Views:
@@ -200,7 +200,7 @@ read.
 | preamp_ro: Ro formula against .ac | <= 20 % | 7.0 | 10.3 | 6.6 | extracted | met |
 | regulation_overshoot | <= 20 % | 15.4 | 14.1 | 18.8 | extracted | met |
 | regulation_settle, to 1 % | <= 1 ns | 2.94 | 3.00 | 3.77 | extracted | **missed** |
-| startup: bias within 5 % after the supply ramp | <= 10 us | 0.00 | 0.58 | 0.00 | extracted | met |
+| startup: bias within 5 % after a 10 us supply ramp | <= 10 us | 0.00 | 0.58 | 0.00 | extracted | met |
 | encoder_bench: failures | 0 | 0 | | | RTL | met |
 | encoder_checks: vectors compared | >= 500 | 3521 | | | RTL | met |
 | encoder_reset: unknown outputs after reset | 0 | 0 | | | RTL | met |
