@@ -11,14 +11,14 @@ C {opin.sym} -600 -540 0 0 {name=p2 lab=VBN}
 C {opin.sym} -600 -510 0 0 {name=p3 lab=VBP}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=VBS}
 C {ipin.sym} -600 -450 0 0 {name=p5 lab=PD_BIAS}
-T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1 as the tails); VBP is an output pfet diode (MP3, 8 Iref from MB3, L = 4 as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
+T {Beta multiplier (MB1, MB2 = 4 MB1, RB; MP1/MP2): Iref ~ 8 uA at tt, constant gm. VBN is its nfet diode (L = 1); VBP is an output pfet diode (MP3, 8 Iref from MB3, L = 4 as the fold sources) outside the core loop.} -400 -660 0 0 0.2 0.2 {}
 T {Replica half-slice (MR*) at VMID = 0.68 VDD; its shifter is driven from its own folding node AR (a = ab at balance), and its own copy of the slices' common-mode loop (MRCT, MRC1, MRC2, MRSD) holds GR on VBS as each slice holds (G5 + G6)/2 on VBS. Target VT = 0.76 VDD from a kit-resistor divider (choice: the fold sources keep Vsd = 0.24 VDD at every supply for ro1; 1.30 V at 1.71 V, inside 1.23-1.51). A = VBS + Vsg5: the servo compares GR with GT (VT through a copy of the shifter carrying the replica's current, so GT - GR = VT - AR) and sets VBS.} -400 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VBN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {MB1: VBN diode, L = 1 as the tails; 2 uA/um} -60 50 0 0 0.15 0.15 {}
+T {MB1: VBN diode, L = 1; 2 uA/um} -60 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MB2 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=PB}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=VBN}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 0 490 0 1 {name=l46 lab=VMID}
 C {lab_pin.sym} 0 550 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} -20 520 0 0 {name=l48 lab=VSS}
 T {RD3} -60 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 520 0 0 {name=MR7 L=1 W=39.2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 520 0 0 {name=MR7 L=1.9 W=54.72 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 490 0 1 {name=l49 lab=RT}
 C {lab_pin.sym} 300 520 0 0 {name=l50 lab=VBN}
 C {lab_pin.sym} 340 550 0 1 {name=l51 lab=VSS}

@@ -17,12 +17,12 @@ C {opin.sym} -600 -450 0 0 {name=p5 lab=OUTN}
 C {ipin.sym} -600 -420 0 0 {name=p6 lab=VBN}
 C {ipin.sym} -600 -390 0 0 {name=p7 lab=VBP}
 C {ipin.sym} -600 -360 0 0 {name=p8 lab=VBS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M7 L=1 W=19.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M7 L=1.9 W=27.36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {M7 tail: mirror of VBN (2 uA/um at L=1), 37 uA at tt; 31 uA (16/1) left noise 0.63 mV at the hot crossings, and gm3 up 1.16x (with the 80/0.15 pair) takes it to 0.57; 20/1 in 4 um fingers put the node ratio at 0.62 (ff_hot), since gm5 does not grow with the tail; nf=8 (2.45 um fingers) fits the strip} -60 50 0 0 0.15 0.15 {}
+T {M7 tail: mirror of VBN, 36 uA at tt; L = 1.9, the longest whose four fingers a half fit under the input quad, loses 2.2 % of its current from T16 down to T1 at ss_hot_low, where the tail node sits at 0.34 V (3.6 % at L = 1), so the bottom slice keeps more of its gain; more W lowers the recovery margin at ss_cold, less raises the noise at T1 at ss_hot_low; nf = 8 (3.42 um fingers)} -60 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M3 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=A}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=INP}

@@ -3,7 +3,7 @@
 # sizes of the schematic: W (total, um), L, nf; drawn with exactly this nf
 # (finger W = W/nf: the models bin by finger width)
 array set SZ {
-  M7   {19.6 1    8}
+  M7   {27.36 1.9 8}
   M3   {80   0.15 16}
   M1   {220  4    20}
   M5   {16   0.2  8}
@@ -275,7 +275,7 @@ set l7 $l
 if {14.0-$wq-1.4-$w7 < 3.3} {error "input quad and tail do not fit the strip"}
 set y7 [expr {14.0-$wq-1.4-$w7}]
 set m7s [list VSS]; set m7g {}
-for {set i 0} {$i < $k7} {incr i} {lappend m7s [expr {$i % 2 ? "VSS" : "TAIL"}]; lappend m7g {GB hi 0.05 0.05}}
+for {set i 0} {$i < $k7} {incr i} {lappend m7s [expr {$i % 2 ? "VSS" : "TAIL"}]; lappend m7g {GB hi 0.25 0.25}}
 if {[lindex $m7s end] ne "VSS"} {error "M7 half needs an even finger count"}
 
 foreach MIR {0 1} {
@@ -285,11 +285,11 @@ foreach MIR {0 1} {
   set ax [conn Q A $T_A]; set bx [conn Q AB $T_X]
   set tx [conn Q TAIL [expr {14.0-$wq+0.5}]]
   m2h [expr {14.0-$wq+0.5}] $xTJ [lindex $tx 1]
-  # dummies: bars lo tied to strips, strips to VSS track
+  # dummies: bars lo tied to strips, outer strips to the VSS track over M7's outer strips
   tie Q 0 0; tie Q 0 1
   set nb [llength $BR(Q)]
   tie Q [expr {$nb-1}] [expr {$NS(Q)-1}]; tie Q [expr {$nb-1}] [expr {$NS(Q)-2}]
-  foreach k [list 0 1 [expr {$NS(Q)-2}] [expr {$NS(Q)-1}]] {sv Q $k $T_VSS; mc $SX(Q,$k) $T_VSS}
+  foreach k [list 0 [expr {$NS(Q)-1}]] {sv Q $k $T_VSS; mc $SX(Q,$k) $T_VSS}
   # gates: near pieces to the near input track, far pieces across
   for {set i 1} {$i < $nb-1} {incr i} {
     lassign [lindex $BR(Q) $i] p1 p2 ym gn
@@ -300,7 +300,9 @@ foreach MIR {0 1} {
   }
   # tail half M7, centred on the quad
   set w7r [expr {0.29+$k7*($l7+0.28)}]
-  set x7 [expr {($xQ+$xQE)/2-$w7r/2}]
+  # the quad's diffusion ends 0.27 before xQE
+  if {$w7r > $xQE-0.27-$xQ} {error "M7 half is wider than the input quad"}
+  set x7 [expr {($xQ+$xQE-0.27)/2-$w7r/2}]
   row T n $x7 $y7 $l7 $w7 [list [list $m7s $m7g]]
   conn T VSS $T_VSS 1 1
   set t7 [conn T TAIL [expr {$y7+$w7/2}]]
@@ -310,7 +312,7 @@ foreach MIR {0 1} {
   m2h $ym $xVBN [expr {$p1+0.2}]
   v2 $xVBN $ym
   if {$MIR == 0} {foreach k [list 0 $k7] {sext T $k 1.5}}
-  if {$MIR == 0} {foreach k [list 0 1 [expr {$NS(Q)-2}] [expr {$NS(Q)-1}]] {sext Q $k 1.5}}
+  if {$MIR == 0} {foreach k [list 0 [expr {$NS(Q)-1}]] {sext Q $k 1.5}}
   set xA [expr {$xQE+0.4}]
   set xB [expr {$xQE+1.0}]
 }
