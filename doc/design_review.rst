@@ -3,7 +3,8 @@ binflash design review
 
 The findings of the reviews of the plan (R1-R9, the second review's cases 1-3), of the
 first cut (R10-R16), of the revised plan (R17-R22), of the drawn slice (R23-R29) and of
-the third revision (R30-R34; R31 belongs to the drawn core, not built yet), each with its failing case, its
+the third revision (R30-R34; R31 belongs to the drawn core, not built yet) and of a later
+fault report (R35), each with its failing case, its
 severity, the fix (or the reason for none) and the run that covers it. Figures name their
 run, corner (tt / ss_cold / ff_hot) and view.
 
@@ -293,3 +294,8 @@ Review of the third revision
      - high
      - PD_BIAS opens the divider (series pfet MSD, RD1 0.95 um shorter for its on-resistance), removes the start-up branch's supply (MSS) and holds its node low (MSU), pulls VBN to VSS and VBP to VDD and cuts the beta multiplier's mirror; VBS is held at VSS through a switch (MSV). Waking from VBP at VDD missed 5 us at ss_cold (6.64 us), so a boost on VBP, compared against four fingers of the VBP diode, switches itself off at 0.69 of its final current (design notes, items 79-83).
      - check run: pd_current 4.14 / 3.88 / 5.05 uA (VDD 0.003 / 0.001 / 0.43 uA), wake_time 2.91 / 3.19 / 2.31 us, 0 wrong decisions in 20 cycles, ramp codes unchanged with PD low (item 96): met. Planted fault boost_held_off (MKP on PD_BIAS, schematic and layout): caught by wake_time at ss_cold.
+   * - R35
+     - Noise at T1 at ss_hot_low 0.609 mV: the L = 1 tail loses 3.6 % of its current at the lowest common mode.
+     - low
+     - M7 and MR7 at L = 1.9; the noise bench holds T1, T16 and T31 (noise_taps).
+     - CI run: 0.594 mV, met.

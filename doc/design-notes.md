@@ -1228,3 +1228,53 @@ ff_rc_high.
     over 145 + 13 are not analysed yet (the drawn clock block's three flops toggle in
     every transient now, and its extracted netlist replaces four kit buffers), and no
     saving pays for them yet: open (pending, ci_cpu_budget).
+
+## Noise at the bottom of the ladder (noise_taps)
+
+The noise bench now holds a slice at T1, T16 and T31, each driven from its own input
+source at its tap, and the own row noise_taps judges the worst of the three at every
+corner of binflash and bf_hot.
+
+99. **noise_taps 0.609 mV at ss_hot_low, at T1 (noise bench, extracted; T16 0.571, T31
+    0.545 mV; ff_rc_high 0.580 at T1).** Cause: at T1 the tail node sits at 0.34 V
+    (0.59 V at T16), where M7 (19.6/1) has 7.5 uS of output conductance (4.1 uS at T16)
+    and carries 3.6 % less current. With the body effect on top (gm/Id 18.4 /V against
+    18.9 /V at T16), the input device's gm fell 6.1 % (0.330 against 0.352 mS) and the
+    gain from 3.40 to 3.18. Integrated output noise at T16 there (scratch .noise with
+    per-device totals): shifter sinks MS5/MS6 32 %, fold sources 14 %, input pair 14 %,
+    followers 12 %, cascodes 11 %, loads 9 %. Every share is referred through the gain,
+    so the 6 % loss of gain shows as 6 % of noise.
+100. **Tail shapes tried on scratch netlists (M7 and the replica's MR7 resized together,
+    noise at ss_hot_low, tail current against 19.6/1).** With the current of T16 held,
+    a tail without any slope would leave about 0.590 mV at T1, since the body effect
+    stays. Two 39.2/1 in series lost 1.5 % from T16 to T1 and a 24.5/1 under a 98/1
+    (self-cascode) 0.8 %, but against the L = 1 diode their current moved by 6-8 %
+    from corner to corner. 23.6/1.5 lost 2.7 % and read 0.605 mV at T1; 38/3 moved
+    +5.5 % at ss_cold and -7.9 % at ff_hot against tt.
+101. **Attempt one, M7 28.56/2 (MR7 57.12/2): noise at T1 0.584 mV, recovery_margin 3.9 mV
+    at ss_cold (scratch netlists).** Cause: the L = 2 mirror from the L = 1 diode gives
+    3.6 % more current at ss_cold, and the recovery margin there falls about 1.5 mV for
+    each percent of tail current (19.6/1 widened to 20.3/1 gave 1.9 mV). At 27.57/2,
+    the current of 19.6/1 at ss_cold, recovery read 8.7 mV and the noise at T1 0.612 mV;
+    at 28.1/2 0.596 mV and 6.3 mV, and offset, noise, kickback, decision, preamp_ac,
+    reg_step, recovery, startup and headroom at tt / ss_cold / ff_hot and the whole hot
+    run met every row that they met before. The longer tail moves the trade between the two rows: 19.6/1 sat at
+    0.609 mV and 7.2 mV.
+102. **The first layout at L = 2 shorted VSS to VBN (make extracted).** Cause: four
+    fingers a half at L = 2 are 9.41 um wide against the input quad's 9.15 um of
+    diffusion, under which M7 lies; its gate bar crossed the quad's inner dummy strips
+    on their way down to the VSS track, and the script centred M7 on the quad's end
+    coordinate, which includes the row's 0.27 um gap. Fix: M7 at L = 1.9, the longest
+    that fits, centred on the quad's diffusion; the quad's inner dummy strips are tied
+    to the outer ones by their bars only, and the outer ones run down over M7's outer
+    VSS strips. bf_slice and bf_bias: SIGNOFF PASS.
+
+Taken: M7 27.36/1.9 (nf = 8, 3.42 um fingers) and MR7 54.72/1.9 (nf = 16). At ss_hot_low
+the tail loses 2.2 % from T16 to T1 and gm3 4.9 % (scratch operating point on the
+extracted netlist). `signoff sim` on the extracted leaves: noise_taps 0.594 / 0.572 mV
+(ss_hot_low / ff_rc_high), 0.522 / 0.439 / 0.528 mV (tt / ss_cold / ff_hot);
+recovery_margin 6.0 mV at ss_cold and 12.4 / 6.2 mV at the hot crossings; node ratio
+0.535-0.554, decision 1.76 ns at ss_cold, wake_time 3.70 us at ss_cold (3.19 before: the
+31 tails' gates on VBN are 2.6 times larger), headroom with mismatch 121 mV at least.
+Of the listed misses, regulation_settle reads 3.55 ns at ff_hot (3.77), fold_ro1_ro3
+10.89 at ss_hot_low (10.8), fold_ratio_tt 1.54 (1.51) and gm1_gm3 1.36 at tt (1.33).
