@@ -29,11 +29,13 @@ Runs named below:
   listed by every bench that uses them): bf_bias and bf_clk SIGNOFF PASS, bf_slice
   SIGNOFF PASS, 4 of 4 planted faults caught in binflash. Its model bench gave no value
   in one ss_cold sample, which 799bc91 fixed (design notes, item 95), so its model rows
-  are quoted from the CI run. Figures tt / ss_cold / ff_hot.
-- **CI run**: ``.ci/run`` on a clean clone of commit 799bc91 with an empty HOME: green,
-  2272 s wall, 236 CPU-minutes with other simulations on the machine (again on commit
-  2401e5d, alone: 1794 s, 183 CPU-minutes, every values table identical); binflash 50 of 55 spec items (the five missed pending),
-  4 of 4 faults caught; bf_slice, bf_bias and bf_clk SIGNOFF PASS; 136 tests.
+  are quoted from the CI run of commit 799bc91. Figures tt / ss_cold / ff_hot.
+- **CI run**: ``.ci/run`` on a clean clone of commit f282ea8 with an empty HOME, alone
+  on the machine: green, 2357 s wall, 231 CPU-minutes; binflash 51 of 56 spec items (the
+  five missed pending), 4 of 4 faults caught; bf_hot open on fold_ro1_ro3 alone; bf_slice,
+  bf_bias and bf_clk SIGNOFF PASS; 136 tests. Earlier CI runs: commit 799bc91 (2272 s,
+  236 CPU-minutes with other simulations on the machine) and 2401e5d (1794 s, 183
+  CPU-minutes, alone), on the circuit before R35.
 - **schematic runs**: ``signoff sim`` runs of the named bench on the schematic (before the
   drawn cells had their layout keys), as recorded in the design notes.
 
@@ -283,7 +285,7 @@ Review of the third revision
      - CI's CPU budget had 9 minutes left for bf_hot and the next issue.
      - high
      - bf_hot takes about 8 CPU-minutes; the offset step saves about 11 s in each of the 150 offset runs (binflash and bf_hot). The model bench (about 3 CPU-minutes a run, 18 runs) was searched for savings: ramps without per-slice breakpoints moved the end slices' delays by up to 175 ps, reusing the circuit between search steps was slower, and fewer noise slices saved 7 s a run; none was taken (design notes, CI time).
-     - see R6 until commit 7bb39f1 (145 CPU-minutes). CI run with power-down and the drawn bias and clock: 183 CPU-minutes alone on the machine (2401e5d), 236 with other simulations beside it (799bc91), over the budget; the model's noise deck converges its operating points in fewer steps (design notes, item 95), and no saving pays for the rest yet: open (pending, ci_cpu_budget)
+     - see R6 until commit 7bb39f1 (145 CPU-minutes). CI run with power-down and the drawn bias and clock: 231 CPU-minutes alone in the CI run (f282ea8), 183 alone on the machine (2401e5d), 236 with other simulations beside it (799bc91), over the budget; the model's noise deck converges its operating points in fewer steps (design notes, item 95), and no saving pays for the rest yet: open (pending, ci_cpu_budget)
    * - R33
      - An asynchronous PD can make the runt pulse the clock gate is there to stop.
      - high

@@ -18,9 +18,9 @@ of samples: about 4 uA with the clock running, awake again within 3.2 us. A
 real-number SystemVerilog model in Icarus takes each slice's offset, noise and aperture
 delay from block simulations on those extracted slices, and the encoder goes through the
 stock OpenROAD flow. binflash is not signed off. The regulation loop's settling misses
-its locked row (2.9-3.8 ns against 1 ns, seven attempts recorded); every other locked
+its locked row (2.9-3.6 ns against 1 ns, seven attempts recorded); every other locked
 row is met at the three locked corners and, since CI judges them (bf_hot), at the two hot
-crossings of the ranges. Four of the project's own rows for the preamplifier and the
+crossings of the ranges, the slice noise at T1 and T31 as well as at T16. Four of the project's own rows for the preamplifier and the
 model's sampling skew stay missed after three recorded attempts each, CI runs over its
 CPU budget, and every such item stands in `signoff/pending` with its figure and reason.
 doc/datasheet.md has pins, timing, power-down, every row at every corner and the curves.
@@ -60,8 +60,8 @@ right), drawn by `make plots` from the layout that `make layout` writes.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 799bc91 with an empty HOME (2026-12-23, 8
-cores): `signoff run signoff/binflash.toml` passed 50 of 55 spec items, the five missed
+From `.ci/run` on a clean clone of commit f282ea8 with an empty HOME (2026-12-23, 8
+cores): `signoff run signoff/binflash.toml` passed 51 of 56 spec items, the five missed
 rows in `signoff/pending`, and caught 4 of 4 planted faults; `signoff run
 signoff/bf_hot.toml` met all but one own row (ro1/ro3 at ss_hot_low); bf_slice,
 bf_bias and bf_clk ended SIGNOFF PASS (DRC, LVS, extraction and each one's locked row on
@@ -78,34 +78,35 @@ flow. doc/datasheet.md gives every row, the project's own rows too.
 |---|---|---:|---:|---:|---|---|
 | ramp: largest \|DNL\|, whole ADC, 128 samples | <= 0.5 LSB | 0.244 | 0.244 | 0.244 | extracted | met |
 | ramp: missing and out-of-order codes | 0 | 0 | 0 | 0 | extracted | met |
-| power at 100 MS/s | <= 13 mW at tt | 12.18 | | | extracted | met |
-| model_agreement: DNL gap, model against the ramp | <= 0.25 LSB | 0.017 | 0.000 | 0.006 | model, extracted | met |
-| offset sigma, 30 samples | <= 3 mV | 1.99 | 1.86 | 2.04 | extracted | met |
-| noise (estimate from .noise) | <= 0.6 mV rms | 0.489 | 0.423 | 0.495 | extracted | met |
-| kickback at T16 | <= 3 mV (stretch 1) | 0.081 | 0.053 | 0.117 | extracted | met, stretch met |
-| decision at 10 mV overdrive | <= 3 ns | 0.765 | 1.728 | 0.437 | extracted | met |
-| model \|DNL\|, worst of 5 samples | <= 0.8 LSB | 0.39 | 0.37 | 0.43 | model | met |
+| power at 100 MS/s | <= 13 mW at tt | 12.23 | | | extracted | met |
+| model_agreement: DNL gap, model against the ramp | <= 0.25 LSB | 0.017 | 0.000 | 0.028 | model, extracted | met |
+| offset sigma, 30 samples | <= 3 mV | 2.05 | 1.90 | 2.12 | extracted | met |
+| noise at T16 (estimate from .noise) | <= 0.6 mV rms | 0.498 | 0.413 | 0.510 | extracted | met |
+| own: noise, worst of T1, T16 and T31 | <= 0.6 mV rms | 0.522 | 0.439 | 0.528 | extracted | met |
+| kickback at T16 | <= 3 mV (stretch 1) | 0.081 | 0.052 | 0.118 | extracted | met, stretch met |
+| decision at 10 mV overdrive | <= 3 ns | 0.757 | 1.757 | 0.431 | extracted | met |
+| model \|DNL\|, worst of 5 samples | <= 0.8 LSB | 0.46 | 0.48 | 0.46 | model | met |
 | model missing codes, 5 samples | 0 | 0 | 0 | 0 | model | met |
-| model SNDR at 2047/4096 fs, least of 5 samples | >= 28 dB (stretch 30) | 30.82 | 29.68 | 30.91 | model | met; stretch missed at ss_cold |
-| Gm formula against .ac | <= 20 % | 0.24 | 0.23 | 0.31 | extracted | met |
-| Ro formula against .ac | <= 20 % | 7.0 | 10.3 | 6.6 | extracted | met |
-| regulation overshoot | <= 20 % | 15.4 | 14.1 | 18.8 | extracted | met |
-| regulation settling to 1 % | <= 1 ns | 2.94 | 3.00 | 3.77 | extracted | **missed** (pending) |
-| bias within 5 % after a 10 us supply ramp | <= 10 us | 0.00 | 0.58 | 0.00 | extracted | met |
+| model SNDR at 2047/4096 fs, least of 5 samples | >= 28 dB (stretch 30) | 30.66 | 29.58 | 30.73 | model | met; stretch missed at ss_cold |
+| Gm formula against .ac | <= 20 % | 0.23 | 0.24 | 0.31 | extracted | met |
+| Ro formula against .ac | <= 20 % | 7.1 | 10.1 | 6.8 | extracted | met |
+| regulation overshoot | <= 20 % | 15.5 | 16.4 | 18.8 | extracted | met |
+| regulation settling to 1 % | <= 1 ns | 2.93 | 3.01 | 3.55 | extracted | **missed** (pending) |
+| bias within 5 % after a 10 us supply ramp | <= 10 us | 0.07 | 1.10 | 0.00 | extracted | met |
 | encoder bench: failures / vectors / unknown after reset | 0 / >= 500 / 0 | 0 / 3521 / 0 | | | RTL | met |
 | encoder flow: route violations, setup and hold slack slow, fast (ns) | 0, >= 0 | 0; 3.92, 0.146; 5.96, 0.133 | | | flow | met |
 | encoder flow: derate, period | >= 5 %, <= 10 ns | 5.00 %, 10 ns | | | flow | met |
-| own: level shifter's gain alpha | >= 0.88 | 0.966 | 0.908 | 0.979 | extracted | met |
-| own: node ratio of the regulation | <= 0.6 | 0.546 | 0.540 | 0.573 | extracted | met |
-| own: preamplifier output at the clock edge after full scale | >= 5 mV | 33.4 | 7.2 | 43.4 | extracted | met |
-| own: fold source over the whole tail, least of 10 samples | >= 1.2 (<= 1.4 at tt) | 1.46 (1.51 at T16) | 1.46 | 1.47 | extracted | met; the tt ceiling **missed** (pending) |
-| own: fold source gm over the input device's | <= 0.7 at tt | 1.33 | | | extracted | **missed** (pending) |
+| own: level shifter's gain alpha | >= 0.88 | 0.966 | 0.909 | 0.979 | extracted | met |
+| own: node ratio of the regulation | <= 0.6 | 0.535 | 0.552 | 0.554 | extracted | met |
+| own: preamplifier output at the clock edge after full scale | >= 5 mV | 33.0 | 6.0 | 42.1 | extracted | met |
+| own: fold source over the whole tail, least of 10 samples | >= 1.2 (<= 1.4 at tt) | 1.47 (1.54 at T16) | 1.42 | 1.51 | extracted | met; the tt ceiling **missed** (pending) |
+| own: fold source gm over the input device's | <= 0.7 at tt | 1.36 | | | extracted | **missed** (pending) |
 | own: level shifter's time constant, outputs held | <= 0.2 ns | 0.74 | 0.75 | 0.77 | extracted | **missed** (pending) |
-| own: noise with the hot crossings' margin | <= 0.54 mV rms | 0.489 | 0.423 | 0.495 | extracted | met |
-| own: power within the architecture's budget | <= 12.3 mW at tt | 12.18 | | | extracted | met |
-| own: model's sampling skew, no mismatch | <= 50 ps rms | 38.2 | 85.2 | 34.9 | model | **missed** (pending) |
+| own: noise at T16 with the hot crossings' margin | <= 0.54 mV rms | 0.498 | 0.413 | 0.510 | extracted | met |
+| own: power within the architecture's budget | <= 12.3 mW at tt | 12.23 | | | extracted | met |
+| own: model's sampling skew, no mismatch | <= 50 ps rms | 36.8 | 86.0 | 32.0 | model | **missed** (pending) |
 | own: power-down current, CLK running | <= 10 uA at tt | 4.14 | 3.88 | 5.05 | extracted | met |
-| own: wake-up time, PD falling to the bias within 1 % | <= 5 us | 2.91 | 3.19 | 2.31 | extracted | met |
+| own: wake-up time, PD falling to the bias within 1 % | <= 5 us | 3.17 | 3.70 | 2.73 | extracted | met |
 | own: decisions after wake-up, wrong in 20 cycles at T16 | 0 | 0 | 0 | 0 | extracted | met |
 | own: narrowest clock pulse, PD bisected across the edge (CLK_S / CLK_E, ns) | >= 4.5 ns, or none | | 4.997 / 5.022 | 4.997 / 4.999 | extracted | met |
 
@@ -113,24 +114,25 @@ At the hot crossings (hot run, ss_hot_low / ff_rc_high, extracted):
 
 | row | limit | ss_hot_low | ff_rc_high | status |
 |---|---|---:|---:|---|
-| offset sigma, 30 samples | <= 3 mV | 2.08 | 2.27 | met (ff_rc_high by an own row) |
-| noise (estimate from .noise) | <= 0.6 mV rms | 0.571 | 0.551 | met |
-| kickback at T16 | <= 3 mV | 0.077 | 0.101 | met |
-| decision at 10 mV overdrive | <= 3 ns | 0.736 | 0.580 | met |
-| own: recovery, wrong decisions / output at the clock edge (mV) | 0 / >= 5 | 0 / 12.6 | 0 / 6.0 | met |
-| own: headroom, least of 10 samples | >= 50 mV | 165.1 | 296.6 | met |
-| own: fold ratio, least of 10 samples | >= 1.2 | 1.44 | 1.44 | met |
-| own: alpha / ro1 over ro3 | >= 0.88 / >= 15 | 0.973 / 10.8 | 0.981 / 21.0 | alpha met; ro1/ro3 **missed** at ss_hot_low (pending) |
+| offset sigma, 30 samples | <= 3 mV | 2.14 | 2.22 | met (ff_rc_high by an own row) |
+| noise at T16 (estimate from .noise) | <= 0.6 mV rms | 0.566 | 0.551 | met |
+| own: noise, worst of T1, T16 and T31 | <= 0.6 mV rms | 0.594 | 0.572 | met |
+| kickback at T16 | <= 3 mV | 0.076 | 0.101 | met |
+| decision at 10 mV overdrive | <= 3 ns | 0.739 | 0.580 | met |
+| own: recovery, wrong decisions / output at the clock edge (mV) | 0 / >= 5 | 0 / 12.4 | 0 / 6.2 | met |
+| own: headroom, least of 10 samples | >= 50 mV | 172.9 | 296.4 | met |
+| own: fold ratio, least of 10 samples | >= 1.2 | 1.46 | 1.46 | met |
+| own: alpha / ro1 over ro3 | >= 0.88 / >= 15 | 0.973 / 10.9 | 0.981 / 21.0 | alpha met; ro1/ro3 **missed** at ss_hot_low (pending) |
 
 The power row judges tt only. The drawn blocks' own rows, from the same CI run:
-bias_startup 0 / 0.58 / 0 us after a 10 us supply ramp (bf_bias, <= 10 us) and clk_decision from the CLK pin
-1.47 / 2.73 / 1.02 ns (bf_clk, <= 3 ns) at tt / ss_cold / ff_hot. That run took 2272 s
-wall and 236 CPU-minutes while other simulations shared the machine; `.ci/run` on a
-clean clone of commit 2401e5d (the same circuit and benches; every values table
-identical) took 1794 s wall and **183 CPU-minutes** on an otherwise idle machine, over
-the 180 CPU-minutes that a 2-core machine can finish inside CI's limit (145 at commit
-7bb39f1): the whole-ADC ramp took 747-802 s a corner and the 18 model runs 196-367 s
-each, with more simulations than cores. This overrun is open (`signoff/pending`,
+bias_startup 0.07 / 1.10 / 0 us after a 10 us supply ramp (bf_bias, <= 10 us) and clk_decision from the CLK pin
+1.46 / 2.76 / 1.02 ns (bf_clk, <= 3 ns) at tt / ss_cold / ff_hot. That run took 2357 s
+wall and **231 CPU-minutes** with no other simulation on the machine, over the 180
+CPU-minutes that a 2-core machine can finish inside CI's limit (183 for commit 2401e5d,
+145 at commit 7bb39f1). Its whole-ADC ramp took 963-1024 s a corner (747-802 s in the
+CI run of commit 2401e5d); alone on the machine the tt ramp takes 749 s, as on the
+circuit of commit 2401e5d, with the same time steps, so the rise is not in the circuit.
+Its cause is not analysed. This overrun is open (`signoff/pending`,
 ci_cpu_budget). The five crossings of the
 ranges are in doc/crossings.md (run before power-down), the comparison with a resistor-loaded pair in
 doc/compare.md, the longer model records and the sine check in doc/model-records.md, the
@@ -139,8 +141,8 @@ findings of the reviews with their runs in doc/design_review.rst.
 ![transistor ramp at tt](doc/ramp_tt.png)
 
 The ramp at tt: output code against VIN and the DNL of codes 1..30 (31 extracted slices,
-the tt ramp of the full run on commit be02b41's circuit, drawn by `make plots`; the
-circuit with power-down gives the same 128 codes, design notes item 96).
+the tt ramp of the CI run of commit f282ea8, drawn by measure/plot_codes.py as `make
+plots` does).
 
 ## Set-up and the two commands
 
@@ -203,7 +205,7 @@ Everything under build/ is made by make and never committed.
 ## What is open
 
 `signoff/pending` lists every row not met, with its figure and reason; CI prints it.
-In short: the regulation loop settles in 2.9-4.5 ns against 1 ns (seven attempts in the
+In short: the regulation loop settles in 2.9-3.6 ns against 1 ns (seven attempts in the
 design notes; node A's own time constant is the floor of this topology). Three own rows
 of the preamplifier's current (the fold ratio's ceiling at tt, gm1/gm3, the shifter's
 time constant) and the model's sampling skew at ss_cold (the end slices see the

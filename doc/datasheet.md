@@ -68,16 +68,16 @@ changing after CLK_E by the lead plus the latch's decision time.
 | decision, CLK_S edge to Q at 10 mV overdrive after full scale | 0.765 | 1.728 | 0.437 | ns | decision, extracted slice |
 | decision from the CLK pin through the drawn bf_clk (clk_decision) | 1.47 | 2.73 | 1.02 | ns | bf_clk's own configuration, extracted |
 | CLK_E lead over CLK_S | 0.259 | 0.353 | 0.229 | ns | clk_timing, extracted slice and bf_clk |
-| SR output change after CLK_E, full-scale overdrive (earliest) | 0.692 | 1.210 | 0.507 | ns | clk_timing |
-| SR output change after CLK_E, 10 mV overdrive after full scale (latest) | 1.050 | 2.120 | 0.685 | ns | clk_timing |
-| sampling skew over the 31 slices, no mismatch | 38.2 | 85.2 | 34.9 | ps rms | model, aperture delays from the slices' ramp search |
-| sampling skew, 5 mismatch samples | 34-43 | 58-98 | 31-38 | ps rms | model |
+| SR output change after CLK_E, full-scale overdrive (earliest) | 0.693 | 1.211 | 0.508 | ns | clk_timing |
+| SR output change after CLK_E, 10 mV overdrive after full scale (latest) | 1.041 | 2.148 | 0.679 | ns | clk_timing |
+| sampling skew over the 31 slices, no mismatch | 36.8 | 86.0 | 32.0 | ps rms | model, aperture delays from the slices' ramp search |
+| sampling skew, 5 mismatch samples | 32-40 | 52-108 | 29-34 | ps rms | model |
 
 The encoder's constraints (flow/bf_encoder.sdc) take the SR outputs as inputs referred to
 CLK_E. The maximum input delay is 3.34 ns (the specification's 3 ns decision limit plus
 the 0.340 ns lead at ss_cold before the clock gate; with it the lead is 0.353 ns, and the
 constraint is not changed yet, pending), the minimum 0.40 ns (the earliest change, 0.457
-ns at ff_hot in the run that set it, less 57 ps; 0.507 ns in the CI run). Two own rows (sr_window_min, sr_window_max) hold the simulated
+ns at ff_hot in the run that set it, less 57 ps; 0.508 ns in the CI run). Two own rows (sr_window_min, sr_window_max) hold the simulated
 window inside these bounds at every corner. With them the stock OpenROAD flow closes the
 encoder at 10 ns with a 5 % derate:
 
@@ -89,13 +89,13 @@ encoder at 10 ns with a 5 % derate:
 | cells after synthesis | 106 (822 um2) | | |
 
 Slow is the hd library at ss, 1.60 V, -40 C and fast the library at ff, 1.95 V, -40 C,
-the flow's own corners. The timing figures come from the CI run of commit 799bc91
+the flow's own corners. The timing figures come from the CI run of commit f282ea8
 (below); the skew is printed by the model bench of the same run.
 
 ## Power-down
 
 A motor-control MCU samples its shunt currents in bursts; PD powers the converter down
-between them. Figures are from `make check` of 2026-12-23 (every analog leaf drawn and
+between them. Figures are from the CI run of commit f282ea8 (every analog leaf drawn and
 extracted), tt / ss_cold / ff_hot.
 
 - **Entry.** bf_clk synchronises PD with two kit flops on the falling edge of the
@@ -128,7 +128,7 @@ extracted), tt / ss_cold / ff_hot.
   switches itself off. The clocks return two cycles after PD falls; codes are valid from
   the wake-up time.
 - **Wake-up time**, PD falling to the preamplifiers' tail and fold currents and VBS within
-  1 % of their final values: 2.91 / 3.19 / 2.31 us (own row <= 5 us); the slice at T16
+  1 % of their final values: 3.17 / 3.70 / 2.73 us (own row <= 5 us); the slice at T16
   then decides right in each of 20 cycles (wake bench).
 - **After power-up** the synchroniser's flops may start set, and the first two rising
   edges may then be gated until it has seen two falling edges with PD low.
@@ -146,7 +146,7 @@ writes (signoff's area figures in parentheses).
 | bf_pre | 165.22 x 30.00 | 4956 | preamplifier |
 | bf_latch | 31.00 x 30.00 | 930 | StrongARM and SR latch |
 | bf_strip | 238.72 x 30.00 | 7161 | one slice, the three abutted (31 of them: about 0.222 mm2) |
-| bf_bias | 131.65 x 220.20 | 28989 | bias generator, replica, servo, power-down switches and boost |
+| bf_bias | 133.77 x 220.20 | 29456 | bias generator, replica, servo, power-down switches and boost |
 | bf_clk | 34.42 x 6.00 | 207 (206.5) | receiver, synchroniser, clock gate and tree, two rows of kit cells |
 
 ![bf_bias, drawn](bf_bias.png)
@@ -156,13 +156,13 @@ writes (signoff's area figures in parentheses).
 ## Performance
 
 Every row of the specification and the project's own rows, from `.ci/run` on a clean
-clone of commit 799bc91 with an empty HOME (2026-12-23, 8 cores; power-down built, every
-analog leaf drawn). Its `signoff run signoff/binflash.toml` passed 50 of 55 spec items:
+clone of commit f282ea8 with an empty HOME (2026-12-23, 8 cores; power-down built, every
+analog leaf drawn). Its `signoff run signoff/binflash.toml` passed 51 of 56 spec items:
 regulation_settle and four own rows are missed and stand in signoff/pending. All four
 planted faults were caught. The same CI run's `signoff run signoff/bf_hot.toml` judges
 the slice at ss_hot_low and ff_rc_high (next table), and bf_slice (slice_kickback on the
-drawn strip), bf_bias (bias_startup after a 10 us supply ramp 0 / 0.57 / 0 us) and bf_clk (clk_decision from the
-CLK pin 1.47 / 2.73 / 1.02 ns) ended SIGNOFF PASS.
+drawn strip), bf_bias (bias_startup after a 10 us supply ramp 0.07 / 1.10 / 0 us) and bf_clk (clk_decision from the
+CLK pin 1.46 / 2.76 / 1.02 ns) ended SIGNOFF PASS.
 
 Views:
 
@@ -185,22 +185,22 @@ read.
 | ramp_typical_codes: missing and out-of-order codes | 0 | 0 | | | extracted | met |
 | ramp_corners: largest \|DNL\| | <= 0.5 LSB | 0.244 | 0.244 | 0.244 | extracted | met |
 | ramp_corners_codes | 0 | 0 | 0 | 0 | extracted | met |
-| power: VDD, VDDD and both reference pins, 100 MS/s | <= 13 mW at tt | 12.18 | | | extracted | met |
-| model_agreement: gap in largest \|DNL\|, model without mismatch against the ramp | <= 0.25 LSB | 0.017 | 0.000 | 0.006 | model against extracted | met |
-| offset_sigma, 30 samples | <= 3 mV | 1.99 | 1.86 | 2.04 | extracted | met |
-| noise, estimate from .noise (preamplifier and latch over its gain) | <= 0.6 mV rms | 0.489 | 0.423 | 0.495 | extracted | met |
-| kickback at T16 | <= 3 mV | 0.081 | 0.053 | 0.117 | extracted | met |
-| kickback_stretch | <= 1 mV | 0.081 | 0.053 | 0.117 | extracted | met (stretch) |
-| decision at 10 mV overdrive | <= 3 ns | 0.765 | 1.728 | 0.437 | extracted | met |
-| model_dnl, 5 samples | <= 0.8 LSB | 0.31-0.39 | 0.32-0.37 | 0.34-0.43 | model | met |
+| power: VDD, VDDD and both reference pins, 100 MS/s | <= 13 mW at tt | 12.23 | | | extracted | met |
+| model_agreement: gap in largest \|DNL\|, model without mismatch against the ramp | <= 0.25 LSB | 0.017 | 0.000 | 0.028 | model against extracted | met |
+| offset_sigma, 30 samples | <= 3 mV | 2.05 | 1.90 | 2.12 | extracted | met |
+| noise at T16, estimate from .noise (preamplifier and latch over its gain) | <= 0.6 mV rms | 0.498 | 0.413 | 0.510 | extracted | met |
+| kickback at T16 | <= 3 mV | 0.081 | 0.052 | 0.118 | extracted | met |
+| kickback_stretch | <= 1 mV | 0.081 | 0.052 | 0.118 | extracted | met (stretch) |
+| decision at 10 mV overdrive | <= 3 ns | 0.757 | 1.757 | 0.431 | extracted | met |
+| model_dnl, 5 samples | <= 0.8 LSB | 0.32-0.46 | 0.30-0.48 | 0.30-0.46 | model | met |
 | model_missing, 5 samples | 0 | 0 | 0 | 0 | model | met |
-| sndr, 2047/4096 fs, 5 samples | >= 28 dB | 30.8-31.2 | 29.7-31.0 | 30.9-31.2 | model | met |
-| sndr_stretch | >= 30 dB | 30.8-31.2 | 29.7-31.0 | 30.9-31.2 | model | met at tt and ff_hot; 29.59 dB at least in the ss_cold samples (stretch) |
-| preamp_gm: Gm formula against .ac | <= 20 % | 0.24 | 0.23 | 0.31 | extracted | met |
-| preamp_ro: Ro formula against .ac | <= 20 % | 7.0 | 10.3 | 6.6 | extracted | met |
-| regulation_overshoot | <= 20 % | 15.4 | 14.1 | 18.8 | extracted | met |
-| regulation_settle, to 1 % | <= 1 ns | 2.94 | 3.00 | 3.77 | extracted | **missed** |
-| startup: bias within 5 % after a 10 us supply ramp | <= 10 us | 0.00 | 0.58 | 0.00 | extracted | met |
+| sndr, 2047/4096 fs, 5 samples | >= 28 dB | 30.7-31.1 | 29.6-30.9 | 30.7-31.1 | model | met |
+| sndr_stretch | >= 30 dB | 30.7-31.1 | 29.6-30.9 | 30.7-31.1 | model | met at tt and ff_hot; 29.58 dB at least in the ss_cold samples (stretch) |
+| preamp_gm: Gm formula against .ac | <= 20 % | 0.23 | 0.24 | 0.31 | extracted | met |
+| preamp_ro: Ro formula against .ac | <= 20 % | 7.1 | 10.1 | 6.8 | extracted | met |
+| regulation_overshoot | <= 20 % | 15.5 | 16.4 | 18.8 | extracted | met |
+| regulation_settle, to 1 % | <= 1 ns | 2.93 | 3.01 | 3.55 | extracted | **missed** |
+| startup: bias within 5 % after a 10 us supply ramp | <= 10 us | 0.07 | 1.10 | 0.00 | extracted | met |
 | encoder_bench: failures | 0 | 0 | | | RTL | met |
 | encoder_checks: vectors compared | >= 500 | 3521 | | | RTL | met |
 | encoder_reset: unknown outputs after reset | 0 | 0 | | | RTL | met |
@@ -209,30 +209,31 @@ read.
 | encoder_setup_fast / encoder_hold_fast | >= 0 ns | 5.96 / 0.133 | | | flow | met |
 | encoder_derate | >= 5 % | 5.00 | | | flow | met |
 | encoder_period | <= 10 ns | 10.0 | | | flow | met |
-| own: model_dnl_systematic, no mismatch | <= 0.25 LSB | 0.069 | 0.073 | 0.083 | model | met |
+| own: model_dnl_systematic, no mismatch | <= 0.25 LSB | 0.069 | 0.070 | 0.075 | model | met |
 | own: model_encoder_check, codes against the reference encoding, 5 samples | 0 | 0 | 0 | 0 | model | met |
-| own: sr_window_min | >= 0.40 ns | 0.692 | 1.210 | 0.507 | extracted | met |
-| own: sr_window_max | <= 3.34 ns | 1.050 | 2.120 | 0.685 | extracted | met |
-| own: servo_overshoot, 31 preamplifiers on VBS | <= 20 % | 2.84 | 2.15 | 4.75 | extracted | met |
-| own: servo_settle | <= 200 ns | 89.3 | 110.7 | 76.1 | extracted | met |
-| own: headroom_margin, T1 / T16 / T31 | >= 50 mV | 220.6 | 145.5 | 283.5 | extracted | met |
-| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 217.6 | 113.5 | 258.0 | extracted | met |
-| own: node_ratio | <= 0.6 | 0.546 | 0.540 | 0.573 | extracted | met |
+| own: sr_window_min | >= 0.40 ns | 0.693 | 1.211 | 0.508 | extracted | met |
+| own: sr_window_max | <= 3.34 ns | 1.041 | 2.148 | 0.679 | extracted | met |
+| own: servo_overshoot, 31 preamplifiers on VBS | <= 20 % | 2.01 | 1.30 | 3.69 | extracted | met |
+| own: servo_settle | <= 200 ns | 91.4 | 113.4 | 78.0 | extracted | met |
+| own: headroom_margin, T1 / T16 / T31 | >= 50 mV | 220.7 | 146.5 | 284.3 | extracted | met |
+| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 217.9 | 121.4 | 257.0 | extracted | met |
+| own: node_ratio | <= 0.6 | 0.535 | 0.552 | 0.554 | extracted | met |
 | own: recovery, wrong decisions | 0 | 0 | 0 | 0 | extracted | met |
-| own: shifter_alpha | >= 0.88 | 0.966 | 0.908 | 0.979 | extracted | met |
-| own: fold_ro1_ro3 | >= 15 | 18.5 | 18.3 | 17.3 | extracted | met |
-| own: a_cm_sigma, 10 samples | <= 30 mV | 10.5 | 16.0 | 9.5 | extracted | met |
-| own: recovery_margin, output at the clock edge, right side | >= 5 mV | 33.4 | 7.2 | 43.4 | extracted | met |
-| own: fold_ratio, least of T1 / T16 / T31 | >= 1.2 | 1.47 | 1.48 | 1.48 | extracted | met |
-| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.42 | 1.41 | 1.44 | extracted | met |
-| own: fold_ratio_tt, at T16 | <= 1.4 | 1.51 | | | extracted | **missed** |
-| own: gm1_gm3, fold source over input device | <= 0.7 | 1.33 | | | extracted | **missed** |
+| own: shifter_alpha | >= 0.88 | 0.966 | 0.909 | 0.979 | extracted | met |
+| own: fold_ro1_ro3 | >= 15 | 18.2 | 18.6 | 16.9 | extracted | met |
+| own: a_cm_sigma, 10 samples | <= 30 mV | 9.4 | 13.3 | 8.3 | extracted | met |
+| own: recovery_margin, output at the clock edge, right side | >= 5 mV | 33.0 | 6.0 | 42.1 | extracted | met |
+| own: fold_ratio, least of T1 / T16 / T31 | >= 1.2 | 1.51 | 1.47 | 1.54 | extracted | met |
+| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.47 | 1.42 | 1.51 | extracted | met |
+| own: fold_ratio_tt, at T16 | <= 1.4 | 1.54 | | | extracted | **missed** |
+| own: gm1_gm3, fold source over input device | <= 0.7 | 1.36 | | | extracted | **missed** |
 | own: shifter_tau, G5 - G6 to 63 %, outputs held | <= 0.2 ns | 0.74 | 0.75 | 0.77 | extracted | **missed** |
-| own: noise_margin | <= 0.54 mV rms | 0.489 | 0.423 | 0.495 | extracted | met |
-| own: power_budget | <= 12.3 mW | 12.18 | | | extracted | met |
-| own: skew, model without mismatch | <= 50 ps rms | 38.2 | 85.2 | 34.9 | model | **missed** |
+| own: noise_margin, at T16 | <= 0.54 mV rms | 0.498 | 0.413 | 0.510 | extracted | met |
+| own: noise_taps, worst of the slices at T1, T16 and T31 | <= 0.6 mV rms | 0.522 | 0.439 | 0.528 | extracted | met |
+| own: power_budget | <= 12.3 mW | 12.23 | | | extracted | met |
+| own: skew, model without mismatch | <= 50 ps rms | 36.8 | 86.0 | 32.0 | model | **missed** |
 | own: pd_current, power-down current, CLK running (pd_current_corners prints every corner) | <= 10 uA at tt | 4.14 | 3.88 | 5.05 | extracted | met |
-| own: wake_time, PD falling to the bias within 1 % | <= 5 us | 2.91 | 3.19 | 2.31 | extracted | met |
+| own: wake_time, PD falling to the bias within 1 % | <= 5 us | 3.17 | 3.70 | 2.73 | extracted | met |
 | own: wake_decisions, wrong decisions at T16 in 20 cycles | 0 | 0 | 0 | 0 | extracted | met |
 | own: clk_gate_s / clk_gate_e, narrowest pulse with PD bisected across the edge | >= 4.5 ns, or none | | 4.997 / 5.022 | 4.997 / 4.999 | extracted | met |
 
@@ -240,25 +241,26 @@ At the hot crossings, from the hot run (bf_hot's locked rows and its own ones):
 
 | row | limit | ss_hot_low | ff_rc_high | view | status |
 |---|---|---:|---:|---|---|
-| offset_sigma, 30 samples | <= 3 mV | 2.08 | 2.27 (own row) | extracted | met |
-| noise | <= 0.6 mV rms | 0.571 | 0.551 | extracted | met |
-| kickback at T16 | <= 3 mV | 0.077 | 0.101 | extracted | met |
-| decision at 10 mV overdrive | <= 3 ns | 0.736 | 0.580 | extracted | met |
+| offset_sigma, 30 samples | <= 3 mV | 2.14 | 2.22 (own row) | extracted | met |
+| noise at T16 | <= 0.6 mV rms | 0.566 | 0.551 | extracted | met |
+| own: noise_taps, worst of the slices at T1, T16 and T31 | <= 0.6 mV rms | 0.594 | 0.572 | extracted | met |
+| kickback at T16 | <= 3 mV | 0.076 | 0.101 | extracted | met |
+| decision at 10 mV overdrive | <= 3 ns | 0.739 | 0.580 | extracted | met |
 | own: recovery, wrong decisions | 0 | 0 | 0 | extracted | met |
-| own: recovery_margin | >= 5 mV | 12.6 | 6.0 | extracted | met |
-| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 165.1 | 296.6 | extracted | met |
-| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.44 | 1.44 | extracted | met |
+| own: recovery_margin | >= 5 mV | 12.4 | 6.2 | extracted | met |
+| own: headroom_margin_mismatch, least of 10 samples | >= 50 mV | 172.9 | 296.4 | extracted | met |
+| own: fold_ratio_mismatch, least of 10 samples | >= 1.2 | 1.46 | 1.46 | extracted | met |
 | own: shifter_alpha | >= 0.88 | 0.973 | 0.981 | extracted | met |
-| own: fold_ro1_ro3 | >= 15 | 10.8 | 21.0 | extracted | **missed** at ss_hot_low |
+| own: fold_ro1_ro3 | >= 15 | 10.9 | 21.0 | extracted | **missed** at ss_hot_low |
 
 The preamplifier draws 178 / 179 / 195 uA at tt / ss_cold / ff_hot (preamp_ac idd_ua at
-T16), of which the fold sources take 2 x 56 uA at tt (1.51 times the 37 uA tail) and the
+T16), of which the fold sources take 2 x 56 uA at tt (1.54 times the 36 uA tail) and the
 followers 2 x 31 uA.
 
-The power printed by the ramp runs at the other corners is 11.46 mW at ss_cold and
-14.06 mW at ff_hot; the locked row judges tt only. The whole-ADC ramp took 802 / 747 /
-771 s at tt / ss_cold / ff_hot on one core each in the CI run of commit 2401e5d, with
-more simulations than cores, against the architecture's bound of 20 minutes.
+The power printed by the ramp runs at the other corners is 11.44 mW at ss_cold and
+14.11 mW at ff_hot; the locked row judges tt only. The whole-ADC ramp took 999 / 963 /
+1024 s at tt / ss_cold / ff_hot on one core each in the CI run of commit f282ea8, with
+more simulations than cores (747 s at tt alone), against the architecture's bound of 20 minutes.
 
 ## Longer records, outside CI
 
@@ -316,7 +318,7 @@ in measure/plot_*.py). All are at tt.
 ![ramp](ramp_tt.png)
 
 Output code and DNL of the whole-ADC ramp on transistors, 31 extracted slices (the tt
-ramp of the full run).
+ramp of the CI run of commit f282ea8).
 
 ![model DNL and INL](model_linearity_tt.png)
 
@@ -338,7 +340,7 @@ bf_pre's differential gain and phase with the latch as load, at the T16 decision
 ![regulation step](reg_step_tt.png)
 
 Node A after small differential and common-mode steps (reg_step bench, extracted). The
-differential part settles in 2.9 ns, the common mode in 2.3 ns.
+differential part settles in 2.9 ns, the common mode in 2.2 ns.
 
 ![bias start-up](startup_tt.png)
 
@@ -354,33 +356,33 @@ The ladder tap T16 when the latch fires and resets (kickback bench, extracted sl
 binflash is not signed off. signoff/pending lists what is open, each item with its
 figure, and CI prints it.
 
-- **regulation_settle** (locked): node A settles in 2.9-3.8 ns against 1 ns. Seven
+- **regulation_settle** (locked): node A settles in 2.9-3.6 ns against 1 ns. Seven
   attempts are recorded in doc/design-notes.md. Node A's own time constant is the floor
   in this topology (0.30 ns to 63 % with an ideal shifter), and the runs put a 1 ns
   settling at about 0.47 mA a slice, 26 mW for 31 slices.
 - **The preamplifier's current** (own rows, three recorded attempts each): the fold
-  source carries 1.51 times the tail at tt against 1.2-1.4, at gm1 = 1.33 gm3 against
+  source carries 1.54 times the tail at tt against 1.2-1.4, at gm1 = 1.36 gm3 against
   0.7, and the shifter's time constant is 0.74-0.77 ns against 0.2 ns. Attempt seven
   met the noise, power and recovery rows by spending the current on the input pair (tail
   31 to 37 uA) and lowering the tail node's capacitance (input pair 120/0.15 to
   80/0.15); a larger tail takes the node ratio over 0.6.
-- **Sampling skew** (own row, model): 85 ps rms at ss_cold against 50 ps with the drawn
+- **Sampling skew** (own row, model): 86 ps rms at ss_cold against 50 ps with the drawn
   clock block (74 ps before it), carried by the end slices T1, T2, T30 and T31; the
   figure also moves with where the bench clock's edge sits against the search's input
-  steps. With it the stretch SNDR row reads 29.68 dB in an ss_cold sample against 30 dB
+  steps. With it the stretch SNDR row reads 29.58 dB in an ss_cold sample against 30 dB
   (the binding 28 dB is met). Three
   attempts (design notes, item 76) found the cause in the preamplifier's output time
   constant, which the end slices' short ramps expose; none met the row within the noise
   and power rows.
-- **fold_ro1_ro3 at ss_hot_low** (own row, bf_hot): 10.8 against 15 (three recorded attempts), with the Ro formula
+- **fold_ro1_ro3 at ss_hot_low** (own row, bf_hot): 10.9 against 15 (three recorded attempts), with the Ro formula
   within 10.4 % there. The output pole (0.26-0.30 GHz against 0.6 GHz) stays below the
   architecture's target; the gain (3.79-4.19) is within its 3.5-5.
 - **At the crossings outside CI** (doc/crossings.md, run before power-down): the node ratio is 0.612 / 0.616 at
   ff_cold_high / ss_rc_low against 0.6, and the shifter's gain 0.866 at ss_rc_low
   against 0.88.
-- **CI's CPU time**: 183 CPU-minutes (commit 2401e5d, alone on the machine) against the
-  180 that a 2-core machine can finish inside CI's limit; no saving pays for the power-down benches and the drawn
-  blocks yet.
+- **CI's CPU time**: 231 CPU-minutes (commit f282ea8, alone on the machine; 183 for commit
+  2401e5d) against the 180 that a 2-core machine can finish inside CI's limit; no saving
+  pays for the power-down benches and the drawn blocks yet.
 - **The encoder's input delay**: the SDC's 3.34 ns would read 3.35 ns with the drawn
   tree's CLK_E lead; the SR-window rows hold.
 

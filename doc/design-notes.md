@@ -1278,3 +1278,9 @@ recovery_margin 6.0 mV at ss_cold and 12.4 / 6.2 mV at the hot crossings; node r
 31 tails' gates on VBN are 2.6 times larger), headroom with mismatch 121 mV at least.
 Of the listed misses, regulation_settle reads 3.55 ns at ff_hot (3.77), fold_ro1_ro3
 10.89 at ss_hot_low (10.8), fold_ratio_tt 1.54 (1.51) and gm1_gm3 1.36 at tt (1.33).
+103. **CI at 231 CPU-minutes (`.ci/run` on a clean clone of commit f282ea8, 2357 s wall,
+    alone on the machine; 183 for commit 2401e5d).** Its whole-ADC ramp took 963-1024 s a
+    corner (747-802 s before). Run alone afterwards (`signoff sim` of the ramp at tt), the
+    circuit of commit 1b62d8f took 747 s and this one 749 s, with 15590 and 15592 time
+    points and the same 128 codes, so the rise is not in the tail change. Its cause is not
+    analysed; open (pending, ci_cpu_budget).
