@@ -4,7 +4,7 @@
 .subckt bf_rpair VDD VSS INP INN OUTP OUTN VBN VBP VBS
 
 * tail: bf_pre's M7 on VBN, the same tail current
-XM7 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=19.6 nf=8 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+XM7 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1.9 W=27.36 nf=8 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 
 * input pair: bf_pre's M3/M4, drains straight on the outputs
 XM3 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'

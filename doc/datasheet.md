@@ -285,25 +285,25 @@ a near-Nyquist input, because it leaves out the memory of the previous sample.
 We keep a resistor-loaded pair with the same input pair and tail current as a
 reference circuit with the benches (bf_rpair), sized so that its lowest gain over the
 corners is about bf_pre's. `make compare` runs both preamplifiers with the same latch on
-the same ladder tap. The table is its run of 2026-12-23 on the circuit of commit be02b41,
+the same ladder tap. The table is its run of 2026-12-23 on the circuit of commit f282ea8,
 with the drawn leaves extracted as in CI. doc/compare.md has the fixture, the schematic
 run and the notes.
 
 | figure | unit | tt bf_pre | tt pair | ss_cold bf_pre | ss_cold pair | ff_hot bf_pre | ff_hot pair |
 |---|---|---:|---:|---:|---:|---:|---:|
-| kickback at T16, tap capacitor as drawn | mV | 0.081 | 1.33 | 0.053 | 1.07 | 0.118 | 1.56 |
-| kickback at T16, no tap capacitor | mV | 0.243 | 3.92 | 0.170 | 3.31 | 0.331 | 4.30 |
-| kickback at VIN, 50 ohm source | mV | 0.222 | 3.55 | 0.140 | 2.75 | 0.322 | 4.17 |
-| differential gain, latch as load | V/V | 3.79 | 5.45 | 4.19 | 6.35 | 3.84 | 3.82 |
-| -3 dB bandwidth | GHz | 0.294 | 0.160 | 0.259 | 0.118 | 0.299 | 0.265 |
-| supply current | uA | 178 | 59.7 | 179 | 48.0 | 196 | 75.4 |
+| kickback at T16, tap capacitor as drawn | mV | 0.081 | 1.35 | 0.052 | 1.06 | 0.118 | 1.61 |
+| kickback at T16, no tap capacitor | mV | 0.243 | 3.97 | 0.169 | 3.28 | 0.330 | 4.43 |
+| kickback at VIN, 50 ohm source | mV | 0.221 | 3.60 | 0.138 | 2.73 | 0.321 | 4.29 |
+| differential gain, latch as load | V/V | 3.71 | 5.42 | 4.31 | 6.41 | 3.70 | 3.86 |
+| -3 dB bandwidth | GHz | 0.295 | 0.158 | 0.256 | 0.119 | 0.300 | 0.255 |
+| supply current | uA | 178 | 59.2 | 179 | 48.3 | 195 | 74.1 |
 
-- The FRC's kick at the tap is 13-20 times lower than the pair's. Without the tap
-  capacitor the pair kicks the tap by 3.3-4.3 mV, over the specification's 3 mV, while
+- The FRC's kick at the tap is 14-20 times lower than the pair's. Without the tap
+  capacitor the pair kicks the tap by 3.3-4.4 mV, over the specification's 3 mV, while
   bf_pre stays at 0.17-0.33 mV. The kick at VIN, which no capacitor guards, is 13-20
   times lower.
-- At about equal lowest gain (3.79 against 3.82) the FRC's bandwidth is 1.1-2.2 times the
-  pair's, and its gain holds within 3.79-4.19 where the pair's spreads over 3.8-6.4.
+- At about equal lowest gain (3.70 against 3.86) the FRC's bandwidth is 1.2-2.2 times the
+  pair's, and its gain holds within 3.70-4.31 where the pair's spreads over 3.9-6.4.
 - The FRC gives no more gain than the pair at this current. It costs two and a half to
   four times the supply current, for the fold sources, the level shifters and their
   common-mode loop.
@@ -323,13 +323,13 @@ ramp of the CI run of commit f282ea8).
 ![model DNL and INL](model_linearity_tt.png)
 
 The model's DNL and INL from its 2048-point ramp, no mismatch (`signoff sim
-signoff/binflash.toml model --corner tt --samples 0`, made by `make plots`): largest
-\|DNL\| 0.042 LSB.
+signoff/binflash.toml model --corner tt --samples 0`, drawn as `make plots` does): largest
+\|DNL\| 0.069 LSB.
 
 ![model spectrum](model_spectrum_tt.png)
 
 The model's output spectrum for a full-scale sine at 2047/4096 fs, 4096 points, no
-mismatch (the same run): SNDR 31.6 dB, against about 31.8 dB for an ideal 5-bit quantiser at the
+mismatch (the same run): SNDR 31.5 dB, against about 31.8 dB for an ideal 5-bit quantiser at the
 bench's amplitude (0.99 of full scale).
 
 ![preamplifier gain and phase](preamp_ac_tt.png)
@@ -376,7 +376,7 @@ figure, and CI prints it.
   and power rows.
 - **fold_ro1_ro3 at ss_hot_low** (own row, bf_hot): 10.9 against 15 (three recorded attempts), with the Ro formula
   within 10.4 % there. The output pole (0.26-0.30 GHz against 0.6 GHz) stays below the
-  architecture's target; the gain (3.79-4.19) is within its 3.5-5.
+  architecture's target; the gain (3.70-4.31) is within its 3.5-5.
 - **At the crossings outside CI** (doc/crossings.md, run before power-down): the node ratio is 0.612 / 0.616 at
   ff_cold_high / ss_rc_low against 0.6, and the shifter's gain 0.866 at ss_rc_low
   against 0.88.
