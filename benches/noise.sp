@@ -139,9 +139,10 @@ let ntap = onoise_spectrum[10]
 let rth = (16*$ruv + 10)/2
 let nratio = ntap/sqrt(4*1.380649e-23*300*rth)
 set nrv = "$&nratio"
-let nr = nratio
-if nr lt 0.7
-  echo "error: the ladder's resistors make no noise in .noise (T16 density ratio $&nr)"
+let ok = (nratio gt 0.7) & (nratio lt 1.4)
+set okv = "$&ok"
+if nratio lt 0.7
+  echo "error: the ladder's resistors make no noise in .noise (T16 density ratio $&nratio)"
 end
 * -- 2) the latch alone at its balanced decision point, referred to its input (its input
 * --    common mode is T16's preamplifier's)
@@ -168,7 +169,6 @@ foreach k 16 1 31
   let vnp = onoise_total/$gv*1e3
   let vnlm = $vnlv/$gv*1e3
   let vn = sqrt(vnp^2 + vnlm^2)
-  let nr = $nrv
   let w = $worst
   if vn gt w
     set worst = "$&vn"
@@ -178,26 +178,20 @@ foreach k 16 1 31
     echo "vn_pre_mv = $&vnp"
     echo "vn_latch_mv = $&vnlm"
     echo "tap_noise_ratio = $nrv"
-    if nr gt 0.7
-      if nr lt 1.4
-        echo "vn_mv = $&vn"
-      end
+    if $okv
+      echo "vn_mv = $&vn"
     end
   else
     echo "gain_pre_t{$k} = $gv"
     echo "vn_pre_t{$k}_mv = $&vnp"
-    if nr gt 0.7
-      if nr lt 1.4
-        echo "vn_t{$k}_mv = $&vn"
-      end
+    if $okv
+      echo "vn_t{$k}_mv = $&vn"
     end
   end
 end
 echo "note: vn_mv and vn_taps_mv are estimates from .noise (ngspice has no periodic noise)"
-if nr gt 0.7
-  if nr lt 1.4
-    echo "vn_taps_mv = $worst"
-  end
+if $okv
+  echo "vn_taps_mv = $worst"
 end
 * -- gain and phase of bf_pre at T16 with the latch as load, for the datasheet
 ac dec 20 1e4 2e10

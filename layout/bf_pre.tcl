@@ -289,7 +289,8 @@ foreach MIR {0 1} {
   tie Q 0 0; tie Q 0 1
   set nb [llength $BR(Q)]
   tie Q [expr {$nb-1}] [expr {$NS(Q)-1}]; tie Q [expr {$nb-1}] [expr {$NS(Q)-2}]
-  foreach k [list 0 [expr {$NS(Q)-1}]] {sv Q $k $T_VSS; mc $SX(Q,$k) $T_VSS}
+  set qouter [list 0 [expr {$NS(Q)-1}]]
+  foreach k $qouter {sv Q $k $T_VSS; mc $SX(Q,$k) $T_VSS}
   # gates: near pieces to the near input track, far pieces across
   for {set i 1} {$i < $nb-1} {incr i} {
     lassign [lindex $BR(Q) $i] p1 p2 ym gn
@@ -312,7 +313,7 @@ foreach MIR {0 1} {
   m2h $ym $xVBN [expr {$p1+0.2}]
   v2 $xVBN $ym
   if {$MIR == 0} {foreach k [list 0 $k7] {sext T $k 1.5}}
-  if {$MIR == 0} {foreach k [list 0 [expr {$NS(Q)-1}]] {sext Q $k 1.5}}
+  if {$MIR == 0} {foreach k $qouter {sext Q $k 1.5}}
   set xA [expr {$xQE+0.4}]
   set xB [expr {$xQE+1.0}]
 }
